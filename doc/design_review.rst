@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work (findings D1 to D9), and a second reading of the plan and the specification gave four more cases (R1 to R4). This table keeps each finding with the case that fails, what we changed, and the test or run that covers it. Where the part is not built yet, the row says so and names the part that will cover it, and ``signoff/pending`` lists that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In the LVS view a line is a short, so the extracted capacitance of VCC and GND can't be placed along the lines, and a Metal1 short from Q1's emitter to the ground field passes LVS, DRC and read-back.
+     - high
+     - Benches will use a second extraction in which every labelled line is cut at both ends, with a connectivity check of the line ends and a per-net comparison against signoff's extraction within 5%.
+     - Not built. The cut extraction and the post-layout benches (``erinf:postlayout``) and the planted shorted-degeneration case come with the whole LNA's layout.
+   * - D2
+     - A plain mirror's reference costs more than budgeted, and the feed resistor makes Q1's current depend on beta (-25% to +26% over the corners), so the power row fails at the fast corner.
+     - high
+     - The reference leg carries RBR, nine times the feed resistor RB, so both base-current drops cancel. The fast corner at 100 C is a corner of the project's configuration (``fast_hot``).
+     - ``lna_stage``: rows ``stage_mirror_ratio`` (within 5% of 9 at every corner, 1.35 V and 1.5 V, after extraction) and ``tests/test_mirror.py``, which also shows the ratio falling by 30% at the slow corner with RBR removed by a planted patch. The LNA's power row waits for the LNA (``lna:spec:power``).
+   * - D3
+     - A divider from VCC puts the supply droop on the lower device, whose VCE falls to 0.42 V at 1.35 V and 0 C.
+     - medium
+     - Replaced by R3: the cascode base is held just below VCC, so the lower device keeps as much VCE as the supply allows.
+     - Rows ``stage_vce_min`` and ``stage_vce_max`` at 1.35 V and 1.5 V on every corner.
+   * - D4
+     - Gain and noise were budgeted at the typical corner only, which leaves no margin at the slow corner and 100 C or for the yield row at 1.35 V.
+     - high
+     - Gain and noise are budgeted at the slow corner and 100 C.
+     - Not built. ``erinf size`` and ``erinf check`` (``erinf:size``, ``erinf:check``) and the LNA's rows.
+   * - D5
+     - The plain microstrip closed form assumes air over TopMetal2, which gives 12 to 22% less C than the covered stack.
+     - medium
+     - L' from the air-filled line, C' from a covered-microstrip correction checked against Magic for 6, 10 and 18 um lines.
+     - Not built. The line model (``erinf:tline``).
+   * - D6
+     - One ``.option seed`` for every run gives equal samples, and ``set rndseed`` gives a new draw every run.
+     - medium
+     - Each sample's seed is derived from the base seed and its index and written as ``.option seed``.
+     - Not built. ``erinf mc`` (``erinf:mc``).
+   * - D7
+     - A 0.5 GHz grid steps over the supply resonance near 3 GHz, and K can't see an internal loop with a right-half-plane pole.
+     - medium
+     - Log grid below 10 GHz with refinement of every local minimum, and a start-up and kick transient.
+     - Not built. ``erinf check`` and the ring bench (``erinf:check``). The probe model of the benches (1 nH and 0.5 ohm) is in ``design/lna/benches/probe.spice`` and feeds the stage's DC bench already.
+   * - D8
+     - A planted fault that breaks the build (Nx of 4.5, a line of zero length) is caught by a crash, not by a figure.
+     - medium
+     - Every patch gives a valid design, and a fault the specification's margin can't catch is caught by a stricter datasheet row or listed as a miss.
+     - The one patch so far, ``tests/faults/no_reference_base_resistor.patch``, gives a valid design that simulates. The LNA's faults are not planted yet (``lna:faults``, ``erinf:fault:*``).
+   * - D9
+     - The FOM's arguments were thought to be in doubt.
+     - rejected
+     - No change. The paper's form with gain and NF in dB gives 3.44 GHz/mW, and the swapped-argument case (4.62) must fail.
+     - Not built. The FOM reporter (``erinf:proof:fom``).
+   * - R1
+     - The post-layout deck gives series L and R only to labelled lines, so the cascode-base path (damping rppd, cmim, vias to ground) and Q1's emitter vias carry no inductance. About 20 pH in the base of the common-base device makes negative resistance that k, b1 and ring can't see.
+     - high
+     - The post-layout deck must give the emitter, cascode-base and decoupling paths, with their via stacks and ground returns, series R and L from the drawn geometry, and run sp and ring with them.
+     - Not built. Listed as ``erinf:postlayout:path_inductance``.
+   * - R2
+     - Lines are rebuilt as isolated microstrips, so the mutual inductance of meander limbs and neighbouring lines is never simulated. Two limbs at 20 um pitch lose about 21% of L.
+     - medium
+     - Parallel limbs and neighbouring lines keep a centre pitch of at least 64 um, where the mutual inductance is 3% of L' (line about 11 um above Metal1).
+     - The layout's pitch check, see the layout notes. The line model's own check of coupling comes with ``erinf:tline``.
+   * - R3
+     - A VBE-tracking stack can't hold Q1's VCE at 0.55 V at 1.35 V, because VB2 would need 1.39 V. VCE1 falls to 0.41 V, and no row looks at VCE at 1.35 V.
+     - medium
+     - The cascode base is fed from VCC through RCB, so only Q2's base current drops across it, and VCE1 rises at 1.5 V instead. Simulated on the schematic, VCE1 is 0.509 V at the fast corner, 0 C and 1.35 V.
+     - Rows ``stage_vce_min`` and ``stage_vce_max`` at 1.35 V and 1.5 V at every corner (``doc/lna_stage.md`` has the run).
+   * - R4
+     - A strap under a meandered line that joins two of its limbs bypasses part of the line, yet LVS, the line-end check and the capacitance comparison all pass.
+     - medium
+     - Between its cuts, a line body may be only its own TopMetal2 path. Any via or other conductor touching it, or contact with another body or piece, stops the run.
+     - Not built. Listed as ``erinf:postlayout:line_body_short``, with the cut extraction.

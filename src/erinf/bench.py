@@ -1,0 +1,107 @@
+"""Run a bench deck in ngspice on one netlist at one corner, and read its figures.
+
+A bench deck prints its figures as "name = number" lines, the form signoff reads
+too, so the same deck serves signoff and erinf's own runs. Each run gets a folder
+of its own and one ngspice thread. Any ngspice error, a figure that is missing or
+a line that can't be read stops the run with the folder named.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from . import kit
+from .errors import ErinfError
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+CONFIG = ROOT / "signoff" / "lna.toml"
+PROBE = ROOT / "design" / "lna" / "benches" / "probe.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NGSPICE_SECONDS = 300
+
+
+def corners(*configs):
+    """Corners of the locked limits and of the project's own configuration, by name."""
+    found = {}
+    for path in configs or (LIMITS, CONFIG):
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as err:
+            raise ErinfError(f"can't read corners from {path}: {err}") from None
+        for corner in data.get("corner", []):
+            found[corner["name"]] = corner
+    if not found:
+        raise ErinfError("no corner is defined")
+    return found
+
+
+def header(corner, vdd=None):
+    models = kit.ngspice_models()
+    lines = [
+        f".lib {models / 'cornerHBT.lib'} hbt_{corner['hbt']}",
+        f".lib {models / 'cornerRES.lib'} res_{corner['res']}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner['cap']}",
+        f".option temp={corner['temp']}",
+        f".include {PROBE}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(bench, netlist, corner, vdd=None):
+    """A deck of the bench's lines with the corner's models and the netlist put in after the title."""
+    text = Path(bench).read_text()
+    title, _, body = text.partition("\n")
+    supply = vdd if vdd is not None else corner["vdd"]
+    body = body.replace("{vdd}", str(supply))
+    return f"{title}\n{header(corner, supply)}.include {Path(netlist).resolve()}\n{body}"
+
+
+def run(text, folder, names):
+    """Run one deck in its own folder and return the figures asked for."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    shutil.copy(kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT)
+    if not shutil.which("ngspice"):
+        raise ErinfError("ngspice is not on PATH")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=NGSPICE_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise ErinfError(f"{folder}: ngspice did not finish in {NGSPICE_SECONDS} s") from None
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    return parse(output, names, folder, done.returncode)
+
+
+def parse(output, names, folder="run", returncode=0):
+    if returncode != 0:
+        raise ErinfError(f"{folder}: ngspice exited with {returncode}")
+    for line in output.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise ErinfError(f"{folder}: ngspice: {line.strip()}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ErinfError(f"{folder}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise ErinfError(f"{folder}: {name} is {text}")
+        if name in figures:
+            raise ErinfError(f"{folder}: {name} is printed twice")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ErinfError(f"{folder}: no value for {', '.join(missing)}")
+    return figures

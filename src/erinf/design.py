@@ -1,0 +1,113 @@
+"""The design point of a cell: devices, their sizes and the nodes they join."""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .errors import ErinfError
+
+TERMINALS = {
+    "hbt": ("c", "b", "e", "bn"),
+    "resistor": ("p", "n", "bn"),
+    "capacitor": ("plus", "minus"),
+    "line": ("a", "b"),
+}
+SIZES = {
+    "hbt": ("nx",),
+    "resistor": ("w", "l"),
+    "capacitor": ("w", "l"),
+    "line": ("w", "length"),
+}
+
+
+@dataclass
+class Device:
+    kind: str
+    name: str
+    nodes: dict
+    size: dict
+    extra: dict = field(default_factory=dict)
+
+
+@dataclass
+class DesignPoint:
+    cell: str
+    ports: list
+    devices: list
+    path: Path
+
+    def of_kind(self, kind):
+        return [device for device in self.devices if device.kind == kind]
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise ErinfError(f"{self.path}: no device {name}")
+
+
+def load(path) -> DesignPoint:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ErinfError(f"design point {path} does not exist") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise ErinfError(f"design point {path} is not valid TOML: {err}") from None
+
+    cell = data.get("cell")
+    ports = data.get("ports")
+    if not isinstance(cell, str) or not cell:
+        raise ErinfError(f"{path}: 'cell' is missing")
+    if not isinstance(ports, list) or not ports or not all(isinstance(p, str) for p in ports):
+        raise ErinfError(f"{path}: 'ports' must be a list of names")
+
+    unknown = set(data) - {"cell", "ports", *TERMINALS}
+    if unknown:
+        raise ErinfError(f"{path}: unknown section(s) {', '.join(sorted(unknown))}")
+
+    devices = []
+    for kind, terminals in TERMINALS.items():
+        for name, entry in data.get(kind, {}).items():
+            devices.append(_device(path, kind, name, entry, terminals))
+    if not devices:
+        raise ErinfError(f"{path}: no devices")
+
+    names = [device.name for device in devices]
+    duplicates = {name for name in names if names.count(name) > 1}
+    if duplicates:
+        raise ErinfError(f"{path}: device names used twice: {', '.join(sorted(duplicates))}")
+
+    nets = {node for device in devices for node in device.nodes.values()}
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ErinfError(f"{path}: port(s) {', '.join(missing)} reach no device")
+    return DesignPoint(cell, ports, devices, path)
+
+
+def _device(path, kind, name, entry, terminals):
+    where = f"{path}: {kind} {name}"
+    if not isinstance(entry, dict):
+        raise ErinfError(f"{where} is not a table")
+    nodes = entry.get("nodes")
+    if not isinstance(nodes, dict) or set(nodes) != set(terminals):
+        raise ErinfError(f"{where}: nodes must name exactly {', '.join(terminals)}")
+    if not all(isinstance(node, str) and node for node in nodes.values()):
+        raise ErinfError(f"{where}: every node must be a name")
+
+    size = {}
+    for key in SIZES[kind]:
+        value = entry.get(key)
+        if kind == "hbt":
+            size[key] = kit.check_nx(value)
+            continue
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise ErinfError(f"{where}: {key} must be a positive number of um, not {value!r}")
+        size[key] = float(value)
+
+    extra = {key: value for key, value in entry.items() if key not in ("nodes", *SIZES[kind])}
+    allowed = {"line": {"meander"}}.get(kind, set())
+    if set(extra) - allowed:
+        raise ErinfError(f"{where}: unknown key(s) {', '.join(sorted(set(extra) - allowed))}")
+    return Device(kind, name, dict(nodes), size, extra)

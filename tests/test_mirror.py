@@ -1,0 +1,48 @@
+import shutil
+import subprocess
+
+import pytest
+
+from erinf import bench, design, spice
+
+from conftest import ROOT, need
+
+BENCH = ROOT / "design" / "lna" / "benches" / "stage_dc.sp"
+PATCH = ROOT / "tests" / "faults" / "no_reference_base_resistor.patch"
+DESIGN_RATIO = 9.0
+NAMES = ("mirror_ratio", "vce_min", "ic1_ma", "iref_ma")
+EXTREMES = ("fast", "slow")
+
+
+def stage_ratio(point, corner_name, folder):
+    netlist = folder / "lna_stage.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(spice.lvs_netlist(point))
+    corner = bench.corners()[corner_name]
+    return bench.run(bench.deck(BENCH, netlist, corner), folder / corner_name, NAMES)
+
+
+def error_pct(ratio):
+    return abs(ratio / DESIGN_RATIO - 1) * 100
+
+
+@pytest.mark.parametrize("corner", EXTREMES)
+def test_mirror_ratio_holds_at_the_extremes(corner, tmp_path):
+    need("ngspice")
+    point = design.load(ROOT / "design" / "lna" / "lna_stage.toml")
+    figures = stage_ratio(point, corner, tmp_path)
+    assert error_pct(figures["mirror_ratio"]) < 5, figures
+
+
+def test_mirror_without_reference_base_resistor_drifts(tmp_path):
+    need("ngspice")
+    need("patch")
+    copy = tmp_path / "copy"
+    (copy / "design" / "lna").mkdir(parents=True)
+    shutil.copy(ROOT / "design" / "lna" / "lna_stage.toml", copy / "design" / "lna")
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], check=True, capture_output=True)
+    point = design.load(copy / "design" / "lna" / "lna_stage.toml")
+    assert "RBR" not in [device.name for device in point.devices]
+
+    errors = {corner: error_pct(stage_ratio(point, corner, tmp_path)["mirror_ratio"]) for corner in EXTREMES}
+    assert max(errors.values()) > 5, errors

@@ -1,0 +1,36 @@
+# erinf
+
+erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`).
+
+## Set-up
+
+```
+make          # writes the netlists (build/netlist) and the layout (build/gds) of every cell built so far
+make test     # runs pytest, then signoff run signoff/lna.toml on what make has just built
+```
+
+Both create the virtual environment `.venv` from `pyproject.toml` when it is missing. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `.ci/run` does the same on a fresh machine, installs missing Debian packages first, and prints the open items of `signoff/pending` at the end.
+
+## Tools the project needs
+
+| Tool | Use | How it is found |
+|---|---|---|
+| ngspice | every bench and erinf's own DC runs | `ngspice` on PATH, models from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
+| xschem | schematics, and the LVS and simulation netlists | `xschem` on PATH, with the kit's `xschemrc` |
+| KLayout | layout from the kit's SG13_dev PCells and our own primitives | `klayout` on PATH, run as `klayout -zz -r` with `KLAYOUT_PATH` set to the kit |
+| Magic, netgen | extraction and LVS inside signoff | on PATH |
+| signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification | `signoff` on PATH |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which is not a sign-off.
+
+Python packages are pinned in `pyproject.toml`. SciPy is pinned at 1.17.1 because the newer releases on PyPI need Python 3.12 and the machine's `python3` is 3.11. No other package named in the plan had to be replaced.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/erinf/` | the package: command line, kit access, design points, netlists, layout, benches |
+| `design/lna/` | design points (`*.toml`), xschem schematics and symbols, bench decks in `benches/` |
+| `signoff/` | `lna.toml` (the project's configuration), `lna.limits.toml` (the locked specification), `pending` |
+| `doc/` | design notes and the project's table of design-review findings |
+| `tests/` | pytest; `cases/` holds own inputs, `fixtures/` files from elsewhere, `faults/` planted-bug patches |

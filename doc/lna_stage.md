@@ -1,0 +1,77 @@
+# lna_stage, one cascode stage with its bias
+
+`lna_stage` is the first stage of the LNA drawn as a cell of its own: a common-emitter npn13G2 (Q1) under a common-base npn13G2 (Q2), with a beta-compensated current mirror for Q1 and a cascode base held just below VCC. Its sizes come from the hand calculation below. The design point is `design/lna/lna_stage.toml`, and the schematic, the netlists and the layout all follow it. `erinf size` will replace these sizes once it exists.
+
+| Port | Kind | Note |
+|---|---|---|
+| IN | RF | DC-blocked by CIN inside the cell |
+| OUT | RF | DC-blocked by COUT inside the cell |
+| VCC | supply, 1.5 V | decoupled by CDEC at the end of the collector feed line |
+| GND | ground | Metal1 ground field and substrate ties |
+
+IN and OUT are blocked inside the cell because a line is a net in the LVS view. Without COUT, OUT would be net VCC through the collector feed line.
+
+## Circuit
+
+```
+VCC ──RREF── M ──RB── B1 ──┤Q1      Q2's collector ── TLC ── VCC (CDEC to GND)
+             │  └─RBR─ BR ─┤QR      Q2's base VB2 ── RCB ── VCC
+             CM            │        VB2 ── RD ── CB ── GND
+             │             GND      Q1's emitter ── TLE ── GND
+            GND            (QR's collector is M)
+```
+
+## Hand calculation
+
+All device values here come from the plan's first sweep of npn13G2 and from the kit's model files (rppd of 260 ohm per square, cmim of 1.5 fF/um2 and 40 aF/um of edge). Simulated checks of the result are in the next section.
+
+**Q1.** The plan's sweep gives Re(Zopt) of 57 ohm for Nx = 8 at 0.35 mA per emitter, and Re(Zopt) scales close to 1/Nx at a fixed density. Nx = 9 puts it at about 51 ohm, next to the 50 ohm source, and 0.33 mA per emitter gives IC1 = 3.0 mA, close to the NFmin minimum of the sweep (1.56 dB at 0.35 mA per emitter).
+
+**Q2.** Q2 carries the same current. We give it the same Nx = 9, so it runs at the same density and its VBE equals Q1's.
+
+**Mirror.** The reference device QR is one instance with Nx = 1, so the mirror ratio is 9 and IREF = 3.0 mA / 9 = 0.333 mA. A plain 1:N reference at this density would cost 0.33 mA, which fits the plan's budget of about 0.45 mA of reference and cascode bias per stage. Q1's base is fed from the mirror node M through RB, and QR's base through RBR = 9 RB. The two base-current drops are then equal,
+
+  IB(QR) x RBR = (IC1 / 9 / beta) x 9 RB = IB1 x RB,
+
+so VBE(QR) = VBE(Q1) and the ratio holds whatever beta is (280 at the slow corner and 100 C, 1800 at the fast corner and 0 C). Without RBR the drop IB1 x RB is 10.7 uA x 2 kohm = 21 mV at the slow corner, which would lower IC1 by a factor of exp(21 mV / 32 mV), about 0.5.
+
+- RB = 2.0 kohm (rppd 0.5 x 3.6 um). Its noise current at Q1's base adds about 50 / 2000, or 2.5%, to the noise factor of a 50 ohm source (about 0.1 dB).
+- RBR = 9 x RB = 17.7 kohm (rppd 0.5 x 34.6 um, with the heads of the rppd model taken into account).
+- RREF = (VCC - V(M)) / IREF. V(M) = VBE + IB1 RB = 0.829 V + 3.9 uA x 2 kohm = 0.837 V at 27 C, and the current in RREF is IREF plus both base currents, 0.338 mA. RREF = (1.5 - 0.837) / 0.338 mA = 1.96 kohm (rppd 0.5 x 3.55 um).
+- CM = 0.60 pF (cmim 20 x 20 um) holds M at RF ground, so RB is the only resistor the RF input sees.
+
+VBE falls by about 0.9 mV/K, so IREF rises with temperature, by about 12% from 27 C to 100 C. At 1.35 V, IREF falls to (1.35 - 0.837) / 1.96 kohm = 0.26 mA, 22% below nominal.
+
+**Cascode base.** The plan held VB2 with a VBE-tracking stack so that Q1 keeps VCE near 0.55 V at every supply. That can't work at 1.35 V, because VCE1 = VB2 - VBE2 and VB2 can't exceed VCC: with VBE2 of 0.85 V at 0 C, VCE1 of 0.55 V needs VB2 of 1.40 V. We therefore hold VB2 just below VCC, through RCB = 1.16 kohm (rppd 0.5 x 2 um) from VCC, and let VCE1 rise at 1.5 V. The drop is only Q2's base current, at most 3 mA / 280 x 1.16 kohm = 12 mV at the slow corner, so
+
+  VCE1 = VCC - IB2 RCB - VBE2 = 1.5 - 0.004 - 0.829 = 0.667 V at 27 C,
+
+and 1.35 - 0.002 - 0.846 = 0.50 V at 1.35 V and 0 C, which keeps it above the project's 0.45 V. VCE2 = VCC - VCE1, about 0.83 V, is well inside the model's 1.6 V. CB = 1.36 pF (cmim 30 x 30 um) decouples VB2, and RD = 10 ohm (rppd 20 x 0.5 um) in series with it damps the base loop.
+
+**Lines.** The degeneration starts from L_E = Zs / (2 pi fT) = 50 / (2 pi x 215 GHz) = 37 pH. A 10 um TopMetal2 line over the Metal1 ground has about 370 nH/m, so TLE is 100 um long. The collector feed TLC is a shunt line to VCC, which is RF ground through CDEC. At 300 um and an effective permittivity near 3.8, it is about 0.75 rad long at 60 GHz and gives a shunt reactance of about +j56 ohm with a Z0 near 60 ohm. The output network of the LNA will set its final length. Parallel limbs of a meander, and neighbouring lines, are drawn at least 64 um apart between centres: with the line about 11 um above Metal1, the mutual inductance of two limbs is 100 nH/m x ln(1 + (22 um / s)^2), or 3% of L' at that pitch.
+
+**Blocking and decoupling.** CIN and COUT are 0.30 pF (cmim 14 x 14 um), 9 ohm at 60 GHz. Each has its bottom plate on the 50 ohm side, where the plate's capacitance to substrate does least harm. CDEC is 2.4 pF (cmim 40 x 40 um).
+
+**Power.** The stage draws IC1 + IREF plus small base currents, 3.36 mA or 5.0 mW at 1.5 V. Two stages with the second at 2.2 mA stay inside the plan's 9.2 mW.
+
+## Simulated operating point
+
+`make test` runs the DC bench `design/lna/benches/stage_dc.sp` through signoff on the extracted cell, at every corner of `signoff/lna.toml` and at 1.35 V and 1.5 V. The figures below are from `signoff sim signoff/lna.toml stage_dc --schematic` on the schematic (before extraction), with VCC fed through the probe model of `design/lna/benches/probe.spice`.
+
+| Corner | VCC | IC1 | IREF | Ratio | VCE1 | VCE2 | Power |
+|---|---|---|---|---|---|---|---|
+| typ, 27 C | 1.5 V | 3.02 mA | 0.336 mA | 8.99 | 0.665 V | 0.833 V | 5.04 mW |
+| fast, 0 C | 1.5 V | 3.28 mA | 0.366 mA | 8.95 | 0.650 V | 0.848 V | 5.47 mW |
+| slow, 100 C | 1.5 V | 2.87 mA | 0.317 mA | 9.06 | 0.713 V | 0.786 V | 4.80 mW |
+| fast, 100 C | 1.5 V | 3.69 mA | 0.406 mA | 9.10 | 0.733 V | 0.765 V | 6.16 mW |
+| typ, 27 C | 1.35 V | 2.36 mA | 0.265 mA | 8.89 | 0.525 V | 0.824 V | 3.55 mW |
+| fast, 0 C | 1.35 V | 2.53 mA | 0.287 mA | 8.83 | 0.509 V | 0.840 V | 3.80 mW |
+| slow, 100 C | 1.35 V | 2.30 mA | 0.256 mA | 9.00 | 0.575 V | 0.774 V | 3.46 mW |
+
+The mirror ratio stays within 2% of 9 at every point. The hand calculation's VCE1 of 0.667 V and 0.50 V agree with the simulated 0.665 V and 0.509 V. The project's own rows in `signoff/lna.toml` hold the ratio within 5% of 9 and every VCE of Q1 and Q2 between 0.45 V and 1.2 V at each corner and at both supplies.
+
+The fast corner at 100 C is the worst for power (1.22 times the typical here), and it is kept as the corner `fast_hot` of the project's configuration.
+
+## What is not covered yet
+
+The stage has no RF bench yet. Its S-parameters, noise and stability come with the line model, `erinf size` and `erinf check`, and until then the stage is judged at DC only. The mismatch of the mirror (one instance of QR against one of Q1) is not simulated yet; `erinf mc` will show whether the reference must be split into several instances.

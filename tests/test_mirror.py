@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from erinf import bench, design, spice
+from erinf import bench, design, schematic, spice
 
 from conftest import ROOT, need
 
@@ -14,10 +14,7 @@ NAMES = ("mirror_ratio", "vce_min", "ic1_ma", "iref_ma")
 EXTREMES = ("fast", "slow")
 
 
-def stage_ratio(point, corner_name, folder):
-    netlist = folder / "lna_stage.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(spice.lvs_netlist(point))
+def stage_ratio(netlist, corner_name, folder):
     corner = bench.corners()[corner_name]
     return bench.run(bench.deck(BENCH, netlist, corner), folder / corner_name, NAMES)
 
@@ -29,8 +26,10 @@ def error_pct(ratio):
 @pytest.mark.parametrize("corner", EXTREMES)
 def test_mirror_ratio_holds_at_the_extremes(corner, tmp_path):
     need("ngspice")
-    point = design.load(ROOT / "design" / "lna" / "lna_stage.toml")
-    figures = stage_ratio(point, corner, tmp_path)
+    need("xschem")
+    views = schematic.netlist("lna_stage", ROOT / "design" / "lna", tmp_path / "netlist")
+    lvs_view = next(path for path in views if path.name.endswith(".lvs.spice"))
+    figures = stage_ratio(lvs_view, corner, tmp_path)
     assert error_pct(figures["mirror_ratio"]) < 5, figures
 
 
@@ -43,6 +42,9 @@ def test_mirror_without_reference_base_resistor_drifts(tmp_path):
     subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], check=True, capture_output=True)
     point = design.load(copy / "design" / "lna" / "lna_stage.toml")
     assert "RBR" not in [device.name for device in point.devices]
+    # the design point and the LVS view agree device by device (tests/test_netlist.py)
+    netlist = tmp_path / "patched.lvs.spice"
+    netlist.write_text(spice.lvs_netlist(point))
 
-    errors = {corner: error_pct(stage_ratio(point, corner, tmp_path)["mirror_ratio"]) for corner in EXTREMES}
+    errors = {corner: error_pct(stage_ratio(netlist, corner, tmp_path)["mirror_ratio"]) for corner in EXTREMES}
     assert max(errors.values()) > 5, errors

@@ -21,6 +21,8 @@ Both create the virtual environment `.venv` from `pyproject.toml` when it is mis
 | Magic, netgen | extraction and LVS inside signoff | on PATH |
 | signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification | `signoff` on PATH |
 
+To open a schematic in the xschem GUI, start it with the kit's `xschemrc`, `PDK=ihp-sg13g2` and `XSCHEM_USER_LIBRARY_PATH=design/lna`, so that our own symbols (`tline.sym`) are found.
+
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which is not a sign-off.
 
 Python packages are pinned in `pyproject.toml`. SciPy is pinned at 1.17.1 because the newer releases on PyPI need Python 3.12 and the machine's `python3` is 3.11. No other package named in the plan had to be replaced.

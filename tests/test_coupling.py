@@ -1,9 +1,9 @@
-import math
-
+import klayout.db as db
 import pytest
 
 from erinf import coupling
 from erinf.errors import ErinfError
+from erinf.layout import primitives
 
 
 def test_mutual_share_against_hand_value():
@@ -22,32 +22,50 @@ def test_share_falls_with_pitch():
     assert coupling.mutual_share(30e-6) > coupling.mutual_share(60e-6)
 
 
-def test_meander_limbs_just_inside_the_pitch_fail():
+def test_zero_pitch_fails():
+    with pytest.raises(ErinfError):
+        coupling.mutual_share(0)
+
+
+def draw(path, lines):
+    layout = db.Layout()
+    layout.dbu = primitives.DBU
+    top = layout.create_cell("lines")
+    for name, points, width in lines:
+        primitives.line(top, name, [db.DPoint(*point) for point in points], width)
+    layout.write(str(path))
+    return path
+
+
+def meander(pitch):
+    return [("TLC", [(0, 0), (0, 100), (-pitch, 100), (-pitch, 0), (-2 * pitch, 0), (-2 * pitch, 100)], 10)]
+
+
+def test_meander_limbs_just_inside_the_pitch_fail(tmp_path):
     least = coupling.least_pitch_m() * 1e6
-    near = {"TLC": [(0, 0), (0, 100), (least - 0.01, 100), (least - 0.01, 0)]}
-    far = {"TLC": [(0, 0), (0, 100), (least + 0.01, 100), (least + 0.01, 0)]}
-    assert len(coupling.pitch_faults(near)) == 1
-    assert coupling.pitch_faults(far) == []
+    near = coupling.gds_pitch_faults(draw(tmp_path / "near.gds", meander(least - 0.01)))
+    far = coupling.gds_pitch_faults(draw(tmp_path / "far.gds", meander(least + 0.01)))
+    assert [fault[:2] for fault in near] == [("TLC", "TLC")]
+    assert far == []
 
 
 @pytest.mark.parametrize("order", [("TLA", "TLB"), ("TLB", "TLA")])
-def test_two_lines_close_fail_in_either_order(order):
-    lines = {order[0]: [(0, 0), (200, 0)], order[1]: [(50, 30), (150, 30)]}
-    assert [fault[2] for fault in coupling.pitch_faults(lines)] == [30.0]
+def test_two_lines_close_fail_in_either_order(order, tmp_path):
+    lines = [(order[0], [(0, 0), (200, 0)], 10), (order[1], [(50, 30), (150, 30)], 10)]
+    faults = coupling.gds_pitch_faults(draw(tmp_path / "two.gds", lines))
+    assert faults == [("TLA", "TLB", 20.0)]
 
 
-def test_runs_that_do_not_overlap_are_no_pair():
-    lines = {"TLA": [(0, 0), (100, 0)], "TLB": [(150, 10), (250, 10)]}
-    assert coupling.pitch_faults(lines) == []
+def test_a_bend_and_lines_in_a_row_are_no_pair(tmp_path):
+    lines = [("TLA", [(0, 0), (0, 150), (150, 150)], 10), ("TLB", [(0, -108), (0, -8)], 10)]
+    assert coupling.gds_pitch_faults(draw(tmp_path / "bend.gds", lines)) == []
 
 
-def test_crossing_runs_are_no_pair():
-    lines = {"TLA": [(0, 0), (100, 0)], "TLB": [(50, -50), (50, 50)]}
-    assert coupling.pitch_faults(lines) == []
+def test_runs_that_do_not_overlap_are_no_pair(tmp_path):
+    lines = [("TLA", [(0, 0), (100, 0)], 10), ("TLB", [(150, 20), (250, 20)], 10)]
+    assert coupling.gds_pitch_faults(draw(tmp_path / "apart.gds", lines)) == []
 
 
-def test_garbled_centreline_fails():
-    with pytest.raises(ErinfError):
-        coupling.pitch_faults({"TLA": [(0, 0)]})
-    with pytest.raises(ErinfError):
-        coupling.mutual_share(0)
+def test_a_missing_gds_fails(tmp_path):
+    with pytest.raises(ErinfError, match="does not exist"):
+        coupling.gds_pitch_faults(tmp_path / "absent.gds")

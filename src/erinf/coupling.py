@@ -27,47 +27,36 @@ def least_pitch_m(max_share=MAX_SHARE, height_m=HEIGHT_M, l_per_m=L_PER_M):
     return 2 * height_m / math.sqrt(math.exp(max_share * l_per_m / MU0_OVER_4PI) - 1)
 
 
-def _segments(name, points):
-    if len(points) < 2:
-        raise ErinfError(f"line {name} has fewer than two centreline points")
-    return [(name, index, points[index], points[index + 1]) for index in range(len(points) - 1)]
+def gds_pitch_faults(gds, least_um=None):
+    """Facing edges of labelled TopMetal2 lines in a GDS, closer than the least pitch allows.
 
-
-def _parallel_run(first, second):
-    """Centre distance and overlap length of two segments, or None if they are not parallel."""
-    (ax, ay), (bx, by) = first
-    (cx, cy), (dx, dy) = second
-    ux, uy = bx - ax, by - ay
-    length = math.hypot(ux, uy)
-    if length == 0 or math.hypot(dx - cx, dy - cy) == 0:
-        return None
-    ux, uy = ux / length, uy / length
-    vx, vy = dx - cx, dy - cy
-    if abs(ux * vy - uy * vx) > 1e-9 * math.hypot(vx, vy):
-        return None
-    distance = abs((cx - ax) * uy - (cy - ay) * ux)
-    along = sorted(((cx - ax) * ux + (cy - ay) * uy, (dx - ax) * ux + (dy - ay) * uy))
-    overlap = min(length, along[1]) - max(0.0, along[0])
-    return distance, overlap
-
-
-def pitch_faults(lines, least_um=None):
-    """Pairs of parallel runs closer than the least pitch, from centrelines in um.
-
-    lines maps a line's name to its centreline points. Runs that do not overlap
-    along their length, and neighbouring segments of one line, are not pairs.
+    Within one line (the limbs of a meander) and between two lines, two parallel
+    edges that face each other across a gap of less than the least pitch less the
+    lines' mean width are a fault. Edges at right angles, as at a bend, are not
+    compared, and neither are pairs that overlap by no more than a line's width,
+    such as the facing ends of two lines in a row.
     """
+    import klayout.db as db
+
+    from .layout import readback
+
     least_um = least_um if least_um is not None else least_pitch_m() * 1e6
-    segments = [segment for name, points in sorted(lines.items()) for segment in _segments(name, points)]
+    lines = {line.name: line for line in readback.read(gds)}
+    shapes = readback.polygons(gds)
+    dbu = 0.001
+    regions = {name: db.Region(polygon.to_itype(dbu)) for name, polygon in shapes.items()}
+
+    overlap = round(max(line.width for line in lines.values()) / dbu) + 1
+
     faults = []
-    for i, (name_a, index_a, *first) in enumerate(segments):
-        for name_b, index_b, *second in segments[i + 1:]:
-            if name_a == name_b and abs(index_a - index_b) < 2:
-                continue
-            run = _parallel_run(first, second)
-            if run is None:
-                continue
-            distance, overlap = run
-            if overlap > 0 and distance < least_um:
-                faults.append((f"{name_a}[{index_a}]", f"{name_b}[{index_b}]", round(distance, 3)))
-    return faults
+    names = sorted(regions)
+    for index, name in enumerate(names):
+        gap = least_um - lines[name].width
+        pairs = regions[name].notch_check(round(gap / dbu), False, db.Metrics.Projection, None, overlap)
+        faults += [(name, name, round(pair.distance() * dbu, 3)) for pair in pairs.each()]
+        for other in names[index + 1:]:
+            gap = least_um - (lines[name].width + lines[other].width) / 2
+            pairs = regions[name].separation_check(regions[other], round(gap / dbu), False,
+                                                   db.Metrics.Projection, None, overlap)
+            faults += [(name, other, round(pair.distance() * dbu, 3)) for pair in pairs.each()]
+    return sorted(set(faults))

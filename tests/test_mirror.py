@@ -38,7 +38,8 @@ def test_mirror_without_reference_base_resistor_drifts(tmp_path):
     need("patch")
     copy = tmp_path / "copy"
     (copy / "design" / "lna").mkdir(parents=True)
-    shutil.copy(ROOT / "design" / "lna" / "lna_stage.toml", copy / "design" / "lna")
+    for name in ("lna_stage.toml", "lna_stage.sch"):
+        shutil.copy(ROOT / "design" / "lna" / name, copy / "design" / "lna")
     subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], check=True, capture_output=True)
     point = design.load(copy / "design" / "lna" / "lna_stage.toml")
     assert "RBR" not in [device.name for device in point.devices]

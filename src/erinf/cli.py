@@ -13,11 +13,10 @@ BUILD = Path("build")
 
 def _layout(args):
     from . import design
+    from .layout import run
 
     kit.check_hbt(args.hbt)
     point = design.load(args.design or DESIGN_DIR / f"{args.cell}.toml")
-    from .layout import run
-
     out = Path(args.out or BUILD / "gds" / f"{point.cell}.gds")
     run(point, out)
     print(f"wrote {out}")

@@ -66,12 +66,12 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - Lines are rebuilt as isolated microstrips, so the mutual inductance of meander limbs and neighbouring lines is never simulated. Two limbs at 20 um pitch lose about 21% of L.
      - medium
      - Parallel limbs and neighbouring lines keep a centre pitch of at least 64 um, where the mutual inductance is 3% of L' (line about 11 um above Metal1).
-     - The layout's pitch check, see the layout notes. The line model's own check of coupling comes with ``erinf:tline``.
+     - ``erinf layout`` refuses a cell whose parallel runs are closer (``erinf.coupling.gds_pitch_faults``, with its own tests in ``tests/test_coupling.py``), and the meander primitive refuses a smaller pitch. The height and L' it uses are stated estimates until the line model (``erinf:tline``) gives them from the kit's stack.
    * - R3
      - A VBE-tracking stack can't hold Q1's VCE at 0.55 V at 1.35 V, because VB2 would need 1.39 V. VCE1 falls to 0.41 V, and no row looks at VCE at 1.35 V.
      - medium
-     - The cascode base is fed from VCC through RCB, so only Q2's base current drops across it, and VCE1 rises at 1.5 V instead. Simulated on the schematic, VCE1 is 0.509 V at the fast corner, 0 C and 1.35 V.
-     - Rows ``stage_vce_min`` and ``stage_vce_max`` at 1.35 V and 1.5 V at every corner (``doc/lna_stage.md`` has the run).
+     - The cascode base is fed from VCC through RCB, so only Q2's base current drops across it, and VCE1 rises at 1.5 V instead. In ``signoff sim signoff/lna.toml stage_dc --schematic``, VCE1 is 0.509 V at the fast corner, 0 C and 1.35 V, the least of all corners and supplies.
+     - Rows ``stage_vce_min`` and ``stage_vce_max`` at 1.35 V and 1.5 V at every corner. The operating points are tabled in the notes on lna_stage (section Simulated operating point).
    * - R4
      - A strap under a meandered line that joins two of its limbs bypasses part of the line, yet LVS, the line-end check and the capacitance comparison all pass.
      - medium

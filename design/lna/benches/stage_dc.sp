@@ -13,6 +13,7 @@ let ic1 = @q.xdut.xq1.qnpn13g2[ic]
 let ic2 = @q.xdut.xq2.qnpn13g2[ic]
 let iref = @q.xdut.xqr.qnpn13g2[ic]
 let itotal = -i(vsup)
+let vbe1 = v(xdut.b1)
 let vce1 = v(xdut.c1)
 let vce2 = v(vcc) - v(xdut.c1)
 
@@ -30,6 +31,7 @@ echo "iref_ma = $&iref_ma"
 echo "itotal_ma = $&itotal_ma"
 echo "power_mw = $&power_mw"
 echo "mirror_ratio = $&mirror_ratio"
+echo "vbe1 = $&vbe1"
 echo "vce1 = $&vce1"
 echo "vce2 = $&vce2"
 echo "vce_min = $&vce_min"

@@ -23,7 +23,7 @@ VCC ──RREF── M ──RB── B1 ──┤Q1      Q2's collector ── 
 
 ## Hand calculation
 
-All device values here come from the plan's first sweep of npn13G2 and from the kit's model files (rppd of 260 ohm per square, cmim of 1.5 fF/um2 and 40 aF/um of edge). Simulated checks of the result are in the next section.
+Device values come from the plan's first sweep of npn13G2 and from the kit's model files (rppd of 260 ohm per square, cmim of 1.5 fF/um2 and 40 aF/um of edge). The one simulated input is Q1's VBE, printed as vbe1 by the DC bench of the next section: 0.829 V at 3 mA and 27 C, and 0.839 V at the fast corner, 0 C and 1.35 V.
 
 **Q1.** The plan's sweep gives Re(Zopt) of 57 ohm for Nx = 8 at 0.35 mA per emitter, and Re(Zopt) scales close to 1/Nx at a fixed density. Nx = 9 puts it at about 51 ohm, next to the 50 ohm source, and 0.33 mA per emitter gives IC1 = 3.0 mA, close to the NFmin minimum of the sweep (1.56 dB at 0.35 mA per emitter).
 
@@ -42,11 +42,11 @@ so VBE(QR) = VBE(Q1) and the ratio holds whatever beta is (280 at the slow corne
 
 VBE falls by about 0.9 mV/K, so IREF rises with temperature, by about 12% from 27 C to 100 C. At 1.35 V, IREF falls to (1.35 - 0.837) / 1.96 kohm = 0.26 mA, 22% below nominal.
 
-**Cascode base.** The plan held VB2 with a VBE-tracking stack so that Q1 keeps VCE near 0.55 V at every supply. That can't work at 1.35 V, because VCE1 = VB2 - VBE2 and VB2 can't exceed VCC: with VBE2 of 0.85 V at 0 C, VCE1 of 0.55 V needs VB2 of 1.40 V. We therefore hold VB2 just below VCC, through RCB = 1.16 kohm (rppd 0.5 x 2 um) from VCC, and let VCE1 rise at 1.5 V. The drop is only Q2's base current, at most 3 mA / 280 x 1.16 kohm = 12 mV at the slow corner, so
+**Cascode base.** The plan held VB2 with a VBE-tracking stack so that Q1 keeps VCE near 0.55 V at every supply. That can't work at 1.35 V, because VCE1 = VB2 - VBE2 and VB2 can't exceed VCC: with VBE2 of 0.839 V at 0 C, VCE1 of 0.55 V needs VB2 of 1.39 V. We therefore hold VB2 just below VCC, through RCB = 1.16 kohm (rppd 0.5 x 2 um) from VCC, and let VCE1 rise at 1.5 V. The drop is only Q2's base current, at most 3 mA / 280 x 1.16 kohm = 12 mV at the slow corner, so
 
   VCE1 = VCC - IB2 RCB - VBE2 = 1.5 - 0.004 - 0.829 = 0.667 V at 27 C,
 
-and 1.35 - 0.002 - 0.846 = 0.50 V at 1.35 V and 0 C, which keeps it above the project's 0.45 V. VCE2 = VCC - VCE1, about 0.83 V, is well inside the model's 1.6 V. CB = 1.36 pF (cmim 30 x 30 um) decouples VB2, and RD = 10 ohm (rppd 20 x 0.5 um) in series with it damps the base loop.
+and 1.35 - 0.002 - 0.839 = 0.509 V at 1.35 V and 0 C, which keeps it above the project's 0.45 V. VCE2 = VCC - VCE1, about 0.83 V, is well inside the model's 1.6 V. CB = 1.36 pF (cmim 30 x 30 um) decouples VB2, and RD = 10 ohm (rppd 20 x 0.5 um) in series with it damps the base loop.
 
 **Lines.** The degeneration starts from L_E = Zs / (2 pi fT) = 50 / (2 pi x 215 GHz) = 37 pH. A 10 um TopMetal2 line over the Metal1 ground has about 370 nH/m, so TLE is 100 um long. The collector feed TLC is a shunt line to VCC, which is RF ground through CDEC. At 300 um and an effective permittivity near 3.8, it is about 0.75 rad long at 60 GHz and gives a shunt reactance of about +j56 ohm with a Z0 near 60 ohm. The output network of the LNA will set its final length. Parallel limbs of a meander, and neighbouring lines, are drawn at least 64 um apart between centres: with the line about 11 um above Metal1, the mutual inductance of two limbs is 100 nH/m x ln(1 + (22 um / s)^2), or 3% of L' at that pitch.
 
@@ -67,8 +67,9 @@ and 1.35 - 0.002 - 0.846 = 0.50 V at 1.35 V and 0 C, which keeps it above the pr
 | typ, 27 C | 1.35 V | 2.36 mA | 0.265 mA | 8.89 | 0.525 V | 0.824 V | 3.55 mW |
 | fast, 0 C | 1.35 V | 2.53 mA | 0.287 mA | 8.83 | 0.509 V | 0.840 V | 3.80 mW |
 | slow, 100 C | 1.35 V | 2.30 mA | 0.256 mA | 9.00 | 0.575 V | 0.774 V | 3.46 mW |
+| fast, 100 C | 1.35 V | 2.95 mA | 0.329 mA | 8.98 | 0.593 V | 0.755 V | 4.43 mW |
 
-The mirror ratio stays within 2% of 9 at every point. The hand calculation's VCE1 of 0.667 V and 0.50 V agree with the simulated 0.665 V and 0.509 V. The project's own rows in `signoff/lna.toml` hold the ratio within 5% of 9 and every VCE of Q1 and Q2 between 0.45 V and 1.2 V at each corner and at both supplies.
+The mirror ratio stays within 2% of 9 at every point. The hand calculation's VCE1 of 0.667 V agrees with the simulated 0.665 V at the typical corner. The project's own rows in `signoff/lna.toml` hold the ratio within 5% of 9 and every VCE of Q1 and Q2 between 0.45 V and 1.2 V at each corner and at both supplies.
 
 The fast corner at 100 C is the worst for power (1.22 times the typical here), and it is kept as the corner `fast_hot` of the project's configuration.
 

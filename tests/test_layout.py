@@ -4,10 +4,10 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from erinf import design
+from erinf import coupling, design
 from erinf.errors import ErinfError
+from erinf.layout import check_pitches, readback, run
 from erinf.layout import primitives as draw
-from erinf.layout import readback, run
 
 from conftest import ROOT, need
 
@@ -32,10 +32,9 @@ def straight(case):
     return [db.DPoint(0, 0), db.DPoint(case["length"], 0)]
 
 
-def meander(case):
-    pitch = case["width"] + 2 * case["margin"] + draw.SLIT_UM
-    return draw.meander_points(db.DPoint(0, 0), db.DVector(0, 1), case["length"], case["width"], pitch,
-                               case["runs"], case["lead"])
+def meander(case, pitch=None):
+    return draw.meander_points(db.DPoint(0, 0), db.DVector(0, 1), case["length"], case["width"],
+                               pitch or case["pitch"], case["runs"], case["lead"])
 
 
 def centreline(name):
@@ -65,6 +64,34 @@ def test_straight_line_reads_back_its_width_and_length(tmp_path):
 def test_meander_centreline_is_the_asked_length(name):
     case = CASES[name]
     assert draw.centreline_length(meander(case)) == pytest.approx(case["length"], abs=0.01)
+
+
+def test_meander_pitch_just_below_the_least_is_refused():
+    least = coupling.least_pitch_m() * 1e6
+    pitch = round(least - 0.01, 2)
+    with pytest.raises(ErinfError, match=rf"pitch of {pitch:g} um is below the least pitch of {least:.3f} um"):
+        meander(CASES["meander"], pitch)
+
+
+def test_meander_pitch_just_above_the_least_is_drawn_clear_of_faults(tmp_path):
+    case = CASES["meander"]
+    pitch = draw.snap(coupling.least_pitch_m() * 1e6 + 0.01)
+    points = meander(case, pitch)
+    assert draw.centreline_length(points) == pytest.approx(case["length"], abs=0.01)
+    assert coupling.gds_pitch_faults(write(tmp_path, [("TLM", points, case["width"])])) == []
+
+
+def test_close_runs_fail_the_pitch_check(tmp_path):
+    close = [("TLA", [db.DPoint(0, 0), db.DPoint(100, 0)], 10.0), ("TLB", [db.DPoint(0, 40), db.DPoint(100, 40)], 10.0)]
+    with pytest.raises(ErinfError, match="closer than the least pitch.*TLA and TLB with edges 30 um apart"):
+        check_pitches(write(tmp_path, close))
+
+
+def test_runs_a_least_pitch_apart_pass_the_pitch_check(tmp_path):
+    pitch = draw.snap(coupling.least_pitch_m() * 1e6 + 0.01)
+    apart = [("TLA", [db.DPoint(0, 0), db.DPoint(100, 0)], 10.0),
+             ("TLB", [db.DPoint(0, pitch), db.DPoint(100, pitch)], 10.0)]
+    check_pitches(write(tmp_path, apart))
 
 
 @pytest.mark.parametrize("name", MEANDERS)
@@ -161,6 +188,36 @@ def test_stage_draws_each_line_of_its_design_point_and_labels_its_ports(stage):
     assert ports == set(POINT.ports)
 
 
+def test_stage_lines_keep_the_least_pitch(stage):
+    assert coupling.gds_pitch_faults(stage) == []
+
+
+def ports(gds):
+    """Each port's text and pin box on a metal of gds's top cell: name to (metal, box)."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = {}
+    for metal in draw.METALS:
+        index = layout.find_layer(draw.LAYERS[metal][0], draw.PIN)
+        if index is None:
+            continue
+        shapes = list(top.shapes(index).each())
+        boxes = [shape.dbbox() for shape in shapes if shape.is_box()]
+        for text in (shape.dtext for shape in shapes if shape.is_text()):
+            [pin] = [pin for pin in boxes if pin.contains(text.trans.disp.to_p())]
+            found[text.string] = (metal, pin)
+    return found, top.dbbox()
+
+
+def test_stage_ports_in_and_out_are_tabs_on_metal5_or_higher(stage):
+    found, edges = ports(stage)
+    upper = draw.METALS[draw.METALS.index("Metal5"):]
+    assert found["IN"][0] in upper and edges.contains(found["IN"][1].center())
+    assert found["OUT"][0] in upper and found["OUT"][1].right == pytest.approx(edges.right, abs=0.001)
+    assert (found["VCC"][0], found["GND"][0]) == ("Metal2", "Metal1")
+
+
 def test_stage_ground_has_no_metal1_span_over_30_um(stage):
     layout = db.Layout()
     layout.read(str(stage))
@@ -176,6 +233,14 @@ def test_klayout_failure_is_one_line_error(tmp_path, monkeypatch):
         run(POINT, tmp_path / "out.gds")
     assert "\n" not in str(caught.value)
     assert not (tmp_path / "out.gds").exists()
+
+
+def test_devices_that_outgrow_their_places_are_an_error(tmp_path):
+    need("klayout")
+    devices = [dataclasses.replace(device, size={**device.size, "w": 30.0}) if device.name == "RD" else device
+               for device in POINT.devices]
+    with pytest.raises(ErinfError, match="RD at .* overlaps RCB"):
+        run(dataclasses.replace(POINT, devices=devices), tmp_path / "out.gds")
 
 
 def test_cell_without_generator_is_an_error(tmp_path):

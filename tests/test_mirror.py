@@ -37,9 +37,10 @@ def test_mirror_without_reference_base_resistor_drifts(tmp_path):
     need("ngspice")
     need("patch")
     copy = tmp_path / "copy"
-    (copy / "design" / "lna").mkdir(parents=True)
-    for name in ("lna_stage.toml", "lna_stage.sch"):
-        shutil.copy(ROOT / "design" / "lna" / name, copy / "design" / "lna")
+    touched = [line[6:].strip() for line in PATCH.read_text().splitlines() if line.startswith("+++ b/")]
+    for name in touched:
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, copy / name)
     subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], check=True, capture_output=True)
     point = design.load(copy / "design" / "lna" / "lna_stage.toml")
     assert "RBR" not in [device.name for device in point.devices]

@@ -6,7 +6,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .. import kit
+from .. import coupling, kit
 from ..errors import ErinfError
 
 HERE = Path(__file__).resolve().parent
@@ -35,6 +35,16 @@ def run(point, out_gds):
             raise ErinfError(f"klayout took more than {MINUTES} minutes on {point.cell}") from None
     if done.returncode != 0 or not out_gds.is_file():
         raise ErinfError(f"klayout wrote no layout of {point.cell}: {_complaint(done)}")
+    check_pitches(out_gds)
+
+
+def check_pitches(gds):
+    """Fail on parallel runs of lines in gds that lie closer than coupling's least pitch."""
+    faults = coupling.gds_pitch_faults(gds)
+    if faults:
+        pairs = "; ".join(f"{a} and {b} with edges {gap:g} um apart" for a, b, gap in faults)
+        least = coupling.least_pitch_m() * 1e6
+        raise ErinfError(f"{gds} has parallel runs closer than the least pitch of {least:.1f} um: {pairs}")
 
 
 def _as_json(point):

@@ -9,6 +9,9 @@ import math
 
 import klayout.db as db
 
+from ..coupling import least_pitch_m
+from ..errors import ErinfError
+
 GRID = 0.005
 DBU = 0.001
 LAYERS = {
@@ -156,8 +159,12 @@ def meander_points(start, heading, length, width, pitch, runs, lead, turn=1):
     """Centreline of a meander: a lead along heading, then runs across it, each turn stepping pitch along heading.
 
     turn=1 sends the first run to the left of heading, -1 to the right. The runs share what the lead and the
-    steps leave of length; their run length is snapped to the grid and the remainder goes into the lead.
+    steps leave of length; their run length is snapped to the grid and the remainder goes into the lead. A pitch
+    below the least pitch of coupling.py is refused, since neighbouring runs would couple too strongly.
     """
+    least = least_pitch_m() * 1e6
+    if runs > 1 and pitch < least:
+        raise ErinfError(f"a meander pitch of {pitch:g} um is below the least pitch of {least:.3f} um")
     if runs < 1:
         raise ValueError("a meander needs at least one run")
     across = db.DVector(-heading.y, heading.x) * turn
@@ -194,9 +201,9 @@ def ground(lines, margin, strip, slit=SLIT_UM):
     """Slotted Metal1 ground under lines, a Region in dbu.
 
     Under each line lies a solid core strip of its width plus margin on each side; beside it, past a slit that
-    runs along the line, an outer strip of width strip. A meander's pitch of width + 2 margin + slit makes the
-    cores of neighbouring runs meet at one slit. The slits stop where their segment ends, so the cores join the
-    outer strips at bends and ends.
+    runs along the line, an outer strip of width strip. Between two parallel runs the outer strips merge into one
+    strip, pitch - width - 2 margin - 2 slit wide, which the caller keeps within 30 um. The slits stop where their
+    segment ends, so the cores join the outer strips at bends and ends.
     """
     core_half = max(width / 2 + margin for _, width in lines)
     if 2 * core_half > SLOT_MAX_UM or strip > SLOT_MAX_UM:

@@ -1,17 +1,21 @@
 """KLayout script that draws lna_stage, one cascode gain stage; erinf.layout.run starts it.
 
 Q1 and Q2 stand stacked at the origin. TLE runs straight down from Q1's emitter to a via stack into the Metal1
-ground; TLC meanders up and to the left from Q2's collector to the VCC node, which CDEC decouples. CIN and the
-bias parts fill the lower left, COUT sits right of Q2. Bias wiring runs in Metal2 over the ground.
+ground. TLC is a hairpin: up from Q2's collector, left by the least pitch of parallel runs, and down to the VCC
+node, which CDEC left of it decouples. CIN and the bias parts fill the lower left, COUT sits right of Q2; the
+port IN is a Metal5 tab under CIN and OUT a Metal5 tab at the right edge. Bias wiring runs in Metal2 over the ground.
 """
 
 import json
+import math
 import sys
 
 import klayout.db as db
 
 # klayout -rd sets point (a JSON design point), out (the GDS) and source (the folder that holds erinf)
 sys.path.insert(0, source)
+from erinf import coupling
+from erinf.errors import ErinfError
 from erinf.layout import primitives as draw
 
 with open(point) as file:
@@ -27,6 +31,8 @@ M1, M2, M5, TM1 = (draw.layer(layout, name) for name in ("Metal1", "Metal2", "Me
 # Metal1 of other nets, and the devices, that the ground keeps clear of
 signal_m1 = db.Region()
 device_areas = db.Region()
+# name and box of each placed device, by kind
+placed = {"device": [], "capacitor": []}
 ground_m1 = db.Region()
 
 
@@ -34,14 +40,25 @@ def um(value):
     return f"{value:g}u"
 
 
-def place(pcell, params, x, y, keepout=True):
+def place(name, pcell, params, x, y, keepout=True):
+    """Place a kit PCell; a device whose box overlaps one of its own kind's is an error.
+
+    Transistors and resistors share the layers up to Metal1 and capacitors their plates, so only boxes of the
+    same kind are compared: a resistor under a capacitor's bottom plate is legal.
+    """
     cell = layout.create_cell(pcell, "SG13_dev", params)
     if cell is None:
         raise RuntimeError(f"the kit's library has no PCell {pcell}")
     trans = db.DTrans(db.DVector(draw.snap(x), draw.snap(y)))
+    area = cell.dbbox().transformed(trans)
+    kind = placed["device" if keepout else "capacitor"]
+    for other, other_area in kind:
+        if area.overlaps(other_area):
+            raise ErinfError(f"{name} at {area} overlaps {other} at {other_area}; the sizes no longer fit the placement")
+    kind.append((name, area))
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     if keepout:
-        device_areas.insert(cell.dbbox().transformed(trans).to_itype(layout.dbu))
+        device_areas.insert(area.to_itype(layout.dbu))
 
 
 def signal(area):
@@ -51,18 +68,18 @@ def signal(area):
 
 
 def hbt(name, x, y):
-    place("npn13G2", {"Nx": devices[name]["size"]["nx"]}, x, y)
+    place(name, "npn13G2", {"Nx": devices[name]["size"]["nx"]}, x, y)
 
 
 def resistor(name, x, y):
     size = devices[name]["size"]
-    place("rppd", {"w": um(size["w"]), "l": um(size["l"]), "b": "0"}, x, y)
+    place(name, "rppd", {"w": um(size["w"]), "l": um(size["l"]), "b": "0"}, x, y)
 
 
 def capacitor(name, x, y):
     """A cmim whose MIM has its lower left corner at x, y; returns its MIM box."""
     size = devices[name]["size"]
-    place("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y, keepout=False)
+    place(name, "cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y, keepout=False)
     return draw.box(x, y, x + size["w"], y + size["l"])
 
 
@@ -119,29 +136,35 @@ tlc_width, tlc_length = devices["TLC"]["size"]["w"], devices["TLC"]["size"]["len
 signal(draw.box(-reach, 8.52, reach, 13.0))
 stack(draw.box(-tlc_width / 2 + INSET, 10.0, tlc_width / 2 - INSET, 13.0), "Metal1", "TopMetal2", skip=("TopMetal2",))
 margin, strip = 10.0, 20.0
-pitch = tlc_width + 2 * margin + draw.SLIT_UM
-tlc_points = draw.meander_points(db.DPoint(0, 9.5), db.DVector(0, 1), tlc_length, tlc_width, pitch, 3, 25.0)
+
+# TLC's limbs stand the least pitch apart, rounded up to a whole um. Up to 65.8 um the ground between them stays
+# one strip of at most 30 um. The down limb ends at foot, high enough that its ground clears the bias parts.
+pitch = math.ceil(coupling.least_pitch_m() * 1e6)
+start, foot = 9.5, 25.0
+crest = draw.snap((tlc_length - pitch + start + foot) / 2)
+foot = draw.snap(2 * crest - start + pitch - tlc_length)
+if crest - foot < tlc_width:
+    raise ErinfError(f"TLC of {tlc_length:g} um is too short for a hairpin of {pitch} um pitch")
+tlc_points = [db.DPoint(0, start), db.DPoint(0, crest), db.DPoint(-pitch, crest), db.DPoint(-pitch, foot)]
 draw.line(top, "TLC", tlc_points, tlc_width)
 
 cout = capacitor("COUT", 14.0, 4.0)
 top.shapes(TM1).insert(draw.box(tlc_width / 2 - 1.0, 10.0, cout.left + 2.0, 13.0))
-top.shapes(M5).insert(draw.box(cout.right + 0.6, 9.0, cout.right + 6.0, 13.0))
-draw.label(top, "Metal5", "OUT", cout.right + 4.0, 11.0, draw.box(cout.right + 2.0, 9.0, cout.right + 6.0, 13.0))
 
-# VCC node at TLC's end, CDEC to its left, VCC trunk in Metal2 down the left edge
+# VCC node in the end of TLC, CDEC to its left, VCC trunk in Metal2 down to the bias parts. CDEC's ground stack
+# below it lands on TLC's ground, which reaches 15 um below the foot.
 tlc_end = tlc_points[-1]
-node = draw.box(tlc_end.x + INSET, tlc_end.y - tlc_width / 2 + INSET, tlc_end.x + 3.5, tlc_end.y + tlc_width / 2 - INSET)
+node = draw.box(tlc_end.x - tlc_width / 2 + INSET, tlc_end.y + INSET, tlc_end.x + tlc_width / 2 - INSET, tlc_end.y + 3.5)
 stack(node, "Metal2", "TopMetal2", skip=("TopMetal2",))
 cdec_size = devices["CDEC"]["size"]
-cdec = capacitor("CDEC", tlc_end.x - 4.5 - cdec_size["w"], tlc_end.y - cdec_size["l"] / 2)
+cdec = capacitor("CDEC", tlc_end.x - tlc_width / 2 - 4.5 - cdec_size["w"], foot - 10.0)
 top.shapes(TM1).insert(draw.box(cdec.right - 2.0, node.bottom, node.right, node.top))
 top.shapes(M5).insert(draw.box(cdec.right - 10.0, cdec.bottom - 4.0, cdec.right + 0.6, cdec.bottom - 0.6))
 ground_stack(draw.box(cdec.right - 10.0, cdec.bottom - 4.0, cdec.right - 0.6, cdec.bottom - 0.6))
-trunk = cdec.left + 20.0
-metal2(draw.box(trunk - 0.5, tlc_end.y - 0.5, node.right, tlc_end.y + 0.5))
-metal2(draw.box(trunk - 0.5, 9.0, trunk + 0.5, tlc_end.y + 0.5))
+trunk = tlc_end.x
+metal2(draw.box(trunk - 0.5, 9.0, trunk + 0.5, node.top))
 metal2(draw.box(trunk - 0.5, 9.0, -19.2, 10.0))
-draw.label(top, "Metal2", "VCC", trunk, 40.0, draw.box(trunk - 0.5, 38.0, trunk + 0.5, 42.0))
+draw.label(top, "Metal2", "VCC", trunk, 15.0, draw.box(trunk - 0.5, 13.0, trunk + 0.5, 17.0))
 
 # Bias parts, placed by hand left of the transistors
 
@@ -163,9 +186,6 @@ signal(draw.box(-15.3, -1.34, -half - 0.9, -0.94))
 stack(draw.box(-18.3, -2.6, -15.3, 0.4), "Metal1", "TopMetal1")
 cin = capacitor("CIN", -34.5, -9.0)
 top.shapes(TM1).insert(draw.box(cin.right - 2.0, -2.6, -15.3, 0.4))
-tab = cin.center().x
-top.shapes(M5).insert(draw.box(tab - 2.5, cin.bottom - 5.5, tab + 2.5, cin.bottom - 0.6))
-draw.label(top, "Metal5", "IN", tab, cin.bottom - 4.0, draw.box(tab - 2.5, cin.bottom - 5.5, tab + 2.5, cin.bottom - 2.5))
 resistor("RB", -17.0, -6.43)
 signal(draw.box(-17.45, -8.6, -16.05, -6.56))
 via1(draw.box(-17.45, -8.6, -16.05, -7.2))
@@ -225,5 +245,15 @@ if draw.has_wide_span(plane):
     raise RuntimeError("the Metal1 ground has a span wider than 30 um")
 top.shapes(M1).insert(plane)
 draw.label(top, "Metal1", "GND", 27.0, -80.0, draw.box(25.0, -82.0, 29.0, -78.0))
+
+# Ports IN and OUT: Metal5 tabs on the capacitors' bottom plates. IN stays a short tab under CIN, because a
+# feed out to the cell's edge would add some 90 um of thin wire to the RF input; the level above reaches it from
+# TopMetal2. OUT runs out to the right edge.
+edges = top.dbbox()
+tab = cin.center().x
+top.shapes(M5).insert(draw.box(tab - 2.5, cin.bottom - 5.5, tab + 2.5, cin.bottom - 0.6))
+draw.label(top, "Metal5", "IN", tab, cin.bottom - 4.0, draw.box(tab - 2.5, cin.bottom - 5.5, tab + 2.5, cin.bottom - 2.5))
+top.shapes(M5).insert(draw.box(cout.right + 0.6, 9.0, edges.right, 13.0))
+draw.label(top, "Metal5", "OUT", edges.right - 2.0, 11.0, draw.box(edges.right - 4.0, 9.0, edges.right, 13.0))
 
 layout.write(out)

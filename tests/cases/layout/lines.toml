@@ -6,11 +6,14 @@ length = 100.0
 margin = 10.0
 strip = 20.0
 
+# Meanders a little above the least pitch of parallel runs, where the outer ground strips of neighbouring runs
+# merge into one strip of at most 30 um
 [meander]
 width = 10.0
 length = 300.0
 runs = 3
 lead = 25.0
+pitch = 65.0
 margin = 10.0
 strip = 20.0
 
@@ -18,8 +21,9 @@ strip = 20.0
 [meander_odd]
 width = 6.0
 length = 257.123
-runs = 4
+runs = 3
 lead = 20.0
+pitch = 64.5
 margin = 12.0
 strip = 15.0
 

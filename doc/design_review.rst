@@ -51,7 +51,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - A planted fault that breaks the build (Nx of 4.5, a line of zero length) is caught by a crash, not by a figure.
      - medium
      - Every patch gives a valid design, and a fault the specification's margin can't catch is caught by a stricter datasheet row or listed as a miss.
-     - The one patch so far, ``tests/faults/no_reference_base_resistor.patch``, gives a valid design that simulates. The LNA's faults are not planted yet (``lna:faults``, ``erinf:fault:*``).
+     - The one patch so far, ``tests/faults/no_reference_base_resistor.patch``, removes RBR from the schematic, the design point and the layout script alike, so the copy builds and passes LVS, and signoff's fault run catches it by the row ``stage_mirror_ratio`` (6.33 at the slow corner). The LNA's faults are not planted yet (``erinf:fault:*``).
    * - D9
      - The FOM's arguments were thought to be in doubt.
      - rejected

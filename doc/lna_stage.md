@@ -73,6 +73,16 @@ The mirror ratio stays within 2% of 9 at every point. The hand calculation's VCE
 
 The fast corner at 100 C is the worst for power (1.22 times the typical here), and it is kept as the corner `fast_hot` of the project's configuration.
 
+## Layout
+
+`erinf layout --cell lna_stage` draws the cell in KLayout from the kit's SG13_dev PCells (npn13G2, rppd, cmim) and our own primitives, and writes `build/gds/lna_stage.gds`. Q1 and Q2 are stacked at the centre, with Q1's collector joined to Q2's emitter in Metal2. TLE runs straight down from Q1's emitter to a via stack into the Metal1 ground. TLC is a hairpin with mitred bends: up from Q2's collector, across by 65 um, and down to the VCC node, where CDEC decouples it. COUT sits right of Q2 and OUT is a Metal5 tab at the right edge. CIN sits next to Q1's base and IN is a short Metal5 tab on its bottom plate, so the input carries no extra feed wire. The bias parts fill the lower left and are wired in Metal2 over the ground.
+
+The ground is a field of Metal1 strips of at most 30 um (rule Slt.c), with the slits running along each line so the return current under a line never crosses one. Substrate ties join the ground to the substrate. Each line carries its name at the start of its drawn polygon, and the read-back gives TLE as 10 x 100.000 um and TLC as 10 x 300.000 um.
+
+The two limbs of TLC are 65 um apart between centres. `erinf layout` refuses a cell in which two parallel runs of lines are closer than 64.2 um, where the mutual inductance reaches 3% of L' (see the hand calculation above), and the meander primitive refuses a smaller pitch.
+
+In `signoff run signoff/lna.toml` the cell passes drc, lvs and pex, and its area is 43,865 um2.
+
 ## What is not covered yet
 
 The stage has no RF bench yet. Its S-parameters, noise and stability come with the line model, `erinf size` and `erinf check`, and until then the stage is judged at DC only. The mismatch of the mirror (one instance of QR against one of Q1) is not simulated yet; `erinf mc` will show whether the reference must be split into several instances.

@@ -65,7 +65,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
    * - R2
      - Lines are rebuilt as isolated microstrips, so the mutual inductance of meander limbs and neighbouring lines is never simulated. Two limbs at 20 um pitch lose about 21% of L.
      - medium
-     - Parallel limbs and neighbouring lines keep a centre pitch of at least 64 um, where the mutual inductance is 3% of L' (line about 11 um above Metal1).
+     - Parallel limbs and neighbouring lines keep a centre pitch of at least 65.8 um, where the mutual inductance is 3% of L' (the middle of the line 11.27 um above Metal1, L' taken as 370 nH/m).
      - ``erinf layout`` refuses a cell whose parallel runs are closer (``erinf.coupling.gds_pitch_faults``, with its own tests in ``tests/test_coupling.py``), and the meander primitive refuses a smaller pitch. The height and L' it uses are stated estimates until the line model (``erinf:tline``) gives them from the kit's stack.
    * - R3
      - A VBE-tracking stack can't hold Q1's VCE at 0.55 V at 1.35 V, because VB2 would need 1.39 V. VCE1 falls to 0.41 V, and no row looks at VCE at 1.35 V.

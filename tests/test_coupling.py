@@ -8,12 +8,13 @@ from erinf.layout import primitives
 
 def test_mutual_share_against_hand_value():
     # two limbs 20 um apart, 11 um over ground: 100 nH/m x ln(1 + 1.21) = 79.3 nH/m of 370
-    assert coupling.mutual_share(20e-6) == pytest.approx(79.3e-9 / 370e-9, rel=2e-3)
+    assert coupling.mutual_share(20e-6, height_m=11e-6) == pytest.approx(79.3e-9 / 370e-9, rel=2e-3)
 
 
 def test_least_pitch_gives_the_stated_share():
     pitch = coupling.least_pitch_m()
-    assert 63e-6 < pitch < 65e-6
+    # 2 x 11.27 um / sqrt(exp(0.03 x 370 / 100) - 1) = 22.54 um / 0.3426 = 65.79 um
+    assert pitch == pytest.approx(65.79e-6, abs=0.01e-6)
     assert coupling.mutual_share(pitch) == pytest.approx(coupling.MAX_SHARE, rel=1e-9)
     assert coupling.mutual_share(pitch * 0.99) > coupling.MAX_SHARE
 

@@ -9,9 +9,11 @@ M' = (mu0 / 4 pi) ln(1 + (2h / s)^2) by the image method.
 import math
 
 from .errors import ErinfError
+from .kit import TOPMETAL2_HEIGHT_UM, TOPMETAL2_THICKNESS_UM
 
 MU0_OVER_4PI = 1e-7
-HEIGHT_M = 11e-6
+# the current's filament runs mid-way up the strip
+HEIGHT_M = (TOPMETAL2_HEIGHT_UM + TOPMETAL2_THICKNESS_UM / 2) * 1e-6
 L_PER_M = 370e-9
 MAX_SHARE = 0.03
 

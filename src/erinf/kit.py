@@ -11,6 +11,10 @@ NX_RANGE = (1, 10)
 EMITTER_W_UM = 0.07
 EMITTER_L_UM = 0.90
 
+# TopMetal2 over Metal1 in the kit's layer stack (libs.tech/klayout/tech/d25 and the ITF)
+TOPMETAL2_HEIGHT_UM = 9.77
+TOPMETAL2_THICKNESS_UM = 3.0
+
 
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")

@@ -10,6 +10,7 @@ import math
 import klayout.db as db
 
 from ..coupling import least_pitch_m
+from ..kit import TOPMETAL2_HEIGHT_UM
 from ..errors import ErinfError
 
 GRID = 0.005
@@ -35,8 +36,6 @@ VIAS = {
 }
 CONTACT = (0.16, 0.20, 0.07, 0.06)
 
-# Metal1 top to TopMetal2 bottom in the kit's layer stack (libs.tech/klayout/tech/d25)
-HEIGHT_UM = 9.77
 SLOT_MAX_UM = 30.0
 SLIT_UM = 2.9
 
@@ -115,7 +114,7 @@ def centreline_length(points):
 
 def mitre_legs(width):
     """Legs of the corner cut: the Douville-James optimum share of the bend's diagonal, over the Metal1 ground."""
-    share = 0.52 + 0.65 * math.exp(-1.35 * width / HEIGHT_UM)
+    share = 0.52 + 0.65 * math.exp(-1.35 * width / TOPMETAL2_HEIGHT_UM)
     return snap(2 * share * width)
 
 
@@ -202,8 +201,9 @@ def ground(lines, margin, strip, slit=SLIT_UM):
 
     Under each line lies a solid core strip of its width plus margin on each side; beside it, past a slit that
     runs along the line, an outer strip of width strip. Between two parallel runs the outer strips merge into one
-    strip, pitch - width - 2 margin - 2 slit wide, which the caller keeps within 30 um. The slits stop where their
-    segment ends, so the cores join the outer strips at bends and ends.
+    strip, pitch - width - 2 margin - 2 slit wide. Where that strip would be wider than 30 um, or where the two
+    outer strips miss each other by less than a slit, one more slit runs along the middle between the runs. The slits stop where their segment ends, so the cores join the outer strips at
+    bends and ends.
     """
     core_half = max(width / 2 + margin for _, width in lines)
     if 2 * core_half > SLOT_MAX_UM or strip > SLOT_MAX_UM:
@@ -218,7 +218,37 @@ def ground(lines, margin, strip, slit=SLIT_UM):
             field.insert(_segment_box(a, b, half + slit + strip, half).to_itype(DBU))
             for side in _side_boxes(a, b, half, half + slit):
                 slits.insert(side.to_itype(DBU))
+    segments = [(a, b, width / 2 + margin) for points, width in lines for a, b in zip(points, points[1:])]
+    for index, (a, b, half) in enumerate(segments):
+        for c, d, other in segments[index + 1:]:
+            middle = _middle_slit(a, b, half, c, d, other, slit, strip)
+            if middle is not None:
+                slits.insert(middle.to_itype(DBU))
     return (field - (slits - core)).merged()
+
+
+def _middle_slit(a, b, half, c, d, other, slit, strip):
+    """The slit along the middle between two parallel runs, or None where their outer strips need none.
+
+    It reaches as far past the runs' overlap as their fields do, so no sliver is left at an open end.
+    """
+    vertical = a.x == b.x
+    if vertical != (c.x == d.x):
+        return None
+    across = (a.x, c.x) if vertical else (a.y, c.y)
+    along = sorted((a.y, b.y)) if vertical else sorted((a.x, b.x))
+    other_along = sorted((c.y, d.y)) if vertical else sorted((c.x, d.x))
+    start, end = max(along[0], other_along[0]), min(along[1], other_along[1])
+    distance = abs(across[1] - across[0])
+    merged = distance - half - other - 2 * slit
+    gap = merged - 2 * strip
+    if end <= start or gap >= slit or (merged <= SLOT_MAX_UM and gap <= 0):
+        return None
+    start, end = start - min(half, other), end + min(half, other)
+    centre = (across[0] + across[1]) / 2 + (half - other) / 2 * (1 if across[1] > across[0] else -1)
+    if vertical:
+        return box(centre - slit / 2, start, centre + slit / 2, end)
+    return box(start, centre - slit / 2, end, centre + slit / 2)
 
 
 def has_wide_span(region, limit=SLOT_MAX_UM):

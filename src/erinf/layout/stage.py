@@ -166,7 +166,7 @@ metal2(draw.box(trunk - 0.5, 9.0, trunk + 0.5, node.top))
 metal2(draw.box(trunk - 0.5, 9.0, -19.2, 10.0))
 draw.label(top, "Metal2", "VCC", trunk, 15.0, draw.box(trunk - 0.5, 13.0, trunk + 0.5, 17.0))
 
-# Bias parts, placed by hand left of the transistors
+# Bias parts at fixed places left of the transistors
 
 # VB2: Q2's base left to RCB (up to VCC) and RD (down to VB2D and CB)
 signal(draw.box(-44.0, 6.16, -half - 0.9, 6.56))

@@ -13,7 +13,7 @@ width = 10.0
 length = 300.0
 runs = 3
 lead = 25.0
-pitch = 65.0
+pitch = 66.0
 margin = 10.0
 strip = 20.0
 
@@ -23,7 +23,7 @@ width = 6.0
 length = 257.123
 runs = 3
 lead = 20.0
-pitch = 64.5
+pitch = 66.5
 margin = 12.0
 strip = 15.0
 

@@ -48,7 +48,7 @@ VBE falls by about 0.9 mV/K, so IREF rises with temperature, by about 12% from 2
 
 and 1.35 - 0.002 - 0.839 = 0.509 V at 1.35 V and 0 C, which keeps it above the project's 0.45 V. VCE2 = VCC - VCE1, about 0.83 V, is well inside the model's 1.6 V. CB = 1.36 pF (cmim 30 x 30 um) decouples VB2, and RD = 10 ohm (rppd 20 x 0.5 um) in series with it damps the base loop.
 
-**Lines.** The degeneration starts from L_E = Zs / (2 pi fT) = 50 / (2 pi x 215 GHz) = 37 pH. A 10 um TopMetal2 line over the Metal1 ground has about 370 nH/m, so TLE is 100 um long. The collector feed TLC is a shunt line to VCC, which is RF ground through CDEC. At 300 um and an effective permittivity near 3.8, it is about 0.75 rad long at 60 GHz and gives a shunt reactance of about +j56 ohm with a Z0 near 60 ohm. The output network of the LNA will set its final length. Parallel limbs of a meander, and neighbouring lines, are drawn at least 64 um apart between centres: with the line about 11 um above Metal1, the mutual inductance of two limbs is 100 nH/m x ln(1 + (22 um / s)^2), or 3% of L' at that pitch.
+**Lines.** The degeneration starts from L_E = Zs / (2 pi fT) = 50 / (2 pi x 215 GHz) = 37 pH. A 10 um TopMetal2 line over the Metal1 ground has about 370 nH/m, so TLE is 100 um long. The collector feed TLC is a shunt line to VCC, which is RF ground through CDEC. At 300 um and an effective permittivity near 3.8, it is about 0.75 rad long at 60 GHz and gives a shunt reactance of about +j56 ohm with a Z0 near 60 ohm. The output network of the LNA will set its final length. Parallel limbs of a meander, and neighbouring lines, are drawn at least 65.8 um apart between centres. The middle of a TopMetal2 strip lies 9.77 + 1.5 = 11.27 um above Metal1, so two limbs a pitch s apart have a mutual inductance of 100 nH/m x ln(1 + (22.54 um / s)^2) by the image method, which is 3% of L' at 65.8 um.
 
 **Blocking and decoupling.** CIN and COUT are 0.30 pF (cmim 14 x 14 um), 9 ohm at 60 GHz. Each has its bottom plate on the 50 ohm side, where the plate's capacitance to substrate does least harm. CDEC is 2.4 pF (cmim 40 x 40 um).
 
@@ -75,13 +75,13 @@ The fast corner at 100 C is the worst for power (1.22 times the typical here), a
 
 ## Layout
 
-`erinf layout --cell lna_stage` draws the cell in KLayout from the kit's SG13_dev PCells (npn13G2, rppd, cmim) and our own primitives, and writes `build/gds/lna_stage.gds`. Q1 and Q2 are stacked at the centre, with Q1's collector joined to Q2's emitter in Metal2. TLE runs straight down from Q1's emitter to a via stack into the Metal1 ground. TLC is a hairpin with mitred bends: up from Q2's collector, across by 65 um, and down to the VCC node, where CDEC decouples it. COUT sits right of Q2 and OUT is a Metal5 tab at the right edge. CIN sits next to Q1's base and IN is a short Metal5 tab on its bottom plate, so the input carries no extra feed wire. The bias parts fill the lower left and are wired in Metal2 over the ground.
+`erinf layout --cell lna_stage` draws the cell in KLayout from the kit's SG13_dev PCells (npn13G2, rppd, cmim) and our own primitives, and writes `build/gds/lna_stage.gds`. Q1 and Q2 are stacked at the centre, with Q1's collector joined to Q2's emitter in Metal2. TLE runs straight down from Q1's emitter to a via stack into the Metal1 ground. TLC is a hairpin with mitred bends: up from Q2's collector, across by 66 um, and down to the VCC node, where CDEC decouples it. COUT sits right of Q2 and OUT is a Metal5 tab at the right edge. CIN sits next to Q1's base and IN is a short Metal5 tab on its bottom plate, so the input carries no extra feed wire. The bias parts fill the lower left and are wired in Metal2 over the ground.
 
 The ground is a field of Metal1 strips of at most 30 um (rule Slt.c), with the slits running along each line so the return current under a line never crosses one. Substrate ties join the ground to the substrate. Each line carries its name at the start of its drawn polygon, and the read-back gives TLE as 10 x 100.000 um and TLC as 10 x 300.000 um.
 
-The two limbs of TLC are 65 um apart between centres. `erinf layout` refuses a cell in which two parallel runs of lines are closer than 64.2 um, where the mutual inductance reaches 3% of L' (see the hand calculation above), and the meander primitive refuses a smaller pitch.
+The two limbs of TLC are 66 um apart between centres, so the ground strip between them gets a slit along its middle to stay within 30 um. `erinf layout` refuses a cell in which two parallel runs of lines are closer than 65.8 um, where the mutual inductance reaches 3% of L' (see the hand calculation above), and the meander primitive refuses a smaller pitch.
 
-In `signoff run signoff/lna.toml` the cell passes drc, lvs and pex, and its area is 43,865 um2.
+In `signoff run signoff/lna.toml` the cell passes drc, lvs and pex, and its area is 44,075 um2.
 
 ## What is not covered yet
 

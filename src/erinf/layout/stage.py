@@ -137,8 +137,9 @@ signal(draw.box(-reach, 8.52, reach, 13.0))
 stack(draw.box(-tlc_width / 2 + INSET, 10.0, tlc_width / 2 - INSET, 13.0), "Metal1", "TopMetal2", skip=("TopMetal2",))
 margin, strip = 10.0, 20.0
 
-# TLC's limbs stand the least pitch apart, rounded up to a whole um. Up to 65.8 um the ground between them stays
-# one strip of at most 30 um. The down limb ends at foot, high enough that its ground clears the bias parts.
+# TLC's limbs stand the least pitch apart, rounded up to a whole um, which leaves the ground between them a
+# little over 30 um wide, so draw.ground slits it along the middle. The down limb ends at foot, high enough that
+# its ground clears the bias parts.
 pitch = math.ceil(coupling.least_pitch_m() * 1e6)
 start, foot = 9.5, 25.0
 crest = draw.snap((tlc_length - pitch + start + foot) / 2)

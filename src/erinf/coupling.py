@@ -41,12 +41,11 @@ def gds_pitch_faults(gds, least_um=None):
     import klayout.db as db
 
     from .layout import readback
+    from .layout.primitives import DBU as dbu
 
     least_um = least_um if least_um is not None else least_pitch_m() * 1e6
     lines = {line.name: line for line in readback.read(gds)}
-    shapes = readback.polygons(gds)
-    dbu = 0.001
-    regions = {name: db.Region(polygon.to_itype(dbu)) for name, polygon in shapes.items()}
+    regions = {name: db.Region(line.polygon.to_itype(dbu)) for name, line in lines.items()}
 
     overlap = round(max(line.width for line in lines.values()) / dbu) + 1
 

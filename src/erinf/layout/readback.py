@@ -5,7 +5,7 @@ edge. Its width is that edge's length. A mitred bend cuts a right triangle off t
 quarter of the square of its diagonal edge, so the centreline length is (area + cut area) / width.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -19,18 +19,13 @@ class Line:
     name: str
     width: float
     length: float
+    polygon: db.DPolygon = field(default=None, compare=False, repr=False)
 
 
 def read(gds, names=None) -> list:
     """Every labelled line of gds's top cell, or those of names in that order."""
     found = _line_polygons(gds, names)
     return [_measure(gds, name, polygon, start, dbu) for name, (polygon, start, dbu) in found.items()]
-
-
-def polygons(gds, names=None) -> dict:
-    """The drawn polygon of each labelled line, in um."""
-    found = _line_polygons(gds, names)
-    return {name: polygon.to_dtype(dbu) for name, (polygon, _, dbu) in found.items()}
 
 
 def _line_polygons(gds, names):
@@ -87,7 +82,7 @@ def _measure(gds, name, polygon, start, dbu):
     width = start.length() * dbu
     cuts = sum(edge.sq_length() for edge in polygon.each_edge() if edge.dx() and edge.dy()) / 4
     length = (polygon.area() + cuts) * dbu * dbu / width
-    return Line(name, round(width, 4), round(length, 4))
+    return Line(name, round(width, 4), round(length, 4), polygon.to_dtype(dbu))
 
 
 def _on(edge, point):

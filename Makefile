@@ -5,7 +5,7 @@ ERINF := $(VENV)/bin/erinf
 CELLS := lna_stage
 CONFIG := signoff/lna.toml
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout device signoff test clean
 
 all: netlist layout
 
@@ -20,6 +20,10 @@ netlist: $(VENV)/installed
 
 layout: $(VENV)/installed
 	$(foreach cell,$(CELLS),$(ERINF) layout --cell $(cell) &&) true
+
+device: $(VENV)/installed
+	$(ERINF) device --hbt npn13G2 --f 60e9 --jc-sweep
+	$(ERINF) device --bias-drift
 
 signoff: netlist layout
 	signoff run $(CONFIG)

@@ -11,6 +11,37 @@ DESIGN_DIR = Path("design/lna")
 BUILD = Path("build")
 
 
+def _device(args):
+    from . import device
+
+    if args.bias_drift:
+        from . import drift
+
+        folder = drift.run(drift.Study(design=Path(args.design), corner=args.corner,
+                                       out=Path(args.out) / "bias_drift", workers=args.workers,
+                                       command=device.command_line()))
+        print(f"wrote {folder}")
+        return
+    sweep = device.Sweep(hbt=args.hbt, nx=tuple(args.nx), vce=tuple(args.vce), corner=args.corner,
+                         temp=args.temp, f=args.f, jc=args.jc, vbe=args.vbe, out=Path(args.out),
+                         workers=args.workers, command=device.command_line())
+    if sweep.vbe is not None:
+        sweep.jc = None
+    folder = device.run(sweep)
+    print(f"wrote {folder}")
+
+
+def _range(text):
+    words = text.split(":")
+    try:
+        low, high, count = float(words[0]), float(words[1]), int(words[2])
+    except (IndexError, ValueError):
+        raise argparse.ArgumentTypeError(f"'{text}' is not LOW:HIGH:POINTS") from None
+    if len(words) != 3:
+        raise argparse.ArgumentTypeError(f"'{text}' is not LOW:HIGH:POINTS")
+    return (low, high, count)
+
+
 def _layout(args):
     from . import design
     from .layout import run
@@ -32,6 +63,30 @@ def _netlist(args):
 def parser():
     top = argparse.ArgumentParser(prog="erinf", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
+
+    device = commands.add_parser("device", help="characterise the HBT against current density")
+    mode = device.add_mutually_exclusive_group()
+    mode.add_argument("--jc-sweep", action="store_true",
+                      help="sweep current density for each Nx and VCE (the default)")
+    mode.add_argument("--bias-drift", action="store_true",
+                      help="collector current of the mirror-biased stage over 0 to 100 C for "
+                           "rppd, rsil and rhigh reference resistors")
+    device.add_argument("--hbt", default="npn13G2")
+    device.add_argument("--f", type=float, default=60e9, help="design frequency in Hz")
+    device.add_argument("--nx", type=int, nargs="+", default=list(range(1, 11)))
+    device.add_argument("--vce", type=float, nargs="+", default=[0.55, 0.83],
+                        help="VCE in V (default: the lower and the cascode device of lna_stage)")
+    bias = device.add_mutually_exclusive_group()
+    bias.add_argument("--jc", type=_range, default=(1.0, 40.0, 16),
+                      help="current density LOW:HIGH:POINTS in mA/um2, log-spaced (default 1:40:16)")
+    bias.add_argument("--vbe", type=_range, help="VBE LOW:HIGH:POINTS in V, evenly spaced")
+    device.add_argument("--corner", default="typ")
+    device.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    device.add_argument("--design", default=str(DESIGN_DIR / "lna_stage.toml"),
+                        help="design point whose mirror --bias-drift takes")
+    device.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
+    device.add_argument("--out", default=str(BUILD / "device"))
+    device.set_defaults(run=_device)
 
     layout = commands.add_parser("layout", help="draw a cell's GDS with KLayout")
     layout.add_argument("--cell", default="lna_stage")

@@ -1,0 +1,134 @@
+"""Summary and plots of a device sweep."""
+
+import math
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from . import kit  # noqa: E402
+from .device import PROBE_HZ, least_nfmin  # noqa: E402
+
+TARGET_OHM = 50.0
+
+
+def _groups(rows):
+    groups = {}
+    for row in rows:
+        groups.setdefault(row["vce_v"], {}).setdefault(row["nx"], []).append(row)
+    for by_nx in groups.values():
+        for points in by_nx.values():
+            points.sort(key=lambda row: row["jc_ma_um2"])
+    return groups
+
+
+def crossings(points, key, target):
+    """Current densities where a column crosses target, by interpolation in log JC."""
+    found = []
+    for low, high in zip(points, points[1:]):
+        a, b = low[key] - target, high[key] - target
+        if a == 0:
+            found.append(low["jc_ma_um2"])
+        elif a * b < 0:
+            share = a / (a - b)
+            log_jc = math.log(low["jc_ma_um2"]) + share * (math.log(high["jc_ma_um2"]) - math.log(low["jc_ma_um2"]))
+            found.append(math.exp(log_jc))
+    if points and points[-1][key] == target:
+        found.append(points[-1]["jc_ma_um2"])
+    return found
+
+
+def interpolate(points, key, jc):
+    for low, high in zip(points, points[1:]):
+        if low["jc_ma_um2"] <= jc <= high["jc_ma_um2"]:
+            share = (math.log(jc) - math.log(low["jc_ma_um2"])) / (math.log(high["jc_ma_um2"]) - math.log(low["jc_ma_um2"]))
+            return low[key] + share * (high[key] - low[key])
+    return points[0][key]
+
+
+def summary(rows, sweep, path):
+    lines = [
+        f"<!-- written by {sweep.command} -->",
+        f"# {sweep.hbt} at {sweep.corner}, {sweep.temp:g} C, {sweep.f / 1e9:g} GHz",
+        "",
+        f"The table `table.csv` holds {len(rows)} bias points. fT and fmax are read at "
+        f"{PROBE_HZ / 1e9:g} GHz, where |h21| and the root of Mason's U fall at -20 dB/decade "
+        f"(each point's slope from {PROBE_HZ / 2e9:g} to {PROBE_HZ * 2 / 1e9:g} GHz is in the table). "
+        f"NFmin, Rn and Zopt are taken at {sweep.f / 1e9:g} GHz and every noise figure is referred to 290 K. "
+        "JC is IC over the drawn emitter area Nx x 0.07 x 0.9 um2, and the emitter length in "
+        "equation 4.3 is the total drawn length Nx x 0.9 um, because the kit's card scales with Nx "
+        "and ignores the PCell's le.",
+        "",
+        "RB is rbx + 1/gx: the card's extrinsic base resistance at the run's temperature, and the "
+        "intrinsic one as ngspice reports it at the operating point (rbi/qb). rb_zin is the real "
+        f"part of the input impedance at {sweep.f / 1e9:g} GHz with the collector AC-shorted, less RE, "
+        "for comparison.",
+    ]
+    for vce, by_nx in _groups(rows).items():
+        lines += [
+            "",
+            f"## VCE {vce:g} V",
+            "",
+            "Each row is the bias point of least NFmin for that Nx. The closed forms are the "
+            "thesis' equations 4.1 (full), 4.2 (simplified) and 4.3.",
+            "",
+            "| Nx | JC (mA/um2) | IC (mA) | fT (GHz) | NFmin (dB) | Fmin 4.1 (dB) | Fmin 4.2 (dB) "
+            "| Rs,opt (ohm) | Rs,opt 4.3 (ohm) | RB (ohm) | peak fT (GHz) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        best = {}
+        for nx, points in sorted(by_nx.items()):
+            row = best[nx] = least_nfmin(points)
+            peak = max(points, key=lambda point: (point["ft_ghz"], -point["jc_ma_um2"]))
+            lines.append(
+                f"| {nx} | {row['jc_ma_um2']:.3g} | {row['ic_ma']:.3g} | {row['ft_ghz']:.0f} "
+                f"| {row['nfmin_db']:.2f} | {row['fmin_full_db']:.2f} | {row['fmin_simple_db']:.2f} "
+                f"| {row['rsopt_ohm']:.1f} | {row['rsopt_closed_ohm']:.1f} | {row['rb_ohm']:.2f} "
+                f"| {peak['ft_ghz']:.0f} at {peak['jc_ma_um2']:.3g} |")
+
+        lines += ["", f"Rs,opt of {TARGET_OHM:g} ohm:", ""]
+        reached = []
+        for nx, points in sorted(by_nx.items()):
+            for jc in crossings(points, "rsopt_ohm", TARGET_OHM):
+                nfmin = interpolate(points, "nfmin_db", jc)
+                reached.append((nfmin, nx, jc))
+                lines.append(f"- Nx {nx} at {jc:.3g} mA/um2 ({jc * kit.EMITTER_W_UM * kit.EMITTER_L_UM * nx:.3g} mA), "
+                             f"NFmin {nfmin:.2f} dB")
+        if reached:
+            nfmin, nx, jc = min(reached)
+            lines += ["", f"The lowest NFmin with Rs,opt at {TARGET_OHM:g} ohm is {nfmin:.2f} dB, "
+                          f"with Nx {nx} at {jc:.3g} mA/um2."]
+        else:
+            lines.append("- not reached by any Nx in this sweep")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def plots(rows, sweep, folder):
+    figures = (
+        ("ft", "fT (GHz)", (("ft_ghz", "-"),)),
+        ("nfmin", f"NFmin at {sweep.f / 1e9:g} GHz, 290 K (dB)",
+         (("nfmin_db", "-"), ("fmin_full_db", "--"), ("fmin_simple_db", ":"))),
+        ("rsopt", "Rs,opt (ohm)", (("rsopt_ohm", "-"), ("rsopt_closed_ohm", "--"))),
+    )
+    for vce, by_nx in _groups(rows).items():
+        for name, label, curves in figures:
+            figure, axes = plt.subplots(figsize=(7, 4.5))
+            colours = plt.cm.viridis([index / max(1, len(by_nx) - 1) for index in range(len(by_nx))])
+            for colour, (nx, points) in zip(colours, sorted(by_nx.items())):
+                jc = [point["jc_ma_um2"] for point in points]
+                for key, style in curves:
+                    axes.plot(jc, [point[key] for point in points], style, color=colour,
+                              label=f"Nx {nx}" if style == "-" else None)
+            axes.set_xscale("log")
+            axes.set_xlabel("JC (mA/um2)")
+            axes.set_ylabel(label)
+            note = "; dashed and dotted: closed forms" if len(curves) > 1 else ""
+            axes.set_title(f"{sweep.hbt}, {sweep.corner}, {sweep.temp:g} C, VCE {vce:g} V{note}",
+                           fontsize=9)
+            axes.grid(True, which="both", alpha=0.3)
+            axes.legend(fontsize=7, ncol=2)
+            figure.tight_layout()
+            figure.savefig(folder / f"{name}_vce{vce:g}.png", dpi=110)
+            plt.close(figure)

@@ -1,12 +1,13 @@
 # erinf
 
-erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`).
+erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`). `erinf device` characterises npn13G2 over current density beside the closed forms for Fmin and Rs,opt, and studies the bias drift over temperature (see `doc/device.md`).
 
 ## Set-up
 
 ```
 make          # writes the netlists (build/netlist) and the layout (build/gds) of every cell built so far
 make test     # runs pytest, then signoff run signoff/lna.toml on what make has just built
+make device   # characterises npn13G2 (build/device) and runs the bias-drift study
 ```
 
 Both create the virtual environment `.venv` from `pyproject.toml` when it is missing. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `.ci/run` does the same on a fresh machine, installs missing Debian packages first, and prints the open items of `signoff/pending` at the end.
@@ -15,7 +16,7 @@ Both create the virtual environment `.venv` from `pyproject.toml` when it is mis
 
 | Tool | Use | How it is found |
 |---|---|---|
-| ngspice | every bench and erinf's own DC runs | `ngspice` on PATH, models from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
+| ngspice | every bench, the device characterisation and erinf's own DC runs | `ngspice` on PATH, models from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
 | xschem | schematics, and the LVS and simulation netlists | `xschem` on PATH, with the kit's `xschemrc` |
 | KLayout | layout from the kit's SG13_dev PCells and our own primitives | `klayout` on PATH, run as `klayout -zz -r` with `KLAYOUT_PATH` set to the kit |
 | Magic, netgen | extraction and LVS inside signoff | on PATH |

@@ -25,7 +25,7 @@ VCC ──RREF── M ──RB── B1 ──┤Q1      Q2's collector ── 
 
 Device values come from the plan's first sweep of npn13G2 and from the kit's model files (rppd of 260 ohm per square, cmim of 1.5 fF/um2 and 40 aF/um of edge). The one simulated input is Q1's VBE, printed as vbe1 by the DC bench of the next section: 0.829 V at 3 mA and 27 C, and 0.839 V at the fast corner, 0 C and 1.35 V.
 
-**Q1.** The plan's sweep gives Re(Zopt) of 57 ohm for Nx = 8 at 0.35 mA per emitter, and Re(Zopt) scales close to 1/Nx at a fixed density. Nx = 9 puts it at about 51 ohm, next to the 50 ohm source, and 0.33 mA per emitter gives IC1 = 3.0 mA, close to the NFmin minimum of the sweep (1.56 dB at 0.35 mA per emitter).
+**Q1.** The plan's sweep gives Re(Zopt) of 57 ohm for Nx = 8 at 0.35 mA per emitter, and Re(Zopt) scales close to 1/Nx at a fixed density. Nx = 9 puts it at about 51 ohm, next to the 50 ohm source, and 0.33 mA per emitter gives IC1 = 3.0 mA, close to the NFmin minimum of the sweep (1.56 dB at 0.35 mA per emitter). The characterisation by `erinf device` at Q1's real VCE of 0.665 V later gave Rs,opt of 48.9 ohm and NFmin of 1.61 dB at this point (notes on npn13G2 characterisation, section Operating points of lna_stage).
 
 **Q2.** Q2 carries the same current. We give it the same Nx = 9, so it runs at the same density and its VBE equals Q1's.
 

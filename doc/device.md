@@ -97,7 +97,7 @@ The default sweep (Nx 1 to 10, two VCE, 16 densities, 320 bias points in 40 ngsp
 
 `tests/test_device.py`, `tests/test_rf.py` and `tests/test_drift.py` check the following.
 
-- fT and RB of one point (Nx 4, VCE 0.83 V, 1 mA/um2) against a hand calculation from the kit's card at that bias: fT from the transit time, the depletion capacitances and (RE + RC) Cbc, within 15% (66.3 GHz by hand against 68.0 GHz simulated), and RB from rbx + rbi/qb with qb from the depletion charges and the knee current, within 10% (25.3 ohm against 25.5 ohm). At that point NFmin and Rs,opt lie within 25% (in F - 1) and 15% of equations 4.2 and 4.3.
+- fT and RB of one point (Nx 4, VCE 0.83 V, 1 mA/um2) against a hand calculation from the kit's card at that bias: fT from the transit time, the depletion capacitances and (RE + RC) Cbc, within 15% (66.3 GHz from the card against 68.0 GHz simulated), and RB from rbx + rbi/qb with qb from the depletion charges and the knee current, within 10% (25.3 ohm against 25.5 ohm). At that point NFmin and Rs,opt lie within 25% (in F - 1) and 15% of equations 4.2 and 4.3.
 - The 290 K reference: a matched resistive 3 dB pad through ngspice's `.sp` at 100 C reads 3.58 dB within 0.05 dB after referring, and 3.0 dB at 16.85 C.
 - The closed forms at one point against a hand evaluation written out in the test, and with fT and RB exchanged they do not pass.
 - The pick of least NFmin gives the same point with the sweep in either order, with two unequal minima in either order, and the lower density of two equal values.

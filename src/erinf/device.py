@@ -10,6 +10,7 @@ IC, beta, fT and base resistance, and no model-card number enters the tool.
 
 import csv
 import math
+import re
 import shutil
 import sys
 from dataclasses import dataclass, field
@@ -23,8 +24,7 @@ from .errors import ErinfError
 # Gummel run and bias points
 GUMMEL_VBE = (0.40, 1.10, 0.002)
 N_FIT_AMPS = (1e-8, 1e-6)
-# model validity: below 3 mA per emitter
-JC_MAX_MA_UM2 = 3.0 / (kit.EMITTER_W_UM * kit.EMITTER_L_UM)
+JC_MAX_MA_UM2 = kit.MAX_IC_PER_EMITTER_MA / kit.emitter_area_um2(1)
 
 # .sp runs at PROBE_HZ x 1/2, 1, 2, 4 and 8. fT is read at PROBE_HZ, and fmax at the first of
 # PROBE_HZ x 1, 2 or 4 where the root of U is on its slope; the octave either side checks it.
@@ -162,14 +162,12 @@ def sp_deck(sweep, nx, vce, vbes):
     return "\n".join(lines)
 
 
-def sp_names(count):
-    names = [f"model_{parameter}" for parameter in MODEL_PARAMETERS]
-    for k in range(count):
-        names += [f"{name}_{k}" for name in ("ic", "ib", "gx", "nfmin", "rn", "goptr", "gopti",
-                                             "y11rf", "y11if")]
-        names += [f"y{p}{part}{index}_{k}" for index in range(FREQUENCIES) for p in ("11", "12", "21", "22")
-                  for part in "ri"]
-    return names
+ECHOED = re.compile(r'^echo "(\w+) = ', re.MULTILINE)
+
+
+def echoed_names(deck):
+    """Names of the figures a deck prints, in the order it prints them."""
+    return ECHOED.findall(deck)
 
 
 # reading the runs
@@ -283,9 +281,9 @@ def point_row(values, k, nx, vce, vbe, n, sweep):
     if ic <= 0 or ib <= 0:
         raise ErinfError(f"{where}: IC {ic} and IB {ib} must both be positive")
     beta = ic / ib
-    if ic / nx > 3e-3:
+    if ic / nx * 1e3 > kit.MAX_IC_PER_EMITTER_MA:
         raise ErinfError(f"{where}: {ic / nx * 1e3:.3g} mA per emitter is beyond the model's "
-                         "valid range of 3 mA")
+                         f"valid range of {kit.MAX_IC_PER_EMITTER_MA:g} mA")
 
     h21 = [abs(y21 / y11) for y11, y12, y21, y22 in map(y, range(FREQUENCIES))]
     root_u = [math.sqrt(rf.mason_u(*y(index))) for index in range(FREQUENCIES)]
@@ -306,11 +304,10 @@ def point_row(values, k, nx, vce, vbe, n, sweep):
     y11_f = complex(get("y11rf"), get("y11if"))
 
     per_emitter = ic / nx
-    area = nx * kit.EMITTER_W_UM * kit.EMITTER_L_UM
     row = {
         "nx": nx, "vce_v": vce, "vbe_v": vbe,
         "ic_ma": ic * 1e3, "ib_ua": ib * 1e6, "beta": beta,
-        "ic_per_emitter_ma": per_emitter * 1e3, "jc_ma_um2": ic * 1e3 / area,
+        "ic_per_emitter_ma": per_emitter * 1e3, "jc_ma_um2": ic * 1e3 / kit.emitter_area_um2(nx),
         "ft_ghz": ft / 1e9, "h21_slope_db_dec": h21_slope,
         "fmax_ghz": fmax / 1e9, "fmax_probe_ghz": probe_hz(centre) / 1e9, "u_slope_db_dec": u_slope,
         "nfmin_db": rf.refer_nf_db(get("nfmin"), temp),
@@ -345,12 +342,13 @@ def _run_one(sweep, runs, job):
     n = ideality(vbe, ic, nx, sweep.temp, gummel)
 
     if sweep.jc:
-        area = nx * kit.EMITTER_W_UM * kit.EMITTER_L_UM
+        area = kit.emitter_area_um2(nx)
         vbes = [vbe_for(jc * area * 1e-3, vbe, ic, gummel) for jc in bias_grid(*sweep.jc)]
     else:
         vbes = bias_grid(*sweep.vbe, spacing=np.linspace)
     small_signal = folder / "sp"
-    values = bench.run(sp_deck(sweep, nx, vce, vbes), small_signal, sp_names(len(vbes)))
+    deck = sp_deck(sweep, nx, vce, vbes)
+    values = bench.run(deck, small_signal, echoed_names(deck))
     return [point_row(values, k, nx, vce, point, n, sweep) for k, point in enumerate(vbes)]
 
 

@@ -94,7 +94,7 @@ def summary(rows, sweep, path):
             for jc in crossings(points, "rsopt_ohm", TARGET_OHM):
                 nfmin = interpolate(points, "nfmin_db", jc)
                 reached.append((nfmin, nx, jc))
-                lines.append(f"- Nx {nx} at {jc:.3g} mA/um2 ({jc * kit.EMITTER_W_UM * kit.EMITTER_L_UM * nx:.3g} mA), "
+                lines.append(f"- Nx {nx} at {jc:.3g} mA/um2 ({jc * kit.emitter_area_um2(nx):.3g} mA), "
                              f"NFmin {nfmin:.2f} dB")
         if reached:
             nfmin, nx, jc = min(reached)

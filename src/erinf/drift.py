@@ -81,10 +81,11 @@ def resistance(kind, width_um, length, corner, folder):
     return bench.run(text, folder, ["r"])["r"]
 
 
-def size(point, kind, target, typical, folder):
-    """Length of RREF of this kind that gives Q1 the target current at 27 C."""
-    rref = point.device("RREF").size
-    wanted = resistance("rppd", rref["w"], rref["l"], typical, folder / "r_rppd")
+def size(point, kind, target, wanted, typical, folder):
+    """Length of RREF of this kind that gives Q1 the target current at 27 C.
+
+    The start is the length with the wanted resistance, from two lengths of the kind at 1 V.
+    """
     short, long = (resistance(kind, width(point, kind), length, typical, folder / f"r_{kind}_{length:g}")
                    for length in PROBE_LENGTHS_UM)
     per_um = (long - short) / (PROBE_LENGTHS_UM[1] - PROBE_LENGTHS_UM[0])
@@ -100,11 +101,11 @@ def size(point, kind, target, typical, folder):
     raise ErinfError(f"{folder}: {kind} did not reach {target * 1e3:.4g} mA in {SIZING_STEPS} steps")
 
 
-def _study_kind(point, corners, study, kind, target):
+def _study_kind(point, corners, study, kind, target, wanted):
     folder = study.out / "runs" / kind
     typical = corners[study.corner]
     length = point.device("RREF").size["l"] if kind == "rppd" else \
-        size(point, kind, target, typical, folder / "sizing")
+        size(point, kind, target, wanted, typical, folder / "sizing")
     drift = collector_current(point, kind, length, typical, TEMPS_C, folder / "temperature")
     spread = []
     for name in RESISTOR_CORNERS:
@@ -123,9 +124,12 @@ def run(study):
     for name in ("table.csv", "summary.md", "bias_drift.png"):
         (study.out / name).unlink(missing_ok=True)
 
-    target = collector_current(point, "rppd", point.device("RREF").size["l"], corners[study.corner],
-                               (REFERENCE_C,), study.out / "runs" / "target")[0]
-    results = pool.run_all(KINDS, lambda kind: _study_kind(point, corners, study, kind, target),
+    typical = corners[study.corner]
+    rref = point.device("RREF").size
+    target = collector_current(point, "rppd", rref["l"], typical, (REFERENCE_C,),
+                               study.out / "runs" / "target")[0]
+    wanted = resistance("rppd", rref["w"], rref["l"], typical, study.out / "runs" / "r_rppd")
+    results = pool.run_all(KINDS, lambda kind: _study_kind(point, corners, study, kind, target, wanted),
                            study.workers, label="bias drift")
     write(results, target, study)
     return study.out

@@ -10,6 +10,8 @@ HBTS = ("npn13G2",)
 NX_RANGE = (1, 10)
 EMITTER_W_UM = 0.07
 EMITTER_L_UM = 0.90
+# the card's valid collector current
+MAX_IC_PER_EMITTER_MA = 3.0
 
 # TopMetal2 over Metal1 in the kit's layer stack (libs.tech/klayout/tech/d25 and the ITF)
 TOPMETAL2_HEIGHT_UM = 9.77
@@ -40,6 +42,11 @@ def check_nx(nx) -> int:
     if not isinstance(nx, int) or isinstance(nx, bool) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
         raise ErinfError(f"Nx={nx!r} is outside {NX_RANGE[0]} to {NX_RANGE[1]} (whole emitters)")
     return nx
+
+
+def emitter_area_um2(nx) -> float:
+    """Drawn emitter area of an npn13G2 with nx emitters."""
+    return nx * EMITTER_W_UM * EMITTER_L_UM
 
 
 def klayout_env() -> dict:

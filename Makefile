@@ -5,7 +5,7 @@ ERINF := $(VENV)/bin/erinf
 CELLS := lna_stage
 CONFIG := signoff/lna.toml
 
-.PHONY: all netlist layout device signoff test clean
+.PHONY: all netlist layout device sp signoff test clean
 
 all: netlist layout
 
@@ -24,6 +24,9 @@ layout: $(VENV)/installed
 device: $(VENV)/installed
 	$(ERINF) device --hbt npn13G2 --f 60e9 --jc-sweep
 	$(ERINF) device --bias-drift
+
+sp: $(VENV)/installed
+	$(ERINF) sp --cell lna_stage --corner typ slow --f 60e9
 
 signoff: netlist layout
 	signoff run $(CONFIG)

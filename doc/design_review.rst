@@ -36,7 +36,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - The plain microstrip closed form assumes air over TopMetal2, which gives 12 to 22% less C than the covered stack.
      - medium
      - L' from the air-filled line, C' from a covered-microstrip correction checked against Magic for 6, 10 and 18 um lines.
-     - Not built. The line model (``erinf:tline``).
+     - ``erinf.tline`` puts the thickness's share of the air line's C in the oxide beside the strip and covers the rest of the upper field with the nitride (see the notes on the line model). ``tests/test_tline.py::test_capacitance_against_magic`` holds C' to Magic within 5% at 6, 10 and 18 um (-2.7%, -0.9% and +1.3%), and ``test_plain_line_agrees_with_scikit_rf`` holds the plain form to scikit-rf's MLine within 2%. After layout, C' comes from Magic (``erinf:postlayout``).
    * - D6
      - One ``.option seed`` for every run gives equal samples, and ``set rndseed`` gives a new draw every run.
      - medium
@@ -65,8 +65,8 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
    * - R2
      - Lines are rebuilt as isolated microstrips, so the mutual inductance of meander limbs and neighbouring lines is never simulated. Two limbs at 20 um pitch lose about 21% of L.
      - medium
-     - Parallel limbs and neighbouring lines keep a centre pitch of at least 65.8 um, where the mutual inductance is 3% of L' (the middle of the line 11.27 um above Metal1, L' taken as 370 nH/m).
-     - ``erinf layout`` refuses a cell whose parallel runs are closer (``erinf.coupling.gds_pitch_faults``, with its own tests in ``tests/test_coupling.py``), and the meander primitive refuses a smaller pitch. The height and L' it uses are stated estimates until the line model (``erinf:tline``) gives them from the kit's stack.
+     - Parallel limbs and neighbouring lines keep a centre pitch at which the mutual inductance is at most 3% of L'. The height comes from the kit's stack and L' from the line model, which gives 66.3 um for 10 um lines (the middle of the strip 11.23 um above Metal1, L' of 362.2 nH/m).
+     - ``erinf layout`` refuses a cell whose parallel runs are closer (``erinf.layout.pitch.gds_pitch_faults``, tested in ``tests/test_pitch.py``), and the meander primitive refuses a smaller pitch. ``tests/test_tline.py::test_two_limbs_at_20_um_couple_by_about_a_fifth_of_l`` checks the mutual inductance against the image-method hand value (22.5% of L' at 20 um), and ``test_least_pitch_gives_the_stated_share`` the 3% pitch. TLC's limbs in ``lna_stage`` are 67 um apart.
    * - R3
      - A VBE-tracking stack can't hold Q1's VCE at 0.55 V at 1.35 V, because VB2 would need 1.39 V. VCE1 falls to 0.41 V, and no row looks at VCE at 1.35 V.
      - medium

@@ -7,9 +7,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+import skrf
 
-from erinf import device
+from erinf import bench, device
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -234,7 +236,6 @@ def gummel_file(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gummel")
     sweep = device.Sweep(nx=(1,), vce=(0.55,))
     sweep.check()
-    from erinf import bench
     bench.run(device.gummel_deck(sweep, 1, 0.55), folder, ())
     return folder / "gummel.txt"
 
@@ -265,6 +266,8 @@ def fake_ngspice(folder, filter_command):
     ("head -n 60", "no value for"),
     ("sed 's/^ic_3 = .*/ic_3 = 2.5x-3/'", "not a number"),
     ("sed 's/^gx_0 = .*/gx_0 = nan/'", "gx_0 is nan"),
+    ("grep -v '^y21if_2 = '", "no value for y21if_2"),
+    ("sed -e 's/^y12rf_1 = .*/y12rf_1 = 0/' -e 's/^y12if_1 = .*/y12if_1 = 0/'", "y12 and y21 both nonzero"),
 ])
 def test_spoilt_ngspice_output_stops_the_command_and_leaves_no_table(filter_command, message, tmp_path):
     need("ngspice")
@@ -314,3 +317,36 @@ def test_fmax_is_read_at_the_first_probe_on_the_slope():
     assert device.fmax_centre(single_pole(12e9), "point")[0] == 3
     with pytest.raises(ErinfError, match="off the -20 dB/decade slope at every probe"):
         device.fmax_centre(single_pole(60e9), "point")
+
+
+# MSG, K and MAG against a second run
+
+S_NAMES = ("s11", "s12", "s21", "s22")
+
+
+def s_deck(row, corner):
+    """The low_bias point between two ports, printing its S-parameters at 60 GHz."""
+    lines = ["npn13G2 S-parameters at one point", bench.header(corner).rstrip(),
+             f"VB bb 0 dc {row['vbe_v']}", f"VC cc 0 dc {row['vce_v']}",
+             "LB bb b 1", "LC cc c 1", "CB p1 b 1", "CC p2 c 1",
+             "V1 p1 0 dc 0 ac 1 portnum 1 z0 50", "V2 p2 0 dc 0 ac 0 portnum 2 z0 50",
+             f"XQ1 c b 0 0 npn13G2 Nx={int(row['nx'])}", ".control", "sp lin 1 60e9 60e9 0"]
+    for param in S_NAMES:
+        for part in ("real", "imag"):
+            lines += [f"let value = {part}(S_{param[1]}_{param[2]})", f'echo "{param}{part[0]} = $&value"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def test_gains_against_scikit_rf_on_s_parameters(low_bias, tmp_path):
+    # a second run prints S rather than Y, and scikit-rf takes its gains from S
+    sweep = device.Sweep()
+    sweep.check()
+    names = [f"{name}{part}" for name in S_NAMES for part in "ri"]
+    figures = bench.run(s_deck(low_bias, sweep.corner_data), tmp_path, names)
+    s = np.array([complex(figures[f"{name}r"], figures[f"{name}i"]) for name in S_NAMES]).reshape(1, 2, 2)
+    network = skrf.Network(frequency=skrf.Frequency.from_f([60e9], unit="Hz"), s=s, z0=50.0)
+    assert low_bias["msg_db"] == pytest.approx(10 * math.log10(network.max_stable_gain[0]), abs=0.01)
+    assert low_bias["k"] == pytest.approx(network.stability[0], rel=1e-3)
+    assert low_bias["gmax_db"] == pytest.approx(10 * math.log10(network.max_gain[0]), abs=0.01)
+    # this point is potentially unstable, so the table gives MSG for MAG
+    assert low_bias["k"] < 1 and low_bias["gmax_db"] == low_bias["msg_db"]

@@ -4,10 +4,11 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from erinf import coupling, design
+from erinf import design
 from erinf.errors import ErinfError
 from erinf.layout import check_pitches, readback, run
 from erinf.layout import primitives as draw
+from erinf.layout.pitch import gds_pitch_faults, least_pitch_um
 
 from conftest import ROOT, need
 
@@ -67,18 +68,19 @@ def test_meander_centreline_is_the_asked_length(name):
 
 
 def test_meander_pitch_just_below_the_least_is_refused():
-    least = coupling.least_pitch_m() * 1e6
+    case = CASES["meander"]
+    least = least_pitch_um(case["width"])
     pitch = round(least - 0.01, 2)
     with pytest.raises(ErinfError, match=rf"pitch of {pitch:g} um is below the least pitch of {least:.3f} um"):
-        meander(CASES["meander"], pitch)
+        meander(case, pitch)
 
 
 def test_meander_pitch_just_above_the_least_is_drawn_clear_of_faults(tmp_path):
     case = CASES["meander"]
-    pitch = draw.snap(coupling.least_pitch_m() * 1e6 + 0.01)
+    pitch = draw.snap(least_pitch_um(case["width"]) + 0.01)
     points = meander(case, pitch)
     assert draw.centreline_length(points) == pytest.approx(case["length"], abs=0.01)
-    assert coupling.gds_pitch_faults(write(tmp_path, [("TLM", points, case["width"])])) == []
+    assert gds_pitch_faults(write(tmp_path, [("TLM", points, case["width"])])) == []
 
 
 def test_close_runs_fail_the_pitch_check(tmp_path):
@@ -88,7 +90,7 @@ def test_close_runs_fail_the_pitch_check(tmp_path):
 
 
 def test_runs_a_least_pitch_apart_pass_the_pitch_check(tmp_path):
-    pitch = draw.snap(coupling.least_pitch_m() * 1e6 + 0.01)
+    pitch = draw.snap(least_pitch_um(10) + 0.01)
     apart = [("TLA", [db.DPoint(0, 0), db.DPoint(100, 0)], 10.0),
              ("TLB", [db.DPoint(0, pitch), db.DPoint(100, pitch)], 10.0)]
     check_pitches(write(tmp_path, apart))
@@ -189,7 +191,7 @@ def test_stage_draws_each_line_of_its_design_point_and_labels_its_ports(stage):
 
 
 def test_stage_lines_keep_the_least_pitch(stage):
-    assert coupling.gds_pitch_faults(stage) == []
+    assert gds_pitch_faults(stage) == []
 
 
 def ports(gds):

@@ -4,7 +4,7 @@ import shlex
 
 import pytest
 
-from erinf import design, schematic, spice
+from erinf import design, ladder, schematic, spice
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -12,7 +12,7 @@ from conftest import ROOT, need
 DESIGN_DIR = ROOT / "design" / "lna"
 POINT = design.load(DESIGN_DIR / "lna_stage.toml")
 CASES = ROOT / "tests" / "cases" / "netlist"
-OWN_SUBCIRCUITS = {"tline", POINT.cell}
+OWN_SUBCIRCUITS = {POINT.cell} | {f"tline_{line.name}" for line in POINT.of_kind("line")}
 MODELS = {"hbt": "npn13G2", "resistor": "rppd", "capacitor": "cap_cmim", "line": "tline"}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -41,6 +41,12 @@ def parse(text):
     return ports, devices
 
 
+def symbol_defaults(path):
+    """Attributes an instance of an xschem symbol takes from the symbol's template."""
+    match = re.search(r'template="(.*?)"', path.read_text(), re.DOTALL)
+    return dict(token.split("=", 1) for token in shlex.split(match[1]))
+
+
 def instances(path):
     """Instances of an xschem schematic: (symbol, attributes) in file order."""
     found = []
@@ -53,8 +59,8 @@ def instances(path):
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     need("xschem")
-    lvs, sim = schematic.netlist(POINT.cell, DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
-    return {"lvs": lvs.read_text(), "sim": sim.read_text()}
+    lvs, sim, lines = schematic.netlist(POINT.cell, DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
+    return {"lvs": lvs.read_text(), "sim": sim.read_text(), "lines": lines.read_text(), "sim_path": sim}
 
 
 def test_lvs_view_drops_each_line_and_ties_its_ends(views):
@@ -73,9 +79,41 @@ def test_simulation_view_has_each_line_as_an_instance(views):
     _, devices = parse(views["sim"])
     for line in POINT.of_kind("line"):
         model, nets, params = devices[f"X{line.name}"]
-        assert (model, nets) == ("tline", [line.nodes["a"], line.nodes["b"]])
+        assert (model, nets) == (f"tline_{line.name}", [line.nodes["a"], line.nodes["b"], "GND"])
+        assert set(params) == {"w", "length", "meander"}
         assert math.isclose(number(params["w"]), line.size["w"] * 1e-6)
         assert math.isclose(number(params["length"]), line.size["length"] * 1e-6)
+        assert params["meander"] == str(int(line.extra["meander"]))
+
+
+def test_lines_file_holds_each_ladder(views):
+    text = views["lines"]
+    assert text.startswith(f"* TopMetal2 lines of {POINT.cell}, written by erinf netlist --cell {POINT.cell}")
+    for line in POINT.of_kind("line"):
+        built = ladder.build(line.name, line.size["w"], line.size["length"], line.extra["meander"])
+        assert ladder.subcircuit(built) in text, line.name
+        assert re.search(rf"^\.subckt tline_{line.name} a b gnd w=.* meander={int(line.extra['meander'])}$",
+                         text, re.MULTILINE), line.name
+
+
+@pytest.mark.parametrize("old, new", [
+    ("length=300e-6", "length=310e-6"),
+    ("XTLC C2 VCC GND", "XTLC C2 VCC 0"),
+    ("XTLC C2 VCC GND", "XTLC VCC C2 GND"),
+    ("meander=1", "meander=0"),
+    ("tline_TLC", "tline_TLE"),
+    ("XTLE E1 GND GND tline_TLE w=10e-6 length=100e-6 meander=0", "*"),
+])
+def test_simulation_view_unlike_the_design_point_is_refused(views, tmp_path, old, new):
+    changed = tmp_path / "lna_stage.sim.spice"
+    assert old in views["sim"]
+    changed.write_text(views["sim"].replace(old, new, 1))
+    with pytest.raises(ErinfError, match=r"lna_stage\.sim\.spice: .*(TLC|TLE)"):
+        schematic.check_lines(POINT, changed)
+
+
+def test_simulation_view_as_written_passes_the_check(views):
+    schematic.check_lines(POINT, views["sim_path"])
 
 
 @pytest.mark.parametrize("view", ["lvs", "sim"])
@@ -119,6 +157,9 @@ def test_schematic_values_equal_the_design_point():
         if device.kind == "line":
             assert symbol == "tline.sym" and attributes["lvs_ignore"] == "short", device.name
             assert "m" not in attributes, device.name
+            placed = symbol_defaults(DESIGN_DIR / symbol) | attributes
+            assert placed["meander"] == str(int(device.extra["meander"])), device.name
+            assert placed["gnd"] == "GND", device.name
 
 
 def test_missing_schematic_is_an_error(tmp_path):
@@ -134,3 +175,11 @@ def test_broken_schematic_is_an_error(tmp_path, case, message):
     need("xschem")
     with pytest.raises(ErinfError, match=message):
         schematic.netlist("lna_stage", CASES / case, tmp_path)
+
+
+@pytest.mark.parametrize("extra", [{}, {"meander": 1}])
+def test_line_without_a_true_or_false_meander_is_refused(extra):
+    line = next(device for device in POINT.of_kind("line") if device.name == "TLE")
+    changed = design.Device(line.kind, line.name, line.nodes, line.size, extra)
+    with pytest.raises(ErinfError, match="meander"):
+        schematic.meander(POINT, changed)

@@ -1,6 +1,9 @@
 import math
 
+import numpy as np
 import pytest
+import skrf
+from skrf.network import y2s
 
 from erinf import bench, rf
 from erinf.errors import ErinfError
@@ -90,3 +93,78 @@ def test_z_from_gamma():
     assert rf.z_from_gamma(-1 / 3) == pytest.approx(25)
     with pytest.raises(ErinfError):
         rf.z_from_gamma(1)
+
+
+# gains of hand-made two-ports against scikit-rf
+
+POTENTIALLY_UNSTABLE = (2e-3 + 8e-3j, -1e-4 - 6e-4j, 0.08 - 0.03j, 1e-3 + 4e-3j)
+LOADED = (1e-2 + 8e-3j, -1e-4 - 6e-4j, 0.08 - 0.03j, 2.6e-3 + 4e-3j)
+
+
+def reference(y):
+    frequency = skrf.Frequency.from_f([60e9], unit="Hz")
+    return skrf.Network(frequency=frequency, s=y2s(np.array(y).reshape(1, 2, 2), 50.0), z0=50.0)
+
+
+def with_k(k):
+    """POTENTIALLY_UNSTABLE with y22's conductance set for a given K."""
+    y11, y12, y21, y22 = POTENTIALLY_UNSTABLE
+    product = y12 * y21
+    g22 = (k * abs(product) + product.real) / (2 * y11.real)
+    return y11, y12, y21, complex(g22, y22.imag)
+
+
+@pytest.mark.parametrize("y, k", [(POTENTIALLY_UNSTABLE, 0.577), (LOADED, 1.501),
+                                  (with_k(0.999), 0.999), (with_k(1.001), 1.001)])
+def test_gains_against_scikit_rf(y, k):
+    network = reference(y)
+    assert rf.rollet_k(*y) == pytest.approx(k, abs=1e-3)
+    assert rf.rollet_k(*y) == pytest.approx(network.stability[0], rel=1e-9)
+    assert rf.msg(y[1], y[2]) == pytest.approx(network.max_stable_gain[0], rel=1e-9)
+    assert rf.max_gain(*y) == pytest.approx(network.max_gain[0], rel=1e-9)
+
+
+def test_gains_by_hand():
+    # |0.08 - 0.03j| / |-1e-4 - 6e-4j| = 0.0854400 / 6.08276e-4 = 140.463, or 21.476 dB
+    y11, y12, y21, y22 = LOADED
+    assert rf.msg(y12, y21) == pytest.approx(140.463, rel=1e-5)
+    assert rf.power_db(rf.msg(y12, y21)) == pytest.approx(21.476, abs=1e-3)
+    assert rf.msg(y21, y12) == pytest.approx(1 / 140.463, rel=1e-5)
+    # y12 y21 = -2.6e-5 - 4.5e-5j; K = (2 x 0.01 x 0.0026 + 2.6e-5) / 5.19711e-5 = 1.50083
+    assert rf.rollet_k(*LOADED) == pytest.approx(1.50083, rel=1e-5)
+    # MAG = MSG (K - sqrt(K^2 - 1)) = 140.463 x 0.381672 = 53.6120
+    assert rf.max_gain(*LOADED) == pytest.approx(53.6120, rel=1e-5)
+    assert rf.max_gain(*POTENTIALLY_UNSTABLE) == rf.msg(y12, y21)
+
+
+@pytest.mark.parametrize("y", [
+    (1e-2, 0, 0.08, 1e-3),
+    (1e-2, -1e-4j, 0, 1e-3),
+    (1e-2, complex(math.nan, 0), 0.08, 1e-3),
+    (1e-2, -1e-4j, complex(0, math.inf), 1e-3),
+    (complex(math.nan, 0), -1e-4j, 0.08, 1e-3),
+])
+def test_degenerate_two_ports_stop(y):
+    with pytest.raises(ErinfError):
+        rf.rollet_k(*y)
+    with pytest.raises(ErinfError):
+        rf.max_gain(*y)
+
+
+@pytest.mark.parametrize("y12, y21", [(0, 0.08), (-1e-4j, 0), (math.nan, 0.08), (-1e-4j, math.inf)])
+def test_degenerate_msg_stops(y12, y21):
+    with pytest.raises(ErinfError):
+        rf.msg(y12, y21)
+
+
+def test_mag_of_negative_port_conductances_stops():
+    y11, y12, y21, y22 = LOADED
+    assert rf.rollet_k(-y11.conjugate(), y12, y21, -y22.conjugate()) > 1
+    with pytest.raises(ErinfError, match="no MAG"):
+        rf.max_gain(-y11.conjugate(), y12, y21, -y22.conjugate())
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, math.nan, math.inf])
+def test_power_db_of_no_power_stops(ratio):
+    with pytest.raises(ErinfError):
+        rf.power_db(ratio)

@@ -22,7 +22,7 @@ C {sg13g2_pr/cap_cmim.sym} 350 190 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6 m
 C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=9}
 C {sg13g2_pr/npn13G2.sym} 500 320 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=9}
 C {tline.sym} 520 410 0 0 {name=TLE w=10e-6 length=100e-6 model=tline spiceprefix=X lvs_ignore=short}
-C {tline.sym} 520 -200 2 0 {name=TLC w=10e-6 length=300e-6 model=tline spiceprefix=X lvs_ignore=short}
+C {tline.sym} 520 -200 2 0 {name=TLC w=10e-6 length=300e-6 meander=1 model=tline spiceprefix=X lvs_ignore=short}
 C {sg13g2_pr/cap_cmim.sym} 680 -100 3 0 {name=COUT model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CDEC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -220 -200 0 1 {name=l1 lab=GND}

@@ -1,14 +1,17 @@
 v {xschem version=3.4.7 file_version=1.2
-* TopMetal2 line: subcircuit tline in simulation, a short (lvs_ignore=short) in LVS.
+* TopMetal2 line: subcircuit tline_NAME of the cell's lines file in simulation, a short (lvs_ignore=short) in LVS.
+* Its return is the net named by gnd (default GND), and meander=1 marks a meandered line.
 }
 G {}
 K {type=transmission_line
-format="@spiceprefix@name @pinlist @model w=@w length=@length"
+format="@spiceprefix@name @pinlist @gnd tline_@name w=@w length=@length meander=@meander"
 template="name=TL1
 model=tline
 spiceprefix=X
 w=10u
 length=100u
+meander=0
+gnd=GND
 lvs_ignore=short"
 }
 V {}

@@ -53,12 +53,14 @@ def header(corner, vdd=None):
 
 
 def deck(bench, netlist, corner, vdd=None):
-    """A deck of the bench's lines with the corner's models and the netlist put in after the title."""
+    """A deck of the bench's lines with the corner's models and the netlists put in after the title."""
     text = Path(bench).read_text()
     title, _, body = text.partition("\n")
     supply = vdd if vdd is not None else corner["vdd"]
     body = body.replace("{vdd}", str(supply))
-    return f"{title}\n{header(corner, supply)}.include {Path(netlist).resolve()}\n{body}"
+    netlists = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
+    includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
+    return f"{title}\n{header(corner, supply)}{includes}{body}"
 
 
 def run(text, folder, names):

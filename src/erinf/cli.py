@@ -1,6 +1,7 @@
 """Command line of erinf."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -60,6 +61,53 @@ def _netlist(args):
         print(f"wrote {path}")
 
 
+def _sp(args):
+    from . import small_signal
+    from .device import command_line
+
+    study = small_signal.Study(bench=Path(args.bench), design_dir=DESIGN_DIR, cell=args.cell,
+                               corners=tuple(args.corner), f=args.f, out=Path(args.out),
+                               netlist_dir=BUILD / "netlist", workers=args.workers, command=command_line())
+    for corner in small_signal.run(study):
+        folder = study.out / f"{study.cell}_{corner}"
+        print(f"wrote {folder / 'summary.md'}")
+
+
+def _tline(args):
+    from . import bench, tline
+
+    known = bench.corners()
+    if args.corner not in known:
+        raise ErinfError(f"unknown corner {args.corner}; known: {', '.join(sorted(known))}")
+    s = tline.stack()
+    w, length = args.w * 1e-6, args.length * 1e-6
+    line = tline.figures(w, args.f, args.temp, s, cover=not args.no_cover)
+    theta = line.beta * length
+    alpha_db = line.alpha * 20 / math.log(10)
+    rows = [
+        ("width", f"{args.w:g} um"),
+        ("length", f"{args.length:g} um"),
+        ("frequency", f"{args.f / 1e9:g} GHz"),
+        ("temperature", f"{args.temp:g} C"),
+        ("Z0", f"{line.z0:.2f} ohm"),
+        ("effective permittivity", f"{line.eps_eff:.3f}"),
+        ("L'", f"{line.l * 1e9:.1f} nH/m (air-filled line; {line.l_int * 1e9:.1f} nH/m more inside the metals)"),
+        ("C'", f"{line.c * 1e12:.1f} pF/m"),
+        ("R'", f"{line.r:.0f} ohm/m ({line.r * length:.3f} ohm over the length)"),
+        ("G'", f"{line.g:.3g} S/m (loss tangent {tline.LOSS_TANGENT:g}, a stated value)"),
+        ("attenuation", f"{alpha_db / 1e3:.3f} dB/mm ({alpha_db * length:.3f} dB over the length)"),
+        ("electrical length", f"{math.degrees(theta):.1f} degrees ({theta:.3f} rad)"),
+    ]
+    print(f"TopMetal2 over Metal1, stack from {s.source}")
+    for name, value in rows:
+        print(f"{name:24s}{value}")
+    if args.no_cover:
+        print("note: without the cover of oxide and nitride over the strip (plain Hammerstad and Jensen)")
+    if args.corner != "typ":
+        print(f"note: the kit gives its stack at the typical corner only, so corner {args.corner} changes "
+              f"no figure here; only the temperature of {args.temp:g} C does")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="erinf", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -95,10 +143,28 @@ def parser():
     layout.add_argument("--out", help="GDS to write (default build/gds/CELL.gds)")
     layout.set_defaults(run=_layout)
 
+    line = commands.add_parser("tline", help="Z0, permittivity, L', C', R', G' and loss of a TopMetal2 line")
+    line.add_argument("--w", type=float, default=10.0, help="width in um")
+    line.add_argument("--length", type=float, default=100.0, help="centreline length in um")
+    line.add_argument("--f", type=float, default=60e9, help="frequency in Hz")
+    line.add_argument("--temp", type=float, default=27.0, help="temperature in C")
+    line.add_argument("--corner", default="typ", help="for the record; the stack is the typical one")
+    line.add_argument("--no-cover", action="store_true", help="leave out the oxide and nitride over the strip")
+    line.set_defaults(run=_tline)
+
     netlist = commands.add_parser("netlist", help="write the LVS and simulation views with xschem")
     netlist.add_argument("--cell", default="lna_stage")
     netlist.add_argument("--out", default=str(BUILD / "netlist"))
     netlist.set_defaults(run=_netlist)
+
+    sp = commands.add_parser("sp", help="S-parameters and noise of a cell at one frequency, per corner")
+    sp.add_argument("--cell", default="lna_stage")
+    sp.add_argument("--bench", default=str(DESIGN_DIR / "benches" / "stage_sp.sp"))
+    sp.add_argument("--corner", nargs="+", default=["typ"])
+    sp.add_argument("--f", type=float, default=60e9, help="frequency in Hz")
+    sp.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
+    sp.add_argument("--out", default=str(BUILD / "sp"))
+    sp.set_defaults(run=_sp)
     return top
 
 

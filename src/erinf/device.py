@@ -3,7 +3,8 @@
 For each Nx and VCE a Gummel run maps VBE to IC, and the VBE of every asked current
 density is read off it. A second run per Nx and VCE then takes each bias point
 through .op, .sp from 10 to 160 GHz (fT and fmax on their slopes) and .sp with
-noise at the design frequency. Every run has its own folder and one ngspice thread.
+noise at the design frequency, where MSG, K and MAG are read as well. Every run has
+its own folder and one ngspice thread.
 The closed forms of Fmin and Rs,opt are evaluated from the same point's simulated
 IC, beta, fT and base resistance, and no model-card number enters the tool.
 """
@@ -41,6 +42,7 @@ COLUMNS = (
     "nfmin_db", "rn_ohm", "gopt_mag", "gopt_deg", "rsopt_ohm", "xopt_ohm",
     "rb_ohm", "re_ohm", "rb_zin_ohm", "n",
     "fmin_full_db", "fmin_simple_db", "rsopt_closed_ohm",
+    "msg_db", "k", "gmax_db",
 )
 # instance model of the kit's npn13G2 subcircuit, and what is read of it
 MODEL = "xq1:npn13g2_nx_vbic"
@@ -156,8 +158,9 @@ def sp_deck(sweep, nx, vce, vbes):
         lines += _echo(f"rn_{k}", "real(Rn)")
         lines += _echo(f"goptr_{k}", "real(SOpt)")
         lines += _echo(f"gopti_{k}", "imag(SOpt)")
-        lines += _echo(f"y11rf_{k}", "real(Y_1_1)")
-        lines += _echo(f"y11if_{k}", "imag(Y_1_1)")
+        for param in ("1_1", "1_2", "2_1", "2_2"):
+            for part in ("real", "imag"):
+                lines += _echo(f"y{param.replace('_', '')}{part[0]}f_{k}", f"{part}(Y_{param})")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -301,7 +304,12 @@ def point_row(values, k, nx, vce, vbe, n, sweep):
     rbx = scaled(values["model_rbx"], values["model_xrbx"], temp, tnom)
     re = scaled(values["model_re"], values["model_xre"], temp, tnom)
     rb = rbx + 1 / get("gx")
-    y11_f = complex(get("y11rf"), get("y11if"))
+    y_f = [complex(get(f"y{p}rf"), get(f"y{p}if")) for p in ("11", "12", "21", "22")]
+    y11_f, y12_f, y21_f, y22_f = y_f
+    try:
+        gains = rf.msg(y12_f, y21_f), rf.rollet_k(*y_f), rf.max_gain(*y_f)
+    except ErinfError as err:
+        raise ErinfError(f"{where}: at {sweep.f / 1e9:g} GHz, {err}") from None
 
     per_emitter = ic / nx
     row = {
@@ -318,6 +326,7 @@ def point_row(values, k, nx, vce, vbe, n, sweep):
         "fmin_full_db": referred_db(fmin_full(ic, rb, re, ft, beta, n, sweep.f, temp), temp),
         "fmin_simple_db": referred_db(fmin_simple(ic, rb, ft, beta, sweep.f, temp), temp),
         "rsopt_closed_ohm": rsopt_closed(ft, sweep.f, rb, ic, nx, temp),
+        "msg_db": rf.power_db(gains[0]), "k": gains[1], "gmax_db": rf.power_db(gains[2]),
     }
     return row
 

@@ -13,10 +13,6 @@ EMITTER_L_UM = 0.90
 # the card's valid collector current
 MAX_IC_PER_EMITTER_MA = 3.0
 
-# TopMetal2 over Metal1 in the kit's layer stack (libs.tech/klayout/tech/d25 and the ITF)
-TOPMETAL2_HEIGHT_UM = 9.77
-TOPMETAL2_THICKNESS_UM = 3.0
-
 
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")

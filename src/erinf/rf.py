@@ -1,5 +1,6 @@
 """Two-port figures shared by the device sweep and the benches."""
 
+import cmath
 import math
 
 from .errors import ErinfError
@@ -59,3 +60,45 @@ def mason_u(y11, y12, y21, y22):
     if denominator <= 0:
         raise ErinfError("Mason's U is undefined where Re(y11) Re(y22) <= Re(y12) Re(y21)")
     return abs(y21 - y12) ** 2 / denominator
+
+
+def _check_finite(*values):
+    for value in values:
+        if not cmath.isfinite(complex(value)):
+            raise ErinfError(f"two-port parameter {value} is not finite")
+
+
+def msg(y12, y21):
+    """Maximum stable gain |y21/y12| of a two-port, as a power ratio."""
+    _check_finite(y12, y21)
+    if y12 == 0 or y21 == 0:
+        raise ErinfError(f"the maximum stable gain needs y12 and y21 both nonzero, not {y12} and {y21}")
+    return abs(y21 / y12)
+
+
+def rollet_k(y11, y12, y21, y22):
+    """Rollet's stability factor from the Y-parameters of a two-port."""
+    _check_finite(y11, y12, y21, y22)
+    product = y12 * y21
+    if product == 0:
+        raise ErinfError(f"Rollet's K is undefined where y12 y21 is 0 (y12 {y12}, y21 {y21})")
+    return (2 * y11.real * y22.real - product.real) / abs(product)
+
+
+def max_gain(y11, y12, y21, y22):
+    """MAG where K > 1, otherwise MSG, as a power ratio."""
+    k = rollet_k(y11, y12, y21, y22)
+    stable = msg(y12, y21)
+    if k <= 1:
+        return stable
+    if y11.real <= 0 or y22.real <= 0:
+        raise ErinfError(f"K is {k:.4g} but the port conductances {y11.real:.4g} and {y22.real:.4g} S "
+                         "are not positive, so the two-port has no MAG")
+    # 1/(K + root) is K - root without the cancellation at large K
+    return stable / (k + math.sqrt(k * k - 1))
+
+
+def power_db(ratio):
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise ErinfError(f"power ratio {ratio} has no value in dB")
+    return 10 * math.log10(ratio)

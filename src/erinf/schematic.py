@@ -1,12 +1,13 @@
-"""The LVS and simulation views of a cell, written by xschem from its schematic."""
+"""The LVS and simulation views of a cell, written by xschem from its schematic, and its lines file."""
 
+import math
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import design, kit, ladder
 from .errors import ErinfError
 
 TIMEOUT_S = 120
@@ -17,9 +18,15 @@ VIEWS = {
 }
 # xschem exits 0 when a symbol is missing, and says so only in its log and the netlist
 MISSING_SYMBOL = re.compile(r"Symbol not found: (\S+)")
+# the cell's ground port, the return of every line
+GROUND = "GND"
+LINE_PARAMETERS = ("w", "length", "meander")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
 
 
-def netlist(cell, design_dir, out_dir=Path("build/netlist")) -> list:
+def netlist(cell, design_dir, out_dir=Path("build/netlist"), command=None) -> list:
+    """LVS and simulation views, then the lines file if the simulation view agrees with the design point."""
     design_dir = Path(design_dir).resolve()
     out_dir = Path(out_dir)
     schematic = design_dir / f"{cell}.sch"
@@ -33,12 +40,97 @@ def netlist(cell, design_dir, out_dir=Path("build/netlist")) -> list:
         raise ErinfError("xschem is not on PATH")
 
     out_dir.mkdir(parents=True, exist_ok=True)
+    lines_path = out_dir / f"{cell}.lines.spice"
+    lines_path.unlink(missing_ok=True)
     for view in VIEWS:
         for suffix in ("spice", "log"):
             (out_dir / f"{cell}.{view}.{suffix}").unlink(missing_ok=True)
     env = _environment(design_dir)
-    return [_run(xschem, rcfile, schematic, cell, view, setting, out_dir, env)
-            for view, setting in VIEWS.items()]
+    views = {view: _run(xschem, rcfile, schematic, cell, view, setting, out_dir, env)
+             for view, setting in VIEWS.items()}
+
+    point = design.load(design_dir / f"{cell}.toml")
+    check_lines(point, views["sim"])
+    lines_path.write_text(lines_file(point, command or f"erinf netlist --cell {cell}"))
+    return [*views.values(), lines_path]
+
+
+def meander(point, device) -> bool:
+    if "meander" not in device.extra:
+        raise ErinfError(f"{point.path}: line {device.name} has no meander = true or false")
+    value = device.extra["meander"]
+    if not isinstance(value, bool):
+        raise ErinfError(f"{point.path}: line {device.name} has meander = {value!r}, not true or false")
+    return value
+
+
+def lines_file(point, command) -> str:
+    """One ladder subcircuit tline_NAME for every line of the design point."""
+    parts = [f"* TopMetal2 lines of {point.cell}, written by {command} from {point.path.name}"]
+    for device in point.of_kind("line"):
+        line = ladder.build(device.name, device.size["w"], device.size["length"], meander(point, device))
+        parts.append(ladder.subcircuit(line))
+    return "\n".join(parts)
+
+
+def spice_number(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise ErinfError(f"{where}: '{text}' is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1)
+
+
+def check_lines(point, path):
+    """Every line of the design point as X<name> <a> <b> GND tline_<name> w= length= meander= in the view."""
+    path = Path(path)
+    if GROUND not in point.ports:
+        raise ErinfError(f"{point.path}: the cell has no ground port {GROUND} for its lines")
+    rows = []
+    for row in path.read_text().splitlines():
+        if row.startswith("+") and rows:
+            rows[-1] += " " + row[1:]
+        else:
+            rows.append(row)
+    placed = {}
+    for row in rows:
+        fields = row.split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        if positional and positional[-1].lower().startswith("tline"):
+            placed.setdefault(fields[0][1:].upper(), []).append(row)
+
+    expected = {device.name.upper(): device for device in point.of_kind("line")}
+    stray = sorted(set(placed) - set(expected))
+    if stray:
+        raise ErinfError(f"{path}: line instance(s) {', '.join('X' + name for name in stray)} "
+                         f"are not in the design point {point.path}")
+    for key, device in expected.items():
+        want = (f"X{device.name} {device.nodes['a']} {device.nodes['b']} {GROUND} tline_{device.name} "
+                f"w={device.size['w']:g}u length={device.size['length']:g}u "
+                f"meander={int(meander(point, device))}")
+        found = placed.get(key, [])
+        if len(found) != 1:
+            raise ErinfError(f"{path}: line {device.name} is placed {len(found)} times, "
+                             f"expected once as '{want}'")
+        if not _line_agrees(found[0], device, point, path):
+            raise ErinfError(f"{path}: '{found[0].strip()}' differs from the design point {point.path}, "
+                             f"which gives '{want}'")
+
+
+def _line_agrees(row, device, point, path):
+    fields = row.split()
+    positional = [field for field in fields[1:] if "=" not in field]
+    pairs = [field.split("=", 1) for field in fields[1:] if "=" in field]
+    params = dict(pairs)
+    nodes = [device.nodes["a"], device.nodes["b"], GROUND, f"tline_{device.name}"]
+    if positional != nodes or len(params) != len(pairs) or set(params) != set(LINE_PARAMETERS):
+        return False
+    where = f"{path}: X{device.name}"
+    for key in ("w", "length"):
+        if not math.isclose(spice_number(params[key], where), device.size[key] * 1e-6, rel_tol=1e-9):
+            return False
+    return params["meander"] == str(int(meander(point, device)))
 
 
 def _environment(design_dir):

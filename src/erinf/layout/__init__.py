@@ -6,7 +6,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .. import coupling, kit
+from .. import kit
 from ..errors import ErinfError
 
 HERE = Path(__file__).resolve().parent
@@ -39,12 +39,14 @@ def run(point, out_gds):
 
 
 def check_pitches(gds):
-    """Fail on parallel runs of lines in gds that lie closer than coupling's least pitch."""
-    faults = coupling.gds_pitch_faults(gds)
+    """Fail on parallel runs of lines in gds that lie closer than the line model's least pitch."""
+    from .pitch import gds_pitch_faults
+
+    faults = gds_pitch_faults(gds)
     if faults:
         pairs = "; ".join(f"{a} and {b} with edges {gap:g} um apart" for a, b, gap in faults)
-        least = coupling.least_pitch_m() * 1e6
-        raise ErinfError(f"{gds} has parallel runs closer than the least pitch of {least:.1f} um: {pairs}")
+        raise ErinfError(f"{gds} has parallel runs closer than the least pitch of their widths "
+                         f"(3% of L'): {pairs}")
 
 
 def _as_json(point):

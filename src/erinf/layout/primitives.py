@@ -9,8 +9,7 @@ import math
 
 import klayout.db as db
 
-from ..coupling import least_pitch_m
-from ..kit import TOPMETAL2_HEIGHT_UM
+from .. import tline
 from ..errors import ErinfError
 
 GRID = 0.005
@@ -114,7 +113,7 @@ def centreline_length(points):
 
 def mitre_legs(width):
     """Legs of the corner cut: the Douville-James optimum share of the bend's diagonal, over the Metal1 ground."""
-    share = 0.52 + 0.65 * math.exp(-1.35 * width / TOPMETAL2_HEIGHT_UM)
+    share = 0.52 + 0.65 * math.exp(-1.35 * width / (tline.stack().h * 1e6))
     return snap(2 * share * width)
 
 
@@ -159,9 +158,9 @@ def meander_points(start, heading, length, width, pitch, runs, lead, turn=1):
 
     turn=1 sends the first run to the left of heading, -1 to the right. The runs share what the lead and the
     steps leave of length; their run length is snapped to the grid and the remainder goes into the lead. A pitch
-    below the least pitch of coupling.py is refused, since neighbouring runs would couple too strongly.
+    below the least pitch of the line model is refused, since neighbouring runs would couple too strongly.
     """
-    least = least_pitch_m() * 1e6
+    least = tline.least_pitch(width * 1e-6) * 1e6
     if runs > 1 and pitch < least:
         raise ErinfError(f"a meander pitch of {pitch:g} um is below the least pitch of {least:.3f} um")
     if runs < 1:

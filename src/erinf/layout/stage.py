@@ -14,7 +14,7 @@ import klayout.db as db
 
 # klayout -rd sets point (a JSON design point), out (the GDS) and source (the folder that holds erinf)
 sys.path.insert(0, source)
-from erinf import coupling
+from erinf import tline
 from erinf.errors import ErinfError
 from erinf.layout import primitives as draw
 
@@ -140,7 +140,7 @@ margin, strip = 10.0, 20.0
 # TLC's limbs stand the least pitch apart, rounded up to a whole um, which leaves the ground between them a
 # little over 30 um wide, so draw.ground slits it along the middle. The down limb ends at foot, high enough that
 # its ground clears the bias parts.
-pitch = math.ceil(coupling.least_pitch_m() * 1e6)
+pitch = math.ceil(tline.least_pitch(tlc_width * 1e-6) * 1e6)
 start, foot = 9.5, 25.0
 crest = draw.snap((tlc_length - pitch + start + foot) / 2)
 foot = draw.snap(2 * crest - start + pitch - tlc_length)

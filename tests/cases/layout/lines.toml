@@ -13,7 +13,7 @@ width = 10.0
 length = 300.0
 runs = 3
 lead = 25.0
-pitch = 66.0
+pitch = 67.0
 margin = 10.0
 strip = 20.0
 

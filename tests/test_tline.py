@@ -1,0 +1,188 @@
+import math
+import subprocess
+import sys
+
+import pytest
+import skrf
+from skrf.media import MLine
+
+from erinf import kit, linecap, tline
+from erinf.errors import ErinfError
+
+from conftest import need
+
+WIDTHS_UM = (6.0, 10.0, 18.0)
+
+
+@pytest.fixture(scope="module")
+def stack():
+    return tline.stack()
+
+
+def test_stack_is_read_from_the_itf(stack):
+    # Metal1's top to TopMetal2's bottom: 0.92 - 0.42 + 3 x 1.03 + 1.34 + 4.8 um of oxide at 4.1
+    assert stack.h == pytest.approx(9.73e-6, abs=1e-9)
+    assert stack.er == pytest.approx(4.1)
+    assert (stack.t, stack.t_ground) == pytest.approx((3.0e-6, 0.42e-6))
+    # over the strip's top only the nitride before the air
+    assert (stack.cover, stack.er_cover) == pytest.approx((0.4e-6, 6.6))
+    assert (stack.sheet_strip, stack.sheet_ground, stack.wmin) == pytest.approx((0.011, 0.110, 2e-6))
+    assert stack.tc1 == pytest.approx(0.00353)
+
+
+@pytest.mark.parametrize("w_um", WIDTHS_UM)
+def test_plain_line_agrees_with_scikit_rf(stack, w_um):
+    # MLine has no cover over the strip, so the cover correction is off here; it has no metal loss either
+    # (rho of 1e-20), so the lossless Z0 of our L' and C' is compared
+    w = w_um * 1e-6
+    frequency = skrf.Frequency(60, 60, 1, "GHz")
+    reference = MLine(frequency=frequency, z0_port=50, w=w, h=stack.h, t=stack.t, ep_r=stack.er, rho=1e-20,
+                      tand=0, rough=0, disp="kirschningjansen", model="hammerstadjensen")
+    line = tline.figures(w, 60e9, cover=False)
+    assert line.eps_eff == pytest.approx(reference.ep_reff_f[0].real, rel=0.02)
+    assert math.sqrt(line.l / line.c) == pytest.approx(reference.z0[0].real, rel=0.02)
+
+
+def test_cover_raises_the_permittivity_most_for_narrow_lines(stack):
+    rise = [tline.quasi_static(w * 1e-6).eps_cover / tline.quasi_static(w * 1e-6).eps_plain for w in WIDTHS_UM]
+    assert rise[0] > rise[1] > rise[2] > 1
+
+
+def test_inductance_does_not_see_the_dielectrics(stack):
+    w = 10e-6
+    assert tline.quasi_static(w).l_ext == tline.quasi_static(w, cover=False).l_ext
+    assert tline.figures(w, 60e9).l == pytest.approx(tline.inductance(w, stack.h, stack.t))
+
+
+def test_resistance_at_60_ghz_against_the_skin_depth(stack):
+    # TopMetal2: rho = 0.011 x 3 um, skin depth 0.373 um at 60 GHz, Rs = 0.0885 ohm; the strip's current on
+    # its two faces, 2 x 10 um. Metal1 is 0.42 um, about one skin depth, so its sheet value of 0.110 ohm holds;
+    # the return spreads over 2 pi H, H = 9.73 + 1.5 um to the strip's middle.
+    rho = 0.011 * 3e-6
+    skin = math.sqrt(rho / (math.pi * 60e9 * 4e-7 * math.pi))
+    assert skin == pytest.approx(0.373e-6, rel=0.01)
+    hand = rho / skin / (2 * 10e-6) + 0.110 / (2 * math.pi * 11.23e-6)
+    assert tline.figures(10e-6, 60e9).r == pytest.approx(hand, rel=0.10)
+
+
+def test_dc_resistance_is_the_sheet_values(stack):
+    strip, ground = tline.wheeler_factors(10e-6)
+    assert tline.series_impedance(10e-6, 0).real == pytest.approx(0.011 / 10e-6 + 0.110 * ground, rel=1e-9)
+
+
+def test_resistance_follows_the_metals_temperature_coefficient(stack):
+    cold, hot = (tline.series_impedance(10e-6, 0, temp).real for temp in (27, 100))
+    assert hot / cold == pytest.approx(1 + 0.00353 * 73, rel=1e-9)
+    # in the skin-effect limit R goes with the square root of resistivity
+    cold, hot = (tline.series_impedance(10e-6, 1e12, temp).real for temp in (27, 100))
+    assert hot / cold < 1 + 0.00353 * 73
+
+
+def test_two_limbs_at_20_um_couple_by_about_a_fifth_of_l(stack):
+    # image method: 100 nH/m x ln(1 + (2 x 11.23 / 20)^2) = 81.6 nH/m against L' of 362.2 nH/m; the second
+    # review's estimate was about 21%, with a height of 11.27 um and L' of 370 nH/m
+    assert tline.mutual_inductance(20e-6) == pytest.approx(81.6e-9, rel=0.005)
+    assert tline.mutual_share(20e-6, 10e-6) == pytest.approx(81.6 / 362.2, rel=0.01)
+    assert tline.mutual_share(20e-6, 10e-6) == pytest.approx(0.21, rel=0.1)
+
+
+def test_least_pitch_gives_the_stated_share(stack):
+    pitch = tline.least_pitch(10e-6)
+    assert tline.mutual_share(pitch, 10e-6) == pytest.approx(tline.MAX_SHARE, rel=1e-9)
+    assert tline.mutual_share(pitch * 0.99, 10e-6) > tline.MAX_SHARE > tline.mutual_share(pitch * 1.01, 10e-6)
+
+
+def test_zero_pitch_fails():
+    with pytest.raises(ErinfError, match="not positive"):
+        tline.mutual_inductance(0)
+
+
+@pytest.mark.parametrize("w_um", WIDTHS_UM)
+def test_capacitance_against_magic(tmp_path, w_um):
+    need("magic")
+    magic = linecap.capacitance_per_m(w_um, tmp_path)
+    assert tline.figures(w_um * 1e-6, 60e9).c == pytest.approx(magic, rel=0.05)
+
+
+def test_width_under_the_least_fails(stack):
+    with pytest.raises(ErinfError, match="under TopMetal2's least width of 2 um"):
+        tline.figures(1.99e-6, 60e9)
+    tline.figures(2e-6, 60e9)
+
+
+def run_cli(*words, env=None):
+    return subprocess.run([sys.executable, "-m", "erinf.cli", "tline", *words], capture_output=True, text=True,
+                          env=env)
+
+
+def test_calculator_prints_the_line(stack):
+    done = run_cli("--w", "10", "--length", "300", "--f", "60e9")
+    assert done.returncode == 0, done.stderr
+    assert "Z0" in done.stdout and "electrical length" in done.stdout
+
+
+def test_calculator_names_the_corner_it_can_not_change(stack):
+    done = run_cli("--corner", "slow", "--temp", "100")
+    assert done.returncode == 0, done.stderr
+    assert "typical corner only" in done.stdout
+
+
+def test_calculator_refuses_an_unknown_corner():
+    done = run_cli("--corner", "nocorner")
+    assert done.returncode == 1
+    assert "unknown corner nocorner" in done.stderr
+
+
+def test_calculator_refuses_a_narrow_line():
+    done = run_cli("--w", "1")
+    assert done.returncode == 1
+    assert "least width" in done.stderr
+
+
+def fake_kit(tmp_path, itf_text=None):
+    """A PDK_ROOT whose kit holds the real resistor models and the given ITF text, or no ITF."""
+    root = tmp_path / "pdk"
+    itf = root / kit.KIT / "libs.tech" / "parasitics" / "itf"
+    itf.mkdir(parents=True)
+    if itf_text is not None:
+        (itf / "sg13g2_typ.itf").write_text(itf_text)
+    models = root / kit.KIT / "libs.tech" / "ngspice"
+    models.mkdir(parents=True)
+    (models / "models").symlink_to(kit.ngspice_models())
+    return root
+
+
+def test_missing_itf_fails(tmp_path, monkeypatch):
+    root = fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    done = run_cli("--w", "10", env=None)
+    assert done.returncode == 1
+    assert "sg13g2_typ.itf does not exist" in done.stderr
+
+
+def test_garbled_itf_line_fails(tmp_path, monkeypatch):
+    text = tline.itf_path().read_text(encoding="latin-1")
+    garbled = text.replace("CONDUCTOR Metal1            {THICKNESS=0.420",
+                           "CONDUCTOR Metal1            {THICKNESS=0,420")
+    assert garbled != text
+    root = fake_kit(tmp_path, garbled)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    done = run_cli("--w", "10")
+    assert done.returncode == 1
+    number = next(index for index, line in enumerate(garbled.splitlines(), 1) if "0,420" in line)
+    assert f"line {number}" in done.stderr and "sg13g2_typ.itf" in done.stderr
+
+
+def test_itf_without_the_ground_metal_fails(tmp_path):
+    text = tline.itf_path().read_text(encoding="latin-1")
+    path = tmp_path / "nometal1.itf"
+    path.write_text("\n".join(line for line in text.splitlines() if "CONDUCTOR Metal1" not in line))
+    with pytest.raises(ErinfError, match="no CONDUCTOR Metal1"):
+        tline.stack_from_itf(path)
+
+
+def test_models_without_the_metal_tc_fail(tmp_path):
+    path = tmp_path / "resistors_mod.lib"
+    path.write_text(".subckt rppd 1 2 bn\n.param w=1u\n.ends rppd\n")
+    with pytest.raises(ErinfError, match="no .subckt Rparasitic"):
+        tline.metal_tc(path)

@@ -1,6 +1,6 @@
 # erinf
 
-erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`). `erinf device` characterises npn13G2 over current density beside the closed forms for Fmin and Rs,opt, and studies the bias drift over temperature (see `doc/device.md`).
+erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`). `erinf device` characterises npn13G2 over current density beside the closed forms for Fmin and Rs,opt, and studies the bias drift over temperature (see `doc/device.md`). `erinf tline` is the calculator of the closed-form model of a TopMetal2 line over the Metal1 ground, whose stack it reads from the kit, and `erinf netlist` writes each line of the simulation view as an RLGC ladder from that model (see `doc/tline.md`).
 
 ## Set-up
 
@@ -8,9 +8,10 @@ erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG1
 make          # writes the netlists (build/netlist) and the layout (build/gds) of every cell built so far
 make test     # runs pytest, then signoff run signoff/lna.toml on what make has just built
 make device   # characterises npn13G2 (build/device) and runs the bias-drift study
+make sp       # S-parameters, noise and noise by instance of lna_stage at 60 GHz, typ and slow (build/sp)
 ```
 
-Both create the virtual environment `.venv` from `pyproject.toml` when it is missing. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `.ci/run` does the same on a fresh machine, installs missing Debian packages first, and prints the open items of `signoff/pending` at the end.
+Each creates the virtual environment `.venv` from `pyproject.toml` when it is missing. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `.ci/run` does the same on a fresh machine, installs missing Debian packages first, and prints the open items of `signoff/pending` at the end.
 
 ## Tools the project needs
 
@@ -19,7 +20,7 @@ Both create the virtual environment `.venv` from `pyproject.toml` when it is mis
 | ngspice | every bench, the device characterisation and erinf's own DC runs | `ngspice` on PATH, models from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
 | xschem | schematics, and the LVS and simulation netlists | `xschem` on PATH, with the kit's `xschemrc` |
 | KLayout | layout from the kit's SG13_dev PCells and our own primitives | `klayout` on PATH, run as `klayout -zz -r` with `KLAYOUT_PATH` set to the kit |
-| Magic, netgen | extraction and LVS inside signoff | on PATH |
+| Magic, netgen | extraction and LVS inside signoff; Magic also extracts the test lines that the line model's C' is held to | on PATH, Magic with the kit's magicrc |
 | signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification | `signoff` on PATH |
 
 To open a schematic in the xschem GUI, start it with the kit's `xschemrc`, `PDK=ihp-sg13g2` and `XSCHEM_USER_LIBRARY_PATH=design/lna`, so that our own symbols (`tline.sym`) are found.

@@ -1,6 +1,6 @@
 # npn13G2 characterisation (erinf device)
 
-`erinf device` is the first step of the tool. It simulates the kit's npn13G2 on its own, over current density for each emitter count, and writes what `erinf size` later picks from: fT, fmax, NFmin, Rn, Gamma_opt and Rs,opt, with the thesis' closed forms for Fmin and Rs,opt evaluated beside them from the same point's simulated figures. A second mode, `--bias-drift`, simulates the bias current of `lna_stage` over temperature for three kinds of reference resistor, and it is the reason we use rppd.
+`erinf device` is the first step of the tool. It simulates the kit's npn13G2 on its own, over current density for each emitter count, and writes what `erinf size` later picks from: fT, fmax, NFmin, Rn, Gamma_opt, Rs,opt and the gain at the design frequency, with the thesis' closed forms for Fmin and Rs,opt evaluated beside them from the same point's simulated figures. A second mode, `--bias-drift`, simulates the bias current of `lna_stage` over temperature for three kinds of reference resistor, and it is the reason we use rppd.
 
 ```
 erinf device --hbt npn13G2 --f 60e9 --jc-sweep               # Nx 1 to 10, VCE 0.55 and 0.83 V, typ
@@ -17,7 +17,7 @@ erinf device --bias-drift
 | `--jc LOW:HIGH:POINTS` | 1:40:16 | collector current density in mA/um2, log-spaced |
 | `--vbe LOW:HIGH:POINTS` | | VBE in V, evenly spaced, instead of `--jc` |
 | `--corner`, `--temp` | typ | a corner of the specification or of `signoff/lna.toml`, and its temperature unless `--temp` is given |
-| `--f` | 60e9 | the frequency of NFmin, Rn and Gamma_opt |
+| `--f` | 60e9 | the frequency of NFmin, Rn, Gamma_opt, MSG, K and MAG |
 | `--workers` | the cores | ngspice runs at a time, one thread each |
 | `--out` | build/device | output folder |
 
@@ -31,6 +31,7 @@ Each Nx and VCE gets two ngspice runs in a folder of their own. The first sweeps
 - **fT** is f x |h21| at 20 GHz. Every point's slope of |h21| from 10 to 40 GHz is in the table, and the run stops if it is more than 2 dB/decade away from -20 dB/decade.
 - **fmax** is f x sqrt(U), with Mason's U from the Y-parameters, at 20 GHz, or at 40 or 80 GHz where the root of U is not yet on its -20 dB/decade slope at 20 GHz. This happens at high current in the slow corner, where quasi-saturation lifts U below 40 GHz. The table gives the frequency used (`fmax_probe_ghz`) and the slope there.
 - **NFmin, Rn and Gamma_opt** come from `.sp` with noise. ngspice takes the port noise at the circuit temperature, so NFmin is referred to 290 K with F = 1 + (F_sp - 1) T / 290 K, and Rn with the same factor T / 290 K. Zopt is 50 ohm x (1 + Gamma_opt) / (1 - Gamma_opt), and Rs,opt is its real part.
+- **MSG, K and MAG** come from the Y-parameters of the same `.sp` run at the design frequency. `msg_db` is the maximum stable gain abs(y21/y12) as 10 log10, and `k` is Rollet's stability factor K = (2 Re y11 Re y22 - Re(y12 y21)) / abs(y12 y21). `gmax_db` is the MAG, abs(y21/y12) (K - sqrt(K^2 - 1)), where K > 1, and the MSG where K <= 1, also as 10 log10. A point where y12 or y21 is zero or not finite stops the run, and so does one with K > 1 and negative port conductances, which has no MAG.
 - **RB** is rbx + 1/gx. The intrinsic part rbi/qb is the conductance gx that ngspice reports for the instance at its operating point, so it follows the bias. The extrinsic part rbx and the emitter resistance RE are the instance's card values, asked of ngspice at run time and scaled to the run's temperature by the card's own exponents. Neither includes the few kelvin of self-heating.
 
 We first read RB as the plan proposed, the real part of the input impedance with the collector AC-shorted, less RE. In this model it gives less than half of rbx + rbi/qb. In the typical sweep (first row of the runs below) at Nx 9, VCE 0.55 V and 4.37 mA/um2 it is 5.08 ohm (`rb_zin_ohm`) against 11.09 ohm (`rb_ohm`), and the ratio stays between 0.38 and 0.63 over every point of that run. In a throw-away run on a copy of the card (Nx 8 at VBE 0.86 V, VCE 0.55 V, 100 GHz), setting rbx to nearly zero lowered the input resistance by 0.82 of rbx, and setting rbi to nearly zero lowered it by 0.53 of rbi/qb. With both near zero, 0.57 of RE was left. The card's extrinsic capacitances and its bias-dependent base charge hide part of every series resistance from the port. With rbx + 1/gx, equation 4.2 falls within 0.15 dB of the simulated NFmin and equation 4.3 within 5% of the simulated Rs,opt at Q1's operating point. With the terminal value both would be far off, so the closed forms use rbx + 1/gx and the table keeps `rb_zin_ohm` for comparison.
@@ -50,6 +51,8 @@ The figures in this section come from these runs, on 2026-12-21 with the kit's n
 3. `erinf device --corner typ|slow|fast --nx 9 --vce 0.665 0.833 --jc 5.29:5.29:1`, the operating points below
 
 At 27 C NFmin reaches its least value at 4.4 mA/um2 (0.28 mA per emitter) for every Nx from 2 to 10, 1.61 to 1.62 dB at VCE 0.55 V and 1.59 to 1.60 dB at 0.83 V. The minimum is flat: For Nx 9 at VCE 0.55 V, NFmin stays within 0.05 dB of it from 2.7 to 7.2 mA/um2. fT peaks at 312 GHz at 31 mA/um2 (VCE 0.55 V) and 339 GHz at 40 mA/um2 (VCE 0.83 V). Rs,opt at the NFmin minimum scales as 1/Nx, from 417 ohm at Nx 1 to 42.6 ohm at Nx 10 (VCE 0.55 V).
+
+At 60 GHz the bare device is potentially unstable (K < 1) at every point of runs 1 and 2 except ten, so `gmax_db` is mostly the MSG. The MSG rises with current density, from 5.1 to 13.8 dB at 27 C and VCE 0.55 V, and at a fixed density it stays within 0.1 dB for every Nx. K exceeds 1 only in the slow sweep at 40 mA/um2 and VCE 0.55 V, with K of 1.12 to 1.15 for the ten Nx, where the MAG is 8.5 to 8.9 dB against an MSG of 10.9 to 11.0 dB.
 
 Rs,opt of 50 ohm is reachable next to the NFmin minimum, with these emitter counts and densities (interpolated in the tables of runs 1 and 2):
 
@@ -72,6 +75,15 @@ Q1 and Q2 of `lna_stage` (Nx 9, 3.0 mA, 5.29 mA/um2) at the VCE that the stage's
 | Q1 | slow, 100 C | 0.665 V | 0.776 V | 280 | 146 GHz | 217 GHz | 2.58 dB | 44.7 ohm | 51.0 ohm | 37.1 ohm | 13.1 ohm |
 | Q1 | fast, 0 C | 0.665 V | 0.844 V | 1768 | 259 GHz | 426 GHz | 1.11 dB | 51.3 ohm | 64.3 ohm | 18.0 ohm | 9.4 ohm |
 | Q2 | typ, 27 C | 0.833 V | 0.828 V | 760 | 205 GHz | 325 GHz | 1.60 dB | 49.6 ohm | 58.6 ohm | 24.4 ohm | 10.9 ohm |
+
+The gain of the same points at 60 GHz, from run 3 (`erinf device --corner typ --nx 9 --vce 0.665 0.833 --jc 5.29:5.29:1 --out build/device/stage`, and the same with `--corner slow` and `--corner fast`):
+
+| Device | Corner | VCE | MSG | K | MAG |
+|---|---|---|---|---|---|
+| Q1 | typ, 27 C | 0.665 V | 10.70 dB | 0.451 | 10.70 dB (MSG, K < 1) |
+| Q1 | slow, 100 C | 0.665 V | 9.31 dB | 0.629 | 9.31 dB (MSG, K < 1) |
+| Q1 | fast, 0 C | 0.665 V | 11.75 dB | 0.336 | 11.75 dB (MSG, K < 1) |
+| Q2 | typ, 27 C | 0.833 V | 10.83 dB | 0.442 | 10.83 dB (MSG, K < 1) |
 
 Q1's VBE of 0.829 V is the value the stage's hand calculation took from its DC bench. The slow corner at 100 C costs about 1 dB of NFmin at the same current, and its 2.58 dB agrees with the plan's 2.6 dB after the 290 K correction. The second stage (Q3, Q4) is not sized yet; `erinf size` will pick its Nx from the same table nearer peak fT.
 
@@ -103,6 +115,8 @@ The default sweep (Nx 1 to 10, two VCE, 16 densities, 320 bias points in 40 ngsp
 - The pick of least NFmin gives the same point with the sweep in either order, with two unequal minima in either order, and the lower density of two equal values.
 - The slope limits just inside and just past 2 dB/decade, the fmax probe on three one-pole roll-offs, and the sweep's limits (Nx 0 and 11, a current density above 3 mA per emitter or a VBE sweep that runs past it, VCE just outside 0.3 to 1.6 V, an unknown corner and the HBT nokit).
 - Bad input stops the command with a non-zero exit and no table: an unknown HBT, Nx outside 1 to 10, a missing `PDK_ROOT`, a Gummel file that is short, garbled, empty or falling, and ngspice output that is cut short, holds a garbled number or a NaN. A table of an earlier run in the same folder is removed.
+- MSG, K and MAG of hand-made two-ports, with K of 0.58, 0.999, 1.001 and 1.50, against scikit-rf's (computed from S) within 1e-9, and at K 1.50 against a hand evaluation. With y12 and y21 exchanged MSG does not pass. A zero or non-finite y12 or y21, negative port conductances with K > 1, and a power ratio of zero or less stop the calculation.
+- The table's MSG, K and MAG at Nx 4, VCE 0.83 V and 1 mA/um2 against scikit-rf's from a second run that prints S-parameters, within 0.01 dB and 0.1%. ngspice output with a y-parameter missing or with y12 set to zero stops the command.
 - Two runs of the same sweep on two workers give the same table byte for byte.
 - The bias-drift study sizes every kind of RREF for the same current at 27 C within twice its tolerance, and swaps RREF alone.
 

@@ -11,6 +11,8 @@
 
 IN and OUT are blocked inside the cell because a line is a net in the LVS view. Without COUT, OUT would be net VCC through the collector feed line.
 
+In the simulation view each line is the subcircuit tline_NAME that `erinf netlist` writes to `build/netlist/lna_stage.lines.spice` from the design point, an RLGC ladder whose return is the net named by the instance's gnd attribute (GND unless set) and which carries the design point's meander flag (TLC has meander=1). `erinf netlist` stops when a line of the simulation view differs from the design point in its nodes, ground, width, length or meander flag.
+
 ## Circuit
 
 ```
@@ -48,7 +50,7 @@ VBE falls by about 0.9 mV/K, so IREF rises with temperature, by about 12% from 2
 
 and 1.35 - 0.002 - 0.839 = 0.509 V at 1.35 V and 0 C, which keeps it above the project's 0.45 V. VCE2 = VCC - VCE1, about 0.83 V, is well inside the model's 1.6 V. CB = 1.36 pF (cmim 30 x 30 um) decouples VB2, and RD = 10 ohm (rppd 20 x 0.5 um) in series with it damps the base loop.
 
-**Lines.** The degeneration starts from L_E = Zs / (2 pi fT) = 50 / (2 pi x 215 GHz) = 37 pH. A 10 um TopMetal2 line over the Metal1 ground has about 370 nH/m, so TLE is 100 um long. The collector feed TLC is a shunt line to VCC, which is RF ground through CDEC. At 300 um and an effective permittivity near 3.8, it is about 0.75 rad long at 60 GHz and gives a shunt reactance of about +j56 ohm with a Z0 near 60 ohm. The output network of the LNA will set its final length. Parallel limbs of a meander, and neighbouring lines, are drawn at least 65.8 um apart between centres. The middle of a TopMetal2 strip lies 9.77 + 1.5 = 11.27 um above Metal1, so two limbs a pitch s apart have a mutual inductance of 100 nH/m x ln(1 + (22.54 um / s)^2) by the image method, which is 3% of L' at 65.8 um.
+**Lines.** The degeneration starts from L_E = Zs / (2 pi fT) = 50 / (2 pi x 215 GHz) = 37 pH. We took about 370 nH/m for a 10 um TopMetal2 line over the Metal1 ground and made TLE 100 um long. The line model gives 362 nH/m (notes on the line model), so TLE is 36 pH. The collector feed TLC is a shunt line to VCC, which is RF ground through CDEC. With the model's effective permittivity of 3.31 and Z0 of 60.9 ohm, its 300 um are 0.70 rad at 60 GHz and give a shunt reactance of about +j51 ohm (`erinf tline --w 10 --length 300 --f 60e9`). The output network of the LNA will set its final length. Parallel limbs of a meander, and neighbouring lines, are drawn at least 66.3 um apart between centres, where their mutual inductance by the image method is 3% of L' (notes on the line model, section Parallel runs).
 
 **Blocking and decoupling.** CIN and COUT are 0.30 pF (cmim 14 x 14 um), 9 ohm at 60 GHz. Each has its bottom plate on the 50 ohm side, where the plate's capacitance to substrate does least harm. CDEC is 2.4 pF (cmim 40 x 40 um).
 
@@ -73,16 +75,56 @@ The mirror ratio stays within 2% of 9 at every point. The hand calculation's VCE
 
 The fast corner at 100 C is the worst for power (1.22 times the typical here), and it is kept as the corner `fast_hot` of the project's configuration.
 
+## S-parameters and noise at 60 GHz
+
+`erinf sp --cell lna_stage --corner typ slow --f 60e9` (or `make sp`) runs the bench `design/lna/benches/stage_sp.sp` once per corner on the simulation view, with TLE and TLC as their ladders, and writes `build/sp/lna_stage_CORNER/summary.md`. IN and OUT are 50 ohm ports and VCC comes through the probe model. The stage has no input match (only CIN) and no output network, so S21 and NF in 50 ohm are not the LNA's figures. NFmin, Zopt and the gains are what the LNA's matching will start from. Noise figures and Rn are referred to 290 K. The command takes under 2 s on this machine, most of it in xschem.
+
+| Figure | typ, 27 C | slow, 100 C | Estimate, typ | Estimate, slow |
+|---|---|---|---|---|
+| S21 | 7.32 dB | 4.92 dB | | |
+| S11 | -5.95 dB | -6.33 dB | | |
+| S22 | -1.52 dB | -2.00 dB | | |
+| S12 | -32.24 dB | -30.62 dB | | |
+| NF, 50 ohm source | 3.01 dB | 4.59 dB | | |
+| NFmin | 2.60 dB | 4.14 dB | 1.71 dB | 2.68 dB |
+| Zopt | 52.3 + j38.1 ohm | 47.6 + j33.9 ohm | | |
+| Rn | 25.8 ohm | 41.9 ohm | | |
+| Rollet K | 1.79 | 2.62 | | |
+| MSG, abs(S21) / abs(S12) | 19.78 dB | 17.77 dB | none | none |
+| MAG | 14.63 dB | 10.74 dB | 14.39 dB | 11.15 dB |
+
+The estimates use Q1's row (Nx 9, VCE 0.665 V, 3.0 mA) of the tables that `erinf device --corner typ --nx 9 --vce 0.665 0.833 --jc 5.29:5.29:1 --out build/device/stage` and the same command with `--corner slow` write (notes on npn13G2 characterisation, section Operating points of lna_stage). At the slow corner the stage itself runs at 2.87 mA and a VCE1 of 0.713 V (table of the previous section), a little off that row.
+
+- NFmin is Q1's (1.61 dB typ, 2.58 dB slow) plus 0.1 dB for RB, as in the hand calculation.
+- MAG is Q1's U at 60 GHz, (fmax / 60 GHz)^2, with fmax of 314.6 GHz typ and 216.5 GHz slow. The stage's MAG lies within 0.5 dB of it at both corners. U is kept by a lossless, reciprocal embedding, which the cascode is not, so we take the agreement as a sanity check of the gain's size and no more.
+- For MSG we have no hand estimate of a cascode. Q1 alone has an MSG of 10.70 dB typ and 9.31 dB slow in the same tables, with K of 0.45 and 0.63. The stage's MSG lies 9 dB above that because Q2 keeps OUT off Q1's collector, which takes S12 down to -32 dB. The size of that step is not estimated, so MSG stands here as a figure without an estimate.
+
+NFmin lies 0.9 dB (typ) and 1.5 dB (slow) above its estimate. `erinf sp` also runs `design/lna/benches/stage_noise.sp` with the source at the Zopt of the S-parameter run and splits the output noise by instance. The NF it gives there agrees with NFmin to 0.001 dB at both corners, and the command stops if the two differ by more than 0.05 dB. Shares of F - 1, referred to 290 K, from `build/sp/lna_stage_CORNER/summary.md`:
+
+| Instance | F - 1, typ | Share, typ | F - 1, slow | Share, slow |
+|---|---|---|---|---|
+| Q1 | 0.465 | 56.8% | 0.815 | 51.0% |
+| Q2 | 0.235 | 28.7% | 0.579 | 36.3% |
+| RD | 0.047 | 5.8% | 0.090 | 5.6% |
+| RB | 0.036 | 4.4% | 0.037 | 2.3% |
+| TLC | 0.025 | 3.1% | 0.062 | 3.9% |
+| TLE | 0.007 | 0.9% | 0.010 | 0.6% |
+| all others | 0.003 | 0.3% | 0.005 | 0.3% |
+
+Q1's share alone would give an NF of 1.66 dB typ and 2.59 dB slow, within 0.05 dB of Q1's own NFmin from `erinf device`. The gap is therefore the cascode device and its base network: Q2 and the damping resistor RD in series with CB add 0.28 of F - 1 at 27 C and 0.67 at 100 C. Q2's noise enters at Q1's collector, so referred to the input it is divided by Q1's gain to that node, which falls with fT (203 GHz at 27 C, 146 GHz at 100 C). That is our reading of why its share grows when hot; it is not tested by a run of its own. The LNA's noise budget must carry this share, and RD's value is the first thing `erinf size` should revisit.
+
+K is above 1 at 60 GHz at both corners. K and B1 over 1 to 110 GHz come with `erinf check`.
+
 ## Layout
 
-`erinf layout --cell lna_stage` draws the cell in KLayout from the kit's SG13_dev PCells (npn13G2, rppd, cmim) and our own primitives, and writes `build/gds/lna_stage.gds`. Q1 and Q2 are stacked at the centre, with Q1's collector joined to Q2's emitter in Metal2. TLE runs straight down from Q1's emitter to a via stack into the Metal1 ground. TLC is a hairpin with mitred bends: up from Q2's collector, across by 66 um, and down to the VCC node, where CDEC decouples it. COUT sits right of Q2 and OUT is a Metal5 tab at the right edge. CIN sits next to Q1's base and IN is a short Metal5 tab on its bottom plate, so the input carries no extra feed wire. The bias parts fill the lower left and are wired in Metal2 over the ground.
+`erinf layout --cell lna_stage` draws the cell in KLayout from the kit's SG13_dev PCells (npn13G2, rppd, cmim) and our own primitives, and writes `build/gds/lna_stage.gds`. Q1 and Q2 are stacked at the centre, with Q1's collector joined to Q2's emitter in Metal2. TLE runs straight down from Q1's emitter to a via stack into the Metal1 ground. TLC is a hairpin with mitred bends: up from Q2's collector, across by 67 um, and down to the VCC node, where CDEC decouples it. COUT sits right of Q2 and OUT is a Metal5 tab at the right edge. CIN sits next to Q1's base and IN is a short Metal5 tab on its bottom plate, so the input carries no extra feed wire. The bias parts fill the lower left and are wired in Metal2 over the ground.
 
 The ground is a field of Metal1 strips of at most 30 um (rule Slt.c), with the slits running along each line so the return current under a line never crosses one. Substrate ties join the ground to the substrate. Each line carries its name at the start of its drawn polygon, and the read-back gives TLE as 10 x 100.000 um and TLC as 10 x 300.000 um.
 
-The two limbs of TLC are 66 um apart between centres, so the ground strip between them gets a slit along its middle to stay within 30 um. `erinf layout` refuses a cell in which two parallel runs of lines are closer than 65.8 um, where the mutual inductance reaches 3% of L' (see the hand calculation above), and the meander primitive refuses a smaller pitch.
+The two limbs of TLC are 67 um apart between centres, so the ground strip between them gets a slit along its middle to stay within 30 um. `erinf layout` refuses a cell in which two parallel runs of lines are closer than 66.3 um (for 10 um lines), where the mutual inductance reaches 3% of L' (see the hand calculation above), and the meander primitive refuses a smaller pitch.
 
-In `signoff run signoff/lna.toml` the cell passes drc, lvs and pex, and its area is 44,075 um2.
+In `signoff run signoff/lna.toml` the cell passes drc, lvs and pex, and its area is 44,284 um2.
 
 ## What is not covered yet
 
-The stage has no RF bench yet. Its S-parameters, noise and stability come with the line model, `erinf size` and `erinf check`, and until then the stage is judged at DC only. The mismatch of the mirror (one instance of QR against one of Q1) is not simulated yet; `erinf mc` will show whether the reference must be split into several instances.
+The RF bench runs at one frequency, at the typical and slow corners only, and on the schematic with its lines as ladders. K and B1 over 1 to 110 GHz, the fast corners, the extracted cell and the bends of TLC's meander (the ladder carries the flag but does not model them) are not simulated yet. Signoff does not run the RF bench, because its schematic netlist is the LVS view, which has no lines. The mismatch of the mirror (one instance of QR against one of Q1) is not simulated yet; `erinf mc` will show whether the reference must be split into several instances.

@@ -97,6 +97,8 @@ def _tline(args):
         ("G'", f"{line.g:.3g} S/m (loss tangent {tline.LOSS_TANGENT:g}, a stated value)"),
         ("attenuation", f"{alpha_db / 1e3:.3f} dB/mm ({alpha_db * length:.3f} dB over the length)"),
         ("electrical length", f"{math.degrees(theta):.1f} degrees ({theta:.3f} rad)"),
+        ("least pitch", f"{tline.least_pitch(w, s=s) * 1e6:.1f} um between centres of parallel runs "
+                        f"({tline.MAX_SHARE:.0%} of L')"),
     ]
     print(f"TopMetal2 over Metal1, stack from {s.source}")
     for name, value in rows:

@@ -12,6 +12,7 @@ R'                      6278 ohm/m (1.883 ohm over the length)
 G'                      0.0354 S/m (loss tangent 0.001, a stated value)
 attenuation             0.457 dB/mm (0.137 dB over the length)
 electrical length       40.1 degrees (0.701 rad)
+least pitch             66.3 um between centres of parallel runs (3% of L')
 ```
 
 ## The stack
@@ -59,13 +60,13 @@ Dielectric loss uses the filling-factor form of R. A. Pucel, D. J. Masse and C. 
 
 ## Figures at 60 GHz
 
-From `erinf tline --w W --length 1000 --f 60e9`, and with `--temp 100` for the last loss column. Magic's C' is from `tests/test_tline.py::test_capacitance_against_magic` (lines of 200 and 400 um drawn with our primitives over the slotted ground and extracted by Magic with the kit's tech file, so the ends drop out).
+From `erinf tline --w W --length 1000 --f 60e9`, with `--no-cover` for the plain eps_eff and `--temp 100` for the last loss column. Magic's C' is from `tests/test_tline.py::test_capacitance_against_magic` (lines of 200 and 400 um drawn with our primitives over the slotted ground and extracted by Magic with the kit's tech file, so the ends drop out).
 
 | Width | Z0 (ohm) | eps_eff | plain eps_eff | L' (nH/m) | L'int (nH/m) | C' (pF/m) | Magic C' (pF/m) | R' (ohm/m) | G' (S/m) | Loss, 27 C (dB/mm) | Loss, 100 C (dB/mm) | Least pitch (um) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6 um | 72.5 | 3.292 | 2.640 | 429.0 | 19.7 | 85.4 | 87.8 | 8386 | 0.030 | 0.512 | 0.584 | 60.6 |
-| 10 um | 60.9 | 3.311 | 2.773 | 362.2 | 14.9 | 101.7 | 102.6 | 6278 | 0.035 | 0.457 | 0.523 | 66.3 |
-| 18 um | 46.7 | 3.372 | 2.957 | 281.0 | 10.4 | 133.5 | 131.8 | 4452 | 0.047 | 0.423 | 0.486 | 75.7 |
+| 6 um | 72.5 | 3.292 | 2.641 | 429.0 | 19.7 | 85.4 | 87.8 | 8386 | 0.030 | 0.512 | 0.584 | 60.6 |
+| 10 um | 60.9 | 3.311 | 2.776 | 362.2 | 14.9 | 101.7 | 102.6 | 6278 | 0.035 | 0.457 | 0.523 | 66.3 |
+| 18 um | 46.7 | 3.372 | 2.960 | 281.0 | 10.4 | 133.5 | 131.8 | 4452 | 0.047 | 0.423 | 0.486 | 75.7 |
 
 The model's C' lies -2.7%, -0.9% and +1.3% from Magic's. Over the plain form it adds 25%, 19% and 14%, against the 22% and 12% of the 2D solve that finding D5 quotes for 6 and 18 um. Magic books about 43% of the line's C to the substrate, because its fringe model moves only the fringe inside its 8 um halo onto Metal1. The total is what we compare, and the substrate part ends on the ground in the silicon.
 

@@ -40,7 +40,7 @@ class SeriesFit:
         s = s or tline.stack()
         delta = temp_c - tline.TNOM_C
         f = np.asarray(f, dtype=float)
-        z = self.r0 * (1 + s.tc1 * delta + s.tc2 * delta ** 2) + 2j * np.pi * f * self.l0
+        z = self.r0 * tline.temperature_factor(temp_c, s) + 2j * np.pi * f * self.l0
         for resistance, corner, tc1 in self.pairs:
             inductance = resistance / (2 * np.pi * corner)
             hot = resistance * (1 + tc1 * delta)
@@ -78,7 +78,7 @@ def fit_series(w, s=None) -> SeriesFit:
             continue
         cold = tline.series_impedance(w, corner, tline.TNOM_C, s).real
         hot = tline.series_impedance(w, corner, tline.TNOM_C + 10, s).real
-        rise = s.tc1 * 10 + s.tc2 * 100
+        rise = tline.temperature_factor(tline.TNOM_C + 10, s) - 1
         pairs.append((float(resistance), corner, s.tc1 * (hot / cold - 1) / rise))
     return SeriesFit(r0=float(r0), l0=float(l0), pairs=pairs)
 
@@ -153,15 +153,13 @@ def subcircuit(ladder: Ladder, s=None) -> str:
 
 
 def ladder_abcd(ladder: Ladder, f, temp_c=tline.TNOM_C, s=None):
-    """ABCD matrices of the ladder as written, evaluated in Python; shape (len(f), 2, 2)."""
+    """ABCD matrices of the ladder's sections, evaluated in Python; shape (len(f), 2, 2)."""
     s = s or tline.stack()
     f = np.atleast_1d(np.asarray(f, dtype=float))
-    r0, l, pairs, c, rd = ladder.section_values()
+    _, _, _, c, rd = ladder.section_values()
     share = ladder.length / ladder.sections
-    series = SeriesFit(r0=r0 / share, l0=l / share,
-                       pairs=[(r / share, r / (2 * np.pi * ind), tc1) for r, ind, tc1 in pairs])
-    z = series.impedance(f, temp_c, s) * share
     omega = 2 * np.pi * f
+    z = (ladder.series.impedance(f, temp_c, s) + 1j * omega * ladder.l_ext) * share
     shunt = 1 / (rd + 1 / (1j * omega * c))
     # the ends hold half a section's shunt, each inner node two halves
     section = _shunt(shunt / 2) @ _series(z) @ _shunt(shunt / 2)

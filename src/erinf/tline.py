@@ -267,9 +267,14 @@ def dispersion(eps0, u, er, f, h):
 
 
 # Conductor loss
-def resistivity(sheet, thickness, temp_c, s):
+def temperature_factor(temp_c, s):
+    """The metals' resistivity at temp_c over that at the nominal temperature."""
     delta_t = temp_c - TNOM_C
-    return sheet * thickness * (1 + s.tc1 * delta_t + s.tc2 * delta_t ** 2)
+    return 1 + s.tc1 * delta_t + s.tc2 * delta_t ** 2
+
+
+def resistivity(sheet, thickness, temp_c, s):
+    return sheet * thickness * temperature_factor(temp_c, s)
 
 
 def slab(rho, thickness, f):

@@ -1,0 +1,199 @@
+"""Stability of the LNA's sp bench, judged on a grid fine enough to see narrow dips.
+
+The bench runs the two coarse sweeps, asks here for a window around every local
+minimum of K and B1, and sweeps each window again at a step under 5 MHz. All the
+pieces then come back together for the least K and B1 over every point.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import ErinfError
+
+COARSE = (("dec", 200, 1e9, 10e9), ("lin", 401, 10e9, 110e9))
+STEP_HZ = 4e6
+
+
+@dataclass(frozen=True)
+class Stability:
+    k_min: float
+    k_min_hz: float
+    b1_min: float
+    b1_min_hz: float
+    points: int
+
+
+def _sweep(kind, points, start, stop):
+    if kind == "dec":
+        return np.geomspace(start, stop, round(points * math.log10(stop / start)) + 1)
+    return np.linspace(start, stop, points)
+
+
+def coarse_grid():
+    """Frequencies of the coarse sweeps, the shared 10 GHz point once."""
+    return np.unique(np.concatenate([_sweep(*sweep) for sweep in COARSE]))
+
+
+# Input checks
+
+def _matrices(s):
+    try:
+        s = np.asarray(s, dtype=complex)
+    except (TypeError, ValueError):
+        raise ErinfError("S-parameters are not complex numbers") from None
+    if s.ndim != 3 or s.shape[1:] != (2, 2) or len(s) == 0:
+        raise ErinfError(f"S-parameters of shape {s.shape} are not a list of 2 x 2 matrices")
+    if not np.all(np.isfinite(s)):
+        raise ErinfError("S-parameters hold a value that is not finite")
+    return s
+
+
+def _array(values, name):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ErinfError(f"{name} are not real numbers") from None
+    if values.ndim != 1 or len(values) == 0:
+        raise ErinfError(f"{name} of shape {values.shape} are not a nonempty list")
+    if not np.all(np.isfinite(values)):
+        raise ErinfError(f"{name} hold a value that is not finite")
+    return values
+
+
+def _frequencies(f):
+    f = _array(f, "frequencies")
+    if np.any(f <= 0):
+        raise ErinfError(f"frequency {f.min():.6g} Hz is not positive")
+    return f
+
+
+def _curve(f, values):
+    f = _frequencies(f)
+    values = _array(values, "curve values")
+    if len(f) != len(values):
+        raise ErinfError(f"{len(f)} frequencies and {len(values)} values do not pair up")
+    return f, values
+
+
+def _transfer(s):
+    transfer = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    if np.any(transfer == 0):
+        at = int(np.argmin(transfer))
+        raise ErinfError(f"S12 S21 is 0 at point {at}, so the two-port has no K or mu")
+    return transfer
+
+
+# Stability factors
+
+def delta(s):
+    s = _matrices(s)
+    return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+
+
+def rollet_k(s):
+    s = _matrices(s)
+    transfer = _transfer(s)
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta(s)) ** 2
+    return numerator / (2 * transfer)
+
+
+def b1(s):
+    s = _matrices(s)
+    return 1 + np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 - np.abs(delta(s)) ** 2
+
+
+def mu(s):
+    """Edwards-Sinsky mu, above 1 exactly where the two-port is unconditionally stable."""
+    s = _matrices(s)
+    transfer = _transfer(s)
+    cross = np.abs(s[:, 1, 1] - delta(s) * np.conj(s[:, 0, 0]))
+    return (1 - np.abs(s[:, 0, 0]) ** 2) / (cross + transfer)
+
+
+# Local minima and refinement windows
+
+def _minimum_runs(f, values):
+    """First and last index of every run of equal values lower than its neighbours."""
+    f, values = _curve(f, values)
+    if len(f) < 3:
+        raise ErinfError(f"{len(f)} points are too few to find local minima")
+    if np.any(np.diff(f) <= 0):
+        raise ErinfError("frequencies are not strictly increasing")
+
+    starts = np.concatenate(([0], np.flatnonzero(np.diff(values)) + 1))
+    stops = np.concatenate((starts[1:], [len(values)])) - 1
+    levels = values[starts]
+    runs = []
+    for index, (first, last) in enumerate(zip(starts, stops)):
+        below_left = index == 0 or levels[index - 1] > levels[index]
+        below_right = index == len(starts) - 1 or levels[index + 1] > levels[index]
+        if below_left and below_right:
+            runs.append((int(first), int(last)))
+    return runs
+
+
+def local_minima(f, values):
+    """Indices of the local minima of a sampled curve, a flat run by its first index."""
+    return [first for first, _ in _minimum_runs(f, values)]
+
+
+def refine_windows(f, curves, step=STEP_HZ):
+    """(f_start, f_stop, points) around every local minimum of the curves, for `sp lin`."""
+    f = _frequencies(f)
+    if len(curves) == 0:
+        raise ErinfError("no curve to refine")
+    if not (math.isfinite(step) and step > 0):
+        raise ErinfError(f"refinement step {step} Hz is not positive")
+
+    # One grid point either side, clipped at the ends
+    spans = sorted((max(first - 1, 0), min(last + 1, len(f) - 1))
+                   for curve in curves for first, last in _minimum_runs(f, curve))
+
+    # Merge overlapping spans
+    merged = []
+    for low, high in spans:
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+
+    return [(float(f[low]), float(f[high]), math.ceil((f[high] - f[low]) / step) + 1)
+            for low, high in merged]
+
+
+# Judgement over all pieces
+
+def least(f, values):
+    """(value, frequency) of the least value; of equal values the lower frequency."""
+    f, values = _curve(f, values)
+    candidates = np.flatnonzero(values == values.min())
+    at = candidates[np.argmin(f[candidates])]
+    return float(values[at]), float(f[at])
+
+
+def judge(parts):
+    """Least K and B1 over coarse and refinement sweeps given as (f, S) pieces."""
+    if parts is None or len(parts) == 0:
+        raise ErinfError("no sweep to judge stability on")
+
+    frequencies, matrices = [], []
+    for part in parts:
+        try:
+            f, s = part
+        except (TypeError, ValueError):
+            raise ErinfError("a sweep piece is not a pair of frequencies and S-parameters") from None
+        f, s = _frequencies(f), _matrices(s)
+        if len(f) != len(s):
+            raise ErinfError(f"a sweep piece has {len(f)} frequencies but {len(s)} S matrices")
+        frequencies.append(f)
+        matrices.append(s)
+
+    # A repeated frequency keeps its first piece
+    f, first = np.unique(np.concatenate(frequencies), return_index=True)
+    s = np.concatenate(matrices)[first]
+
+    k_min, k_min_hz = least(f, rollet_k(s))
+    b1_min, b1_min_hz = least(f, b1(s))
+    return Stability(k_min, k_min_hz, b1_min, b1_min_hz, len(f))

@@ -1,0 +1,153 @@
+import math
+
+import numpy as np
+import pytest
+
+from erinf import stability
+from erinf.errors import ErinfError
+
+PLAIN = np.arange(2, 221) * 0.5e9
+
+
+def two_port(s11, s12, s21, s22):
+    return np.array([[[s11, s12], [s21, s22]]], dtype=complex)
+
+
+def resonant(f, centre_hz, half_width_hz):
+    """A two-port whose input reflection peaks at one narrow resonance."""
+    # S22 = 0 and S12 S21 = 0.2 give Delta = -0.2 and K = (1.04 - |S11|^2) / 0.4,
+    # so K < 1 exactly where |S11| > 0.8
+    s = np.zeros((len(f), 2, 2), dtype=complex)
+    # The small slope keeps K free of flat runs away from the resonance
+    s[:, 0, 0] = 0.3 + 0.05 * f / 110e9 + 0.55 / (1 + ((f - centre_hz) / half_width_hz) ** 2)
+    s[:, 0, 1] = 0.1
+    s[:, 1, 0] = 2.0
+    return s
+
+
+def refined(centre_hz, half_width_hz):
+    coarse = stability.coarse_grid()
+    s = resonant(coarse, centre_hz, half_width_hz)
+    windows = stability.refine_windows(coarse, [stability.rollet_k(s), stability.b1(s)])
+    sweeps = [np.linspace(*window) for window in windows]
+    return [(coarse, s)] + [(f, resonant(f, centre_hz, half_width_hz)) for f in sweeps]
+
+
+def test_coarse_grid():
+    f = stability.coarse_grid()
+    assert len(f) == 201 + 400
+    assert f[0] == 1e9 and f[200] == 10e9 and f[-1] == 110e9
+    assert f[1] / f[0] == pytest.approx(10 ** (1 / 200))
+    assert np.diff(f[200:]) == pytest.approx(0.25e9)
+
+
+# |S11| > 0.8 over about 20 MHz, between log points 2.884 and 2.917 GHz, and between 60.0 and 60.25 GHz
+@pytest.mark.parametrize("centre_hz, half_width_hz", [(2.9e9, 30e6), (60.1e9, 25e6)])
+def test_refinement_finds_a_narrow_dip(centre_hz, half_width_hz):
+    result = stability.judge(refined(centre_hz, half_width_hz))
+    assert result.k_min < 1
+    assert result.k_min_hz == pytest.approx(centre_hz, abs=5e6)
+
+    coarse = stability.coarse_grid()
+    assert stability.judge([(coarse, resonant(coarse, centre_hz, half_width_hz))]).k_min > 1
+    assert stability.judge([(PLAIN, resonant(PLAIN, centre_hz, half_width_hz))]).k_min > 1
+
+
+def test_hand_values_tell_the_ports_apart():
+    # Delta = 0.5 x 0.2 - 0.02 x 2 = 0.06, the same with the ports exchanged
+    # K = (1 - 0.25 - 0.04 + 0.0036) / (2 x 0.04) = 8.92 either way
+    # B1 = 1 + 0.25 - 0.04 - 0.0036 = 1.2064, exchanged 1 + 0.04 - 0.25 - 0.0036 = 0.7864
+    # mu = 0.75 / (|0.2 - 0.06 x 0.5| + 0.04) = 3.5714, exchanged 0.96 / (|0.5 - 0.06 x 0.2| + 0.04) = 1.8182
+    forward = two_port(0.5, 0.02, 2, 0.2)
+    exchanged = two_port(0.2, 2, 0.02, 0.5)
+    assert stability.delta(forward)[0] == pytest.approx(0.06)
+    assert stability.delta(exchanged)[0] == pytest.approx(0.06)
+    assert stability.rollet_k(forward)[0] == pytest.approx(8.92)
+    assert stability.rollet_k(exchanged)[0] == pytest.approx(8.92)
+    assert stability.b1(forward)[0] == pytest.approx(1.2064)
+    assert stability.b1(exchanged)[0] == pytest.approx(0.7864)
+    assert stability.mu(forward)[0] == pytest.approx(3.5714, abs=1e-4)
+    assert stability.mu(exchanged)[0] == pytest.approx(1.8182, abs=1e-4)
+
+
+def test_attenuator_and_unstable_two_port():
+    # Delta = -0.25, K = (1 + 0.0625) / 0.5 = 2.125, B1 = 1 - 0.0625, mu = 1 / 0.25
+    pad = two_port(0, 0.5, 0.5, 0)
+    assert stability.rollet_k(pad)[0] == pytest.approx(2.125)
+    assert stability.b1(pad)[0] == pytest.approx(0.9375)
+    assert stability.mu(pad)[0] == pytest.approx(4.0)
+
+    # Delta = -0.01, K = (1 - 1.0201 + 0.0001) / 0.02 = -1, mu = -0.0201 / (0.0101 + 0.01) = -1
+    reflecting = two_port(1.01, 0.01, 1, 0)
+    assert stability.rollet_k(reflecting)[0] == pytest.approx(-1.0)
+    assert stability.mu(reflecting)[0] == pytest.approx(-1.0)
+
+
+def test_least_takes_the_deeper_dip_in_either_order():
+    f = np.array([1e9, 2e9, 3e9, 4e9, 5e9])
+    assert stability.least(f, [1.5, 0.9, 1.5, 0.7, 1.5]) == (0.7, 4e9)
+    assert stability.least(f, [1.5, 0.7, 1.5, 0.9, 1.5]) == (0.7, 2e9)
+    assert stability.least(f, [1.5, 0.8, 1.5, 0.8, 1.5]) == (0.8, 2e9)
+    assert stability.least(f[::-1], [1.5, 0.8, 1.5, 0.8, 1.5]) == (0.8, 2e9)
+
+
+def test_judge_merges_pieces_in_either_order():
+    # K falls as |S11| rises, so the 0.7 point at 5 GHz is the least
+    low = (np.array([1e9, 3e9]), np.concatenate([two_port(0.5, 0.1, 2, 0), two_port(0.6, 0.1, 2, 0)]))
+    high = (np.array([3e9, 5e9]), np.concatenate([two_port(0.6, 0.1, 2, 0), two_port(0.7, 0.1, 2, 0)]))
+    for parts in ([low, high], [high, low]):
+        result = stability.judge(parts)
+        assert result.k_min == pytest.approx((1.04 - 0.49) / 0.4)
+        assert result.k_min_hz == 5e9
+        assert result.b1_min_hz == 1e9
+        assert result.points == 3
+
+
+def test_local_minima():
+    f = np.arange(1, 9) * 1e9
+    assert stability.local_minima(f, [3, 1, 2, 2, 1, 1, 3, 0.5]) == [1, 4, 7]
+    assert stability.local_minima(f[:3], [1, 2, 3]) == [0]
+    assert stability.local_minima(f[:3], [2, 2, 2]) == [0]
+
+
+def test_windows_merge_and_keep_the_step():
+    f = 1e9 + np.arange(10) * 0.25e9
+    k = [5, 4, 3, 1, 2, 3, 4, 2, 4, 5]
+    b1 = [5, 4, 3, 2, 1, 3, 4, 5, 6, 7]
+    windows = stability.refine_windows(f, [k, b1])
+    assert [(start, stop) for start, stop, _ in windows] == [(f[2], f[5]), (f[6], f[8])]
+    assert all((stop - start) / (points - 1) < 5e6 for start, stop, points in windows)
+
+    # A window of exactly two steps takes 3 points, one hertz more takes 4
+    assert stability.refine_windows([1e9, 1.004e9, 1.008e9], [[2, 1, 2]]) == [(1e9, 1.008e9, 3)]
+    assert stability.refine_windows([1e9, 1.004e9, 1.008e9 + 1], [[2, 1, 2]])[0][2] == 4
+
+
+GOOD = two_port(0.5, 0.02, 2, 0.2)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: stability.rollet_k(two_port(math.nan, 0.02, 2, 0.2)),
+    lambda: stability.b1(two_port(0.5, 0.02, complex(0, math.inf), 0.2)),
+    lambda: stability.rollet_k(two_port(0.5, 0, 2, 0.2)),
+    lambda: stability.mu(two_port(0.5, 0.02, 0, 0.2)),
+    lambda: stability.delta(np.zeros((3, 2))),
+    lambda: stability.local_minima([1e9, 3e9, 2e9], [2, 1, 2]),
+    lambda: stability.local_minima([1e9, 2e9, 2e9], [2, 1, 2]),
+    lambda: stability.local_minima([1e9, 2e9, 3e9], [2, 1]),
+    lambda: stability.local_minima([1e9, 2e9], [2, 1]),
+    lambda: stability.local_minima([1e9, 2e9, 3e9], [2, math.nan, 2]),
+    lambda: stability.refine_windows([1e9, 2e9, 3e9], []),
+    lambda: stability.refine_windows([1e9, 2e9, 3e9], [[2, 1, 2]], step=0),
+    lambda: stability.least([1e9, 2e9], [1.0]),
+    lambda: stability.least([], []),
+    lambda: stability.judge([]),
+    lambda: stability.judge([(np.array([]), np.zeros((0, 2, 2)))]),
+    lambda: stability.judge([(np.array([1e9, 2e9]), GOOD)]),
+    lambda: stability.judge([(np.array([1e9]), two_port(0.5, 0.02, math.nan, 0.2))]),
+    lambda: stability.judge([(np.array([1e9]), GOOD, None)]),
+    lambda: stability.judge([(np.array([-1e9]), GOOD)]),
+])
+def test_garbled_input_stops(call):
+    with pytest.raises(ErinfError):
+        call()

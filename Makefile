@@ -2,12 +2,17 @@
 PYTHON ?= python3
 VENV := .venv
 ERINF := $(VENV)/bin/erinf
-CELLS := lna_stage
+# cells with a schematic, and those drawn so far
+CELLS := lna_stage lna
+DRAWN := lna_stage
 CONFIG := signoff/lna.toml
+SIZE := $(ERINF) size --f 60e9 --zs 50 --stages 2
+# erinf size budgets gain and noise on the slow corner's device table
+SLOW_TABLE := build/device/npn13G2_slow_100C/table.csv
 
-.PHONY: all netlist layout device sp signoff test clean
+.PHONY: all netlist layout device size size-check sp signoff test clean
 
-all: netlist layout
+all: device size netlist layout
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,19 +24,29 @@ netlist: $(VENV)/installed
 	$(foreach cell,$(CELLS),$(ERINF) netlist --cell $(cell) &&) true
 
 layout: $(VENV)/installed
-	$(foreach cell,$(CELLS),$(ERINF) layout --cell $(cell) &&) true
+	$(foreach cell,$(DRAWN),$(ERINF) layout --cell $(cell) &&) true
 
-device: $(VENV)/installed
+$(SLOW_TABLE): $(VENV)/installed
+	$(ERINF) device --hbt npn13G2 --f 60e9 --jc-sweep --corner slow
+
+device: $(VENV)/installed $(SLOW_TABLE)
 	$(ERINF) device --hbt npn13G2 --f 60e9 --jc-sweep
 	$(ERINF) device --bias-drift
+
+# the main job writes the design; CI writes it beside the committed one, and signoff compares the two
+size: $(SLOW_TABLE)
+	$(SIZE)
+
+size-check: $(SLOW_TABLE)
+	$(SIZE) --design build/size/written
 
 sp: $(VENV)/installed
 	$(ERINF) sp --cell lna_stage --corner typ slow --f 60e9
 
-signoff: netlist layout
+signoff: size-check netlist layout
 	signoff run $(CONFIG)
 
-test: netlist layout
+test: size-check netlist layout
 	$(VENV)/bin/python -m pytest -q
 	signoff run $(CONFIG)
 

@@ -31,7 +31,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - Gain and noise were budgeted at the typical corner only, which leaves no margin at the slow corner and 100 C or for the yield row at 1.35 V.
      - high
      - Gain and noise are budgeted at the slow corner and 100 C.
-     - Not built. ``erinf size`` and ``erinf check`` (``erinf:size``, ``erinf:check``) and the LNA's rows.
+     - ``erinf size`` picks Q1's density and Nx, and stage 2's, from the device table of the slow corner at 100 C, and sizes stage 2 inside the power limit at the fast corner and 100 C (``doc/lna.md``, How erinf size chose each part). ``signoff run signoff/lna.toml`` judges s21, nf, s11, k, b1 and power on the LNA's schematic at typ, fast, slow and fast_hot; at the slow corner S21 is 16.38 dB and NF 5.02 dB (run of 2026-12-22, ``doc/lna.md``, Figures at every corner). The budget at 1.35 V with mismatch waits for ``erinf mc`` (``erinf:mc``), and the line model's temperature coefficient is in ``erinf tline`` (D5).
    * - D5
      - The plain microstrip closed form assumes air over TopMetal2, which gives 12 to 22% less C than the covered stack.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - A 0.5 GHz grid steps over the supply resonance near 3 GHz, and K can't see an internal loop with a right-half-plane pole.
      - medium
      - Log grid below 10 GHz with refinement of every local minimum, and a start-up and kick transient.
-     - Not built. ``erinf check`` and the ring bench (``erinf:check``). The probe model of the benches (1 nH and 0.5 ohm) is in ``design/lna/benches/probe.spice`` and feeds the stage's DC bench already.
+     - The grid and its refinement are built. The LNA's ``sp`` bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.25 GHz steps, and sweeps every local minimum of K and B1 again at 4 MHz (``src/erinf/stability.py``). ``tests/test_stability.py`` holds a two-port whose K falls below 1 over about 20 MHz between grid points, at 60.1 and 2.9 GHz: the refinement finds it and a plain 0.5 GHz grid misses it. The VCC probe model (1 nH and 0.5 ohm, ``design/lna/benches/probe.spice``) feeds every bench. Not built: the damped supply (``erinf size``, second part) and the start-up and kick transient (``erinf check``, ``erinf:check``).
    * - D8
      - A planted fault that breaks the build (Nx of 4.5, a line of zero length) is caught by a crash, not by a figure.
      - medium

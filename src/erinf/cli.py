@@ -73,6 +73,21 @@ def _sp(args):
         print(f"wrote {folder / 'summary.md'}")
 
 
+def _size(args):
+    from . import size
+
+    request = size.Request(f=args.f, zs=args.zs, stages=args.stages, vcc=args.vcc,
+                           design_dir=Path(args.design), device_dir=Path(args.device_dir), out=Path(args.out),
+                           match_corner=args.match_corner, workers=args.workers)
+    size.run(request)
+
+
+def _bench(args):
+    from . import lna_bench
+
+    lna_bench.signoff_run(args.bench)
+
+
 def _tline(args):
     from . import bench, tline
 
@@ -153,6 +168,22 @@ def parser():
     line.add_argument("--corner", default="typ", help="for the record; the stack is the typical one")
     line.add_argument("--no-cover", action="store_true", help="leave out the oxide and nitride over the strip")
     line.set_defaults(run=_tline)
+
+    sizing = commands.add_parser("size", help="size the LNA and write its design point, schematic and benches")
+    sizing.add_argument("--f", type=float, default=60e9, help="design frequency in Hz")
+    sizing.add_argument("--zs", type=float, default=50.0, help="source and load impedance in ohm")
+    sizing.add_argument("--stages", type=int, default=2)
+    sizing.add_argument("--vcc", type=float, default=1.5, help="supply in V")
+    sizing.add_argument("--match-corner", default="typ", help="corner the networks are matched at")
+    sizing.add_argument("--design", default=str(DESIGN_DIR), help="folder the design is written to")
+    sizing.add_argument("--device-dir", default=str(BUILD / "device"), help="folder of the device tables")
+    sizing.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
+    sizing.add_argument("--out", default=str(BUILD / "size"))
+    sizing.set_defaults(run=_size)
+
+    benches = commands.add_parser("bench", help="a bench of the LNA as signoff runs it (sp or dc)")
+    benches.add_argument("bench", choices=("sp", "dc"))
+    benches.set_defaults(run=_bench)
 
     netlist = commands.add_parser("netlist", help="write the LVS and simulation views with xschem")
     netlist.add_argument("--cell", default="lna_stage")

@@ -51,6 +51,7 @@ def netlist(cell, design_dir, out_dir=Path("build/netlist"), command=None) -> li
 
     point = design.load(design_dir / f"{cell}.toml")
     check_lines(point, views["sim"])
+    check_devices(point, views["sim"], views["lvs"])
     lines_path.write_text(lines_file(point, command or f"erinf netlist --cell {cell}"))
     return [*views.values(), lines_path]
 
@@ -116,6 +117,75 @@ def check_lines(point, path):
         if not _line_agrees(found[0], device, point, path):
             raise ErinfError(f"{path}: '{found[0].strip()}' differs from the design point {point.path}, "
                              f"which gives '{want}'")
+
+
+MODELS = {"hbt": "npn13G2", "resistor": "rppd", "capacitor": "cap_cmim"}
+ORDER = {"hbt": ("c", "b", "e", "bn"), "resistor": ("p", "n", "bn"), "capacitor": ("plus", "minus")}
+
+
+def instances(path):
+    """X instances of a view's one subcircuit: name -> (nets, model, parameters)."""
+    rows = []
+    for row in Path(path).read_text().splitlines():
+        if row.startswith("+") and rows:
+            rows[-1] += " " + row[1:]
+        else:
+            rows.append(row)
+    found = {}
+    for row in rows:
+        fields = row.split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+        if not positional or fields[0].upper() in found:
+            raise ErinfError(f"{path}: can't read instance '{row.strip()}'")
+        found[fields[0][1:].upper()] = (positional[:-1], positional[-1], params)
+    return found
+
+
+def check_devices(point, sim_path, lvs_path):
+    """Every device of the design point, device by device, in both views.
+
+    The simulation view holds each device on its own nodes, the LVS view on the nets that remain once each
+    line is a short. Neither holds a device the design point lacks, the LVS view holds no line, and no
+    subcircuit of ours carries m=.
+    """
+    from .sheet import kept_names
+
+    kept = kept_names(point)
+    own = {point.cell.upper()} | {f"TLINE_{line.name}".upper() for line in point.of_kind("line")}
+    for view, path, rename in (("simulation", sim_path, lambda net: net), ("LVS", lvs_path, kept.get)):
+        placed = instances(path)
+        for name, (_, model, params) in placed.items():
+            if model.upper() in own and "m" in {key.lower() for key in params}:
+                raise ErinfError(f"{path}: X{name} puts m= on our own subcircuit {model}")
+        wanted = {device.name.upper(): device for device in point.devices
+                  if device.kind != "line" or view == "simulation"}
+        extra = sorted(set(placed) - set(wanted))
+        missing = sorted(set(wanted) - set(placed))
+        if extra or missing:
+            raise ErinfError(f"{path}: the {view} view differs from {point.path}: "
+                             f"extra {', '.join(extra) or 'none'}, missing {', '.join(missing) or 'none'}")
+        for key, device in wanted.items():
+            if device.kind == "line":
+                continue
+            nets, model, params = placed[key]
+            where = f"{path}: X{device.name}"
+            want = [rename(device.nodes[terminal]) for terminal in ORDER[device.kind]]
+            if device.kind == "resistor":
+                want = want[:2] + [device.nodes["bn"]]
+            if [net.upper() for net in nets] != [net.upper() for net in want] or model != MODELS[device.kind]:
+                raise ErinfError(f"{where} is '{' '.join(nets)} {model}', the design point gives "
+                                 f"'{' '.join(want)} {MODELS[device.kind]}'")
+            if device.kind == "hbt":
+                agree = params.get("Nx") == str(device.size["nx"])
+            else:
+                agree = all(key in params and math.isclose(spice_number(params[key], where),
+                                                           device.size[key] * 1e-6, rel_tol=1e-9)
+                            for key in ("w", "l"))
+            if not agree:
+                raise ErinfError(f"{where} has sizes {params}, not those of the design point {device.size}")
 
 
 def _line_agrees(row, device, point, path):

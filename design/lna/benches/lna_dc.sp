@@ -1,0 +1,37 @@
+lna DC operating point, written by erinf size --f 60e9 --zs 50 --stages 2
+Vsup supply 0 {vdd}
+Xprobe supply vcc vcc_probe
+Xdut rfin rfout vcc 0 lna
+Rin rfin 0 50
+Rout rfout 0 50
+.control
+op
+let value = -i(vsup) * v(supply) * 1e3
+echo "power_mw = $&value"
+let value = @q.xdut.xq1.qnpn13g2[ic] * 1e3
+echo "ic_q1_ma = $&value"
+let value = v(xdut.c1) - v(xdut.e1)
+echo "vce_q1 = $&value"
+let value = @q.xdut.xq2.qnpn13g2[ic] * 1e3
+echo "ic_q2_ma = $&value"
+let value = v(xdut.c2) - v(xdut.c1)
+echo "vce_q2 = $&value"
+let value = @q.xdut.xqr1.qnpn13g2[ic] * 1e3
+echo "ic_qr1_ma = $&value"
+let value = v(xdut.m1)
+echo "vce_qr1 = $&value"
+let value = @q.xdut.xq3.qnpn13g2[ic] * 1e3
+echo "ic_q3_ma = $&value"
+let value = v(xdut.c3) - v(xdut.e3)
+echo "vce_q3 = $&value"
+let value = @q.xdut.xq4.qnpn13g2[ic] * 1e3
+echo "ic_q4_ma = $&value"
+let value = v(xdut.c4) - v(xdut.c3)
+echo "vce_q4 = $&value"
+let value = @q.xdut.xqr2.qnpn13g2[ic] * 1e3
+echo "ic_qr2_ma = $&value"
+let value = v(xdut.m2)
+echo "vce_qr2 = $&value"
+* sweeps
+.endc
+.end

@@ -1,0 +1,259 @@
+"""The LNA's benches sp and dc, run by signoff as commands and by erinf size on its own design.
+
+A bench takes its deck from design/lna/benches, puts the corner's header and the simulation view (each line
+an RLGC ladder) after the title, and runs ngspice in its own folder. Signoff hands the LVS view of the
+schematic in $SIGNOFF_NETLIST; the bench checks that it holds exactly the devices of our LVS view, and
+refuses anything else (an extracted netlist), because the post-layout deck that rebuilds the lines from the
+layout does not exist yet.
+"""
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, rf, schematic, stability
+from .errors import ErinfError
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "design" / "lna" / "benches"
+NETLISTS = ROOT / "build" / "netlist"
+CELL = "lna"
+F_DESIGN = 60e9
+BAND_HZ = (57e9, 66e9, 37)
+CONTROL = re.compile(r"^\* sweeps\s*$", re.MULTILINE)
+SP_NAMES = ("f_hz", "s21_db", "s11_db", "nf_raw_db", "s22_max_db")
+VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
+
+
+@dataclass
+class Views:
+    sim: Path
+    lines: Path
+    lvs: Path
+
+    @classmethod
+    def built(cls, folder=NETLISTS, cell=CELL):
+        folder = Path(folder)
+        views = cls(folder / f"{cell}.sim.spice", folder / f"{cell}.lines.spice", folder / f"{cell}.lvs.spice")
+        for path in (views.sim, views.lines, views.lvs):
+            if not path.is_file():
+                raise ErinfError(f"{path} does not exist; run erinf netlist --cell {cell} first")
+        return views
+
+
+def check_handed(handed, views, cell=CELL):
+    """The netlist signoff handed must be our schematic's LVS view, device by device."""
+    handed = Path(handed)
+    if not handed.is_file():
+        raise ErinfError(f"$SIGNOFF_NETLIST {handed} does not exist")
+    ours = _subcircuit(views.lvs.read_text(), cell, views.lvs)
+    theirs = _subcircuit(handed.read_text(), cell, handed)
+    if ours != theirs:
+        differ = sorted(set(theirs) ^ set(ours))
+        example = min(differ, key=lambda row: (row not in theirs, row)) if differ else "the ports"
+        raise ErinfError(
+            f"{handed} is not the LVS view of the {cell} schematic ({len(theirs) - 1} devices against "
+            f"{len(ours) - 1}; the first that differs is '{example}'). This bench simulates "
+            "the schematic only: the post-layout deck, which rebuilds each line from the layout, is not "
+            "built yet, so an extracted netlist is refused rather than judged on a schematic simulation")
+
+
+def _subcircuit(text, cell, where):
+    body, inside = [], False
+    for row in text.splitlines():
+        fields = row.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
+            inside = True
+            body.append(" ".join(fields[2:]).upper())
+            continue
+        if inside and fields[0].lower() == ".ends":
+            break
+        if inside and not fields[0].startswith("*"):
+            if fields[0].startswith("+") and body:
+                body[-1] += " " + " ".join(fields)[1:].upper()
+            else:
+                body.append(" ".join(fields).upper())
+    if not inside:
+        raise ErinfError(f"{where} has no .subckt {cell}")
+    return sorted(body)
+
+
+def deck(bench_path, header_lines, views, control):
+    text = Path(bench_path).read_text()
+    title, _, body = text.partition("\n")
+    if len(CONTROL.findall(body)) != 1:
+        raise ErinfError(f"{bench_path}: expected one line '* sweeps' inside its .control block")
+    body = CONTROL.sub(lambda _: control, body)
+    includes = f".include {views.sim.resolve()}\n.include {views.lines.resolve()}\n"
+    return f"{title}\n{header_lines}{includes}{body}"
+
+
+def _wrdata(name):
+    return f"wrdata {name} {' '.join(VECTORS)}"
+
+
+def first_control(f=F_DESIGN):
+    low, high, points = BAND_HZ
+    lines = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"sp lin 1 {f:.9g} {f:.9g} 1",
+        'let value = real(frequency)\necho "f_hz = $&value"',
+        'let value = real(db(S_2_1))\necho "s21_db = $&value"',
+        'let value = real(db(S_1_1))\necho "s11_db = $&value"',
+        'let value = real(NF)\necho "nf_raw_db = $&value"',
+        f"sp lin {points} {low:.9g} {high:.9g} 0",
+        'let value = vecmax(real(db(S_2_2)))\necho "s22_max_db = $&value"',
+    ]
+    for index, (kind, count, start, stop) in enumerate(stability.COARSE):
+        lines.append(f"sp {kind} {count} {start:.9g} {stop:.9g} 0")
+        lines.append(_wrdata(f"coarse{index}.txt"))
+    return "\n".join(lines)
+
+
+def refine_control(windows):
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, (start, stop, points) in enumerate(windows):
+        lines.append(f"sp lin {points} {start:.9g} {stop:.9g} 0")
+        lines.append(_wrdata(f"fine{index}.txt"))
+    return "\n".join(lines)
+
+
+def read_s(path):
+    """Frequencies and S-matrices from a wrdata file of the four S vectors (with wr_singlescale)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ErinfError(f"{path} was not written")
+    rows = path.read_text().splitlines()
+    if len(rows) < 2:
+        raise ErinfError(f"{path} holds no points")
+    # wr_vecnames heads each column, a complex vector's twice
+    names = rows[0].split()
+    expected = ["frequency"] + [name for vector in VECTORS for name in (vector, vector)]
+    if [name.lower() for name in names] != [name.lower() for name in expected]:
+        raise ErinfError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(expected)}'")
+    try:
+        data = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
+    except ValueError:
+        raise ErinfError(f"{path}: a line is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != 1 + 2 * len(VECTORS):
+        raise ErinfError(f"{path}: expected {1 + 2 * len(VECTORS)} columns, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ErinfError(f"{path}: a value is not finite")
+    f = data[:, 0]
+    s = np.empty((len(f), 2, 2), dtype=complex)
+    for k, (i, j) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+        s[:, i, j] = data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
+    return f, s
+
+
+def sp_figures(folder, header_lines, views, temp_c, bench_path=BENCHES / "lna_sp.sp", f=F_DESIGN):
+    """S21, S11 and NF (290 K) at f, the largest S22 in the band, and the least K and B1 on the grid."""
+    folder = Path(folder)
+    first = bench.run(deck(bench_path, header_lines, views, first_control(f)), folder / "grid", SP_NAMES)
+    if not math.isclose(first["f_hz"], f, rel_tol=1e-6):
+        raise ErinfError(f"{folder}: the run is at {first['f_hz']:g} Hz, not {f:g} Hz")
+    parts = [read_s(folder / "grid" / f"coarse{index}.txt") for index in range(len(stability.COARSE))]
+    grid_f = np.concatenate([part[0] for part in parts])
+    grid_s = np.concatenate([part[1] for part in parts])
+    order = np.argsort(grid_f, kind="stable")
+    grid_f, grid_s = grid_f[order], grid_s[order]
+    keep = np.concatenate(([True], np.diff(grid_f) > 0))
+    grid_f, grid_s = grid_f[keep], grid_s[keep]
+    windows = stability.refine_windows(grid_f, [stability.rollet_k(grid_s), stability.b1(grid_s)])
+    bench.run(deck(bench_path, header_lines, views, refine_control(windows)), folder / "refine", ())
+    parts += [read_s(folder / "refine" / f"fine{index}.txt") for index in range(len(windows))]
+    judged = stability.judge(parts)
+    return {
+        "s21_db": first["s21_db"],
+        "s11_db": first["s11_db"],
+        "nf_db": rf.refer_nf_db(first["nf_raw_db"], temp_c),
+        "nf_circuit_db": first["nf_raw_db"],
+        "s22_max_db": first["s22_max_db"],
+        "k_min": judged.k_min,
+        "k_min_ghz": judged.k_min_hz / 1e9,
+        "b1_min": judged.b1_min,
+        "b1_min_ghz": judged.b1_min_hz / 1e9,
+        "stability_points": judged.points,
+        "windows": len(windows),
+    }
+
+
+DC_PREFIX = re.compile(r"^(ic|vce)_(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def dc_figures(folder, header_lines, views, bench_path=BENCHES / "lna_dc.sp"):
+    """Total power with the bias, each collector current and the least and largest VCE."""
+    folder = Path(folder)
+    text = deck(bench_path, header_lines, views, "")
+    names = _dc_names(Path(bench_path).read_text())
+    values = bench.run(text, folder, names)
+    vces = {name: value for name, value in values.items() if name.startswith("vce_")}
+    if not vces:
+        raise ErinfError(f"{bench_path} prints no VCE")
+    least = min(vces, key=lambda name: (vces[name], name))
+    most = max(vces, key=lambda name: (vces[name], name))
+    figures = dict(values)
+    figures.update({"vce_min": vces[least], "vce_max": vces[most]})
+    figures["vce_min_device"], figures["vce_max_device"] = least[4:].upper(), most[4:].upper()
+    return figures
+
+
+def _dc_names(text):
+    names = tuple(re.findall(r'^echo "(\w+) = ', text, re.MULTILINE))
+    if "power_mw" not in names:
+        raise ErinfError("the dc bench prints no power_mw")
+    return names
+
+
+# signoff's command
+
+def signoff_header():
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise ErinfError("SIGNOFF_HEADER is not set; this command is run by signoff")
+    path = Path(header)
+    if not path.is_file():
+        raise ErinfError(f"$SIGNOFF_HEADER {path} does not exist")
+    return f".include {path.resolve()}\n"
+
+
+def signoff_run(which):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            raise ErinfError(f"{name} is not set; this command is run by signoff")
+    if os.environ.get("SIGNOFF_YIELD_S21_MIN_DB") or os.environ.get("SIGNOFF_YIELD_NF_MAX_DB"):
+        raise ErinfError("the yield figure needs the mismatch bench of erinf mc, which is not built yet")
+    views = Views.built()
+    check_handed(os.environ["SIGNOFF_NETLIST"], views)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = signoff_header()
+    if which == "sp":
+        figures = sp_figures(folder / "sp", header, views, float(os.environ["SIGNOFF_TEMP"]))
+        names = ("s21_db", "s11_db", "nf_db", "nf_circuit_db", "s22_max_db", "k_min", "k_min_ghz",
+                 "b1_min", "b1_min_ghz")
+    elif which == "dc":
+        figures = dc_figures(folder / "dc", header, views)
+        names = [name for name in figures if not name.endswith("_device")]
+    else:
+        raise ErinfError(f"unknown bench {which}; the LNA has sp and dc")
+    print(f"* simulated: the schematic's simulation view {views.sim.name} with {views.lines.name}")
+    for name in names:
+        print(f"{name} = {figures[name]:.6g}")
+    return figures
+
+
+def main(which):
+    try:
+        signoff_run(which)
+    except ErinfError as err:
+        print(f"erinf bench {which}: error: {err}", file=sys.stderr)
+        return 1
+    return 0

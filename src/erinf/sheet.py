@@ -1,0 +1,173 @@
+"""An xschem schematic written from a design point.
+
+Every device is placed on a grid with the kit's symbol (or the project's tline.sym), and a pin carries a net
+label, so most of the schematic is joined by names. A line joins its two nets only in the simulation view:
+in the LVS view the line is a short. A net that the short merges into another name is therefore wired to a
+single label marked lvs_ignore=open, which the LVS view drops, so the merged net keeps one name.
+"""
+
+import re
+from pathlib import Path
+
+from . import kit
+from .errors import ErinfError
+
+# xschem reads its version record first, so the generator is named inside it
+HEADER = "v {{xschem version=3.4.7 file_version=1.2 written by {command}}}\nG {{}}\nK {{}}\nV {{}}\nS {{}}\nE {{}}"
+SYMBOLS = {
+    "hbt": "sg13g2_pr/npn13G2.sym",
+    "resistor": "sg13g2_pr/rppd.sym",
+    "capacitor": "sg13g2_pr/cap_cmim.sym",
+    "line": "tline.sym",
+}
+# design point terminal -> symbol pin
+PINS = {
+    "hbt": {"c": "C", "b": "B", "e": "E", "bn": "S"},
+    "resistor": {"p": "P", "n": "M"},
+    "capacitor": {"plus": "c0", "minus": "c1"},
+    "line": {"a": "a", "b": "b"},
+}
+PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
+PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*\bname=(\S+)", re.MULTILINE)
+COLUMNS = 8
+PITCH_X = 240
+PITCH_Y = 200
+# wiring of merged nets: each has a vertical lane in every column gap and a bus under the devices.
+# A lane lies clear of every pin, whose x is within 20 of its device's, so a wire meets no pin but its own.
+LANE_START = 40
+LANE_STEP = 10
+# left of every lane of the first column, whose lanes reach down to -PITCH_X + LANE_START
+HUB_X = -PITCH_X - 20
+
+
+def symbol_pins(path):
+    """Centre of each pin box of a symbol, by pin name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ErinfError(f"symbol {path} does not exist")
+    pins = {}
+    for x1, y1, x2, y2, name in PIN_BOX.findall(path.read_text()):
+        pins[name] = ((float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2)
+    if not pins:
+        raise ErinfError(f"symbol {path} has no pins")
+    return pins
+
+
+def symbol_path(kind, design_dir):
+    name = SYMBOLS[kind]
+    if name.startswith("sg13g2_pr/"):
+        return kit.kit_dir() / "libs.tech" / "xschem" / name
+    return Path(design_dir) / name
+
+
+def kept_names(point):
+    """For every net a line merges in the LVS view, the name the merged net keeps.
+
+    A port's name wins, in the order of the ports, and otherwise the first name in sorted order.
+    """
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for line in point.of_kind("line"):
+        a, b = root(line.nodes["a"]), root(line.nodes["b"])
+        if a != b:
+            parent[max(a, b)] = min(a, b)
+    groups = {}
+    for net in {node for device in point.devices for node in device.nodes.values()}:
+        groups.setdefault(root(net), []).append(net)
+    rank = {port: index for index, port in enumerate(point.ports)}
+    kept = {}
+    for members in groups.values():
+        best = min(members, key=lambda net: (rank.get(net, len(rank)), net))
+        kept.update({net: best for net in members})
+    return kept
+
+
+def number(value_um):
+    """A length in um as the metres the kit's symbols take (14 -> 14e-6)."""
+    text = f"{value_um:.4f}".rstrip("0").rstrip(".")
+    return f"{text}e-6"
+
+
+def attributes(device, ground):
+    size = device.size
+    if device.kind == "hbt":
+        return f"name={device.name} model=npn13G2 spiceprefix=X Nx={size['nx']}"
+    if device.kind == "resistor":
+        return (f"name={device.name} w={number(size['w'])} l={number(size['l'])} model=rppd "
+                f"body={device.nodes['bn']} spiceprefix=X b=0 m=1")
+    if device.kind == "capacitor":
+        return f"name={device.name} model=cap_cmim w={number(size['w'])} l={number(size['l'])} m=1 spiceprefix=X"
+    meander = int(bool(device.extra.get("meander")))
+    return (f"name={device.name} w={number(size['w'])} length={number(size['length'])} meander={meander} "
+            f"gnd={ground} model=tline spiceprefix=X lvs_ignore=short")
+
+
+def write(point, path, command, design_dir, notes=(), ground="GND", directions=None):
+    """Write the schematic of a design point to path; returns its text."""
+    kept = kept_names(point)
+    for device in point.of_kind("resistor"):
+        # the body is an attribute, which the LVS view can't rename
+        if kept[device.nodes["bn"]] != device.nodes["bn"]:
+            raise ErinfError(f"{point.path}: the body of {device.name} is on {device.nodes['bn']}, which a line "
+                             f"merges into {kept[device.nodes['bn']]} in the LVS view")
+    directions = directions or {}
+    lines = [HEADER.format(command=command)]
+    y_text = -200
+    for note in (f"{point.cell}: written by {command} from {Path(point.path).name}", *notes):
+        size = 0.5 if y_text == -200 else 0.3
+        lines.append(f"T {{{note}}} 0 {y_text} 0 0 {size} {size} {{}}")
+        y_text += 40
+
+    for index, port in enumerate(point.ports):
+        symbol = PORT_SYMBOLS[directions.get(port, "inout")]
+        lines.append(f"C {{{symbol}}} {-300} {index * 60} 0 0 {{name=p{index + 1} lab={port}}}")
+
+    labels = 0
+    pins_of = {}
+    merged = sorted({net for net in kept if kept[net] != net})
+    lane = {net: LANE_START + LANE_STEP * k for k, net in enumerate(merged)}
+    if merged and lane[merged[-1]] >= PITCH_X - LANE_START:
+        raise ErinfError(f"{point.cell}: {len(merged)} merged nets need more lanes than a column holds")
+    rows = (len(point.devices) + COLUMNS - 1) // COLUMNS
+    bus_y = {net: 200 + rows * PITCH_Y + LANE_STEP * k for k, net in enumerate(merged)}
+    wires = []
+    for index, device in enumerate(point.devices):
+        x = (index % COLUMNS) * PITCH_X
+        y = 200 + (index // COLUMNS) * PITCH_Y
+        symbol = symbol_path(device.kind, design_dir)
+        if symbol not in pins_of:
+            pins_of[symbol] = symbol_pins(symbol)
+        pins = pins_of[symbol]
+        reference = SYMBOLS[device.kind]
+        lines.append(f"C {{{reference}}} {x} {y} 0 0 {{{attributes(device, ground)}}}")
+        for terminal, pin in PINS[device.kind].items():
+            if pin not in pins:
+                raise ErinfError(f"symbol {symbol} has no pin {pin}")
+            net = device.nodes[terminal]
+            px, py = pins[pin]
+            spot = (x + px, y + py)
+            if net in lane:
+                # to the net's own lane beside the device, down it to the net's bus under the sheet
+                lane_x = x + lane[net] if px >= 0 else x - PITCH_X + lane[net]
+                wires += [(spot, (lane_x, spot[1])), ((lane_x, spot[1]), (lane_x, bus_y[net])),
+                          ((lane_x, bus_y[net]), (HUB_X, bus_y[net]))]
+                continue
+            labels += 1
+            flip = 1 if px > 0 else 0
+            lines.append(f"C {{devices/lab_pin.sym}} {spot[0]:g} {spot[1]:g} 0 {flip} "
+                         f"{{name=l{labels} lab={net}}}")
+    for net in merged:
+        labels += 1
+        lines.append(f"C {{devices/lab_pin.sym}} {HUB_X:g} {bus_y[net]:g} 0 0 "
+                     f"{{name=l{labels} lab={net} lvs_ignore=open}}")
+    for (x1, y1), (x2, y2) in sorted(set(wires)):
+        if (x1, y1) != (x2, y2):
+            lines.append(f"N {x1:g} {y1:g} {x2:g} {y2:g} {{}}")
+    text = "\n".join(lines) + "\n"
+    Path(path).write_text(text)
+    return text

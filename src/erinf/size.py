@@ -1,0 +1,714 @@
+"""erinf size: the LNA from the device table to a written, simulated schematic.
+
+The operating point comes from the device table at the slow corner and 100 C, where gain and noise are
+lowest. The bias and the degeneration are then solved in ngspice on each stage alone, the stages are
+characterised as two-ports, and the input, interstage and output networks are T-sections of lines and cmim
+by closed form, each realised with the line model and the kit's cmim so that it meets its target exactly on
+the tool's own two-port models. The design point, the schematic and the benches are written, and the
+written schematic is simulated before the command ends.
+"""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import (bench, design, lna_bench, networks, operating_point, pool, schematic, sheet, stability,
+               stage_model, tline)
+from .errors import ErinfError
+
+ROOT = Path(__file__).resolve().parents[2]
+TABLE = "npn13G2_slow_100C/table.csv"
+
+# drawing grid of each kind of size, um
+GRID_UM = {"line": 0.1, "capacitor": 0.1, "resistor": 0.01}
+LINE_W_UM = 10.0
+# longer lines are meandered in the layout
+MEANDER_ABOVE_UM = 150.0
+SHORTEST_LINE_UM = 20.0
+LONGEST_LINE_UM = 1500.0
+# series DC blocks, and the caps that end the input stub and the collector feeds
+DC_BLOCK_UM = 14.0
+STUB_CAP_UM = 30.0
+DECOUPLING_UM = 40.0
+# GSG pad: a 60 x 60 um TopMetal2 plate over the Metal1 ground, from Magic's TopMetal2-to-Metal1
+# coefficients (3.716 aF/um2 and 32.3 aF/um of edge), until the layout extracts it
+PAD_FF = 21.0
+# mirror and cascode base, as drawn in lna_stage
+FEED = {"w": 0.5, "l": 3.6}
+CASCODE_FEED = {"w": 0.5, "l": 2.0}
+DAMPING = {"w": 20.0, "l": 0.5}
+BASE_CAP_UM = 30.0
+MIRROR_CAP_UM = 20.0
+REFERENCE_W_UM = 0.5
+# power: the limit at the fast corner and 100 C, where the mirrors give about 1.21 times their
+# typical current, with a tenth kept in hand
+POWER_GROWTH = 1.21
+POWER_MARGIN = 0.9
+# a 1:Nx mirror's reference costs a quarter or more of the stage's current below Nx 4
+GAIN_NX_MIN = 4
+# the table's VCE for a first pick, the lower device's under the cascode in lna_stage
+FIRST_VCE = 0.55
+# the table's cascode VCE
+CASCODE_VCE = 0.83
+DEGENERATION_STEPS = (0.5, 0.75, 1.0, 1.4, 2.0)
+BIAS_TOLERANCE = 0.01
+# each cascode device's load at f, real once the feed stub tunes out its output capacitance; stage 2's
+# is lower, for S22 and because the pad can reach 200 ohm only through a DC block under the kit's least cmim
+LOAD_OHM = {1: 200.0, 2: 100.0}
+# a T-section's two solutions kept apart: the shunt's conductance at most this share of 1/R_load
+T_MARGIN = 0.95
+
+
+@dataclass
+class Request:
+    f: float = 60e9
+    zs: float = 50.0
+    stages: int = 2
+    vcc: float = 1.5
+    design_dir: Path = ROOT / "design" / "lna"
+    device_dir: Path = Path("build/device")
+    out: Path = Path("build/size")
+    match_corner: str = "typ"
+    verify_corners: tuple = ("typ", "slow")
+    workers: int | None = None
+    write: bool = True
+
+
+@dataclass
+class Choice:
+    nx: int
+    jc: float
+    ic_ma: float
+    ft_ghz: float
+    vce: float
+    row: dict
+
+
+@dataclass
+class Sizing:
+    request: Request
+    stage1: Choice | None = None
+    stage2: Choice | None = None
+    log: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+
+    def say(self, text):
+        self.log.append(text)
+        print(text, flush=True)
+
+
+def snap(value, kind):
+    grid = GRID_UM[kind]
+    return round(round(value / grid) * grid, 6)
+
+
+def power_limit_mw():
+    data = tomllib.loads(bench.LIMITS.read_text())
+    for row in data.get("spec", []):
+        if row.get("name") == "power":
+            return float(row["max"])
+    raise ErinfError(f"{bench.LIMITS} has no power row")
+
+
+# the operating point
+
+def operating_points(sizing):
+    request = sizing.request
+    path = Path(request.device_dir) / TABLE
+    rows = operating_point.load_table(path)
+    sizing.say(f"device table: {path} (slow corner, 100 C, where gain and noise are budgeted)")
+
+    vce, at_vce = operating_point.nearest_vce(rows, FIRST_VCE)
+    jc = operating_point.noise_density(at_vce)
+    row, _ = operating_point.pick_nx(at_vce, jc, request.zs)
+    cascode = [r for r in rows if r["vce_v"] == operating_point.nearest_vce(rows, CASCODE_VCE)[0]
+               and r["nx"] == row["nx"] and math.isclose(r["jc_ma_um2"], row["jc_ma_um2"], rel_tol=0.02)]
+    if not cascode:
+        raise ErinfError(f"{path}: no row of Nx {row['nx']} at the cascode VCE near {CASCODE_VCE} V")
+    vce_real = request.vcc - cascode[0]["vbe_v"]
+    sizing.say(f"stage 1: Q1 sits at VCE = VCC - VBE(Q2) = {request.vcc:g} - {cascode[0]['vbe_v']:.3f} = "
+               f"{vce_real:.3f} V under the cascode")
+    vce, at_vce = operating_point.nearest_vce(rows, vce_real)
+    jc = operating_point.noise_density(at_vce)
+    row, reason = operating_point.pick_nx(at_vce, jc, request.zs)
+    sizing.say(f"stage 1: the table's nearest VCE is {vce:g} V; its least NFmin is at {jc:.3g} mA/um2")
+    sizing.say(f"stage 1: {reason}")
+    sizing.stage1 = Choice(row["nx"], row["jc_ma_um2"], row["ic_ma"], row["ft_ghz"], vce, row)
+
+    limit = power_limit_mw()
+    allowance = limit * POWER_MARGIN / (request.vcc * POWER_GROWTH)
+    first = row["ic_ma"] * (1 + 1 / row["nx"])
+    left = allowance - first
+    sizing.say(f"power: {limit:g} mW at the fast corner and 100 C allows {allowance:.2f} mA at typical "
+               f"(x{POWER_GROWTH} growth, {POWER_MARGIN:.0%} of the limit); stage 1 with its reference "
+               f"takes {first:.2f} mA, which leaves {left:.2f} mA for stage 2 with its reference")
+    fits = [r for r in at_vce if r["nx"] >= GAIN_NX_MIN and r["ic_ma"] * (1 + 1 / r["nx"]) <= left]
+    if not fits:
+        raise ErinfError(f"no row of Nx {GAIN_NX_MIN} or more fits {left:.2f} mA with its reference")
+    row2, reason = operating_point.gain_point(fits, left)
+    sizing.say(f"stage 2: Nx {GAIN_NX_MIN} or more, so a 1:Nx mirror's reference costs under a quarter "
+               f"of the stage; {reason}")
+    sizing.stage2 = Choice(row2["nx"], row2["jc_ma_um2"], row2["ic_ma"], row2["ft_ghz"], vce, row2)
+
+
+# devices of the LNA
+
+def hbt(name, nx, c, b, e):
+    return design.Device("hbt", name, {"c": c, "b": b, "e": e, "bn": "GND"}, {"nx": nx})
+
+
+def resistor(name, w, length, p, n):
+    return design.Device("resistor", name, {"p": p, "n": n, "bn": "GND"},
+                         {"w": w, "l": snap(length, "resistor")})
+
+
+def capacitor(name, side, plus, minus):
+    side = snap(side, "capacitor")
+    return design.Device("capacitor", name, {"plus": plus, "minus": minus}, {"w": side, "l": side})
+
+
+def line(name, length, a, b, w=LINE_W_UM):
+    length = snap(length, "line")
+    return design.Device("line", name, {"a": a, "b": b}, {"w": w, "length": length},
+                         {"meander": length > MEANDER_ABOVE_UM})
+
+
+def stage_devices(index, choice, reference_l, emitter_um):
+    """Lower and cascode device, mirror, cascode base and emitter line of stage 1 (Q1, Q2) or 2 (Q3, Q4)."""
+    low, high = 2 * index - 1, 2 * index
+    c_low, b_low, e_low = f"C{low}", f"B{low}", f"E{low}"
+    collector, cascode_base = f"C{high}", f"VB{high}"
+    mirror, reference_base = f"M{index}", f"BR{index}"
+    feed_end = "NS1" if index == 1 else b_low
+    nx = choice.nx
+    return [
+        hbt(f"Q{low}", nx, c_low, b_low, e_low),
+        hbt(f"Q{high}", nx, collector, cascode_base, c_low),
+        hbt(f"QR{index}", 1, mirror, reference_base, "GND"),
+        resistor(f"RREF{index}", REFERENCE_W_UM, reference_l, "VCC", mirror),
+        resistor(f"RB{index}", FEED["w"], FEED["l"], mirror, feed_end),
+        resistor(f"RBR{index}", FEED["w"], feed_length(nx), mirror, reference_base),
+        capacitor(f"CM{index}", MIRROR_CAP_UM, mirror, "GND"),
+        resistor(f"RCB{index}", CASCODE_FEED["w"], CASCODE_FEED["l"], "VCC", cascode_base),
+        resistor(f"RD{index}", DAMPING["w"], DAMPING["l"], cascode_base, f"{cascode_base}D"),
+        capacitor(f"CB{index}", BASE_CAP_UM, f"{cascode_base}D", "GND"),
+        line(f"TLE{index}", emitter_um, e_low, "GND"),
+    ]
+
+
+# rppd
+
+_RPPD = {}
+
+
+def rppd_line(corner, w_um, out=Path("build/size")):
+    """Resistance of an rppd of width w against its length: ohm per um and ohm at zero length."""
+    key = (corner["res"], w_um)
+    if key not in _RPPD:
+        lengths = (5.0, 50.0)
+        text = ["rppd against length", bench.header(corner).rstrip("\n")]
+        for k, length in enumerate(lengths):
+            text.append(f"V{k} n{k} 0 1")
+            text.append(f"XR{k} n{k} 0 0 rppd w={w_um:g}e-6 l={length:g}e-6 m=1 b=0")
+        text += [".control", "op"] + [_echo_ohm(k) for k in range(len(lengths))] + [".endc", ".end"]
+        folder = Path(out) / "rppd" / f"{corner['res']}_w{w_um:g}"
+        values = bench.run("\n".join(text) + "\n", folder, tuple(f"r{k}" for k in range(len(lengths))))
+        slope = (values["r1"] - values["r0"]) / (lengths[1] - lengths[0])
+        _RPPD[key] = (slope, values["r0"] - slope * lengths[0])
+    return _RPPD[key]
+
+
+def _echo_ohm(k):
+    return f"let value = -1 / i(v{k})\necho \"r{k} = $&value\""
+
+
+def feed_length(nx, corner=None):
+    """RBR = Nx times RB, so both base-current drops cancel at a 1:Nx mirror."""
+    corner = corner or bench.corners()["typ"]
+    slope, offset = rppd_line(corner, FEED["w"])
+    ohms = nx * (slope * FEED["l"] + offset)
+    return (ohms - offset) / slope
+
+
+# the stages alone
+
+def stage_of(devices, index):
+    low, high = 2 * index - 1, 2 * index
+    feed = "NS1" if index == 1 else None
+    return stage_model.Stage(devices=devices, base=f"B{low}", collector=f"C{high}", lower=f"Q{low}",
+                             cascode=f"Q{high}", reference=f"QR{index}", feed=feed)
+
+
+def solve_bias(sizing, index, choice, corner, emitter_um):
+    """RREF for the chosen collector current at the typical corner, by secant on ngspice's .op.
+
+    Returns the length and a line to print once the pool of runs is done.
+    """
+    request = sizing.request
+    target = choice.ic_ma
+    slope, offset = rppd_line(corner, REFERENCE_W_UM)
+    reference_ma = target / choice.nx
+    # M sits a VBE plus a small base drop above ground
+    ohms = (request.vcc - 0.85) / (reference_ma * 1e-3)
+    guesses = [max((ohms - offset) / slope, 1.0)]
+    guesses.append(guesses[0] * 1.1)
+    currents = []
+    folder = Path(request.out) / f"bias{index}"
+    for attempt in range(6):
+        length = snap(guesses[attempt], "resistor")
+        devices = stage_devices(index, choice, length, emitter_um)
+        two_port = stage_model.simulate(stage_of(devices, index), corner, request.f,
+                                        folder / f"try{attempt}", request.vcc)
+        current = two_port.bias["ic_lower_ma"]
+        currents.append(current)
+        if abs(current / target - 1) <= BIAS_TOLERANCE:
+            return length, (f"stage {index}: RREF{index} {REFERENCE_W_UM:g} x {length:g} um gives IC of "
+                            f"{current:.3f} mA for {target:.3f} mA at typical (reference "
+                            f"{two_port.bias['ic_reference_ma']:.3f} mA, 1:{choice.nx})")
+        if attempt >= 1:
+            # current goes as 1/R
+            a, b = 1 / guesses[attempt - 1], 1 / guesses[attempt]
+            ia, ib = currents[attempt - 1], currents[attempt]
+            if ia == ib:
+                raise ErinfError(f"stage {index}: RREF{index} does not move the collector current")
+            inverse = b + (target - ib) * (b - a) / (ib - ia)
+            guesses.append(1 / inverse if inverse > 0 else guesses[attempt] * 2)
+    raise ErinfError(f"stage {index}: RREF{index} did not reach {target:.3f} mA within 1% in 6 runs "
+                     f"(last {currents[-1]:.3f} mA)")
+
+
+def emitter_start(request, choice):
+    figures = tline.figures(LINE_W_UM * 1e-6, request.f)
+    henry = request.zs / (2 * math.pi * choice.ft_ghz * 1e9)
+    return snap(henry / ((figures.l + figures.l_int) * 1e-6), "line")
+
+
+def solve_degeneration(sizing, choice, reference_l, corner):
+    """TLE1 from L_E = Zs / (2 pi fT), then set so that Re(Zin) of stage 1 equals Zs at f."""
+    request = sizing.request
+    figures = tline.figures(LINE_W_UM * 1e-6, request.f)
+    henry_per_um = (figures.l + figures.l_int) * 1e-6
+    start = request.zs / (2 * math.pi * choice.ft_ghz * 1e9)
+    length0 = start / henry_per_um
+    sizing.say(f"degeneration: L_E = Zs / (2 pi fT) = {request.zs:g} / (2 pi x {choice.ft_ghz:.0f} GHz) = "
+               f"{start * 1e12:.1f} pH, a {LINE_W_UM:g} um line of {length0:.0f} um "
+               f"({henry_per_um * 1e15:.0f} pH/mm)")
+    folder = Path(request.out) / "degeneration"
+
+    def run(step):
+        length = snap(length0 * step, "line")
+        devices = stage_devices(1, choice, reference_l, length)
+        model = stage_model.simulate(stage_of(devices, 1), corner, request.f, folder / f"l{length:g}",
+                                     request.vcc)
+        return length, model.z_in(50.0).real
+
+    points = pool.run_all(DEGENERATION_STEPS, run, request.workers, label="degeneration")
+    lengths = np.array([p[0] for p in points])
+    resistances = np.array([p[1] for p in points])
+    if not np.all(np.diff(resistances) > 0):
+        raise ErinfError(f"Re(Zin) of stage 1 does not rise with the emitter line: "
+                         f"{', '.join(f'{r:.1f}' for r in resistances)} ohm")
+    if not resistances[0] <= request.zs <= resistances[-1]:
+        raise ErinfError(f"Re(Zin) of stage 1 spans {resistances[0]:.1f} to {resistances[-1]:.1f} ohm "
+                         f"for TLE1 of {lengths[0]:g} to {lengths[-1]:g} um, which misses {request.zs:g} ohm")
+    length = snap(float(np.interp(request.zs, resistances, lengths)), "line")
+    final, real = run(length / length0)
+    sizing.say(f"degeneration: Re(Zin) of stage 1 is {', '.join(f'{r:.1f}' for r in resistances)} ohm "
+               f"at {', '.join(f'{l:g}' for l in lengths)} um; TLE1 of {final:g} um gives {real:.1f} ohm")
+    return final
+
+
+# networks
+
+@dataclass
+class Network:
+    """A T-section from its source side: a series DC-block cap, a shunt stub ended by a cap, a series line."""
+
+    name: str
+    x1_cap: str
+    stub: str
+    stub_cap: str
+    series_line: str
+    x1_cap_um: float = DC_BLOCK_UM
+    stub_cap_um: float = DECOUPLING_UM
+    stub_um: float = 0.0
+    series_um: float = 0.0
+    section: object = None
+
+
+def cap_z(side_um, f, corner):
+    c = networks.cmim_capacitance(side_um, side_um, corner["cap"])
+    # the kit's 55 mohm plate resistance
+    return 0.055 + 1 / (2j * math.pi * f * c)
+
+
+def network_abcd(net, f, corner, temp_c):
+    stub = networks.line(LINE_W_UM, net.stub_um, f, temp_c)
+    z_stub = networks.impedance_through(stub, cap_z(net.stub_cap_um, f, corner))
+    return (networks.series(cap_z(net.x1_cap_um, f, corner)) @ networks.shunt(1 / z_stub)
+            @ networks.line(LINE_W_UM, net.series_um, f, temp_c))
+
+
+def back_impedance(abcd, z_source):
+    """Impedance at the load side of a two-port whose source side ends in z_source."""
+    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
+    return (d * z_source + b) / (c * z_source + a)
+
+
+def dc_block(net, z_source, z_load, f, corner):
+    """The DC block's side: DC_BLOCK_UM, or the larger cap that still lets the T-section reach its load.
+
+    After x1 the source's conductance Rs / (Rs^2 + (Xs + x1)^2) must be at most 1/R_load, so x1 needs
+    a reactance of at least sqrt(Rs / g - Rs^2) beyond -Xs, on the capacitive side.
+    """
+    x1 = cap_z(DC_BLOCK_UM, f, corner).imag
+    ceiling = T_MARGIN / z_load.real
+    after = 1 / (z_source + 1j * x1)
+    if after.real <= ceiling:
+        return DC_BLOCK_UM
+    rs, xs = z_source.real, z_source.imag
+    x1 = -xs - math.sqrt(max(rs / ceiling - rs * rs, 0.0))
+    if x1 >= 0:
+        raise ErinfError(f"{net.name}: the T-section needs x1 of {x1:.1f} ohm, which no cap gives")
+    side = networks.cmim_side(-1 / (2 * math.pi * f * x1), corner=corner["cap"])
+    return min(side, DC_BLOCK_UM)
+
+
+def realise(net, z_source, z_load, f, corner, temp_c):
+    """Closed-form T-section, then the stub and series line set on the line model to meet it exactly."""
+    net.x1_cap_um = dc_block(net, z_source, z_load, f, corner)
+    x1 = cap_z(net.x1_cap_um, f, corner).imag
+    sections = networks.t_section(z_source, z_load, x1)
+    options = []
+    for section in sections:
+        try:
+            stub = networks.stub_length(section.b, LINE_W_UM, f, temp_c)
+            series = networks.series_line_length(section.x2, LINE_W_UM, f, temp_c)
+        except ErinfError:
+            continue
+        options.append((stub + series, stub, series, section))
+    if not options:
+        found = ", ".join(f"b {s.b * 1e3:.1f} mS and x2 {s.x2:.1f} ohm" for s in sections)
+        raise ErinfError(f"{net.name}: no T-section ({found}) can be drawn as a stub and a series line")
+    _, stub, series, section = min(options, key=lambda option: option[0])
+    target = z_load.conjugate()
+
+    def residual(lengths):
+        net.stub_um, net.series_um = lengths
+        z = back_impedance(network_abcd(net, f, corner, temp_c), z_source)
+        return [(z - target).real / 50, (z - target).imag / 50]
+
+    fit = least_squares(residual, [stub, series], bounds=([SHORTEST_LINE_UM] * 2, [LONGEST_LINE_UM] * 2),
+                        xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
+    if max(abs(value) for value in fit.fun) > 0.01:
+        raise ErinfError(f"{net.name}: the drawn T-section misses conj(Zload) = {_z(target)} "
+                         f"by {50 * max(abs(v) for v in fit.fun):.1f} ohm")
+    net.stub_um, net.series_um = (snap(value, "line") for value in fit.x)
+    net.section = section
+    return section
+
+
+def pad_impedance(request):
+    return 1 / (1 / request.zs + 2j * math.pi * request.f * PAD_FF * 1e-15)
+
+
+def cascode_load(model, z_source, index):
+    """LOAD_OHM of the stage in parallel with the inverse of the cascode's output susceptance."""
+    y_out = 1 / model.z_out(z_source)
+    return 1 / complex(1 / LOAD_OHM[index], -y_out.imag)
+
+
+def match(sizing, corner, stage1, stage2):
+    """The three networks on the stages' two-ports, iterated so each sees the others' terminations.
+
+    The input network matches the pad to Q1's input. The interstage and output networks give each
+    cascode device LOAD_OHM with its output capacitance tuned out, because the cascode's own output
+    resistance is kilohms and a conjugate match to it would be narrow and leave the stage unstable.
+    """
+    request = sizing.request
+    f, temp_c = request.f, float(corner["temp"])
+    z_pad = pad_impedance(request)
+    entry = Network("input", x1_cap="CIN", stub="TLS1", stub_cap="CS1", series_line="TLB1",
+                    stub_cap_um=STUB_CAP_UM)
+    between = Network("interstage", x1_cap="CIS", stub="TLC1", stub_cap="CDEC1", series_line="TLD1")
+    exit_ = Network("output", x1_cap="COUT", stub="TLC2", stub_cap="CDEC2", series_line="TLD2")
+    z_source1, z_source2 = complex(request.zs), complex(request.zs)
+    for _ in range(4):
+        load2 = cascode_load(stage2, z_source2, 2)
+        realise(exit_, z_pad, load2.conjugate(), f, corner, temp_c)
+        z_in3 = stage2.z_in(back_impedance(network_abcd(exit_, f, corner, temp_c), z_pad))
+        load1 = cascode_load(stage1, z_source1, 1)
+        realise(between, z_in3, load1.conjugate(), f, corner, temp_c)
+        z_in1 = stage1.z_in(back_impedance(network_abcd(between, f, corner, temp_c), z_in3))
+        realise(entry, z_pad, z_in1, f, corner, temp_c)
+        z_source1 = back_impedance(network_abcd(entry, f, corner, temp_c), z_pad)
+        z_source2 = networks.impedance_through(network_abcd(between, f, corner, temp_c), stage1.z_out(z_source1))
+    for index, model, load in ((1, stage1, load1), (2, stage2, load2)):
+        sizing.say(f"stage {index}: its cascode's load {_z(load)} ({LOAD_OHM[index]:g} ohm once tuned) gives "
+                   f"{10 * math.log10(model.power_gain(load)):.1f} dB of power gain on the two-port against "
+                   f"{10 * math.log10(model.power_gain(complex(50))):.1f} dB into 50 ohm, with |Gamma_in| "
+                   f"{model.input_reflection(load):.2f} against {model.input_reflection(complex(50)):.2f}")
+    rows = ((entry, z_pad, "Q1's input, conjugate", z_in1.conjugate()),
+            (between, z_in3, "Q2's load", load1), (exit_, z_pad, "Q4's load", load2))
+    for net, source, what, presented in rows:
+        section = net.section
+        sizing.say(f"{net.name}: from {_z(source)} to {what} {_z(presented)}; closed form x1 {section.x1:.1f} "
+                   f"ohm ({net.x1_cap} {net.x1_cap_um:g} um), b {section.b * 1e3:.2f} mS, x2 {section.x2:.1f} ohm; "
+                   f"drawn as stub {net.stub} {net.stub_um:g} um to {net.stub_cap} and line {net.series_line} "
+                   f"{net.series_um:g} um")
+    return entry, between, exit_
+
+
+def _z(z):
+    return f"{z.real:.1f} {'+' if z.imag >= 0 else '-'} j{abs(z.imag):.1f} ohm"
+
+
+# the LNA
+
+PORTS = ["RFIN", "RFOUT", "VCC", "GND"]
+DIRECTIONS = {"RFIN": "in", "RFOUT": "out"}
+
+
+def lna_devices(stage1, stage2, entry, between, exit_):
+    devices = list(stage1) + list(stage2)
+    devices += [
+        capacitor("CIN", entry.x1_cap_um, "N1", "RFIN"),
+        line("TLS1", entry.stub_um, "N1", "NS1"),
+        capacitor("CS1", entry.stub_cap_um, "NS1", "GND"),
+        line("TLB1", entry.series_um, "N1", "B1"),
+        line("TLD1", between.series_um, "C2", "N2"),
+        line("TLC1", between.stub_um, "N2", "VCC"),
+        capacitor("CDEC1", between.stub_cap_um, "VCC", "GND"),
+        capacitor("CIS", between.x1_cap_um, "N2", "B3"),
+        line("TLD2", exit_.series_um, "C4", "N3"),
+        line("TLC2", exit_.stub_um, "N3", "VCC"),
+        capacitor("CDEC2", exit_.stub_cap_um, "VCC", "GND"),
+        capacitor("COUT", exit_.x1_cap_um, "N3", "RFOUT"),
+    ]
+    return devices
+
+
+def toml_text(devices, sizing, command):
+    """The design point in the form design.load reads, with the operating point in comments."""
+    request = sizing.request
+    one, two = sizing.stage1, sizing.stage2
+    parts = [
+        f"# written by {command}",
+        'cell = "lna"',
+        f"ports = [{', '.join(f'{chr(34)}{port}{chr(34)}' for port in PORTS)}]",
+        f"# f = {request.f / 1e9:g} GHz, Zs = {request.zs:g} ohm, VCC = {request.vcc:g} V",
+        f"# stage 1: Nx {one.nx} at {one.jc:.3g} mA/um2, IC {one.ic_ma:.3f} mA (least NFmin, Rs,opt nearest Zs)",
+        f"# stage 2: Nx {two.nx} at {two.jc:.3g} mA/um2, IC {two.ic_ma:.3f} mA (gain inside the power budget)",
+    ]
+    headings = {
+        "hbt": "# npn13G2: nx emitters of 0.07 x 0.90 um each",
+        "resistor": "# rppd, w and l in um",
+        "capacitor": "# cap_cmim, w and l in um; plus is the top plate",
+        "line": "# TopMetal2 lines over the Metal1 ground, width and centreline length in um",
+    }
+    for kind in ("hbt", "resistor", "capacitor", "line"):
+        parts += ["", headings[kind]]
+        for device in [d for d in devices if d.kind == kind]:
+            parts.append(f"[{kind}.{device.name}]")
+            for key, value in device.size.items():
+                parts.append(f"{key} = {value:g}" if kind != "hbt" else f"{key} = {value}")
+            if kind == "line":
+                parts.append(f"meander = {'true' if device.extra['meander'] else 'false'}")
+            nodes = ", ".join(f'{key} = "{value}"' for key, value in device.nodes.items())
+            parts.append(f"nodes = {{ {nodes} }}")
+    return "\n".join(parts) + "\n"
+
+
+def sp_bench(command):
+    return "\n".join([
+        f"lna S-parameters, noise and stability between 50 ohm ports, written by {command}",
+        f"* GSG pads: {PAD_FF:g} fF each, a stated estimate until the layout extracts them",
+        f"Cpad1 rfin 0 {PAD_FF:g}f",
+        f"Cpad2 rfout 0 {PAD_FF:g}f",
+        "Vsup supply 0 {vdd}",
+        "Xprobe supply vcc vcc_probe",
+        "Xdut rfin rfout vcc 0 lna",
+        "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+        "V2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+        ".control",
+        "* sweeps",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def _node(net):
+    if net in PORTS:
+        return net.lower()
+    return f"xdut.{net.lower()}"
+
+
+def dc_bench(command, devices):
+    lines = [
+        f"lna DC operating point, written by {command}",
+        "Vsup supply 0 {vdd}",
+        "Xprobe supply vcc vcc_probe",
+        "Xdut rfin rfout vcc 0 lna",
+        "Rin rfin 0 50",
+        "Rout rfout 0 50",
+        ".control",
+        "op",
+        "let value = -i(vsup) * v(supply) * 1e3",
+        'echo "power_mw = $&value"',
+    ]
+    for device in devices:
+        if device.kind != "hbt":
+            continue
+        name = device.name.lower()
+        lines.append(f"let value = @q.xdut.x{name}.qnpn13g2[ic] * 1e3")
+        lines.append(f'echo "ic_{name}_ma = $&value"')
+        emitter = device.nodes["e"]
+        drop = "" if emitter == "GND" else f" - v({_node(emitter)})"
+        lines.append(f"let value = v({_node(device.nodes['c'])}){drop}")
+        lines.append(f'echo "vce_{name} = $&value"')
+    lines += ["* sweeps", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def recorded_command(request):
+    """The command as typed, less the options that only say where files go or how many runs share the cores."""
+    words = f"erinf size --f {request.f / 1e9:g}e9 --zs {request.zs:g} --stages {request.stages}"
+    if request.vcc != Request.vcc:
+        words += f" --vcc {request.vcc:g}"
+    if request.match_corner != Request.match_corner:
+        words += f" --match-corner {request.match_corner}"
+    return words
+
+
+def own_header(corner, vdd):
+    return bench.header(corner) + f".param vdd={vdd:g}\n"
+
+
+def check(request):
+    if request.stages != 2:
+        raise ErinfError(f"--stages {request.stages}: erinf sizes the two-stage cascode LNA only")
+    if not 1e9 <= request.f <= 110e9:
+        raise ErinfError(f"frequency {request.f:g} Hz is outside 1 to 110 GHz, where the lines are fitted")
+    if not request.zs > 0:
+        raise ErinfError(f"source impedance {request.zs:g} ohm is not positive")
+    if not request.vcc > 0:
+        raise ErinfError(f"supply {request.vcc:g} V is not positive")
+    known = bench.corners()
+    for name in (request.match_corner, *request.verify_corners, "typ", "fast_hot"):
+        if name not in known:
+            raise ErinfError(f"unknown corner {name}; known: {', '.join(sorted(known))}")
+    return known
+
+
+def run(request):
+    """Size the LNA, write it to a staging folder, simulate it there, then write it to the design folder."""
+    known = check(request)
+    sizing = Sizing(request)
+    out = Path(request.out)
+    typical = dict(known["typ"])
+    match_corner = dict(known[request.match_corner])
+    command = recorded_command(request)
+
+    operating_points(sizing)
+    one, two = sizing.stage1, sizing.stage2
+    start_um = emitter_start(request, one)
+    emitter2 = emitter_start(request, two)
+    sizing.say(f"degeneration: stage 2 keeps its start L_E = Zs / (2 pi fT) with fT {two.ft_ghz:.0f} GHz, "
+               f"TLE2 of {emitter2:g} um, for the stability the line buys")
+
+    # once, before the pool: every stage reads the same rppd runs
+    rppd_line(typical, REFERENCE_W_UM, out)
+    rppd_line(typical, FEED["w"], out)
+
+    def bias(index):
+        choice, emitter = (one, start_um) if index == 1 else (two, emitter2)
+        return solve_bias(sizing, index, choice, typical, emitter)
+
+    (reference1, said1), (reference2, said2) = pool.run_all((1, 2), bias, request.workers, label="bias")
+    sizing.say(said1)
+    sizing.say(said2)
+    emitter1 = solve_degeneration(sizing, one, reference1, match_corner)
+    stage1 = stage_devices(1, one, reference1, emitter1)
+    stage2 = stage_devices(2, two, reference2, emitter2)
+
+    def characterise(index):
+        devices = stage1 if index == 1 else stage2
+        return stage_model.simulate(stage_of(devices, index), match_corner, request.f,
+                                    out / f"stage{index}", request.vcc)
+
+    model1, model2 = pool.run_all((1, 2), characterise, request.workers, label="stages")
+    for index, model in ((1, model1), (2, model2)):
+        k = stability.rollet_k(model.s[np.newaxis])[0]
+        sizing.say(f"stage {index} at {request.match_corner}: S21 {20 * math.log10(abs(model.s[1, 0])):.2f} dB, "
+                   f"K {k:.2f}, NFmin {model.nfmin_db:.2f} dB at {model.temp_c:g} C, Zopt {_z(model.zopt)}, "
+                   f"IC {model.bias['ic_lower_ma']:.3f} mA")
+    entry, between, exit_ = match(sizing, match_corner, model1, model2)
+    devices = lna_devices(stage1, stage2, entry, between, exit_)
+
+    staged = out / "lna"
+    files = write_design(staged, devices, sizing, command)
+    views = schematic.netlist("lna", staged, out / "netlist", command)
+    views = lna_bench.Views(*(Path(path) for path in (views[1], views[2], views[0])))
+    verify(sizing, views, staged, known)
+    if request.write:
+        design_dir = Path(request.design_dir)
+        design_dir.mkdir(parents=True, exist_ok=True)
+        (design_dir / "benches").mkdir(exist_ok=True)
+        for path in files:
+            target = design_dir / path.relative_to(staged)
+            target.write_bytes(path.read_bytes())
+            sizing.say(f"wrote {target}")
+    return sizing
+
+
+def write_design(folder, devices, sizing, command):
+    folder = Path(folder)
+    (folder / "benches").mkdir(parents=True, exist_ok=True)
+    symbol = Path(sizing.request.design_dir) / "tline.sym"
+    if not symbol.is_file():
+        symbol = ROOT / "design" / "lna" / "tline.sym"
+    (folder / "tline.sym").write_bytes(symbol.read_bytes())
+    point_path = folder / "lna.toml"
+    point_path.write_text(toml_text(devices, sizing, command))
+    point = design.load(point_path)
+    notes = ("Two cascode stages between 50 ohm GSG pads. Lines are TopMetal2 (w, length); the LVS view "
+             "shorts each line, and the labels of the nets it merges are dropped there.",)
+    sheet.write(point, folder / "lna.sch", command, folder, notes=notes, directions=DIRECTIONS)
+    (folder / "benches" / "lna_sp.sp").write_text(sp_bench(command))
+    (folder / "benches" / "lna_dc.sp").write_text(dc_bench(command, devices))
+    return [point_path, folder / "lna.sch", folder / "benches" / "lna_sp.sp", folder / "benches" / "lna_dc.sp"]
+
+
+def verify(sizing, views, staged, known):
+    """The written schematic in ngspice: sp at each verify corner, dc at typical and the fast, hot corner."""
+    request = sizing.request
+    out = Path(request.out) / "verify"
+    jobs = [("sp", name) for name in request.verify_corners] + [("dc", "typ"), ("dc", "fast_hot")]
+
+    def one(job):
+        kind, name = job
+        corner = known[name]
+        header = own_header(corner, request.vcc)
+        if kind == "sp":
+            return lna_bench.sp_figures(out / f"sp_{name}", header, views, float(corner["temp"]),
+                                        staged / "benches" / "lna_sp.sp", request.f)
+        return lna_bench.dc_figures(out / f"dc_{name}", header, views, staged / "benches" / "lna_dc.sp")
+
+    results = pool.run_all(jobs, one, request.workers, label="verify")
+    for (kind, name), figures in zip(jobs, results):
+        sizing.figures[(kind, name)] = figures
+        corner = known[name]
+        if kind == "sp":
+            sizing.say(f"verify {name} ({corner['temp']:g} C): S21 {figures['s21_db']:.2f} dB, "
+                       f"NF {figures['nf_db']:.2f} dB (290 K), S11 {figures['s11_db']:.2f} dB, "
+                       f"S22 up to {figures['s22_max_db']:.2f} dB in 57 to 66 GHz, least K "
+                       f"{figures['k_min']:.3f} at {figures['k_min_ghz']:.3f} GHz, least B1 "
+                       f"{figures['b1_min']:.3f} at {figures['b1_min_ghz']:.3f} GHz")
+        else:
+            sizing.say(f"verify {name} ({corner['temp']:g} C): power {figures['power_mw']:.2f} mW, VCE "
+                       f"{figures['vce_min']:.3f} ({figures['vce_min_device']}) to {figures['vce_max']:.3f} V "
+                       f"({figures['vce_max_device']})")

@@ -1,0 +1,150 @@
+import subprocess
+import sys
+
+import pytest
+
+from erinf import bench, design, lna_bench, schematic, size
+from erinf.errors import ErinfError
+
+from conftest import ROOT, need
+
+CASES = ROOT / "tests" / "cases" / "lna_bench"
+WRITTEN = ("lna.toml", "lna.sch", "benches/lna_sp.sp", "benches/lna_dc.sp")
+
+
+def pad_figures(tmp_path, temp_c):
+    corner = dict(bench.corners()["typ"], temp=temp_c)
+    views = lna_bench.Views(CASES / "pad.spice", CASES / "no_lines.spice", CASES / "pad.spice")
+    header = bench.header(corner) + ".param vdd=1.5\n"
+    return lna_bench.sp_figures(tmp_path, header, views, temp_c, CASES / "pad_sp.sp")
+
+
+# NF through the bench's own conversion: ngspice takes the port noise at the circuit temperature
+@pytest.mark.parametrize("temp_c, nf_db", [(100.0, 3.58), (16.85, 3.0)])
+def test_resistive_pad_reads_its_nf_at_290_k(tmp_path, temp_c, nf_db):
+    figures = pad_figures(tmp_path, temp_c)
+    assert figures["s21_db"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["nf_circuit_db"] == pytest.approx(3.0, abs=0.05)
+    assert figures["nf_db"] == pytest.approx(nf_db, abs=0.05)
+
+
+# a table of the slow corner, and the design written from it twice
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    need("ngspice")
+    need("xschem")
+    base = tmp_path_factory.mktemp("size")
+    done = subprocess.run([sys.executable, "-m", "erinf.cli", "device", "--hbt", "npn13G2", "--f", "60e9",
+                           "--jc-sweep", "--corner", "slow", "--out", str(base / "device")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    runs = []
+    for name in ("first", "second"):
+        request = size.Request(design_dir=base / name, device_dir=base / "device", out=base / f"build_{name}",
+                               workers=4)
+        runs.append((size.run(request), base / name))
+    return runs
+
+
+def test_two_runs_write_identical_files(written):
+    (_, first), (_, second) = written
+    for name in WRITTEN:
+        assert (first / name).read_bytes() == (second / name).read_bytes(), name
+
+
+def test_written_files_name_the_command(written):
+    _, folder = written[0]
+    for name in WRITTEN:
+        text = (folder / name).read_text()
+        assert "erinf size --f 60e9 --zs 50 --stages 2" in text.splitlines()[0], name
+
+
+def test_written_schematic_agrees_with_its_design_point(written, tmp_path):
+    _, folder = written[0]
+    (folder / "tline.sym").write_bytes((ROOT / "design" / "lna" / "tline.sym").read_bytes())
+    lvs, sim, _ = schematic.netlist("lna", folder, tmp_path)
+    point = design.load(folder / "lna.toml")
+    lvs_devices = schematic.instances(lvs)
+    assert not [name for name, (_, model, _) in lvs_devices.items() if model.lower().startswith("tline")]
+    own = {"LNA"} | {f"TLINE_{line.name}" for line in point.of_kind("line")}
+    for view in (lvs, sim):
+        for name, (_, model, params) in schematic.instances(view).items():
+            assert not (model.upper() in own and "m" in params), name
+    assert len(schematic.instances(sim)) == len(point.devices)
+
+
+def test_verified_figures_meet_the_typical_rows(written):
+    sizing, _ = written[0]
+    typical = sizing.figures[("sp", "typ")]
+    assert typical["s21_db"] >= 15
+    assert typical["nf_db"] <= 6
+    assert typical["s11_db"] <= -10
+    assert sizing.figures[("dc", "fast_hot")]["power_mw"] <= size.power_limit_mw()
+
+
+# the DC block of a T-section
+def test_fixed_dc_block_is_kept_where_the_section_exists():
+    net = size.Network("test", x1_cap="C", stub="TS", stub_cap="CS", series_line="TL")
+    corner = bench.corners()["typ"]
+    assert size.dc_block(net, complex(50, 0), complex(40, -30), 60e9, corner) == size.DC_BLOCK_UM
+
+
+def test_dc_block_shrinks_until_the_section_exists():
+    net = size.Network("test", x1_cap="C", stub="TS", stub_cap="CS", series_line="TL")
+    corner = bench.corners()["typ"]
+    source, load = complex(43.2, -17.1), complex(83.3, -37.3)
+    side = size.dc_block(net, source, load, 60e9, corner)
+    assert side < size.DC_BLOCK_UM
+    x1 = size.cap_z(side, 60e9, corner).imag
+    # the cap is snapped up, so its reactance lies just inside the closed form's need
+    conductance = (1 / (source + 1j * x1)).real
+    assert conductance <= 1 / load.real
+    assert conductance == pytest.approx(size.T_MARGIN / load.real, rel=0.05)
+
+
+def test_cascode_load_tunes_out_the_output_susceptance():
+    class Model:
+        def z_out(self, z_source):
+            return 1 / complex(2e-4, 4e-3)
+
+    load = size.cascode_load(Model(), 50.0, 2)
+    admittance = 1 / load
+    assert admittance.real == pytest.approx(1 / size.LOAD_OHM[2])
+    assert admittance.imag == pytest.approx(-4e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"stages": 3}, "two-stage"),
+    ({"f": 200e9}, "outside 1 to 110 GHz"),
+    ({"zs": 0.0}, "not positive"),
+    ({"vcc": -1.5}, "not positive"),
+    ({"match_corner": "nokit"}, "unknown corner nokit"),
+])
+def test_bad_requests_stop_before_any_run(change, message):
+    request = size.Request(**change)
+    with pytest.raises(ErinfError, match=message):
+        size.check(request)
+
+
+def test_missing_device_table_stops_with_its_path(tmp_path):
+    request = size.Request(device_dir=tmp_path, out=tmp_path / "out", design_dir=tmp_path / "design")
+    with pytest.raises(ErinfError, match="npn13G2_slow_100C"):
+        size.run(request)
+
+
+def test_snap_to_the_drawing_grid():
+    assert size.snap(123.44, "line") == pytest.approx(123.4)
+    assert size.snap(3.284, "resistor") == pytest.approx(3.28)
+    assert size.snap(14.04, "capacitor") == pytest.approx(14.0)
+    assert size.snap(14.06, "capacitor") == pytest.approx(14.1)
+
+
+def test_drawn_t_section_meets_its_target_on_the_line_model():
+    corner = bench.corners()["typ"]
+    net = size.Network("test", x1_cap="C", stub="TS", stub_cap="CS", series_line="TL")
+    source, load = size.pad_impedance(size.Request()), complex(40.0, -43.6)
+    size.realise(net, source, load, 60e9, corner, 27.0)
+    back = size.back_impedance(size.network_abcd(net, 60e9, corner, 27.0), source)
+    # the lengths are snapped to 0.1 um after the fit
+    assert abs(back - load.conjugate()) <= 0.01 * abs(load)
+    assert size.SHORTEST_LINE_UM <= net.stub_um <= size.LONGEST_LINE_UM

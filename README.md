@@ -1,13 +1,14 @@
 # erinf
 
-erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`). `erinf device` characterises npn13G2 over current density beside the closed forms for Fmin and Rs,opt, and studies the bias drift over temperature (see `doc/device.md`). `erinf tline` is the calculator of the closed-form model of a TopMetal2 line over the Metal1 ground, whose stack it reads from the kit, and `erinf netlist` writes each line of the simulation view as an RLGC ladder from that model (see `doc/tline.md`).
+erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`). `erinf device` characterises npn13G2 over current density beside the closed forms for Fmin and Rs,opt, and studies the bias drift over temperature (see `doc/device.md`). `erinf tline` is the calculator of the closed-form model of a TopMetal2 line over the Metal1 ground, whose stack it reads from the kit, and `erinf netlist` writes each line of the simulation view as an RLGC ladder from that model (see `doc/tline.md`). `erinf size --f 60e9 --zs 50 --stages 2` sizes the whole LNA from the device table and writes its design point, xschem schematic and benches (see `doc/lna.md`). `erinf bench sp` and `erinf bench dc` are the LNA's benches as signoff runs them.
 
 ## Set-up
 
 ```
-make          # writes the netlists (build/netlist) and the layout (build/gds) of every cell built so far
-make test     # runs pytest, then signoff run signoff/lna.toml on what make has just built
-make device   # characterises npn13G2 (build/device) and runs the bias-drift study
+make          # device tables, erinf size (writes design/lna/lna.*), the netlists and the layout of the cells drawn so far
+make test     # reruns erinf size into build/size/written, runs pytest, then signoff run signoff/lna.toml
+make device   # characterises npn13G2 at typ and slow (build/device) and runs the bias-drift study
+make size     # erinf size --f 60e9 --zs 50 --stages 2, which writes the LNA's design point, schematic and benches
 make sp       # S-parameters, noise and noise by instance of lna_stage at 60 GHz, typ and slow (build/sp)
 ```
 

@@ -10,7 +10,6 @@ layout does not exist yet.
 import math
 import os
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -186,9 +185,6 @@ def sp_figures(folder, header_lines, views, temp_c, bench_path=BENCHES / "lna_sp
     }
 
 
-DC_PREFIX = re.compile(r"^(ic|vce)_(\w+) = (\S+)\s*$", re.MULTILINE)
-
-
 def dc_figures(folder, header_lines, views, bench_path=BENCHES / "lna_dc.sp"):
     """Total power with the bias, each collector current and the least and largest VCE."""
     folder = Path(folder)
@@ -248,12 +244,3 @@ def signoff_run(which):
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return figures
-
-
-def main(which):
-    try:
-        signoff_run(which)
-    except ErinfError as err:
-        print(f"erinf bench {which}: error: {err}", file=sys.stderr)
-        return 1
-    return 0

@@ -81,19 +81,24 @@ def spice_number(text, where):
     return float(match[1]) * SUFFIXES.get(match[2], 1)
 
 
+def joined_rows(path):
+    """Lines of a netlist with every '+' continuation joined to the line it continues."""
+    rows = []
+    for row in Path(path).read_text().splitlines():
+        if row.startswith("+") and rows:
+            rows[-1] += " " + row[1:]
+        else:
+            rows.append(row)
+    return rows
+
+
 def check_lines(point, path):
     """Every line of the design point as X<name> <a> <b> GND tline_<name> w= length= meander= in the view."""
     path = Path(path)
     if GROUND not in point.ports:
         raise ErinfError(f"{point.path}: the cell has no ground port {GROUND} for its lines")
-    rows = []
-    for row in path.read_text().splitlines():
-        if row.startswith("+") and rows:
-            rows[-1] += " " + row[1:]
-        else:
-            rows.append(row)
     placed = {}
-    for row in rows:
+    for row in joined_rows(path):
         fields = row.split()
         if not fields or fields[0][0] not in "Xx":
             continue
@@ -125,14 +130,8 @@ ORDER = {"hbt": ("c", "b", "e", "bn"), "resistor": ("p", "n", "bn"), "capacitor"
 
 def instances(path):
     """X instances of a view's one subcircuit: name -> (nets, model, parameters)."""
-    rows = []
-    for row in Path(path).read_text().splitlines():
-        if row.startswith("+") and rows:
-            rows[-1] += " " + row[1:]
-        else:
-            rows.append(row)
     found = {}
-    for row in rows:
+    for row in joined_rows(path):
         fields = row.split()
         if not fields or fields[0][0] not in "Xx":
             continue

@@ -93,11 +93,9 @@ class Sizing:
     request: Request
     stage1: Choice | None = None
     stage2: Choice | None = None
-    log: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)
 
     def say(self, text):
-        self.log.append(text)
         print(text, flush=True)
 
 

@@ -1,6 +1,6 @@
 # lna, the two-stage cascode LNA
 
-`lna` is the whole amplifier: two cascode stages between 50 ohm GSG pads, with the input, interstage and output networks drawn as TopMetal2 lines and cap_cmim. `erinf size --f 60e9 --zs 50 --stages 2` writes it from the device table. The design point is `design/lna/lna.toml`, the schematic `design/lna/lna.sch`, and the benches `design/lna/benches/lna_sp.sp` and `lna_dc.sp`. None of these is edited by hand. CI reruns the command into `build/size/written`, and signoff's `rebuilt` check holds the committed files to what it writes, byte for byte.
+`lna` is the whole amplifier: two cascode stages between 50 ohm GSG pads, with the input, interstage and output networks drawn as TopMetal2 lines and cap_cmim. `erinf size --f 60e9 --zs 50 --stages 2` writes it from the device table. The design point is `design/lna/lna.toml`, the schematic `design/lna/lna.sch`, and the benches `design/lna/benches/lna_sp.sp` and `lna_dc.sp`. All four are generated. CI reruns the command into `build/size/written`, and signoff's `rebuilt` check holds the committed files to what it writes, byte for byte.
 
 | Port | Kind | Note |
 |---|---|---|
@@ -57,7 +57,7 @@ Every line is 10 um wide, lengths are snapped to 0.1 um, cmim sides to 0.1 um an
 
 ## Figures at every corner
 
-The schematic's simulation view (each line an RLGC ladder from the line model) with the bench's pad estimate and the VCC probe model. These are the schematic items of `signoff run signoff/lna.toml`, run on 2026-12-22 on the committed design (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz.
+The schematic's simulation view (each line an RLGC ladder from the line model) with the bench's pad estimate and the VCC probe model. These are the schematic items of `signoff run signoff/lna.toml` in the `.ci/run` of commit 2c3595d on a fresh clone, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz.
 
 | Row | Limit | typ | fast | slow | fast_hot |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The schematic's simulation view (each line an RLGC ladder from the line model) w
 | power (mW) | at most 12 | 8.13 | 8.74 | 7.84 | 9.85 |
 | s22_band (dB, stretch) | at most -10 | -2.81 | -3.06 | -2.61 | -3.24 |
 
-The least VCE of any device is 0.500 V, at the fast corner and 1.35 V, and the largest is 0.859 V, at the fast corner and 1.5 V (project rows lna_vce_min and lna_vce_max, at least 0.45 V and at most 1.2 V, at 1.35 V and 1.5 V at every corner).
+In the same run the least VCE of any device is 0.500 V, at the fast corner and 1.35 V, and the largest is 0.859 V, at the fast corner and 1.5 V (project rows lna_vce_min and lna_vce_max, at least 0.45 V and at most 1.2 V, at 1.35 V and 1.5 V at every corner).
 
 Every schematic item passes at every corner. The layout items stay in `signoff/pending`, because the LNA is not laid out yet, and the yield row waits for `erinf mc`: its bench refuses the yield runs with a message rather than printing a figure without the mismatch study. What is weak:
 

@@ -339,9 +339,7 @@ class Network:
 
 
 def cap_z(side_um, f, corner):
-    c = networks.cmim_capacitance(side_um, side_um, corner["cap"])
-    # the kit's 55 mohm plate resistance
-    return 0.055 + 1 / (2j * math.pi * f * c)
+    return networks.cmim_impedance(side_um, side_um, f, corner["cap"])
 
 
 def network_abcd(net, f, corner, temp_c):

@@ -91,4 +91,4 @@ The sp bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.
 
 ## Run time
 
-`erinf size` alone took a median of 3.2 s of wall time (6.8 s of CPU) over five runs on the 8-core machine, and 8.2 s (18.5 s of CPU) together with the device sweep of the slow corner that it needs (`farm-bench -n 5`, 2026-12-22).
+`erinf size` alone took a median of 2.6 s of wall time (5.9 s of CPU) over five runs on the 8-core machine, and 6.3 s (15.0 s of CPU) together with the device sweep of the slow corner that it needs (`farm-bench -n 5`, 2026-12-22, after the cmim figures were read once per corner).

@@ -138,7 +138,7 @@ def test_device_order_does_not_matter(views, tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("XCIN B1 RFIN GND cap_rfcmim w=14e-6", "XCIN B1 RFIN GND cap_rfcmim w=15e-6"),
+    ("XCIS C2 B3 GND cap_rfcmim w=14e-6", "XCIS C2 B3 GND cap_rfcmim w=15e-6"),
     ("XQ3 C3 B3 GND GND npn13G2 Nx=4\n", ""),
 ])
 def test_changed_lvs_view_is_refused(views, tmp_path, old, new):
@@ -149,8 +149,10 @@ def test_changed_lvs_view_is_refused(views, tmp_path, old, new):
 
 
 def test_refusal_counts_the_devices(views, tmp_path):
-    text = views.lvs.read_text().replace("XQ3 C3 B3 GND GND npn13G2 Nx=4\n", "")
-    with pytest.raises(ErinfError, match="27 devices against 28"):
+    text = views.lvs.read_text()
+    count = sum(row.startswith("X") for row in text.splitlines())
+    text = text.replace("XQ3 C3 B3 GND GND npn13G2 Nx=4\n", "")
+    with pytest.raises(ErinfError, match=f"{count - 1} devices against {count}"):
         lna_bench.check_handed(handed(tmp_path, text), views)
 
 

@@ -1,6 +1,8 @@
+import math
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from erinf import bench, design, lna_bench, networks, schematic, size
@@ -9,7 +11,8 @@ from erinf.errors import ErinfError
 from conftest import ROOT, need
 
 CASES = ROOT / "tests" / "cases" / "lna_bench"
-WRITTEN = ("lna.toml", "lna.sch", "benches/lna_sp.sp", "benches/lna_dc.sp")
+WRITTEN = ("lna.toml", "lna.sch", "benches/lna_sp.sp", "benches/lna_dc.sp", "benches/lna_supply.sp",
+           "benches/lna_noise.sp")
 
 
 def pad_figures(tmp_path, temp_c):
@@ -188,3 +191,73 @@ def test_stub_feed_under_the_least_rppd_length_stops_the_sizing(monkeypatch):
     monkeypatch.setattr(size, "STUB_FEED_OHM", 3.0)
     with pytest.raises(ErinfError, match=r"rule Rppd.e"):
         size.stub_feed_length()
+
+
+def test_probe_model_is_read_from_the_benches_probe():
+    assert size.probe_model() == (pytest.approx(1e-9), pytest.approx(0.5))
+
+
+@pytest.mark.parametrize("body", ["Lprobe source mid 1n\n", "Lprobe source mid 1n\nRprobe mid pad half\n",
+                                  "Lprobe source mid 1n\nRprobe mid pad 0.5\nCprobe pad 0 1p\n"])
+def test_probe_model_that_is_not_one_l_and_one_r_fails(tmp_path, body):
+    path = tmp_path / "probe.spice"
+    path.write_text(f".subckt vcc_probe source pad\n{body}.ends vcc_probe\n")
+    with pytest.raises(ErinfError):
+        size.probe_model(path)
+
+
+def test_missing_probe_model_fails(tmp_path):
+    with pytest.raises(ErinfError, match="can't read"):
+        size.probe_model(tmp_path / "none.spice")
+
+
+def _supply_peak(inductance, capacitance, ratio, ohms):
+    omega = 2 * math.pi * np.geomspace(0.3e9, 30e9, 20001)
+    admittance = (1 / (1j * omega * inductance) + 1j * omega * capacitance
+                  + 1 / (ohms + 1 / (1j * omega * ratio * capacitance)))
+    return float(np.max(np.abs(1 / admittance)))
+
+
+def test_damping_resistance_by_hand_and_least_peak():
+    # 1 nH, 2 pF, n = 4: R0 = 22.36 ohm, R = R0 sqrt(96 / 256) = 13.69 ohm, peak R0 sqrt(12) / 4 = 19.36 ohm
+    ohms = size.damping_resistance(1e-9, 2e-12, 4)
+    assert ohms == pytest.approx(13.69, abs=0.01)
+    assert size.damping_peak(1e-9, 2e-12, 4) == pytest.approx(19.36, abs=0.01)
+    peak = _supply_peak(1e-9, 2e-12, 4, ohms)
+    assert peak == pytest.approx(size.damping_peak(1e-9, 2e-12, 4), rel=0.02)
+    assert peak < _supply_peak(1e-9, 2e-12, 4, 0.8 * ohms)
+    assert peak < _supply_peak(1e-9, 2e-12, 4, 1.25 * ohms)
+
+
+def test_damping_of_no_capacitance_fails():
+    with pytest.raises(ErinfError):
+        size.damping_resistance(1e-9, 0.0, 4)
+
+
+# the margin that extraction will take at the slow corner, on the view before extraction
+SLOW_S21_MIN_DB = 16.5
+SLOW_NF_MAX_DB = 5.0
+
+
+def test_verified_figures_keep_the_slow_corners_margin(written):
+    sizing, _ = written[0]
+    slow = sizing.figures[("sp", "slow")]
+    assert slow["s21_db"] >= SLOW_S21_MIN_DB
+    assert slow["nf_db"] <= SLOW_NF_MAX_DB
+
+
+@pytest.mark.parametrize("name", ["typ", "fast", "slow", "fast_hot"])
+def test_verified_design_stable_with_returns_and_decoupling_doubled(written, name):
+    sizing, _ = written[0]
+    figures, perturbed = sizing.figures[("doubled", name)]
+    assert perturbed.returns and set(perturbed.added) == {"CDEC1", "CDEC2"}
+    assert figures["k_min"] > 1
+    assert figures["b1_min"] > 0
+
+
+def test_verified_b1_holds_with_the_dc_blocks_loss_changed(written):
+    sizing, _ = written[0]
+    for name in size.Request.verify_corners:
+        drawn, (lossier, _) = sizing.figures[("sp", name)], sizing.figures[("loss", name)]
+        step = lossier["b1_min"] - drawn["b1_min"]
+        assert drawn["b1_min"] - abs(step) > 0

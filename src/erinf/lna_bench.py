@@ -24,6 +24,9 @@ NETLISTS = ROOT / "build" / "netlist"
 CELL = "lna"
 F_DESIGN = 60e9
 BAND_HZ = (57e9, 66e9, 37)
+# GSG pad: a 60 x 60 um TopMetal2 plate over the Metal1 ground, from Magic's TopMetal2-to-Metal1
+# coefficients (3.716 aF/um2 and 32.3 aF/um of edge), until the layout extracts it
+PAD_FF = 21.0
 CONTROL = re.compile(r"^\* sweeps\s*$", re.MULTILINE)
 SP_NAMES = ("f_hz", "s21_db", "s11_db", "nf_raw_db", "s22_max_db")
 VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")

@@ -35,7 +35,7 @@ PINS = {
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*\bname=(\S+)", re.MULTILINE)
 COLUMNS = 8
-PITCH_X = 240
+PITCH_X = 320
 PITCH_Y = 200
 # wiring of merged nets: each has a vertical lane in every column gap and a bus under the devices.
 # A lane lies clear of every pin, whose x is within 20 of its device's, so a wire meets no pin but its own.

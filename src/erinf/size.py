@@ -1,15 +1,15 @@
 """erinf size: the LNA from the device table to a written, simulated schematic.
 
 The operating point comes from the device table at the slow corner and 100 C, where gain and noise are
-lowest. The bias and the degeneration are then solved in ngspice on each stage alone, the stages are
-characterised as two-ports, and the input, interstage and output networks are T-sections of lines and
-cap_rfcmim by closed form, each realised with the line model and the kit's RF capacitor model so that it meets
-its target exactly on the tool's own two-port models. The design point, the schematic and the benches are written, and the
-written schematic is simulated before the command ends.
-"""
+lowest. The bias and the degeneration are solved in ngspice on each stage alone, and the input, interstage and
+output networks are T-sections of lines and cap_rfcmim by closed form, realised on the line model and the kit's
+RF capacitor model. The six lines are then refined with scipy on the cascade of the stages' swept two-ports.
+The design point, the schematic and the benches are written, and the written schematic is simulated at every
+corner, also with its ground returns and stub decoupling made worse, before the command ends."""
 
 import functools
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import (bench, design, lna_bench, networks, operating_point, pool, schematic, sheet, stability,
-               stage_model, tline, via)
+from . import (bench, cascade, design, instance_noise, lna_bench, networks, operating_point, pool, schematic,
+               sensitivity, sheet, stability, stage_model, supply, tline, via)
 from .errors import ErinfError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -44,15 +44,29 @@ PLATE_VIA = ("Metal5", 17, 17)
 # K at the fast corner at 10.7 against 8.2 with 5 ohm, for 0.12 dB of S21 (the notes on the LNA)
 STUB_FEED_OHM = 10.0
 STUB_FEED_W_UM = 20.0
+# VCC decoupling: a direct cap and a damping branch of SUPPLY_DAMPING_RATIO times its capacitance through an
+# rppd, whose value gives the least peak of the supply impedance against the probe's inductance
+SUPPLY_CAP_F = 2e-12
+SUPPLY_DAMPING_RATIO = 4
+SUPPLY_DAMPING_W_UM = 20.0
+# the drawn measures for stability, each priced in verify by a run with its resistors shorted
+MEASURES = {
+    "cascode-base damping": ("RD1", "RD2"),
+    "each stub's own feed": ("RF1", "RF2"),
+    "VCC damping branch": ("RDAMP",),
+}
+# B1 is least at 1 GHz, where both ports reflect nearly all their power through the DC blocks, so it is run
+# again with the blocks' series loss this much higher
+DC_BLOCKS = ("CIN", "CIS", "COUT")
+LOSS_ERROR = 0.1
 # rule Rppd.e: the least SalBlock length
 RPPD_LEAST_L_UM = 0.5
-# GSG pad: a 60 x 60 um TopMetal2 plate over the Metal1 ground, from Magic's TopMetal2-to-Metal1
-# coefficients (3.716 aF/um2 and 32.3 aF/um of edge), until the layout extracts it
-PAD_FF = 21.0
 # mirror and cascode base, as drawn in lna_stage
 FEED = {"w": 0.5, "l": 3.6}
 CASCODE_FEED = {"w": 0.5, "l": 2.0}
-DAMPING = {"w": 20.0, "l": 0.5}
+# the cascode base's rppd in series with CB, by stage: stage 1's is a quarter of stage 2's, because its noise
+# reaches the output through the whole gain of stage 1's cascode
+DAMPING = {1: {"w": 80.0, "l": 0.5}, 2: {"w": 20.0, "l": 0.5}}
 MIRROR_CAP_UM = 20.0
 REFERENCE_W_UM = 0.5
 # power: the limit at the fast corner and 100 C, where the mirrors give about 1.21 times their
@@ -71,7 +85,7 @@ BIAS_TOLERANCE = 0.01
 # is lower, for S22 and because the output T-section can't reach 130 ohm with the kit's least cap_rfcmim
 LOAD_OHM = {1: 200.0, 2: 100.0}
 # Q1's source: the conjugate of its input moved this share of the way to its noise optimum
-NOISE_SHARE = 0.3
+NOISE_SHARE = 0.5
 # stage 2's degeneration as a share of Zs / (2 pi fT); half of it gave 1.1 dB more S21 at the slow corner
 SECOND_DEGENERATION = 0.5
 # a T-section's two solutions kept apart: the shunt's conductance at most this share of 1/R_load
@@ -89,7 +103,7 @@ class Request:
     out: Path = Path("build/size")
     # the networks are matched where gain and noise are least
     match_corner: str = "slow"
-    verify_corners: tuple = ("typ", "slow")
+    verify_corners: tuple = ("typ", "fast", "slow", "fast_hot")
     workers: int | None = None
     write: bool = True
 
@@ -232,7 +246,7 @@ def stage_devices(index, choice, reference_l, emitter_um, f):
         resistor(f"RBR{index}", FEED["w"], feed_length(nx), mirror, reference_base),
         capacitor(f"CM{index}", MIRROR_CAP_UM, mirror, "GND"),
         resistor(f"RCB{index}", CASCODE_FEED["w"], CASCODE_FEED["l"], "VCC", cascode_base),
-        resistor(f"RD{index}", DAMPING["w"], DAMPING["l"], cascode_base, f"{cascode_base}D"),
+        resistor(f"RD{index}", DAMPING[index]["w"], DAMPING[index]["l"], cascode_base, f"{cascode_base}D"),
         *grounded_capacitor(f"CB{index}", short_side(f), f"{cascode_base}D"),
         line(f"TLE{index}", emitter_um, e_low, f"{e_low}V"),
         ground_via(f"VE{low}", LINE_VIA, f"{e_low}V"),
@@ -497,7 +511,9 @@ def realise(net, z_source, z_load, f, corner, temp_c):
         z = back_impedance(network_abcd(net, f, corner, temp_c), z_source)
         return [(z - target).real / 50, (z - target).imag / 50]
 
-    fit = least_squares(residual, [stub, series], bounds=([SHORTEST_LINE_UM] * 2, [LONGEST_LINE_UM] * 2),
+    # a closed form past the drawable lengths starts the fit at the nearest one
+    start = np.clip([stub, series], SHORTEST_LINE_UM, LONGEST_LINE_UM)
+    fit = least_squares(residual, start, bounds=([SHORTEST_LINE_UM] * 2, [LONGEST_LINE_UM] * 2),
                         xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
     if max(abs(value) for value in fit.fun) > 0.01:
         raise ErinfError(f"{net.name}: the drawn T-section misses conj(Zload) = {_z(target)} "
@@ -521,7 +537,7 @@ def stub_start(net, b, f, corner, temp_c):
 
 
 def pad_impedance(request):
-    return 1 / (1 / request.zs + 2j * math.pi * request.f * PAD_FF * 1e-15)
+    return 1 / (1 / request.zs + 2j * math.pi * request.f * lna_bench.PAD_FF * 1e-15)
 
 
 def cascode_load(model, z_source, index):
@@ -594,13 +610,70 @@ DIRECTIONS = {"RFIN": "in", "RFOUT": "out"}
 
 def stub_feed_length(corner=None):
     """Length of the rppd of STUB_FEED_W_UM that gives STUB_FEED_OHM."""
+    return rppd_length(STUB_FEED_OHM, STUB_FEED_W_UM, corner)
+
+
+def probe_model(path=bench.PROBE):
+    """Series inductance in H and resistance in ohm of the benches' VCC probe subcircuit."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise ErinfError(f"can't read the probe model {path}: {err}") from None
+    match = re.search(r"^\.subckt\s+vcc_probe\b[^\n]*\n(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise ErinfError(f"{path} has no .subckt vcc_probe")
+    values = {"l": [], "r": []}
+    for row in match[1].splitlines():
+        fields = row.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].lower()
+        if kind not in values or len(fields) != 4:
+            raise ErinfError(f"{path}: the probe holds '{row.strip()}', not only one L and one R in series")
+        values[kind].append(schematic.spice_number(fields[3], f"{path}, {fields[0]}"))
+    if len(values["l"]) != 1 or len(values["r"]) != 1:
+        raise ErinfError(f"{path}: the probe must hold exactly one inductor and one resistor")
+    return values["l"][0], values["r"][0]
+
+
+def damping_resistance(inductance, capacitance, ratio):
+    """The rppd of a damping branch (ratio x capacitance) across capacitance fed through inductance, chosen
+    for the least peak of the impedance at the capacitor: R0 sqrt((2 + n)(4 + 3n) / (2 n^2 (4 + n))),
+    R0 = sqrt(L / C), the optimum of parallel R-C damping in Erickson and Maksimovic's Fundamentals of Power
+    Electronics (input filter design)."""
+    if not (inductance > 0 and capacitance > 0 and ratio > 0):
+        raise ErinfError(f"no damping for L {inductance:g} H, C {capacitance:g} F and ratio {ratio:g}")
+    n = ratio
+    return math.sqrt(inductance / capacitance) * math.sqrt((2 + n) * (4 + 3 * n) / (2 * n * n * (4 + n)))
+
+
+def damping_peak(inductance, capacitance, ratio):
+    """The peak impedance that damping_resistance gives, R0 sqrt(2 (2 + n)) / n."""
+    return math.sqrt(inductance / capacitance) * math.sqrt(2 * (2 + ratio)) / ratio
+
+
+def rppd_length(ohms, w_um, corner=None):
     corner = corner or bench.corners()["typ"]
-    slope, offset = rppd_line(corner, STUB_FEED_W_UM)
-    length = snap((STUB_FEED_OHM - offset) / slope, "resistor")
+    slope, offset = rppd_line(corner, w_um)
+    length = snap((ohms - offset) / slope, "resistor")
     if length < RPPD_LEAST_L_UM:
-        raise ErinfError(f"the {STUB_FEED_OHM:g} ohm stub feed needs an rppd of {STUB_FEED_W_UM:g} x {length:g} um, "
-                         f"under the least length of {RPPD_LEAST_L_UM:g} um (rule Rppd.e)")
+        raise ErinfError(f"{ohms:g} ohm needs an rppd of {w_um:g} x {length:g} um, under the least length of "
+                         f"{RPPD_LEAST_L_UM:g} um (rule Rppd.e)")
     return length
+
+
+def supply_devices():
+    """The direct VCC decoupling CVCC and its damping branch RDAMP and CDAMP, each cap on its via stack."""
+    inductance, _ = probe_model()
+    direct = networks.cmim_side(SUPPLY_CAP_F)
+    damping = networks.cmim_side(SUPPLY_CAP_F * SUPPLY_DAMPING_RATIO)
+    ohms = damping_resistance(inductance, SUPPLY_CAP_F, SUPPLY_DAMPING_RATIO)
+    return [
+        *grounded_capacitor("CVCC", direct, "VCC"),
+        resistor("RDAMP", SUPPLY_DAMPING_W_UM, rppd_length(ohms, SUPPLY_DAMPING_W_UM), "VCC", "VDAMP"),
+        *grounded_capacitor("CDAMP", damping, "VDAMP"),
+    ]
 
 
 def lna_devices(stage1, stage2, entry, between, exit_):
@@ -621,6 +694,7 @@ def lna_devices(stage1, stage2, entry, between, exit_):
         *grounded_capacitor("CDEC2", exit_.stub_cap_um, "VD2"),
         resistor("RF2", STUB_FEED_W_UM, feed, "VCC", "VD2"),
         rf_capacitor("COUT", exit_.x1_cap_um, "N3", "RFOUT"),
+        *supply_devices(),
     ]
     return devices
 
@@ -669,9 +743,9 @@ def _toml_value(value):
 def sp_bench(command):
     return "\n".join([
         f"lna S-parameters, noise and stability between 50 ohm ports, written by {command}",
-        f"* GSG pads: {PAD_FF:g} fF each, a stated estimate until the layout extracts them",
-        f"Cpad1 rfin 0 {PAD_FF:g}f",
-        f"Cpad2 rfout 0 {PAD_FF:g}f",
+        f"* GSG pads: {lna_bench.PAD_FF:g} fF each, a stated estimate until the layout extracts them",
+        f"Cpad1 rfin 0 {lna_bench.PAD_FF:g}f",
+        f"Cpad2 rfout 0 {lna_bench.PAD_FF:g}f",
         "Vsup supply 0 {vdd}",
         "Xprobe supply vcc vcc_probe",
         "Xdut rfin rfout vcc 0 lna",
@@ -741,7 +815,7 @@ def check(request):
     if not request.vcc > 0:
         raise ErinfError(f"supply {request.vcc:g} V is not positive")
     known = bench.corners()
-    for name in (request.match_corner, *request.verify_corners, "typ", "fast_hot"):
+    for name in (request.match_corner, *request.verify_corners, "typ", "fast", "fast_hot"):
         if name not in known:
             raise ErinfError(f"unknown corner {name}; known: {', '.join(sorted(known))}")
     return known
@@ -792,12 +866,20 @@ def run(request):
                    f"IC {model.bias['ic_lower_ma']:.3f} mA")
     entry, between, exit_ = match(sizing, match_corner, model1, model2)
     devices = lna_devices(stage1, stage2, entry, between, exit_)
+    devices, refinement = refine(sizing, devices, known)
 
     staged = out / "lna"
     files = write_design(staged, devices, sizing, command)
     views = schematic.netlist("lna", staged, out / "netlist", command)
     views = lna_bench.Views(*(Path(path) for path in (views[1], views[2], views[0])))
     verify(sizing, views, staged, known)
+    sizing.say("the written schematic on the cascade and in ngspice:")
+    columns = []
+    for name in request.verify_corners:
+        columns += [(f"{name} cascade", refinement.figures_after[name]),
+                    (f"{name} ngspice", sizing.figures[("sp", name)])]
+    for row in cascade.side_by_side(columns):
+        sizing.say(row)
     if request.write:
         design_dir = Path(request.design_dir)
         design_dir.mkdir(parents=True, exist_ok=True)
@@ -807,6 +889,19 @@ def run(request):
             target.write_bytes(path.read_bytes())
             sizing.say(f"wrote {target}")
     return sizing
+
+
+def refine(sizing, devices, known):
+    """The six lines refined on the scikit-rf cascade of the stages' two-ports at the goal's corners."""
+    request = sizing.request
+    names = tuple(dict.fromkeys((*cascade.GOAL, *request.verify_corners)))
+    measured = cascade.characterise(devices, names, Path(request.out) / "cascade", request.f, request.vcc,
+                                    request.workers)
+    lengths, report = cascade.refine(devices, measured, request.f)
+    moved = ", ".join(f"{name} {report.before[name]:g} to {report.after[name]:g} um" for name in cascade.LINES)
+    sizing.say(f"refinement: {report.evaluations} of at most {report.bound} evaluations on {report.grid_points} "
+               f"points, score {report.score_before:.3f} to {report.score_after:.3f}: {moved}")
+    return cascade.with_lengths(devices, lengths), report
 
 
 def write_design(folder, devices, sizing, command):
@@ -823,37 +918,95 @@ def write_design(folder, devices, sizing, command):
     notes = ("Two cascode stages between 50 ohm GSG pads. Lines are TopMetal2 (w, length); the LVS view "
              "shorts each line, and the labels of the nets it merges are dropped there.",)
     sheet.write(point, folder / "lna.sch", command, folder, notes=notes, directions=DIRECTIONS)
-    (folder / "benches" / "lna_sp.sp").write_text(sp_bench(command))
-    (folder / "benches" / "lna_dc.sp").write_text(dc_bench(command, devices))
-    return [point_path, folder / "lna.sch", folder / "benches" / "lna_sp.sp", folder / "benches" / "lna_dc.sp"]
+    benches = {
+        "lna_sp.sp": sp_bench(command),
+        "lna_dc.sp": dc_bench(command, devices),
+        "lna_supply.sp": supply.bench_text(command),
+        "lna_noise.sp": instance_noise.bench_text(command),
+    }
+    for name, text in benches.items():
+        (folder / "benches" / name).write_text(text)
+    return [point_path, folder / "lna.sch", *(folder / "benches" / name for name in benches)]
 
 
 def verify(sizing, views, staged, known):
-    """The written schematic in ngspice: sp at each verify corner, dc at typical and the fast, hot corner."""
+    """The written schematic in ngspice at every verify corner: sp as drawn and with the ground returns and the
+    stub decoupling's inductance doubled, the supply resonance, and dc at typical and the fast, hot corner;
+    noise by instance at the match corner and typical."""
     request = sizing.request
     out = Path(request.out) / "verify"
-    jobs = [("sp", name) for name in request.verify_corners] + [("dc", "typ"), ("dc", "fast_hot")]
+    corners = request.verify_corners
+    jobs = ([("sp", name) for name in corners] + [("doubled", name) for name in corners]
+            + [("supply", name) for name in corners] + [("loss", name) for name in corners]
+            + [("dc", "typ"), ("dc", "fast_hot")]
+            + [("noise", name) for name in dict.fromkeys((request.match_corner, "typ"))]
+            + [("without", name, measure) for measure in MEASURES
+               for name in dict.fromkeys((request.match_corner, "fast"))])
+    benches = staged / "benches"
 
     def one(job):
-        kind, name = job
+        kind, name = job[:2]
         corner = known[name]
         header = own_header(corner, request.vcc)
+        folder = out / f"{kind}_{name}"
+        if kind == "without":
+            names = MEASURES[job[2]]
+            return sensitivity.without(out / f"without_{'_'.join(names).lower()}_{name}", header, views, corner,
+                                       names, benches / "lna_sp.sp")
         if kind == "sp":
-            return lna_bench.sp_figures(out / f"sp_{name}", header, views, float(corner["temp"]),
-                                        staged / "benches" / "lna_sp.sp", request.f)
-        return lna_bench.dc_figures(out / f"dc_{name}", header, views, staged / "benches" / "lna_dc.sp")
+            return lna_bench.sp_figures(folder, header, views, float(corner["temp"]), benches / "lna_sp.sp",
+                                        request.f)
+        if kind == "doubled":
+            return sensitivity.figures(folder, header, views, corner, bench_path=benches / "lna_sp.sp")
+        if kind == "supply":
+            return supply.figures(folder, header, views, benches / "lna_supply.sp")
+        if kind == "loss":
+            return sensitivity.with_loss(folder, header, views, corner, DC_BLOCKS, LOSS_ERROR, benches / "lna_sp.sp")
+        if kind == "noise":
+            return instance_noise.measure(folder, header, views, benches / "lna_noise.sp", request.f)
+        return lna_bench.dc_figures(folder, header, views, benches / "lna_dc.sp")
 
-    results = pool.run_all(jobs, one, request.workers, label="verify")
-    for (kind, name), figures in zip(jobs, results):
-        sizing.figures[(kind, name)] = figures
-        corner = known[name]
-        if kind == "sp":
-            sizing.say(f"verify {name} ({corner['temp']:g} C): S21 {figures['s21_db']:.2f} dB, "
-                       f"NF {figures['nf_db']:.2f} dB (290 K), S11 {figures['s11_db']:.2f} dB, "
-                       f"S22 up to {figures['s22_max_db']:.2f} dB in 57 to 66 GHz, least K "
-                       f"{figures['k_min']:.3f} at {figures['k_min_ghz']:.3f} GHz, least B1 "
-                       f"{figures['b1_min']:.3f} at {figures['b1_min_ghz']:.3f} GHz")
-        else:
-            sizing.say(f"verify {name} ({corner['temp']:g} C): power {figures['power_mw']:.2f} mW, VCE "
-                       f"{figures['vce_min']:.3f} ({figures['vce_min_device']}) to {figures['vce_max']:.3f} V "
-                       f"({figures['vce_max_device']})")
+    results = dict(zip(jobs, pool.run_all(jobs, one, request.workers, label="verify")))
+    sizing.figures.update(results)
+    for name in corners:
+        figures = results[("sp", name)]
+        sizing.say(f"verify {name} ({known[name]['temp']:g} C): S21 {figures['s21_db']:.2f} dB, "
+                   f"NF {figures['nf_db']:.2f} dB (290 K), S11 {figures['s11_db']:.2f} dB, "
+                   f"S22 up to {figures['s22_max_db']:.2f} dB in 57 to 66 GHz, least K "
+                   f"{figures['k_min']:.3f} at {figures['k_min_ghz']:.3f} GHz, least B1 "
+                   f"{figures['b1_min']:.4f} at {figures['b1_min_ghz']:.3f} GHz")
+    for name in corners:
+        figures, perturbed = results[("doubled", name)]
+        sizing.say(f"sensitivity {name}: {perturbed.summary()}: least K {figures['k_min']:.3f} at "
+                   f"{figures['k_min_ghz']:.3f} GHz, least B1 {figures['b1_min']:.4f} at "
+                   f"{figures['b1_min_ghz']:.3f} GHz")
+    for name in corners:
+        drawn, (lossier, added) = results[("sp", name)], results[("loss", name)]
+        step = lossier["b1_min"] - drawn["b1_min"]
+        sizing.say(f"B1 at {name} with the DC blocks' series loss {LOSS_ERROR:.0%} higher "
+                   f"({', '.join(f'{block} +{ohms * 1e3:.0f} mohm' for block, ohms in added.items())}): "
+                   f"{lossier['b1_min']:.5f} at {lossier['b1_min_ghz']:.3f} GHz against {drawn['b1_min']:.5f}, "
+                   f"so {LOSS_ERROR:.0%} less loss leaves about {drawn['b1_min'] - step:.5f}")
+    for name in corners:
+        found = results[("supply", name)]
+        sizing.say(f"supply {name}: |Z| at VCC peaks at {found.z_peak_ohm:.1f} ohm at {found.f0_hz / 1e9:.2f} GHz "
+                   f"with a Q of {found.q:.2f}")
+    for name in ("typ", "fast_hot"):
+        figures = results[("dc", name)]
+        sizing.say(f"verify {name} ({known[name]['temp']:g} C): power {figures['power_mw']:.2f} mW, VCE "
+                   f"{figures['vce_min']:.3f} ({figures['vce_min_device']}) to {figures['vce_max']:.3f} V "
+                   f"({figures['vce_max_device']})")
+    for measure, names in MEASURES.items():
+        drawn, bare = results[("sp", request.match_corner)], results[("without", request.match_corner, measure)]
+        fast = results[("without", "fast", measure)]
+        sizing.say(f"{measure} ({', '.join(names)}) costs {bare['s21_db'] - drawn['s21_db']:.2f} dB of S21 and "
+                   f"{drawn['nf_db'] - bare['nf_db']:.2f} dB of NF at {request.match_corner}; shorted, the least K "
+                   f"is {fast['k_min']:.3f} at {fast['k_min_ghz']:.3f} GHz and the least B1 {fast['b1_min']:.4f} at "
+                   f"{fast['b1_min_ghz']:.3f} GHz at fast")
+    for job, found in results.items():
+        kind, name = job[:2]
+        if kind != "noise":
+            continue
+        shares = ", ".join(f"{device} {share:.3f}" for device, share in list(found.shares().items())[:8])
+        sizing.say(f"noise by instance at {name}, share of the source's own noise: {shares}; NF from the shares "
+                   f"{found.nf_db():.2f} dB (290 K)")

@@ -63,6 +63,24 @@ def _echo(name, expression):
 
 def deck(stage, corner, f, vdd=None, title="stage two-port"):
     """The stage between 50 ohm ports at f, with S-parameters, noise and the bias point echoed."""
+    lines = _front(stage, corner, vdd, title)
+    lines.append(f"sp lin 1 {f:.9g} {f:.9g} 1")
+    for name, vector in (("s11", "S_1_1"), ("s21", "S_2_1"), ("s12", "S_1_2"), ("s22", "S_2_2")):
+        lines.append(_echo(f"{name}_re", f"real({vector})"))
+        lines.append(_echo(f"{name}_im", f"imag({vector})"))
+    lines += [
+        _echo("nfmin_db", "real(NFmin)"),
+        _echo("sopt_re", "real(SOpt)"),
+        _echo("sopt_im", "imag(SOpt)"),
+        _echo("rn", "real(Rn)"),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _front(stage, corner, vdd, title):
+    """The deck up to its bias point: devices, ports, supply and the echoed DC figures."""
     supply = corner["vdd"] if vdd is None else vdd
     lines = [title, bench.header(corner).rstrip("\n")]
     for device in stage.devices:
@@ -94,20 +112,8 @@ def deck(stage, corner, f, vdd=None, title="stage two-port"):
         _echo("vce_lower", f"v({nodes[stage.lower]['c']}) - v({nodes[stage.lower]['e']})"),
         _echo("vce_cascode", f"v({nodes[stage.cascode]['c']}) - v({nodes[stage.cascode]['e']})"),
         _echo("supply_ma", "-i(vcc) * 1e3"),
-        f"sp lin 1 {f:.9g} {f:.9g} 1",
     ]
-    for name, vector in (("s11", "S_1_1"), ("s21", "S_2_1"), ("s12", "S_1_2"), ("s22", "S_2_2")):
-        lines.append(_echo(f"{name}_re", f"real({vector})"))
-        lines.append(_echo(f"{name}_im", f"imag({vector})"))
-    lines += [
-        _echo("nfmin_db", "real(NFmin)"),
-        _echo("sopt_re", "real(SOpt)"),
-        _echo("sopt_im", "imag(SOpt)"),
-        _echo("rn", "real(Rn)"),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 @dataclass
@@ -168,3 +174,128 @@ def simulate(stage, corner, f, folder, vdd=None):
         raise ErinfError(f"{folder}: the stage's S-parameters or noise are not finite")
     bias = {name: values[name] for name in DC_NAMES}
     return TwoPort(s, f, float(corner["temp"]), values["nfmin_db"], gamma_to_z(sopt), values["rn"], bias)
+
+
+# the stage over frequency
+
+# ngspice writes a complex vector as two columns, real then imaginary
+SWEEP_VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2", "NF", "NFmin", "SOpt", "Rn")
+# noise figures that are real numbers, written with an imaginary column of zeros
+REAL_VECTORS = ("NF", "NFmin", "Rn")
+# wrdata keeps 9 significant digits of the frequency
+F_TOLERANCE = 1e-7
+# NF at the 50 ohm port against NFmin, Sopt and Rn: a file whose columns are out of place fails this
+NF_AGREEMENT_DB = 0.01
+
+
+@dataclass
+class Sweep:
+    """The stage's S-matrices and noise parameters at each frequency, at the circuit temperature."""
+
+    f: np.ndarray
+    s: np.ndarray
+    nfmin_db: np.ndarray
+    sopt: np.ndarray
+    rn: np.ndarray
+    temp_c: float
+    bias: dict
+
+    def index(self, f):
+        """Position of frequency f on the sweep."""
+        at = int(np.argmin(np.abs(self.f - f)))
+        if abs(self.f[at] - f) > F_TOLERANCE * f:
+            raise ErinfError(f"the stage was not swept at {f / 1e9:g} GHz")
+        return at
+
+
+def sweep_points(kind, points, start, stop):
+    """The frequencies of one ngspice sweep."""
+    if kind == "lin":
+        return np.linspace(start, stop, points)
+    if kind == "dec":
+        return np.geomspace(start, stop, round(points * math.log10(stop / start)) + 1)
+    raise ErinfError(f"a sweep of kind {kind!r} is neither lin nor dec")
+
+
+def sweep_deck(stage, corner, sweeps, vdd=None, title="stage two-port over frequency"):
+    """The stage between 50 ohm ports, each sweep (kind, points, start, stop) written to sweep<k>.txt."""
+    lines = _front(stage, corner, vdd, title) + ["set wr_singlescale", "set wr_vecnames"]
+    for index, (kind, points, start, stop) in enumerate(sweeps):
+        lines.append(f"sp {kind} {points} {start:.9g} {stop:.9g} 1")
+        lines.append(f"wrdata sweep{index}.txt {' '.join(SWEEP_VECTORS)}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path, expected):
+    """Columns of one sweep's wrdata file, checked against the frequencies it was asked for."""
+    path = Path(path)
+    if not path.is_file():
+        raise ErinfError(f"{path} was not written")
+    rows = [row for row in path.read_text().splitlines() if row.strip()]
+    if len(rows) < 2:
+        raise ErinfError(f"{path} holds no points")
+    names = rows[0].split()
+    wanted = ["frequency"] + [name for vector in SWEEP_VECTORS for name in (vector, vector)]
+    if [name.lower() for name in names] != [name.lower() for name in wanted]:
+        raise ErinfError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(wanted)}'")
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row.split()) != len(wanted):
+            raise ErinfError(f"{path}: line {number} holds {len(row.split())} values, not {len(wanted)}")
+    try:
+        data = np.array([[float(word) for word in row.split()] for row in rows[1:]])
+    except ValueError:
+        raise ErinfError(f"{path}: a line is not numbers") from None
+    if not np.all(np.isfinite(data)):
+        raise ErinfError(f"{path}: a value is not finite")
+    f = data[:, 0]
+    if len(f) != len(expected) or not np.allclose(f, expected, rtol=F_TOLERANCE, atol=0):
+        raise ErinfError(f"{path}: {len(f)} frequencies from {f[0]:.6g} Hz, not the {len(expected)} asked for "
+                         f"from {expected[0]:.6g} Hz")
+    column = {vector: 1 + 2 * k for k, vector in enumerate(SWEEP_VECTORS)}
+    for vector in REAL_VECTORS:
+        if np.any(data[:, column[vector] + 1] != 0):
+            raise ErinfError(f"{path}: {vector} has an imaginary part")
+    values = {vector: data[:, column[vector]] + 1j * data[:, column[vector] + 1] for vector in SWEEP_VECTORS}
+    return f, values
+
+
+def sweep_noise_check(path, values):
+    """ngspice's own NF into 50 ohm must follow from its NFmin, Sopt and Rn."""
+    nfmin_db, rn = values["NFmin"].real, values["Rn"].real
+    if np.any(rn <= 0) or np.any(nfmin_db < 0):
+        raise ErinfError(f"{path}: Rn is not positive or NFmin is below 0 dB")
+    sopt = values["SOpt"]
+    if np.any(np.abs(sopt) >= 1):
+        raise ErinfError(f"{path}: |Sopt| reaches 1")
+    y_opt = (1 - sopt) / (1 + sopt) / 50.0
+    factor = 10 ** (nfmin_db / 10) + rn * 50.0 * np.abs(1 / 50.0 - y_opt) ** 2
+    miss = np.abs(10 * np.log10(factor) - values["NF"].real)
+    if np.max(miss) > NF_AGREEMENT_DB:
+        raise ErinfError(f"{path}: NF into 50 ohm is {np.max(miss):.3g} dB off what NFmin, Sopt and Rn give")
+
+
+def simulate_sweep(stage, corner, sweeps, folder, vdd=None):
+    """Run the sweep deck in its own folder; the stage at every frequency of the sweeps, in ascending order."""
+    folder = Path(folder)
+    bias = bench.run(sweep_deck(stage, corner, sweeps, vdd), folder, DC_NAMES)
+    parts = []
+    for index, sweep in enumerate(sweeps):
+        path = folder / f"sweep{index}.txt"
+        f, values = read_sweep(path, sweep_points(*sweep))
+        sweep_noise_check(path, values)
+        parts.append((f, values))
+
+    # a frequency that two sweeps share is kept once
+    f = np.concatenate([part[0] for part in parts])
+    order = np.argsort(f, kind="stable")
+    keep = np.concatenate(([True], np.diff(f[order]) > F_TOLERANCE * f[order][1:]))
+    chosen = order[keep]
+
+    def joined(vector):
+        return np.concatenate([part[1][vector] for part in parts])[chosen]
+
+    s = np.stack([np.stack([joined("S_1_1"), joined("S_1_2")], axis=-1),
+                  np.stack([joined("S_2_1"), joined("S_2_2")], axis=-1)], axis=-2)
+    return Sweep(f[chosen], s, joined("NFmin").real, joined("SOpt"), joined("Rn").real,
+                 float(corner["temp"]), bias)

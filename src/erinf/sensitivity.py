@@ -1,0 +1,283 @@
+"""The LNA's stability with its ground returns and its stub decoupling made worse, on a copy of its simulation view.
+
+The copy doubles the inductance of every via stack in the lines file. Each named decoupling capacitor then gets an
+inductor between its bottom plate and its via stack, equal to its own series inductance from the kit's model at the
+corner plus its via's as drawn, so with both changes that via's inductance is counted three times. Either change
+can be left out, and the sp bench runs on the copy as on the view it came from.
+"""
+
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import lna_bench, networks, schematic
+from .errors import ErinfError
+
+STUB_DECOUPLING = ("CDEC1", "CDEC2")
+VIA_PREFIX = "gvia_"
+# Lskin is left out because Rskin across it carries most of the current above Rskin / (2 pi Lskin), about 18 GHz
+# for a 16.7 um plate
+SERIES_ELEMENTS = ("Lmim", "Lfeed")
+ADDED = "DOUBLED"
+SHORTED = "SHORTED"
+# a DC block's series loss in the kit's model; the substrate branch behind Cox is left out, because at 1 GHz,
+# where B1 is least, its few fF pass almost no current
+LOSS_ELEMENTS = ("Rmim", "Rskin")
+LOSS = "LOSS"
+
+
+@dataclass(frozen=True)
+class Perturbed:
+    """The copy's views, each doubled via stack's nominal inductance and each capacitor's added inductance, in H."""
+
+    views: lna_bench.Views
+    returns: dict
+    added: dict
+
+    @property
+    def changes(self):
+        return len(self.returns) + len(self.added)
+
+    def summary(self):
+        returns = "ground returns as drawn"
+        if self.returns:
+            returns = f"ground returns doubled: {len(self.returns)} via stacks"
+        added = ", ".join(f"{name} +{value * 1e12:.3g} pH" for name, value in self.added.items())
+        return f"{returns}; {added}" if added else returns
+
+
+def double_returns(path):
+    """The lines file with every inductor of every via stack doubled, and each stack's nominal inductance by name."""
+    rows, returns, stack = [], {}, None
+    for row in schematic.joined_rows(path):
+        fields = row.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower().startswith(VIA_PREFIX):
+            if stack is not None:
+                raise ErinfError(f"{path}: .subckt {fields[1]} opens inside {VIA_PREFIX}{stack}")
+            stack = fields[1][len(VIA_PREFIX):].upper()
+            if stack in returns:
+                raise ErinfError(f"{path}: {VIA_PREFIX}{stack} is defined twice")
+            returns[stack] = 0.0
+        elif keyword == ".ends" and stack is not None:
+            if not returns[stack] > 0:
+                raise ErinfError(f"{path}: {VIA_PREFIX}{stack} holds no inductor")
+            stack = None
+        elif stack is not None and keyword[:1] == "l":
+            where = f"{path}: {fields[0]} of {VIA_PREFIX}{stack}"
+            if len(fields) < 4:
+                raise ErinfError(f"{where}: '{row.strip()}' has no value")
+            value = schematic.spice_number(fields[3], where)
+            if not value > 0:
+                raise ErinfError(f"{where}: {fields[3]} is not a positive inductance")
+            fields[3] = repr(2 * value)
+            returns[stack] += value
+            row = " ".join(fields)
+        rows.append(row)
+    if stack is not None:
+        raise ErinfError(f"{path}: {VIA_PREFIX}{stack} has no .ends")
+    if not returns:
+        raise ErinfError(f"{path} holds no via stack {VIA_PREFIX}NAME")
+    return "\n".join(rows) + "\n", returns
+
+
+def _stacks(placed, path, returns):
+    """Each via instance's stack name; the view must place exactly the stacks that the lines file defines."""
+    stacks = {name: model[len(VIA_PREFIX):].upper() for name, (_, model, _) in placed.items()
+              if model.lower().startswith(VIA_PREFIX)}
+    if sorted(stacks.values()) != sorted(returns):
+        raise ErinfError(f"{path} places the via stacks {', '.join(sorted(stacks.values())) or 'none'}, "
+                         f"the lines file defines {', '.join(sorted(returns))}")
+    return stacks
+
+
+def _capacitor(name, placed, stacks, path):
+    """The capacitor's sizes in um, its bottom plate's net and the via stack on it."""
+    where = f"{path}: X{name}"
+    if name.upper() not in placed:
+        raise ErinfError(f"{path} has no capacitor X{name}")
+    nets, model, params = placed[name.upper()]
+    if model.lower() != networks.RFCMIM or len(nets) != 3:
+        raise ErinfError(f"{where} is '{' '.join(nets)} {model}', not a {networks.RFCMIM} on plus, minus and bulk")
+    missing = [size for size in networks.RFCMIM_SIZES if size not in params]
+    if missing:
+        raise ErinfError(f"{where} gives no {', '.join(missing)}")
+    sizes = [round(schematic.spice_number(params[size], where) * 1e6, 9) for size in networks.RFCMIM_SIZES]
+
+    plate = nets[1].upper()
+    reached = sorted(other for other, (its, _, _) in placed.items()
+                     if other != name.upper() and plate in {net.upper() for net in its})
+    if len(reached) != 1 or reached[0] not in stacks:
+        others = ", ".join("X" + other for other in reached) or "nothing"
+        raise ErinfError(f"{where}: its bottom plate {nets[1]} reaches {others}, not one via stack alone")
+    return sizes, nets[1], stacks[reached[0]]
+
+
+def series_inductance(w_um, l_um, wfeed_um, corner):
+    """Lmim and Lfeed of a cap_rfcmim from the kit's model at the capacitor corner, in H."""
+    elements = {element[0].lower(): element[4] for element in networks.rfcmim_elements(w_um, l_um, wfeed_um, corner)}
+    missing = [name for name in SERIES_ELEMENTS if name.lower() not in elements]
+    if missing:
+        raise ErinfError(f"the kit's {networks.RFCMIM} of {w_um:g} x {l_um:g} um has no {', '.join(missing)}")
+    return sum(elements[name.lower()] for name in SERIES_ELEMENTS)
+
+
+def add_decoupling(path, capacitors, corner, returns):
+    """The simulation view with an inductor under each named capacitor's bottom plate, and each inductor in H."""
+    if len({name.upper() for name in capacitors}) != len(capacitors):
+        raise ErinfError(f"capacitors {', '.join(capacitors)} name one twice")
+    placed = schematic.instances(path)
+    stacks = _stacks(placed, path, returns)
+    nets = {net.upper() for its, _, _ in placed.values() for net in its}
+
+    added, plates = {}, {}
+    for name in capacitors:
+        sizes, plate, stack = _capacitor(name, placed, stacks, path)
+        element, net = f"L{ADDED}_{name}", f"{plate}_{ADDED}"
+        if net.upper() in nets:
+            raise ErinfError(f"{path} already has a net {net}")
+        added[name] = series_inductance(*sizes, corner) + returns[stack]
+        plates[name.upper()] = (name, element, net, plate)
+
+    rows = []
+    for row in schematic.joined_rows(path):
+        fields = row.split()
+        key = fields[0][1:].upper() if fields and fields[0][0] in "Xx" else None
+        if key in plates:
+            name, element, net, plate = plates.pop(key)
+            fields[2] = net
+            rows += [" ".join(fields), f"{element} {net} {plate} {added[name]!r}"]
+        else:
+            rows.append(row)
+    return "\n".join(rows) + "\n", added
+
+
+def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=True) -> Perturbed:
+    """A copy of views in folder with the ground returns and the named capacitors' series inductance doubled.
+
+    corner is the capacitor corner of the kit's models (typ, bcs or wcs).
+    """
+    if not returns and not capacitors:
+        raise ErinfError("neither the ground returns nor a capacitor are to be changed")
+    folder = Path(folder)
+    copy = lna_bench.Views(folder / views.sim.name, folder / views.lines.name, folder / views.lvs.name)
+    for original, target in ((views.sim, copy.sim), (views.lines, copy.lines), (views.lvs, copy.lvs)):
+        if not Path(original).is_file():
+            raise ErinfError(f"{original} does not exist")
+        if target.resolve() == Path(original).resolve():
+            raise ErinfError(f"the perturbed copy would overwrite {original}")
+
+    lines, stacks = double_returns(views.lines)
+    sim, added = add_decoupling(views.sim, tuple(capacitors), corner, stacks)
+    folder.mkdir(parents=True, exist_ok=True)
+    if returns:
+        copy.lines.write_text(lines)
+    else:
+        shutil.copy(views.lines, copy.lines)
+    copy.sim.write_text(sim)
+    shutil.copy(views.lvs, copy.lvs)
+    return Perturbed(copy, stacks if returns else {}, added)
+
+
+def figures(folder, header_lines, views, corner, capacitors=STUB_DECOUPLING, returns=True,
+            bench_path=lna_bench.BENCHES / "lna_sp.sp"):
+    """The sp bench's figures on the perturbed copy of views at corner, and the copy."""
+    for key in ("cap", "temp"):
+        if key not in corner:
+            raise ErinfError(f"corner {corner.get('name', corner)} gives no {key}")
+    folder = Path(folder)
+    perturbed = perturb(views, folder / "views", corner["cap"], capacitors, returns)
+    found = lna_bench.sp_figures(folder / "sp", header_lines, perturbed.views, float(corner["temp"]), bench_path)
+    return found, perturbed
+
+
+def short_instances(path, names):
+    """The simulation view with each named two-terminal instance replaced by a 0 V source across its nets."""
+    wanted = {name.upper() for name in names}
+    if not wanted or len(wanted) != len(names):
+        raise ErinfError(f"instances to short: '{', '.join(names)}' is empty or names one twice")
+    placed = schematic.instances(path)
+    rows, done = [], set()
+    for row in schematic.joined_rows(path):
+        fields = row.split()
+        key = fields[0][1:].upper() if fields and fields[0][0] in "Xx" else None
+        if key in wanted:
+            nets = placed[key][0]
+            if len(nets) < 2:
+                raise ErinfError(f"{path}: X{key} has no two nets to short")
+            rows.append(f"V{SHORTED}_{key} {nets[0]} {nets[1]} dc 0")
+            done.add(key)
+        else:
+            rows.append(row)
+    missing = sorted(wanted - done)
+    if missing:
+        raise ErinfError(f"{path} has no instance {', '.join('X' + name for name in missing)}")
+    return "\n".join(rows) + "\n"
+
+
+def without(folder, header_lines, views, corner, names, bench_path=lna_bench.BENCHES / "lna_sp.sp"):
+    """The sp bench's figures with the named resistors shorted, to price what each measure costs."""
+    folder = Path(folder)
+    copy = lna_bench.Views(folder / "views" / views.sim.name, views.lines, views.lvs)
+    if copy.sim.resolve() == Path(views.sim).resolve():
+        raise ErinfError(f"the copy would overwrite {views.sim}")
+    copy.sim.parent.mkdir(parents=True, exist_ok=True)
+    copy.sim.write_text(short_instances(views.sim, tuple(names)))
+    return lna_bench.sp_figures(folder / "sp", header_lines, copy, float(corner["temp"]), bench_path)
+
+
+def series_loss(w_um, l_um, wfeed_um, corner):
+    """Rmim and Rskin of a cap_rfcmim from the kit's model at the capacitor corner, in ohm."""
+    elements = {element[0].lower(): element[4] for element in networks.rfcmim_elements(w_um, l_um, wfeed_um, corner)}
+    missing = [name for name in LOSS_ELEMENTS if name.lower() not in elements]
+    if missing:
+        raise ErinfError(f"the kit's {networks.RFCMIM} of {w_um:g} x {l_um:g} um has no {', '.join(missing)}")
+    return sum(elements[name.lower()] for name in LOSS_ELEMENTS)
+
+
+def add_loss(path, blocks, corner, share):
+    """The simulation view with a resistor of share x each named block's series loss ahead of its top plate."""
+    if not share > 0:
+        raise ErinfError(f"a share of {share:g} adds no loss; ngspice's noise needs a positive resistor")
+    if not blocks or len({name.upper() for name in blocks}) != len(blocks):
+        raise ErinfError(f"blocks '{', '.join(blocks)}' is empty or names one twice")
+    placed = schematic.instances(path)
+    nets = {net.upper() for its, _, _ in placed.values() for net in its}
+    added = {}
+    for name in blocks:
+        if name.upper() not in placed:
+            raise ErinfError(f"{path} has no capacitor X{name}")
+        its, model, params = placed[name.upper()]
+        where = f"{path}: X{name}"
+        if model.lower() != networks.RFCMIM or len(its) != 3:
+            raise ErinfError(f"{where} is '{' '.join(its)} {model}', not a {networks.RFCMIM}")
+        missing = [key for key in networks.RFCMIM_SIZES if key not in params]
+        if missing:
+            raise ErinfError(f"{where} gives no {', '.join(missing)}")
+        sizes = [round(schematic.spice_number(params[key], where) * 1e6, 9) for key in networks.RFCMIM_SIZES]
+        if f"{its[0]}_{LOSS}".upper() in nets:
+            raise ErinfError(f"{path} already has a net {its[0]}_{LOSS}")
+        added[name.upper()] = share * series_loss(*sizes, corner)
+    rows = []
+    for row in schematic.joined_rows(path):
+        fields = row.split()
+        key = fields[0][1:].upper() if fields and fields[0][0] in "Xx" else None
+        if key in added:
+            top = fields[1]
+            fields[1] = f"{top}_{LOSS}"
+            rows += [f"R{LOSS}_{key} {top} {fields[1]} {added[key]!r}", " ".join(fields)]
+        else:
+            rows.append(row)
+    return "\n".join(rows) + "\n", added
+
+
+def with_loss(folder, header_lines, views, corner, blocks, share, bench_path=lna_bench.BENCHES / "lna_sp.sp"):
+    """The sp bench's figures with the named blocks' series loss raised by share, and the ohms added."""
+    folder = Path(folder)
+    copy = lna_bench.Views(folder / "views" / views.sim.name, views.lines, views.lvs)
+    if copy.sim.resolve() == Path(views.sim).resolve():
+        raise ErinfError(f"the copy would overwrite {views.sim}")
+    text, added = add_loss(views.sim, tuple(blocks), corner["cap"], share)
+    copy.sim.parent.mkdir(parents=True, exist_ok=True)
+    copy.sim.write_text(text)
+    return lna_bench.sp_figures(folder / "sp", header_lines, copy, float(corner["temp"]), bench_path), added

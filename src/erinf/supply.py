@@ -1,0 +1,125 @@
+"""The LNA's supply resonance: the impedance at the on-chip VCC node, with the probe model and the decoupling.
+
+The bench injects a unit AC current into VCC with both RF ports on 50 ohm, so v(vcc) is the impedance there.
+A log sweep fine enough for a Q of 30 gives the largest |Z|, and Q is f0 over the band between the points
+where |Z| has fallen to 1/sqrt(2) of its peak, each interpolated between grid points.
+"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, lna_bench
+from .errors import ErinfError
+
+SWEEP_HZ = (0.1e9, 30e9)
+POINTS_PER_DECADE = 1000
+DATA = "supply_z.txt"
+VECTOR = "v(vcc)"
+
+
+@dataclass(frozen=True)
+class Resonance:
+    f0_hz: float
+    z_peak_ohm: float
+    q: float
+    f_low_hz: float
+    f_high_hz: float
+
+
+def bench_text(command):
+    return "\n".join([
+        f"lna supply impedance at VCC, written by {command}",
+        f"* GSG pads: {lna_bench.PAD_FF:g} fF each, a stated estimate until the layout extracts them",
+        f"Cpad1 rfin 0 {lna_bench.PAD_FF:g}f",
+        f"Cpad2 rfout 0 {lna_bench.PAD_FF:g}f",
+        "Rin rfin 0 50",
+        "Rout rfout 0 50",
+        "Vsup supply 0 {vdd}",
+        "Xprobe supply vcc vcc_probe",
+        "Xdut rfin rfout vcc 0 lna",
+        "* a unit AC current into VCC, so v(vcc) is the impedance there",
+        "Iinj 0 vcc dc 0 ac 1",
+        ".control",
+        "* sweeps",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def control():
+    low, high = SWEEP_HZ
+    return "\n".join([
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac dec {POINTS_PER_DECADE} {low:.9g} {high:.9g}",
+        f"wrdata {DATA} {VECTOR}",
+    ])
+
+
+def figures(folder, header_lines, views, bench_path):
+    """Frequency and size of the largest |Z| at VCC, and its Q."""
+    folder = Path(folder)
+    if not Path(bench_path).is_file():
+        raise ErinfError(f"{bench_path} does not exist")
+    bench.run(lna_bench.deck(bench_path, header_lines, views, control()), folder, ())
+    f, z = read_z(folder / DATA)
+    return resonance(f, z)
+
+
+def read_z(path):
+    """Frequencies and complex impedance from the wrdata file of v(vcc)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ErinfError(f"{path} was not written")
+    rows = path.read_text().splitlines()
+    if len(rows) < 2:
+        raise ErinfError(f"{path} holds no points")
+    names = rows[0].split()
+    expected = ["frequency", VECTOR, VECTOR]
+    if [name.lower() for name in names] != expected:
+        raise ErinfError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(expected)}'")
+    try:
+        data = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
+    except ValueError:
+        raise ErinfError(f"{path}: a line is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise ErinfError(f"{path}: expected 3 columns, found {data.shape}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def resonance(f, z):
+    """The largest |Z| on the grid and Q = f0 / (f_high - f_low) between its -3 dB points."""
+    try:
+        f = np.asarray(f, dtype=float)
+        magnitude = np.abs(np.asarray(z, dtype=complex))
+    except (TypeError, ValueError):
+        raise ErinfError("the sweep is not numbers") from None
+    if f.ndim != 1 or magnitude.shape != f.shape:
+        raise ErinfError(f"the sweep has {f.shape} frequencies and {magnitude.shape} impedances")
+    if len(f) < 3:
+        raise ErinfError(f"the sweep has {len(f)} points, too few for a peak")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(magnitude))):
+        raise ErinfError("a value of the sweep is not finite")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ErinfError("the sweep's frequencies are not positive and increasing")
+
+    peak = int(np.argmax(magnitude))
+    if peak in (0, len(f) - 1):
+        raise ErinfError(f"|Z| is largest at {f[peak] / 1e9:g} GHz, the end of the sweep, so it has no peak there")
+    level = magnitude[peak] / math.sqrt(2)
+    below = np.flatnonzero(magnitude[:peak] <= level)
+    above = np.flatnonzero(magnitude[peak:] <= level)
+    if not len(below) or not len(above):
+        side = "below" if not len(below) else "above"
+        raise ErinfError(f"|Z| of {magnitude[peak]:.4g} ohm at {f[peak] / 1e9:.4g} GHz does not fall by 3 dB "
+                         f"{side} it within the sweep")
+
+    # the -3 dB points, each between the last grid point over the level and the first at or under it
+    low, high = below[-1], peak + above[0]
+    f_low = np.interp(level, magnitude[low:low + 2], f[low:low + 2])
+    f_high = np.interp(level, magnitude[high - 1:high + 1][::-1], f[high - 1:high + 1][::-1])
+    return Resonance(float(f[peak]), float(magnitude[peak]), float(f[peak] / (f_high - f_low)),
+                     float(f_low), float(f_high))

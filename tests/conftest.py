@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from erinf import lna_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -20,3 +22,12 @@ def need(tool):
 def pytest_configure(config):
     if not os.environ.get("PDK_ROOT"):
         raise pytest.UsageError("PDK_ROOT is not set")
+
+
+def hand_views(folder, body):
+    """Views of a hand-written LNA subcircuit with the given body and no lines."""
+    sim = folder / "lna.sim.spice"
+    sim.write_text(f".subckt lna RFIN RFOUT VCC GND\n{body}\n.ends\n")
+    lines = folder / "lna.lines.spice"
+    lines.write_text("* no lines\n")
+    return lna_bench.Views(sim, lines, folder / "lna.lvs.spice")

@@ -5,7 +5,7 @@ import pytest
 from erinf import bench, instance_noise, lna_bench
 from erinf.errors import ErinfError
 
-from conftest import need
+from conftest import hand_views as views, need
 
 F = 60e9
 NETWORK = """R1 RFIN RFOUT 25
@@ -15,14 +15,6 @@ R3 VCC GND 1k
 .subckt halves top bottom
 Ra top bottom 200
 Rb top bottom 200"""
-
-
-def views(folder, body):
-    sim = folder / "lna.sim.spice"
-    sim.write_text(f".subckt lna RFIN RFOUT VCC GND\n{body}\n.ends\n")
-    lines = folder / "lna.lines.spice"
-    lines.write_text("* no lines\n")
-    return lna_bench.Views(sim, lines, folder / "lna.lvs.spice")
 
 
 def output(powers, total=None, f=F, temp="27.000000"):

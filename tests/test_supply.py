@@ -7,7 +7,7 @@ import pytest
 from erinf import bench, lna_bench, schematic, size, supply
 from erinf.errors import ErinfError
 
-from conftest import ROOT, need
+from conftest import ROOT, hand_views as views, need
 
 DESIGN = ROOT / "design" / "lna"
 
@@ -19,14 +19,6 @@ PROBE_R = 0.5
 def parallel_rlc(f, r, l, c):
     w = 2 * np.pi * f
     return 1 / (1 / r + 1 / (1j * w * l) + 1j * w * c)
-
-
-def views(folder, body):
-    sim = folder / "lna.sim.spice"
-    sim.write_text(f".subckt lna RFIN RFOUT VCC GND\n{body}\n.ends\n")
-    lines = folder / "lna.lines.spice"
-    lines.write_text("* no lines\n")
-    return lna_bench.Views(sim, lines, folder / "lna.lvs.spice")
 
 
 def bench_file(folder, text):
@@ -83,7 +75,7 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (" frequency v(vcc) v(vcc)\n 1e9 1.0 x\n", "a line is not numbers"),
     (" frequency v(vcc)\n 1e9 1.0\n", "columns are"),
-    (" frequency v(vcc) v(vcc)\n 1e9 1.0 2.0 3.0\n", "expected 3 columns"),
+    (" frequency v(vcc) v(vcc)\n 1e9 1.0 2.0 3.0\n", "line 2 holds 4 values, not 3"),
     (" frequency v(vcc) v(vcc)\n", "holds no points"),
 ])
 def test_garbled_file_fails(tmp_path, text, message):

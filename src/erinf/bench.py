@@ -14,6 +14,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from . import kit
 from .errors import ErinfError
 
@@ -107,3 +109,28 @@ def parse(output, names, folder="run", returncode=0):
     if missing:
         raise ErinfError(f"{folder}: no value for {', '.join(missing)}")
     return figures
+
+
+def read_wrdata(path, vectors):
+    """Frequencies and each complex vector from a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ErinfError(f"{path} was not written")
+    rows = [row for row in path.read_text().splitlines() if row.strip()]
+    if len(rows) < 2:
+        raise ErinfError(f"{path} holds no points")
+    # wr_vecnames heads each column, a complex vector's twice
+    names = rows[0].split()
+    wanted = ["frequency"] + [name for vector in vectors for name in (vector, vector)]
+    if [name.lower() for name in names] != [name.lower() for name in wanted]:
+        raise ErinfError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(wanted)}'")
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row.split()) != len(wanted):
+            raise ErinfError(f"{path}: line {number} holds {len(row.split())} values, not {len(wanted)}")
+    try:
+        data = np.array([[float(word) for word in row.split()] for row in rows[1:]])
+    except ValueError:
+        raise ErinfError(f"{path}: a line is not numbers") from None
+    if not np.all(np.isfinite(data)):
+        raise ErinfError(f"{path}: a value is not finite")
+    return data[:, 0], {vector: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, vector in enumerate(vectors)}

@@ -60,12 +60,8 @@ class Noise:
 def bench_text(command):
     return "\n".join([
         f"lna noise by instance, written by {command}",
-        f"* GSG pads: {lna_bench.PAD_FF:g} fF each, a stated estimate until the layout extracts them",
-        f"Cpad1 rfin 0 {lna_bench.PAD_FF:g}f",
-        f"Cpad2 rfout 0 {lna_bench.PAD_FF:g}f",
-        "Vsup supply 0 {vdd}",
-        "Xprobe supply vcc vcc_probe",
-        "Xdut rfin rfout vcc 0 lna",
+        *lna_bench.pads(),
+        *lna_bench.SUPPLIED,
         "Vsource source 0 dc 0 ac 1",
         "Rsource source rfin 50",
         "Rload rfout 0 50",

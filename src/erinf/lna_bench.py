@@ -27,6 +27,14 @@ BAND_HZ = (57e9, 66e9, 37)
 # GSG pad: a 60 x 60 um TopMetal2 plate over the Metal1 ground, from Magic's TopMetal2-to-Metal1
 # coefficients (3.716 aF/um2 and 32.3 aF/um of edge), until the layout extracts it
 PAD_FF = 21.0
+# the LNA in every bench: VCC through the probe model
+SUPPLIED = ("Vsup supply 0 {vdd}", "Xprobe supply vcc vcc_probe", "Xdut rfin rfout vcc 0 lna")
+
+
+def pads():
+    """A bench's lines for the GSG pads at both RF ports."""
+    return [f"* GSG pads: {PAD_FF:g} fF each, a stated estimate until the layout extracts them",
+            f"Cpad1 rfin 0 {PAD_FF:g}f", f"Cpad2 rfout 0 {PAD_FF:g}f"]
 CONTROL = re.compile(r"^\* sweeps\s*$", re.MULTILINE)
 SP_NAMES = ("f_hz", "s21_db", "s11_db", "nf_raw_db", "s22_max_db")
 VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
@@ -130,29 +138,10 @@ def refine_control(windows):
 
 def read_s(path):
     """Frequencies and S-matrices from a wrdata file of the four S vectors (with wr_singlescale)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ErinfError(f"{path} was not written")
-    rows = path.read_text().splitlines()
-    if len(rows) < 2:
-        raise ErinfError(f"{path} holds no points")
-    # wr_vecnames heads each column, a complex vector's twice
-    names = rows[0].split()
-    expected = ["frequency"] + [name for vector in VECTORS for name in (vector, vector)]
-    if [name.lower() for name in names] != [name.lower() for name in expected]:
-        raise ErinfError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(expected)}'")
-    try:
-        data = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
-    except ValueError:
-        raise ErinfError(f"{path}: a line is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != 1 + 2 * len(VECTORS):
-        raise ErinfError(f"{path}: expected {1 + 2 * len(VECTORS)} columns, found {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ErinfError(f"{path}: a value is not finite")
-    f = data[:, 0]
+    f, values = bench.read_wrdata(path, VECTORS)
     s = np.empty((len(f), 2, 2), dtype=complex)
-    for k, (i, j) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
-        s[:, i, j] = data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
+    for vector, (i, j) in zip(VECTORS, ((0, 0), (0, 1), (1, 0), (1, 1))):
+        s[:, i, j] = values[vector]
     return f, s
 
 

@@ -91,8 +91,8 @@ def _stacks(placed, path, returns):
     return stacks
 
 
-def _capacitor(name, placed, stacks, path):
-    """The capacitor's sizes in um, its bottom plate's net and the via stack on it."""
+def _sizes(name, placed, path):
+    """A cap_rfcmim instance's nets and its sizes in um."""
     where = f"{path}: X{name}"
     if name.upper() not in placed:
         raise ErinfError(f"{path} has no capacitor X{name}")
@@ -102,8 +102,13 @@ def _capacitor(name, placed, stacks, path):
     missing = [size for size in networks.RFCMIM_SIZES if size not in params]
     if missing:
         raise ErinfError(f"{where} gives no {', '.join(missing)}")
-    sizes = [round(schematic.spice_number(params[size], where) * 1e6, 9) for size in networks.RFCMIM_SIZES]
+    return nets, [round(schematic.spice_number(params[size], where) * 1e6, 9) for size in networks.RFCMIM_SIZES]
 
+
+def _capacitor(name, placed, stacks, path):
+    """The capacitor's sizes in um, its bottom plate's net and the via stack on it."""
+    where = f"{path}: X{name}"
+    nets, sizes = _sizes(name, placed, path)
     plate = nets[1].upper()
     reached = sorted(other for other, (its, _, _) in placed.items()
                      if other != name.upper() and plate in {net.upper() for net in its})
@@ -113,13 +118,28 @@ def _capacitor(name, placed, stacks, path):
     return sizes, nets[1], stacks[reached[0]]
 
 
-def series_inductance(w_um, l_um, wfeed_um, corner):
-    """Lmim and Lfeed of a cap_rfcmim from the kit's model at the capacitor corner, in H."""
+def _elements_sum(w_um, l_um, wfeed_um, corner, names):
     elements = {element[0].lower(): element[4] for element in networks.rfcmim_elements(w_um, l_um, wfeed_um, corner)}
-    missing = [name for name in SERIES_ELEMENTS if name.lower() not in elements]
+    missing = [name for name in names if name.lower() not in elements]
     if missing:
         raise ErinfError(f"the kit's {networks.RFCMIM} of {w_um:g} x {l_um:g} um has no {', '.join(missing)}")
-    return sum(elements[name.lower()] for name in SERIES_ELEMENTS)
+    return sum(elements[name.lower()] for name in names)
+
+
+def series_inductance(w_um, l_um, wfeed_um, corner):
+    """Lmim and Lfeed of a cap_rfcmim from the kit's model at the capacitor corner, in H."""
+    return _elements_sum(w_um, l_um, wfeed_um, corner, SERIES_ELEMENTS)
+
+
+def _rewritten(path, change):
+    """The view's text with each instance row for which change(name, fields) gives rows replaced by them."""
+    rows = []
+    for row in schematic.joined_rows(path):
+        fields = row.split()
+        name = fields[0][1:].upper() if fields and fields[0][0] in "Xx" else None
+        replaced = change(name, fields) if name else None
+        rows += [row] if replaced is None else replaced
+    return "\n".join(rows) + "\n"
 
 
 def add_decoupling(path, capacitors, corner, returns):
@@ -139,17 +159,14 @@ def add_decoupling(path, capacitors, corner, returns):
         added[name] = series_inductance(*sizes, corner) + returns[stack]
         plates[name.upper()] = (name, element, net, plate)
 
-    rows = []
-    for row in schematic.joined_rows(path):
-        fields = row.split()
-        key = fields[0][1:].upper() if fields and fields[0][0] in "Xx" else None
-        if key in plates:
-            name, element, net, plate = plates.pop(key)
-            fields[2] = net
-            rows += [" ".join(fields), f"{element} {net} {plate} {added[name]!r}"]
-        else:
-            rows.append(row)
-    return "\n".join(rows) + "\n", added
+    def change(key, fields):
+        if key not in plates:
+            return None
+        name, element, net, plate = plates.pop(key)
+        fields[2] = net
+        return [" ".join(fields), f"{element} {net} {plate} {added[name]!r}"]
+
+    return _rewritten(path, change), added
 
 
 def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=True) -> Perturbed:
@@ -197,22 +214,22 @@ def short_instances(path, names):
     if not wanted or len(wanted) != len(names):
         raise ErinfError(f"instances to short: '{', '.join(names)}' is empty or names one twice")
     placed = schematic.instances(path)
-    rows, done = [], set()
-    for row in schematic.joined_rows(path):
-        fields = row.split()
-        key = fields[0][1:].upper() if fields and fields[0][0] in "Xx" else None
-        if key in wanted:
-            nets = placed[key][0]
-            if len(nets) < 2:
-                raise ErinfError(f"{path}: X{key} has no two nets to short")
-            rows.append(f"V{SHORTED}_{key} {nets[0]} {nets[1]} dc 0")
-            done.add(key)
-        else:
-            rows.append(row)
+    done = set()
+
+    def change(key, fields):
+        if key not in wanted:
+            return None
+        nets = placed[key][0]
+        if len(nets) < 2:
+            raise ErinfError(f"{path}: X{key} has no two nets to short")
+        done.add(key)
+        return [f"V{SHORTED}_{key} {nets[0]} {nets[1]} dc 0"]
+
+    text = _rewritten(path, change)
     missing = sorted(wanted - done)
     if missing:
         raise ErinfError(f"{path} has no instance {', '.join('X' + name for name in missing)}")
-    return "\n".join(rows) + "\n"
+    return text
 
 
 def without(folder, header_lines, views, corner, names, bench_path=lna_bench.BENCHES / "lna_sp.sp"):
@@ -228,11 +245,7 @@ def without(folder, header_lines, views, corner, names, bench_path=lna_bench.BEN
 
 def series_loss(w_um, l_um, wfeed_um, corner):
     """Rmim and Rskin of a cap_rfcmim from the kit's model at the capacitor corner, in ohm."""
-    elements = {element[0].lower(): element[4] for element in networks.rfcmim_elements(w_um, l_um, wfeed_um, corner)}
-    missing = [name for name in LOSS_ELEMENTS if name.lower() not in elements]
-    if missing:
-        raise ErinfError(f"the kit's {networks.RFCMIM} of {w_um:g} x {l_um:g} um has no {', '.join(missing)}")
-    return sum(elements[name.lower()] for name in LOSS_ELEMENTS)
+    return _elements_sum(w_um, l_um, wfeed_um, corner, LOSS_ELEMENTS)
 
 
 def add_loss(path, blocks, corner, share):
@@ -245,30 +258,18 @@ def add_loss(path, blocks, corner, share):
     nets = {net.upper() for its, _, _ in placed.values() for net in its}
     added = {}
     for name in blocks:
-        if name.upper() not in placed:
-            raise ErinfError(f"{path} has no capacitor X{name}")
-        its, model, params = placed[name.upper()]
-        where = f"{path}: X{name}"
-        if model.lower() != networks.RFCMIM or len(its) != 3:
-            raise ErinfError(f"{where} is '{' '.join(its)} {model}', not a {networks.RFCMIM}")
-        missing = [key for key in networks.RFCMIM_SIZES if key not in params]
-        if missing:
-            raise ErinfError(f"{where} gives no {', '.join(missing)}")
-        sizes = [round(schematic.spice_number(params[key], where) * 1e6, 9) for key in networks.RFCMIM_SIZES]
+        its, sizes = _sizes(name, placed, path)
         if f"{its[0]}_{LOSS}".upper() in nets:
             raise ErinfError(f"{path} already has a net {its[0]}_{LOSS}")
         added[name.upper()] = share * series_loss(*sizes, corner)
-    rows = []
-    for row in schematic.joined_rows(path):
-        fields = row.split()
-        key = fields[0][1:].upper() if fields and fields[0][0] in "Xx" else None
-        if key in added:
-            top = fields[1]
-            fields[1] = f"{top}_{LOSS}"
-            rows += [f"R{LOSS}_{key} {top} {fields[1]} {added[key]!r}", " ".join(fields)]
-        else:
-            rows.append(row)
-    return "\n".join(rows) + "\n", added
+    def change(key, fields):
+        if key not in added:
+            return None
+        top = fields[1]
+        fields[1] = f"{top}_{LOSS}"
+        return [f"R{LOSS}_{key} {top} {fields[1]} {added[key]!r}", " ".join(fields)]
+
+    return _rewritten(path, change), added
 
 
 def with_loss(folder, header_lines, views, corner, blocks, share, bench_path=lna_bench.BENCHES / "lna_sp.sp"):

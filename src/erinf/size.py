@@ -743,12 +743,8 @@ def _toml_value(value):
 def sp_bench(command):
     return "\n".join([
         f"lna S-parameters, noise and stability between 50 ohm ports, written by {command}",
-        f"* GSG pads: {lna_bench.PAD_FF:g} fF each, a stated estimate until the layout extracts them",
-        f"Cpad1 rfin 0 {lna_bench.PAD_FF:g}f",
-        f"Cpad2 rfout 0 {lna_bench.PAD_FF:g}f",
-        "Vsup supply 0 {vdd}",
-        "Xprobe supply vcc vcc_probe",
-        "Xdut rfin rfout vcc 0 lna",
+        *lna_bench.pads(),
+        *lna_bench.SUPPLIED,
         "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
         "V2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
         ".control",
@@ -767,9 +763,7 @@ def _node(net):
 def dc_bench(command, devices):
     lines = [
         f"lna DC operating point, written by {command}",
-        "Vsup supply 0 {vdd}",
-        "Xprobe supply vcc vcc_probe",
-        "Xdut rfin rfout vcc 0 lna",
+        *lna_bench.SUPPLIED,
         "Rin rfin 0 50",
         "Rout rfout 0 50",
         ".control",

@@ -229,34 +229,13 @@ def sweep_deck(stage, corner, sweeps, vdd=None, title="stage two-port over frequ
 
 def read_sweep(path, expected):
     """Columns of one sweep's wrdata file, checked against the frequencies it was asked for."""
-    path = Path(path)
-    if not path.is_file():
-        raise ErinfError(f"{path} was not written")
-    rows = [row for row in path.read_text().splitlines() if row.strip()]
-    if len(rows) < 2:
-        raise ErinfError(f"{path} holds no points")
-    names = rows[0].split()
-    wanted = ["frequency"] + [name for vector in SWEEP_VECTORS for name in (vector, vector)]
-    if [name.lower() for name in names] != [name.lower() for name in wanted]:
-        raise ErinfError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(wanted)}'")
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row.split()) != len(wanted):
-            raise ErinfError(f"{path}: line {number} holds {len(row.split())} values, not {len(wanted)}")
-    try:
-        data = np.array([[float(word) for word in row.split()] for row in rows[1:]])
-    except ValueError:
-        raise ErinfError(f"{path}: a line is not numbers") from None
-    if not np.all(np.isfinite(data)):
-        raise ErinfError(f"{path}: a value is not finite")
-    f = data[:, 0]
+    f, values = bench.read_wrdata(path, SWEEP_VECTORS)
     if len(f) != len(expected) or not np.allclose(f, expected, rtol=F_TOLERANCE, atol=0):
         raise ErinfError(f"{path}: {len(f)} frequencies from {f[0]:.6g} Hz, not the {len(expected)} asked for "
                          f"from {expected[0]:.6g} Hz")
-    column = {vector: 1 + 2 * k for k, vector in enumerate(SWEEP_VECTORS)}
     for vector in REAL_VECTORS:
-        if np.any(data[:, column[vector] + 1] != 0):
+        if np.any(values[vector].imag != 0):
             raise ErinfError(f"{path}: {vector} has an imaginary part")
-    values = {vector: data[:, column[vector]] + 1j * data[:, column[vector] + 1] for vector in SWEEP_VECTORS}
     return f, values
 
 

@@ -32,14 +32,10 @@ class Resonance:
 def bench_text(command):
     return "\n".join([
         f"lna supply impedance at VCC, written by {command}",
-        f"* GSG pads: {lna_bench.PAD_FF:g} fF each, a stated estimate until the layout extracts them",
-        f"Cpad1 rfin 0 {lna_bench.PAD_FF:g}f",
-        f"Cpad2 rfout 0 {lna_bench.PAD_FF:g}f",
+        *lna_bench.pads(),
         "Rin rfin 0 50",
         "Rout rfout 0 50",
-        "Vsup supply 0 {vdd}",
-        "Xprobe supply vcc vcc_probe",
-        "Xdut rfin rfout vcc 0 lna",
+        *lna_bench.SUPPLIED,
         "* a unit AC current into VCC, so v(vcc) is the impedance there",
         "Iinj 0 vcc dc 0 ac 1",
         ".control",
@@ -71,23 +67,8 @@ def figures(folder, header_lines, views, bench_path):
 
 def read_z(path):
     """Frequencies and complex impedance from the wrdata file of v(vcc)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ErinfError(f"{path} was not written")
-    rows = path.read_text().splitlines()
-    if len(rows) < 2:
-        raise ErinfError(f"{path} holds no points")
-    names = rows[0].split()
-    expected = ["frequency", VECTOR, VECTOR]
-    if [name.lower() for name in names] != expected:
-        raise ErinfError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(expected)}'")
-    try:
-        data = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
-    except ValueError:
-        raise ErinfError(f"{path}: a line is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != 3:
-        raise ErinfError(f"{path}: expected 3 columns, found {data.shape}")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    f, values = bench.read_wrdata(path, (VECTOR,))
+    return f, values[VECTOR]
 
 
 def resonance(f, z):

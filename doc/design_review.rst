@@ -31,7 +31,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - Gain and noise were budgeted at the typical corner only, which leaves no margin at the slow corner and 100 C or for the yield row at 1.35 V.
      - high
      - Gain and noise are budgeted at the slow corner and 100 C.
-     - ``erinf size`` picks Q1's density and Nx, and stage 2's, from the device table of the slow corner at 100 C, and sizes stage 2 inside the power limit at the fast corner and 100 C (``doc/lna.md``, How erinf size chose each part). ``signoff run signoff/lna.toml`` judges s21, nf, s11, k, b1 and power on the LNA's schematic at typ, fast, slow and fast_hot; at the slow corner S21 is 16.97 dB and NF 5.39 dB on the view with the passives as drawn (S1 to S3; ``.ci/run`` of commit 676876d, ``doc/lna.md``, Figures at every corner). The budget at 1.35 V with mismatch waits for ``erinf mc`` (``erinf:mc``), and the line model's temperature coefficient is in ``erinf tline`` (D5).
+     - ``erinf size`` picks Q1's density and Nx, and stage 2's, from the device table of the slow corner at 100 C, and sizes stage 2 inside the power limit at the fast corner and 100 C (``doc/lna.md``, How erinf size chose each part). ``signoff run signoff/lna.toml`` judges s21, nf, s11, k, b1 and power on the LNA's schematic at typ, fast, slow and fast_hot; at the slow corner S21 is 17.69 dB and NF 4.90 dB on the view with the passives as drawn (S1 to S3; ``.ci/run`` of commit 0bf0246, ``doc/lna.md``, Figures at every corner), and ``tests/test_size.py`` holds the written design to at least 16.5 dB and at most 5.0 dB there. The budget at 1.35 V with mismatch waits for ``erinf mc`` (``erinf:mc``), and the line model's temperature coefficient is in ``erinf tline`` (D5).
    * - D5
      - The plain microstrip closed form assumes air over TopMetal2, which gives 12 to 22% less C than the covered stack.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - A 0.5 GHz grid steps over the supply resonance near 3 GHz, and K can't see an internal loop with a right-half-plane pole.
      - medium
      - Log grid below 10 GHz with refinement of every local minimum, and a start-up and kick transient.
-     - The grid and its refinement are built. The LNA's ``sp`` bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.25 GHz steps, and sweeps every local minimum of K and B1 again at 4 MHz (``src/erinf/stability.py``). ``tests/test_stability.py`` holds a two-port whose K falls below 1 over about 20 MHz between grid points, at 60.1 and 2.9 GHz: the refinement finds it and a plain 0.5 GHz grid misses it. The VCC probe model (1 nH and 0.5 ohm, ``design/lna/benches/probe.spice``) feeds every bench. Not built: the damped supply (``erinf size``, second part) and the start-up and kick transient (``erinf check``, ``erinf:check``).
+     - The grid and its refinement are built. The LNA's ``sp`` bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.25 GHz steps, and sweeps every local minimum of K and B1 again at 4 MHz (``src/erinf/stability.py``). ``tests/test_stability.py`` holds a two-port whose K falls below 1 over about 20 MHz between grid points, at 60.1 and 2.9 GHz: the refinement finds it and a plain 0.5 GHz grid misses it. The VCC probe model (1 nH and 0.5 ohm, ``design/lna/benches/probe.spice``) feeds every bench. VCC is decoupled by CVCC and a damping branch (RDAMP with CDAMP) at the optimum of parallel R-C damping, and the supply bench reads a Q of 0.44 to 0.51 at 1.67 to 1.85 GHz over the corners; ``tests/test_supply.py`` holds the bench's Q to hand-made RLC circuits within 5% and the committed design to 30 or less. Not built: the start-up and kick transient (``erinf check``, ``erinf:check``).
    * - D8
      - A planted fault that breaks the build (Nx of 4.5, a line of zero length) is caught by a crash, not by a figure.
      - medium
@@ -91,12 +91,12 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - The grounded ends of the emitter lines had no via or ground-return inductance. 20 pH on both ends gave 20.31 dB at the typical corner and 15.06 dB at the slow one.
      - high
      - Every shunt path to ground is a via stack drawn as its own element, with R from the ITF's resistance per cut and L from Goldfarb and Pucel's post formula on the array's geometric mean distance (notes on the line model, section Via stacks to ground). The arrays are in the design point, at the least pitch of their top cut, and ``erinf size`` counts the emitter's stack in L_E. The closed form gives 1.11 pH for the emitters' 5 x 5 TopVia2 stacks and 0.19 pH for the capacitors' 17 x 17 Via4 stacks, far under the review's 20 pH: the return in the ground under a line is in the line model, and the stack adds only the 9.7 um vertical path. What the layout adds beyond that is R1's.
-     - ``tests/test_via.py``: L against a hand evaluation, R against the hand sum per level, a stack past the formula's bound refused, and zero cuts, a pitch under the TopVia2 rule and an unknown metal refused. ``tests/test_size.py`` holds L_E with its stack and the sizing's refusals. The sensitivity with every return doubled belongs to ``erinf size``'s second part (``erinf:size:refinement``).
+     - ``tests/test_via.py``: L against a hand evaluation, R against the hand sum per level, a stack past the formula's bound refused, and zero cuts, a pitch under the TopVia2 rule and an unknown metal refused. ``tests/test_size.py`` holds L_E with its stack and the sizing's refusals. ``erinf size`` runs every corner again with every via stack's inductance doubled and CDEC1's and CDEC2's series inductance doubled (``erinf.sensitivity``): the least K is 11.1 at the fast corner, and ``tests/test_size.py`` requires K above 1 and B1 above 0 at every corner in that run. A copy with both stubs on VCC reads K below 1 in it (``tests/test_sensitivity.py``).
    * - S4
      - The cascode device and its base resistor cost about 1 dB of NF: Q2 gives 31% (typical) and 59% (slow) of the source's own noise, RD1 5% and 8%.
      - medium
-     - Open. Less capacitance at Q1's collector node and a smaller RD1, with the cascode-base loop checked again.
-     - Not built. On the present design Q2 gives 32% and 61% and RD1 5% and 8% (``doc/lna.md``, Figures at every corner). The second part of ``erinf size`` will close it (``erinf:size:refinement``).
+     - RD1 is 2.5 ohm, a quarter of RD2, Q1's source lies halfway to its noise optimum, and the six lines are refined on the scikit-rf cascade of the stages' swept two-ports. A smaller Q2 (Nx 4) and a stub tuning Q1's collector node were tried and made NF worse. A series rppd at the cascode base lowers K in this design, so removing it does not make the LNA unstable; that case of the issue is kept as a listed miss.
+     - The noise bench (``lna_noise.sp``) in ``erinf size``: Q2 now gives 27% (typical) and 51% (slow), RD1 1% and 2%, and slow NF is 4.90 dB (``doc/lna.md``, The cascode's noise, with the attempts). ``tests/test_instance_noise.py`` holds the shares to a hand-made network. Q2's share at the slow corner is still half the source's.
    * - S5
      - RREF is fed from VCC, so at 1.35 V IC1 falls 22% and S21 about 2 dB, to 11.39 dB at the slow corner with the lossy lines and 20 pH returns, against the yield threshold of 12 dB.
      - high

@@ -1,6 +1,6 @@
 # lna, the two-stage cascode LNA
 
-`lna` is the whole amplifier: two cascode stages between 50 ohm GSG pads, with the input, interstage and output networks drawn as TopMetal2 lines and the kit's RF capacitor `cap_rfcmim`. `erinf size --f 60e9 --zs 50 --stages 2` writes it from the device table. The design point is `design/lna/lna.toml`, the schematic `design/lna/lna.sch`, and the benches `design/lna/benches/lna_sp.sp` and `lna_dc.sp`. All four are generated. CI reruns the command into `build/size/written`, and signoff's `rebuilt` check holds the committed files to what it writes, byte for byte.
+`lna` is the whole amplifier: two cascode stages between 50 ohm GSG pads, with the input, interstage and output networks drawn as TopMetal2 lines and the kit's RF capacitor `cap_rfcmim`. `erinf size --f 60e9 --zs 50 --stages 2` writes it from the device table. The design point is `design/lna/lna.toml`, the schematic `design/lna/lna.sch`, and the benches `design/lna/benches/lna_sp.sp`, `lna_dc.sp`, `lna_supply.sp` and `lna_noise.sp`. All six are generated. CI reruns the command into `build/size/written`, and signoff's `rebuilt` check holds the committed files to what it writes, byte for byte.
 
 | Port | Kind | Note |
 |---|---|---|
@@ -31,13 +31,18 @@ C4 ── TLD2 ── N3 ── COUT ── RFOUT
              TLC2 ── VD2 ── CDEC2 ── VCDEC2 ── GND
                       │
                      RF2 ── VCC
+
+VCC ── CVCC ── VCVCC ── GND
+VCC ── RDAMP ── VDAMP ── CDAMP ── VCDAMP ── GND
 ```
 
 Each network is a T-section seen from its source side: a series DC block, a shunt stub ended by a capacitor to ground, and a series line to the device. At the input the stub's end NS1 is held at RF ground by CS1, and Q1's bias enters there, so RB1 sits behind the decoupling and adds no noise at the base. The collector feed lines TLC1 and TLC2 are the stubs of the interstage and output networks. Each ends on a node of its own (VD1, VD2), held by its own CDEC and fed from VCC through 10 ohm of rppd (RF1, RF2), so the two stubs never share an RF node.
 
+VCC itself is decoupled on chip by CVCC (2 pF) and by a damping branch, RDAMP of 13.7 ohm in series with CDAMP (8 pF), which holds the resonance of the on-chip capacitance with the probe's inductance to a Q under 1 (section The supply).
+
 Every shunt path to ground drops to the Metal1 ground through a via stack of its own, drawn as the element `via` (symbol `gvia.sym`). In the simulation view a via is the series R and L of the closed form in the notes on the line model (section Via stacks to ground), and in the LVS view it is a short like a line. The end of each emitter line drops from TopMetal2 through 5 x 5 TopVia2 at 1.96 um (0.15 ohm, 1.11 pH), and each capacitor's bottom plate from Metal5 through 17 x 17 Via4 at 0.48 um (0.13 ohm, 0.19 pH). `erinf layout` must draw exactly these arrays, which the design point holds. In the LVS view C2, N2 and VD1 join, as do C4, N3 and VD2, N1 and NS1 join B1, E1V and E3V join GND with E1 and E3, and each capacitor's plate node joins GND. The schematic wires each merged net to one label that the LVS view drops, so the merged net keeps one name.
 
-Every capacitor that carries RF current is `cap_rfcmim` with its substrate terminal on GND: CIN, CIS and COUT in the signal path, CS1, CDEC1 and CDEC2 at the stubs' ends, and CB1 and CB2 at the cascode bases. Its feed width is the model's default of 2 um, the width that signoff's extraction reported for the kit's PCell at review, so that the LVS parameters will agree once the LNA is laid out. Only the mirror nodes' CM1 and CM2 stay `cap_cmim`. The mirror node reaches the RF path only through RB (about 2 kilohms) into NS1, which CS1 holds at RF ground, so no RF current flows in them.
+Every capacitor that carries RF current is `cap_rfcmim` with its substrate terminal on GND: CIN, CIS and COUT in the signal path, CS1, CDEC1 and CDEC2 at the stubs' ends, CB1 and CB2 at the cascode bases, and CVCC and CDAMP on the supply. Its feed width is the model's default of 2 um, the width that signoff's extraction reported for the kit's PCell at review, so that the LVS parameters will agree once the LNA is laid out. Only the mirror nodes' CM1 and CM2 stay `cap_cmim`. The mirror node reaches the RF path only through RB (about 2 kilohms) into NS1, which CS1 holds at RF ground, so no RF current flows in them.
 
 ## How erinf size chose each part
 
@@ -47,25 +52,27 @@ The figures below are those that `erinf size --f 60e9 --zs 50 --stages 2` printe
 
 **Power and stage 2.** The power row allows 12 mW. The mirrors give about 1.21 times their typical current at the fast corner and 100 C, and we keep a tenth in hand, so the typical current may be 12 x 0.9 / (1.5 x 1.21) = 5.95 mA. Stage 1 with its reference takes 3.17 mA, which leaves 2.78 mA for stage 2 with its reference. Stage 2 takes Nx 4 or more, because below that a 1:Nx mirror's reference costs a quarter or more of the stage's current. Of the rows that fit, the greatest Gmax at the table's corner is 10.30 dB, and the least current within 0.1 dB of it is Nx 4 at 7.15 mA/um2, 1.80 mA.
 
-**Bias.** Each mirror is the one of `lna_stage`: QR with Nx 1, RB of 0.5 x 3.6 um and RBR of Nx times RB's resistance, so both base-current drops cancel. RBR's length comes from two ngspice runs of the rppd model, which give its resistance against length. RREF is then found by secant on ngspice's operating point of each stage alone at the typical corner, to 1%. RREF1 of 0.5 x 3.25 um gives 2.819 mA (reference 0.364 mA), and RREF2 of 0.5 x 2.51 um gives 1.798 mA (reference 0.459 mA). The cascode bases keep `lna_stage`'s RCB and RD, and CB becomes the RF short below.
+**Bias.** Each mirror is the one of `lna_stage`: QR with Nx 1, RB of 0.5 x 3.6 um and RBR of Nx times RB's resistance, so both base-current drops cancel. RBR's length comes from two ngspice runs of the rppd model, which give its resistance against length. RREF is then found by secant on ngspice's operating point of each stage alone at the typical corner, to 1%. RREF1 of 0.5 x 3.25 um gives 2.819 mA (reference 0.364 mA), and RREF2 of 0.5 x 2.51 um gives 1.798 mA (reference 0.459 mA). The cascode bases keep `lna_stage`'s RCB. RD, the rppd in series with CB, is 20 x 0.5 um (10 ohm) in stage 2 as in `lna_stage`, and 80 x 0.5 um (2.5 ohm) in stage 1, whose base resistor's noise reaches the output through stage 1's whole gain (section The cascode's noise). CB becomes the RF short below.
 
 **The RF short.** Above its series resonance a `cap_rfcmim` is an inductor: a 30 x 30 um one resonates at 28.4 GHz with its feed and plate (22 pH against 1.35 pF, the kit's model as `erinf.networks` evaluates it) and is 1.3 + j6.7 ohm at 60 GHz. At a cascode base that inductance makes negative resistance. With CB of 30 um, stage 2 alone had K of -0.20 at 60 GHz (a run of `erinf size` on the way to this design). So every capacitor that must short 60 GHz to ground, CB1, CB2, CS1, CDEC1 and CDEC2, is sized where it is series resonant at f on its via stack: 16.7 x 16.7 um, which with its via is 1.0 ohm at 60 GHz at the typical corner and 1.0 + j0.5 ohm at the slow one, whose plate has 10% more capacitance. The closed forms take the stub's end as that impedance, so the stub is the shorted stub of the closed form less the length of line whose reactance the cap's end leaves.
 
-**Degeneration.** L_E = Zs / (2 pi fT) = 50 / (2 pi x 153 GHz) = 52.1 pH. The via stack to ground gives 1.11 pH of it, and a 10 um line of 135 um at 377 pH/mm the rest. Re(Zin) of stage 1 alone, with 50 ohm on its collector, is 25.8, 32.9, 39.8, 50.7 and 65.3 ohm for TLE1 of 68 to 271 um at the slow corner, and TLE1 of 186 um gives 50.0 ohm. Stage 2 takes half of Zs / (2 pi fT) from its fT of 170 GHz, TLE2 of 59.2 um with its via. Its input need not be 50 ohm, because the interstage network matches whatever it is, and a stage degenerated to Re(Zin) gives about (fT / f)^2 R_load / Re(Zin) of power gain, so the lower Re(Zin) buys gain. Halving L_E raised S21 at the slow corner by 1.1 dB and left the least K of the LNA at 8.6 (table below).
+**Degeneration.** L_E = Zs / (2 pi fT) = 50 / (2 pi x 153 GHz) = 52.1 pH. The via stack to ground gives 1.11 pH of it, and a 10 um line of 135 um at 377 pH/mm the rest. Re(Zin) of stage 1 alone, with 50 ohm on its collector, is 27.4, 34.8, 42.1, 53.5 and 68.7 ohm for TLE1 of 68 to 271 um at the slow corner, and TLE1 of 172.7 um gives 50.1 ohm. Stage 2 takes half of Zs / (2 pi fT) from its fT of 170 GHz, TLE2 of 59.2 um with its via. Its input need not be 50 ohm, because the interstage network matches whatever it is, and a stage degenerated to Re(Zin) gives about (fT / f)^2 R_load / Re(Zin) of power gain, so the lower Re(Zin) buys gain. Halving L_E raised S21 at the slow corner by 1.1 dB and left the least K of the LNA at 8.6 (table below).
 
-**The stages as two-ports.** Each stage alone between ideal DC blocks at the slow corner gives S21 of 4.22 and 5.34 dB, and K at 60 GHz of 1.13 and 0.50. Stage 2 is not unconditionally stable on its own, so the networks are not conjugate matches at the collectors. The cascode's output is a few kilohms behind its output capacitance, and a conjugate match to it would be narrow and leave the stage unstable. Each cascode device sees a real load instead, once the feed stub has tuned out its output capacitance: 200 ohm for Q2 and 100 ohm for Q4. Stage 2's load is lower for S22, and because the output T-section can't present 130 ohm: its x1 would need -32.2 ohm, beyond the kit's least `cap_rfcmim` of 7 um. Stage 1 into 300 ohm gave 0.13 dB more S21 at the slow corner and 0.09 dB more NF. On the two-port models, stage 1 gives 10.6 dB of power gain with its load against 4.8 dB into 50 ohm, and stage 2 gives 10.2 dB against 7.1 dB.
+**The stages as two-ports.** Each stage alone between ideal DC blocks at the slow corner gives S21 of 4.69 and 5.34 dB, and K at 60 GHz of 1.36 and 0.50. Stage 2 is not unconditionally stable on its own, so the networks are not conjugate matches at the collectors. The cascode's output is a few kilohms behind its output capacitance, and a conjugate match to it would be narrow and leave the stage unstable. Each cascode device sees a real load instead, once the feed stub has tuned out its output capacitance: 200 ohm for Q2 and 100 ohm for Q4. Stage 2's load is lower for S22, and because the output T-section can't present 130 ohm: its x1 would need -32.2 ohm, beyond the kit's least `cap_rfcmim` of 7 um. Stage 1 into 300 ohm gave 0.13 dB more S21 at the slow corner and 0.09 dB more NF. On the two-port models, stage 1 gives 11.3 dB of power gain with its load against 5.3 dB into 50 ohm, and stage 2 gives 10.2 dB against 7.1 dB.
 
-**Networks.** The networks are matched on the stages' two-ports at the slow corner and 100 C, where gain and noise are least. The pad is a 60 x 60 um TopMetal2 plate over the Metal1 ground, 21 fF from Magic's TopMetal2-to-Metal1 coefficients (3.716 aF/um2 of area and 32.3 aF/um of edge). That is a stated estimate until the layout extracts it, and the sp bench puts it at both ports. Each T-section comes from its closed form: after the series reactance x1, the shunt b brings the conductance to 1/R_load, and x2 cancels what reactance is left. The DC block is 14 x 14 um unless the section can't exist with it, and x1 is its series reactance from the kit's model, so near its own resonance a 14 um block is only -2.4 ohm. The output needs a smaller one, found by bisection on the model's reactance: COUT of 7.3 x 7.3 um. Each DC block has its bottom plate toward the network's source. The stub and the series line are first set from their closed forms, then set on the lossy line model with the capacitors' own two-port model until the drawn section meets its target. The three networks are solved in turn four times, each on the others' terminations.
+**Networks.** The networks are matched on the stages' two-ports at the slow corner and 100 C, where gain and noise are least. The pad is a 60 x 60 um TopMetal2 plate over the Metal1 ground, 21 fF from Magic's TopMetal2-to-Metal1 coefficients (3.716 aF/um2 of area and 32.3 aF/um of edge). That is a stated estimate until the layout extracts it, and the sp bench puts it at both ports. Each T-section comes from its closed form: after the series reactance x1, the shunt b brings the conductance to 1/R_load, and x2 cancels what reactance is left. The DC block is 14 x 14 um unless the section can't exist with it, and x1 is its series reactance from the kit's model, so near its own resonance a 14 um block is only -2.4 ohm. The input and the output need smaller ones, found by bisection on the model's reactance: CIN of 11.3 x 11.3 um and COUT of 7.3 x 7.3 um. Each DC block has its bottom plate toward the network's source. The stub and the series line are first set from their closed forms, then set on the lossy line model with the capacitors' own two-port model until the drawn section meets its target. The three networks are solved in turn four times, each on the others' terminations.
 
-The input network gives Q1 neither its conjugate nor its noise optimum, but a source 0.3 of the way from the first to the second. At the slow corner that cost S11 2.3 dB (-19.7 to -17.4 dB) and took NF down by 0.21 dB, and at the fast corner S11 stays under -11.8 dB.
+The input network gives Q1 neither its conjugate nor its noise optimum, but a source halfway from the first to the second. With the networks as solved, and before the refinement, moving from 0.3 to 0.5 of the way took NF at the slow corner from 5.39 to 5.33 dB and S11 from -17.4 to -14.7 dB, and S11 at the fast corner from -11.8 to -11.2 dB (steps below).
 
 | Network | From | To | x1 | b | x2 | Stub | Series line |
 |---|---|---|---|---|---|---|---|
-| input | pad, 43.2 - j17.1 ohm | Q1's source 47.3 + j32.8 ohm (conjugate of its input 40.4 + j36.7 ohm, Zopt 63.5 + j23.7 ohm) | -2.4 ohm (CIN 14 um) | -14.74 mS | 17.9 ohm | TLS1 272.3 um | TLB1 120.0 um |
-| interstage | Q3's input, 37.0 - j59.9 ohm | Q2's load 47.5 + j85.1 ohm | -2.4 ohm (CIS 14 um) | -21.80 mS | 18.1 ohm | TLC1 183.8 um | TLD1 194.4 um |
-| output | pad, 43.2 - j17.1 ohm | Q4's load 80.2 + j39.9 ohm | -25.1 ohm (COUT 7.3 um) | -14.32 mS | 21.2 ohm | TLC2 278.7 um | TLD2 152.7 um |
+| input | pad, 43.2 - j17.1 ohm | Q1's source 54.0 + j32.8 ohm (conjugate of its input 44.1 + j38.2 ohm, Zopt 63.9 + j27.5 ohm) | -7.2 ohm (CIN 11.3 um) | -13.91 mS | 20.4 ohm | TLS1 278.8 um | TLB1 128.9 um |
+| interstage | Q3's input, 37.0 - j59.9 ohm | Q2's load 51.5 + j87.5 ohm | -2.4 ohm (CIS 14 um) | -21.19 mS | 19.2 ohm | TLC1 186.4 um | TLD1 199.6 um |
+| output | pad, 43.2 - j17.1 ohm | Q4's load 80.0 + j40.0 ohm | -25.1 ohm (COUT 7.3 um) | -14.36 mS | 21.0 ohm | TLC2 278.5 um | TLD2 152.4 um |
 
-**The stubs' own decoupling.** With both collector stubs on one VCC node, as in the first sizing, the loop from stage 2's output through TLC2, that node and TLC1 back to stage 1's output makes the LNA unstable: with the capacitors of this design on a shared node, K falls to -252 at 24 GHz at the typical corner and B1 to -0.15 (`tests/test_decoupling.py`). Each stub therefore has its own CDEC and its own feed resistor from VCC. We ran the design with feeds of 3.3, 5, 10 and 20 ohm at the typical, fast and slow corners:
+These are the closed form's lengths. The refinement then moves all six (section The refinement), and the design point holds its lengths.
+
+**The stubs' own decoupling.** With both collector stubs on one VCC node, as in the first sizing, the loop from stage 2's output through TLC2, that node and TLC1 back to stage 1's output makes the LNA unstable: with the capacitors of this design on a shared node, K falls to -252 at 24 GHz at the typical corner and B1 to -0.15 (`tests/test_decoupling.py`). Each stub therefore has its own CDEC and its own feed resistor from VCC. We ran the design, as it stood before the VCC decoupling and the refinement, with feeds of 3.3, 5, 10 and 20 ohm at the typical, fast and slow corners:
 
 | Feed | Least K, fast | Least B1, slow | S21, slow (dB) |
 |---|---|---|---|
@@ -78,73 +85,178 @@ We took 10 ohm. It holds K 30% higher than 5 ohm and B1 60% higher for 0.12 dB o
 
 Every line is 10 um wide, lengths are snapped to 0.1 um, capacitor sides to 0.1 um and rppd lengths to 0.01 um, so a second run writes identical files. Lines longer than 150 um are marked for a meander.
 
+## Stability with margin
+
+K above 1 and B1 above 0 from 1 to 110 GHz must hold at every corner with room for what the layout adds. So `erinf size` runs the written schematic a second time at every corner, on a copy of its simulation view (`erinf.sensitivity`) in which every via stack's inductance is doubled and each stub decoupling capacitor, CDEC1 and CDEC2, has its series inductance doubled by an added inductor under its bottom plate. The added inductor is the kit model's Lmim and Lfeed plus the via stack's, 16.4 pH for a 16.7 um plate. Lskin is left out, because Rskin across it carries most of the current above about 18 GHz. These are the runs of `erinf size` that wrote this design, 2026-12-22:
+
+| Corner | Least K as drawn | at (GHz) | Least K, doubled | at (GHz) | Least B1 as drawn | Least B1, doubled |
+|---|---|---|---|---|---|---|
+| typ | 40.6 | 59.52 | 20.8 | 62.74 | 0.00160 | 0.00160 |
+| fast | 29.9 | 61.58 | 11.1 | 67.08 | 0.00126 | 0.00126 |
+| slow | 71.9 | 57.59 | 46.4 | 58.95 | 0.00202 | 0.00202 |
+| fast_hot | 44.8 | 60.99 | 18.8 | 65.31 | 0.00127 | 0.00127 |
+
+B1 is least at 1 GHz at every corner, as drawn and doubled. The same run on the design before this issue failed: K fell to -1.90 at 69.6 GHz at the fast corner and to -0.10 at the typical one, and B1 to -0.36. The returns alone did nothing much (K 11.0 at fast), and the decoupling's inductance alone did it all. What mended it was the VCC decoupling: with CVCC and CDAMP on VCC, each stub's 10 ohm feed ends on a node that is itself held at RF ground, and the run with the decoupling added and nothing else changed read K of 4.03 at fast with both inductances doubled (the step table below).
+
+`erinf size` prices each measure by running the design with its resistors shorted (`erinf.sensitivity.without`):
+
+| Measure | Cost at the slow corner, 60 GHz | Least K at fast, shorted |
+|---|---|---|
+| each stub's own 10 ohm feed (RF1, RF2) | 1.44 dB of S21, 0.04 dB of NF | -29.7 at 44.5 GHz, and B1 -0.97 |
+| the cascode bases' rppd (RD1, RD2) | 0.24 dB of S21, 0.08 dB of NF | 60.9 at 110 GHz |
+| the VCC damping branch (RDAMP) | nothing measurable | 29.8 at 61.4 GHz |
+
+The stub feeds are what K needs. The cascode bases' series rppd is not, and in this design it works against K: stage 1 alone at the fast corner reads K of 0.53 at 60 GHz with RD1 and 0.95 without it (a study of the stage two-port on the sp grid, 2026-12-22). A resistance in the base of the common-base device is multiplied by its current gain into the collector, with a capacitive sign below the base capacitor's resonance. So RD1 was made a quarter of RD2, and both stay only because `lna_stage`, whose rows are signed off, has RD, and because the cascode-base loop is for the start-up and kick transient of `erinf check` to judge: K and B1 can't see it. `tests/test_sensitivity.py` keeps the issue's case that removing RD makes K fall below 1 as a listed miss (`xfail`), with these figures.
+
+**B1 and the DC blocks' loss.** At 1 GHz both ports reflect nearly all their power through CIN and COUT, so B1 = 1 + |S11|^2 - |S22|^2 - |Delta|^2 is a difference of numbers near 1. When S12 S21 is small, B1 is close to (1 + |S11|^2)(1 - |S22|^2), so it is set by the power that port 2 can deliver into the LNA at 1 GHz. Most of that goes into RF2 and the supply behind COUT, not into COUT's own loss. `erinf size` checks it by running the design with each DC block's series loss (the kit model's Rmim and Rskin, about 0.8 ohm) raised by 10%: B1 moves by under 0.00001 at every corner (0.00126 to 0.00126 at fast), so 10% less loss leaves it at 0.00125. A negative resistor can't be used for the other sign, because ngspice's noise analysis returns NaN with it, so the step down is the step up mirrored, which holds because the change is small and smooth. The substrate branch behind Cox (about 2 fF) passes almost no current at 1 GHz and is left out.
+
+## The supply
+
+The probe model (1 nH and 0.5 ohm) and the on-chip decoupling make a resonance at VCC. CVCC is a direct 2 pF `cap_rfcmim` of 36.5 um, and the damping branch is CDAMP, four times that (73 um, 8 pF), through RDAMP. For a damping branch of n times the direct capacitance C fed through L, the resistance that gives the least peak of the impedance is R0 sqrt((2 + n)(4 + 3n) / (2 n^2 (4 + n))) with R0 = sqrt(L / C), and the peak is then R0 sqrt(2 (2 + n)) / n. This is the optimum of parallel R-C damping of an L-C filter in Erickson and Maksimovic, Fundamentals of Power Electronics (input filter design). For 1 nH, 2 pF and n = 4 that is 13.7 ohm and a peak of 19.4 ohm. `tests/test_size.py` holds both formulas to a numerical search of the peak. RDAMP is 20 x 0.78 um of rppd.
+
+The supply bench (`lna_supply.sp`, `erinf.supply`) injects a unit AC current into VCC with both ports on 50 ohm and reads |Z| from 0.1 to 30 GHz at 1000 points per decade. Q is f0 over the band between the points where |Z| has fallen to 1/sqrt(2) of its peak. `tests/test_supply.py` holds this reading to a hand-made parallel RLC (19.98 against 19.99) and to the probe with a bare 4.7 pF (29.13 against 29.17), within 5%.
+
+| Corner | f0 (GHz) | Peak \|Z\| (ohm) | Q |
+|---|---|---|---|
+| typ | 1.75 | 11.0 | 0.46 |
+| fast | 1.67 | 10.6 | 0.44 |
+| slow | 1.85 | 11.7 | 0.51 |
+| fast_hot | 1.69 | 11.3 | 0.50 |
+
+The peak lies under the closed form's 19.4 ohm because the stub feeds, the CDECs and the bias network are in parallel. They damp the supply on their own too: with RDAMP shorted the peak is 20.1 ohm at 1.48 GHz with a Q of 2.15 at the typical corner, and with the branch removed 23.5 ohm at 2.98 GHz with a Q of 1.24 (a study of the same bench on copies of the view, 2026-12-22). The plan's Q of 40 to 70 is that of a bare capacitor on the probe. Every corner's Q is held at 30 or less by `tests/test_supply.py` on the committed design.
+
+## The cascode's noise
+
+At the review, Q2 gave 31% (typical) and 59% (slow) of the source's own noise, and RD1 5% and 8%. The noise bench (`lna_noise.sp`, `erinf.instance_noise`) runs ngspice's `.noise` at 60 GHz with a 50 ohm source and load, and groups each device's output noise by the LNA's instances. It checks that every device's parts add up to its total and all devices to the output's, and builds the NF at 290 K from the shares, which agrees with the sp bench's within 0.001 dB on this design. `tests/test_instance_noise.py` holds the shares of a hand-made resistor network within 1%. Shares are of the source's own noise at the circuit temperature.
+
+| Instance | typ, before | typ, after | slow, before | slow, after |
+|---|---|---|---|---|
+| Q1 | 0.475 | 0.475 | 0.661 | 0.663 |
+| Q2, the cascode | 0.318 | 0.267 | 0.606 | 0.511 |
+| Q3 | 0.111 | 0.050 | 0.163 | 0.091 |
+| TLS1 | 0.070 | 0.073 | 0.076 | 0.077 |
+| RD1, the cascode base's rppd | 0.049 | 0.011 | 0.080 | 0.019 |
+| Q4 | 0.021 | 0.015 | 0.062 | 0.044 |
+| TLC1 | 0.033 | 0.024 | 0.051 | 0.038 |
+| TLB1 | 0.032 | 0.024 | 0.035 | 0.026 |
+| CS1 | 0.035 | 0.033 | 0.033 | 0.031 |
+| CDEC1 | 0.021 | 0.015 | 0.030 | 0.021 |
+| CIN | 0.020 | 0.019 | 0.020 | 0.019 |
+| NF at 290 K (dB) | 3.61 | 3.22 | 5.39 | 4.90 |
+
+Before is the design at the start of this work, after is this design, both from the noise bench (the verify step of `erinf size`). Q2's noise is mostly its collector shot noise, about as large at the output as Q1's own. Q1's collector noise is partly fed back by the degeneration, while Q2's reaches the output in the share that Q1's collector node passes to ground instead of into Q2's emitter. We tried each of the review's remedies, in study runs of `erinf size` with the stage changed in a copy of the sizing (2026-12-22, not commands of the repository):
+
+| Change | NF, slow (dB) | S21, slow (dB) | Q2's share, slow |
+|---|---|---|---|
+| none (the design before) | 5.39 | 16.97 | 0.61 |
+| Q2 of Nx 4, half the capacitance at Q1's collector | 5.40 | 17.72 | 0.68 |
+| Q2 of Nx 10, with RD1 of 5 ohm and the source halfway to Zopt | 5.07 | 16.43 | 0.54 |
+| a stub of 100 to 450 um from Q1's collector to a grounded 16.7 um cap, with RD1 of 5 ohm | 10.93 (100 um) to 5.27 (450 um) | 10.54 to 16.49 | 4.88 to 0.44 |
+| RD1 and RD2 of 5 ohm | 5.20 | 17.48 | 0.57 |
+| RD1 of 2.5 ohm, the source halfway to Zopt, refined (this design) | 4.90 | 17.69 | 0.51 |
+
+A smaller Q2 runs at twice the current density, and its share rose rather than fell, so halving the capacitance it adds at the node did not help. We did not separate the causes. A stub tuning the node lowered Q2's share only at 450 um, and even there it cost a dB of S21 and left NF 0.07 dB worse than the smaller base resistors alone. Shorter stubs load the node and cost far more. The smaller RD1 and the higher gain of stage 1 that the refinement found are what the design keeps. Q2 still gives half the source's noise at the slow corner.
+
+## The refinement
+
+After the closed form, the six lines TLS1, TLB1, TLC1, TLD1, TLC2 and TLD2 are refined on the cascade of the tool's own two-port models (`erinf.cascade`). Each stage is its ngspice sweep at its bias from 1 to 110 GHz with its noise parameters, each line the line model, each RF capacitor the kit's `cap_rfcmim` model on its via stack, each pad its estimate, and the two collector stubs with their CDECs, feeds, the supply's own parts and the probe form one passive two-port from N2 to N3. Chain matrices and their noise correlation matrices (Hillbrand and Russer) are multiplied over frequency, and every passive part carries its thermal noise at the circuit temperature.
+
+The goal is a sum of hinge penalties against the specification's limits less margins: S21 at least 16.5 dB and NF at most 5.0 dB at the slow corner, S11 at most -12 dB at the slow and fast corners, K at least 2 and B1 at least 0.0005 over 1 to 110 GHz at both, and S22 at most -11 dB over 57 to 66 GHz at the slow corner, with a tenth of the weight because its row is a stretch row. scipy's differential evolution searches within 25% of each closed-form length with a fixed seed and a population of 48 for 6 generations, and a counting wrapper stops it at 400 evaluations. The result never scores worse than the start. For this design it took 338 evaluations on a grid of 148 points and about 5 s, and the score went from 0.910 to 0.619. What is left is S22's hinge alone.
+
+| Line | Closed form (um) | Refined (um) |
+|---|---|---|
+| TLS1 | 278.8 | 299.3 |
+| TLB1 | 128.9 | 100.5 |
+| TLC1 | 186.4 | 190.1 |
+| TLD1 | 199.6 | 229.2 |
+| TLC2 | 278.5 | 219.8 |
+| TLD2 | 152.4 | 187.6 |
+
+`erinf size` prints the cascade's figures beside ngspice's for the written schematic:
+
+| Figure | typ, cascade | typ, ngspice | fast, cascade | fast, ngspice | slow, cascade | slow, ngspice |
+|---|---|---|---|---|---|---|
+| S21 (dB) | 23.93 | 23.87 | 26.89 | 26.87 | 17.77 | 17.69 |
+| NF, 290 K (dB) | 3.22 | 3.22 | 2.45 | 2.45 | 4.90 | 4.90 |
+| S11 (dB) | -15.03 | -15.06 | -12.83 | -12.87 | -15.98 | -16.01 |
+| S22, largest in band (dB) | -3.64 | -3.66 | -3.21 | -3.24 | -4.81 | -4.84 |
+| least K | 41.1 | 40.6 | 30.6 | 29.9 | 72.4 | 71.9 |
+| least B1 | 0.00161 | 0.00160 | 0.00127 | 0.00126 | 0.00203 | 0.00202 |
+
+The cascade reads K a few percent high because its grid has no refinement of the minima. `tests/test_cascade.py` holds the cascade to the sp bench at the slow corner, requires two runs with one seed to give one design, checks that the count of evaluations never passes its bound, and that a figure just past each limit scores worse than one just inside.
+
 ## From the first sizing to this one
 
 The first sizing met every row on a view with lossless-looking lines, ideal capacitors and no ground returns (design review, S1 to S3). These runs of `erinf size` on this machine, 2026-12-22, took it to the present design one step at a time, each on the simulation view of the step. Figures are at 60 GHz, NF referred to 290 K.
 
-| Step | S21, slow (dB) | NF, slow (dB) | S11, slow (dB) | S11, fast (dB) |
-|---|---|---|---|---|
-| first sizing, on its own view | 16.38 | 5.02 | -13.56 | -20.67 |
-| the line's loss held to IHP's line, networks solved again | 16.03 | 5.13 | -13.07 | |
-| cap_rfcmim at resonance, via stacks, stubs decoupled on their own (5 ohm) | 15.59 | 5.59 | -12.11 | -25.35 |
-| matched at the slow corner | 15.91 | 5.52 | -19.65 | -12.69 |
-| Q1's source 0.3 of the way to Zopt | 15.95 | 5.31 | -17.36 | -11.90 |
-| stage 2's degeneration halved | 17.06 | 5.39 | -17.31 | -11.89 |
-| stub feed of 10 ohm (this design) | 16.97 | 5.39 | -17.38 | -11.83 |
+| Step | S21, slow (dB) | NF, slow (dB) | S11, slow (dB) | S11, fast (dB) | Least K, fast, doubled |
+|---|---|---|---|---|---|
+| first sizing, on its own view | 16.38 | 5.02 | -13.56 | -20.67 | |
+| the line's loss held to IHP's line, networks solved again | 16.03 | 5.13 | -13.07 | | |
+| cap_rfcmim at resonance, via stacks, stubs decoupled on their own (5 ohm) | 15.59 | 5.59 | -12.11 | -25.35 | |
+| matched at the slow corner | 15.91 | 5.52 | -19.65 | -12.69 | |
+| Q1's source 0.3 of the way to Zopt | 15.95 | 5.31 | -17.36 | -11.90 | |
+| stage 2's degeneration halved | 17.06 | 5.39 | -17.31 | -11.89 | |
+| stub feed of 10 ohm | 16.97 | 5.39 | -17.38 | -11.83 | -1.90 |
+| VCC decoupled with its damping branch | 16.98 | 5.39 | -17.36 | -11.77 | 4.03 |
+| Q1's source halfway to Zopt | 16.94 | 5.33 | -14.73 | -11.21 | 4.03 |
+| RD1 of 2.5 ohm | 17.69 | 5.10 | -15.56 | -15.06 | 7.59 |
+| the six lines refined (this design) | 17.69 | 4.90 | -16.01 | -12.87 | 11.06 |
 
-The notes on the line model carry the residual of IHP's line as shunt loss that rises as f^2. Carried instead as series resistance rising as the square root of f, with its equal internal reactance, the same loss at 60 GHz gives this design 15.75 dB and 5.61 dB at the slow corner and 24.57 dB and 2.94 dB at the fast one (a run with the line model's series impedance changed in the study's own copy, 2026-12-22). Every binding row still passes that way, with 0.75 dB of S21 to spare at the slow corner instead of 1.97 dB.
+The last column is the least K at the fast corner with the ground returns and the stub decoupling's inductance doubled (section Stability with margin). The last four steps were runs of this version of `erinf size` with the later steps left out in a copy of the sizing.
+
+The notes on the line model carry the residual of IHP's line as shunt loss that rises as f^2. Carried instead as series resistance rising as the square root of f, with its equal internal reactance, the same loss at 60 GHz gave the design with the 10 ohm stub feed 15.75 dB and 5.61 dB at the slow corner and 24.57 dB and 2.94 dB at the fast one (a run with the line model's series impedance changed in the study's own copy, 2026-12-22), 1.22 dB and 0.22 dB worse than with the shunt residual. That run was not repeated on this design.
 
 ## Figures at every corner
 
-The schematic's simulation view (each line an RLGC ladder from the line model, each via its R and L, each RF capacitor the kit's `cap_rfcmim`) with the bench's pad estimate and the VCC probe model. These are the schematic items of `signoff run signoff/lna.toml` in the `.ci/run` of commit 676876d on a fresh clone, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz.
+The schematic's simulation view (each line an RLGC ladder from the line model, each via its R and L, each RF capacitor the kit's `cap_rfcmim`) with the bench's pad estimate and the VCC probe model. These are the schematic items of `signoff run signoff/lna.toml` in the `.ci/run` of commit 0bf0246 on a fresh clone, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz.
 
 | Row | Limit | typ | fast | slow | fast_hot |
 |---|---|---|---|---|---|
-| s21 (dB) | at least 15 | 22.82 | 25.13 | 16.97 | 22.85 |
-| nf (dB) | at most 6 | 3.61 | 2.78 | 5.39 | 3.93 |
-| s11 (dB) | at most -10 | -15.71 | -11.83 | -17.38 | -15.26 |
-| k | above 1 | 15.98 | 10.76 | 33.32 | 18.15 |
-| b1 | above 0 | 0.00144 | 0.00114 | 0.00179 | 0.00114 |
-| power (mW) | at most 12 | 8.11 | 8.71 | 7.83 | 9.80 |
-| s22_band (dB, stretch) | at most -10 | -2.40 | -2.24 | -2.70 | -2.66 |
+| s21 (dB) | at least 15 | 23.87 | 26.87 | 17.69 | 24.25 |
+| nf (dB) | at most 6 | 3.22 | 2.45 | 4.90 | 3.51 |
+| s11 (dB) | at most -10 | -15.06 | -12.87 | -16.01 | -14.96 |
+| k | above 1 | 40.6 | 29.9 | 71.9 | 44.8 |
+| b1 | above 0 | 0.00160 | 0.00126 | 0.00202 | 0.00127 |
+| power (mW) | at most 12 | 8.11 | 8.72 | 7.84 | 9.81 |
+| s22_band (dB, stretch) | at most -10 | -3.66 | -3.24 | -4.84 | -3.92 |
 
 In the same run the least VCE of any device is 0.500 V, at the fast corner and 1.35 V, and the largest is 0.859 V, at the fast corner and 1.5 V (project rows lna_vce_min and lna_vce_max, at least 0.45 V and at most 1.2 V, at 1.35 V and 1.5 V at every corner).
 
-The networks are centred where the slow corner needs them. Its gain peaks at 58.25 GHz, 0.3 dB over its value at 60 GHz, with a 3 dB band from 53.25 to 64.5 GHz. The typical corner peaks at 60.75 GHz (band 55.75 to 66.25 GHz) and the fast one at 63.0 GHz (58.0 to 68.25 GHz). These are read from the sp bench's grid in a run of the same benches on this design, 2026-12-22.
+Every schematic item passes at every corner, and the slow corner keeps the margin that extraction will take: S21 of at least 16.5 dB and NF of at most 5.0 dB, which `tests/test_size.py` holds on the design that `erinf size` writes. The layout items stay in `signoff/pending`, because the LNA is not laid out yet, and the yield row waits for `erinf mc`: its bench refuses the yield runs with a message rather than printing a figure without the mismatch study. What is weak:
 
-By instance, a `.noise` run of this view at 60 GHz with a 50 ohm source (not a bench of the repository; circuit temperature, before the 290 K conversion) puts the noise, as a share of the source's own, at:
+- The slow corner holds S21 with 2.69 dB to spare and NF with 1.10 dB. The fast corner holds S11 with 2.87 dB.
+- Q2 still gives half the source's own noise at the slow corner (section The cascode's noise).
+- S22 over 57 to 66 GHz is -3.2 to -4.8 dB, against -10 dB for the stretch row (section Rows out of reach).
+- B1 is least at 1 GHz, 0.0013 to 0.0020. It is set by the stub feed and the supply behind the output's DC block, not by the block's own loss (section Stability with margin), but it is small.
+- Stage 2 alone has K of 0.50 at 60 GHz, so an internal loop is not excluded by K and B1 of the whole amplifier. The start-up and kick transient that would judge it belongs to `erinf check`.
 
-| Instance | typ | slow |
-|---|---|---|
-| Q1 | 0.475 | 0.661 |
-| Q2, the cascode | 0.318 | 0.606 |
-| Q3 | 0.111 | 0.163 |
-| RD1, the cascode base's damping | 0.049 | 0.080 |
-| TLS1 | 0.070 | 0.076 |
-| TLC1 | 0.033 | 0.051 |
-| TLB1 | 0.032 | 0.035 |
-| CS1 | 0.035 | 0.033 |
-| CIN | 0.020 | 0.020 |
+## Rows out of reach
 
-Every schematic item passes at every corner. The layout items stay in `signoff/pending`, because the LNA is not laid out yet, and the yield row waits for `erinf mc`: its bench refuses the yield runs with a message rather than printing a figure without the mismatch study. What is weak:
+**s22_band (stretch).** The largest S22 over 57 to 66 GHz is -3.2 dB at the fast corner and -4.8 dB at the slow one, against -10 dB. Q4's cascode output is a few kilohms behind its output capacitance, and the output network gives Q4 100 ohm once that capacitance is tuned out, so looking back from the pad one sees a network ending in a nearly lossless, reactive, high-impedance node. We made three attempts, each a run of `erinf size` with one change in a copy of the sizing (2026-12-22):
 
-- The slow corner holds S21 with 1.97 dB to spare, NF with 0.61 dB and S11 with 7.4 dB. The fast corner holds S11 with 1.83 dB.
-- The cascode Q2 and its base's damping resistor cost almost as much noise as Q1 at the slow corner (review, S4), and the input network's passives about a fifth of the source's noise.
-- S22 over 57 to 66 GHz is -2.2 to -2.7 dB (stretch row). Q4 sees 100 ohm by design, not its conjugate, so the output is a mismatch by choice.
-- B1 is least at 1 GHz, 0.0011 to 0.0018. There both ports reflect nearly all their power through the DC blocks, so B1 = 1 + |S11|^2 - |S22|^2 - |Delta|^2 is a difference of numbers near 1. It is positive, but by little.
-- K of the whole amplifier is large because the cascade's S12 is small. Stage 2 alone has K of 0.50 at 60 GHz, so an internal loop is not excluded by these figures. The supply resonance with the probe model is not damped yet, and the start-up bench does not exist yet.
+| Attempt | S22, largest in band (dB) | S21, slow (dB) | NF, slow (dB) |
+|---|---|---|---|
+| this design | -3.24 (fast) to -4.84 (slow) | 17.69 | 4.90 |
+| 1. the refinement with S22 weighted as a binding row | -3.25 to -4.96 | 17.32 | 4.95 |
+| 2. Q4's load lowered from 100 to 75 ohm (and 60 ohm) | -2.68 to -3.37 (-1.68 to -2.19) | 16.54 (16.25) | 4.98 (4.97) |
+| 3. a 200 ohm rppd from RFOUT to ground (and 100 ohm) | -3.60 to -6.29 (-3.79 to -7.17) | 16.57 (15.50) | 4.92 (4.93) |
+
+The line lengths can't do it: with S22 as heavy as the binding rows, the refinement gained 0.1 dB. A lower load for Q4 made S22 worse and cost gain. A higher one can't be drawn: 130 ohm would need a DC block under the kit's least `cap_rfcmim`. A shunt resistor at the pad absorbs what the output reflects, but 200 ohm takes 1.1 dB of the slow corner's S21 for 1.5 dB of S22, and 100 ohm puts S21 at 15.50 dB, 0.5 dB above its limit, while S22 is still -3.8 dB at fast. The shunt also raised B1 at 1 GHz to about 0.37, which is worth keeping in mind. By our estimate, reaching -10 dB over a 15% band needs the cascode's output itself loaded to about 50 ohm through the network, which costs about half of stage 2's power gain, 3 dB, more than the slow corner's 2.7 dB of S21 margin, or else a different output stage. The row is a stretch row, so it stays printed as missed.
 
 ## Benches
 
-Both benches are signoff commands (`erinf bench sp` and `erinf bench dc`, `cell = "lna"`). Each includes `$SIGNOFF_HEADER`, then the simulation view and the lines file from `build/netlist`, and runs ngspice in `$SIGNOFF_DIR`. Signoff hands the LVS view of the schematic in `$SIGNOFF_NETLIST`, and the bench checks that it holds exactly the devices of our own LVS view. Anything else, an extracted netlist in particular, makes the bench exit with 1 and say that the post-layout deck is not built, so that no layout item can pass on a schematic simulation. Each bench prints a comment line naming the view it simulated.
+The sp and dc benches are signoff commands (`erinf bench sp` and `erinf bench dc`, `cell = "lna"`). Each includes `$SIGNOFF_HEADER`, then the simulation view and the lines file from `build/netlist`, and runs ngspice in `$SIGNOFF_DIR`. Signoff hands the LVS view of the schematic in `$SIGNOFF_NETLIST`, and the bench checks that it holds exactly the devices of our own LVS view. Anything else, an extracted netlist in particular, makes the bench exit with 1 and say that the post-layout deck is not built, so that no layout item can pass on a schematic simulation. Each bench prints a comment line naming the view it simulated.
 
 | Bench | Figures |
 |---|---|
 | sp | s21_db, s11_db and nf_db (290 K) at 60 GHz, nf_circuit_db (ngspice's, at the circuit temperature), s22_max_db over 57 to 66 GHz in 0.25 GHz steps, k_min and b1_min with their frequencies |
 | dc | power_mw from the supply with the bias, ic_NAME_ma and vce_NAME of every npn13G2, vce_min and vce_max |
+| supply | run by `erinf size` only: the largest \|Z\| at VCC from 0.1 to 30 GHz, its frequency and its Q |
+| noise | run by `erinf size` only: each instance's output noise at 60 GHz as a share of the source resistor's, and the NF built from the shares |
 
 The sp bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.25 GHz steps, asks `stability.refine_windows` for a window from the grid point below to the one above every local minimum of K and B1, and sweeps each window again at a step under 5 MHz in a second ngspice run. The NF conversion is tested on a matched 3.0 dB resistive pad in place of the LNA, which reads 3.58 dB at 100 C and 3.0 dB at 16.85 C (`tests/test_size.py`).
 
 ## Run time
 
-`erinf size` alone took a median of 4.1 s of wall time (9.1 s of CPU) over seven runs on the 8-core machine (`farm-bench -n 7`, 2026-12-22). The same measurement gave 2.6 s before the passives as drawn came in. Under Python's profiler, the network fits had spent 3.2 s of a 6.1 s run evaluating the `cap_rfcmim` subcircuit's expressions again at every step and frequency. Each size is now evaluated once, which took the profiled run to 4.0 s, and the design it writes is unchanged byte for byte.
+`erinf size` took a median of 19.3 s of wall time (88.7 s of CPU) over five runs on the 8-core machine (`farm-bench -n 5`, 2026-12-22), against 4.1 s before this work. Most of it is the verify step, which now runs 38 ngspice jobs (sp as drawn and doubled, the supply, the DC blocks' loss and each measure's cost at the corners, dc and the noise bench). The stage sweeps take under a second and the refinement about 5 s.

@@ -95,7 +95,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
    * - S4
      - The cascode device and its base resistor cost about 1 dB of NF: Q2 gives 31% (typical) and 59% (slow) of the source's own noise, RD1 5% and 8%.
      - medium
-     - RD1 is 2.5 ohm, a quarter of RD2, Q1's source lies halfway to its noise optimum, and the six lines are refined on the scikit-rf cascade of the stages' swept two-ports. A smaller Q2 (Nx 4) and a stub tuning Q1's collector node were tried and made NF worse. A series rppd at the cascode base lowers K in this design, so removing it does not make the LNA unstable; that case of the issue is kept as a listed miss.
+     - RD1 is 2.5 ohm, a quarter of RD2, Q1's source lies halfway to its noise optimum, and the six lines are refined on the cascade of the stages' swept two-ports. A smaller Q2 (Nx 4) and a stub tuning Q1's collector node were tried and made NF worse. A series rppd at the cascode base lowers K in this design, so removing it does not make the LNA unstable; that case of the issue is kept as a listed miss.
      - The noise bench (``lna_noise.sp``) in ``erinf size``: Q2 now gives 27% (typical) and 51% (slow), RD1 1% and 2%, and slow NF is 4.90 dB (``doc/lna.md``, The cascode's noise, with the attempts). ``tests/test_instance_noise.py`` holds the shares to a hand-made network. Q2's share at the slow corner is still half the source's.
    * - S5
      - RREF is fed from VCC, so at 1.35 V IC1 falls 22% and S21 about 2 dB, to 11.39 dB at the slow corner with the lossy lines and 20 pH returns, against the yield threshold of 12 dB.

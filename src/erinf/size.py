@@ -860,7 +860,7 @@ def run(request):
                    f"IC {model.bias['ic_lower_ma']:.3f} mA")
     entry, between, exit_ = match(sizing, match_corner, model1, model2)
     devices = lna_devices(stage1, stage2, entry, between, exit_)
-    devices, refinement = refine(sizing, devices, known)
+    devices, refinement = refine(sizing, devices)
 
     staged = out / "lna"
     files = write_design(staged, devices, sizing, command)
@@ -885,8 +885,8 @@ def run(request):
     return sizing
 
 
-def refine(sizing, devices, known):
-    """The six lines refined on the scikit-rf cascade of the stages' two-ports at the goal's corners."""
+def refine(sizing, devices):
+    """The six lines refined on the cascade of the stages' swept two-ports at the goal's corners."""
     request = sizing.request
     names = tuple(dict.fromkeys((*cascade.GOAL, *request.verify_corners)))
     measured = cascade.characterise(devices, names, Path(request.out) / "cascade", request.f, request.vcc,

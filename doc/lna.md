@@ -159,7 +159,7 @@ A smaller Q2 runs at twice the current density, and its share rose rather than f
 
 ## The refinement
 
-After the closed form, the six lines TLS1, TLB1, TLC1, TLD1, TLC2 and TLD2 are refined on the cascade of the tool's own two-port models (`erinf.cascade`). Each stage is its ngspice sweep at its bias from 1 to 110 GHz with its noise parameters, each line the line model, each RF capacitor the kit's `cap_rfcmim` model on its via stack, each pad its estimate, and the two collector stubs with their CDECs, feeds, the supply's own parts and the probe form one passive two-port from N2 to N3. Chain matrices and their noise correlation matrices (Hillbrand and Russer) are multiplied over frequency, and every passive part carries its thermal noise at the circuit temperature.
+After the closed form, the six lines TLS1, TLB1, TLC1, TLD1, TLC2 and TLD2 are refined on the cascade of the tool's own two-port models (`erinf.cascade`). Each stage is its ngspice sweep at its bias from 1 to 110 GHz with its noise parameters, each line the line model, each RF capacitor the kit's `cap_rfcmim` model on its via stack, each pad its estimate, and the two collector stubs with their CDECs, feeds, the supply's own parts and the probe form one passive two-port from N2 to N3. Chain matrices and their noise correlation matrices (Hillbrand and Russer) are multiplied over frequency, and every passive part carries its thermal noise at the circuit temperature. The algebra is our own in numpy, because scikit-rf's noisy cascade took about a hundred times as long per evaluation; `tests/test_cascade.py` holds it to scikit-rf's cascade on an amplifier and a lossy line, and the model returns its result as a scikit-rf network.
 
 The goal is a sum of hinge penalties against the specification's limits less margins: S21 at least 16.5 dB and NF at most 5.0 dB at the slow corner, S11 at most -12 dB at the slow and fast corners, K at least 2 and B1 at least 0.0005 over 1 to 110 GHz at both, and S22 at most -11 dB over 57 to 66 GHz at the slow corner, with a tenth of the weight because its row is a stretch row. scipy's differential evolution searches within 25% of each closed-form length with a fixed seed and a population of 48 for 6 generations, and a counting wrapper stops it at 400 evaluations. The result never scores worse than the start. For this design it took 338 evaluations on a grid of 148 points and about 5 s, and the score went from 0.910 to 0.619. What is left is S22's hinge alone.
 

@@ -10,7 +10,7 @@ SIZE := $(ERINF) size --f 60e9 --zs 50 --stages 2
 # erinf size budgets gain and noise on the slow corner's device table
 SLOW_TABLE := build/device/npn13G2_slow_100C/table.csv
 
-.PHONY: all netlist layout device size size-check sp signoff test clean
+.PHONY: all netlist layout device size size-check sp check crossings signoff test clean
 
 all: device size netlist layout
 
@@ -42,6 +42,13 @@ size-check: $(SLOW_TABLE)
 
 sp: $(VENV)/installed
 	$(ERINF) sp --cell lna_stage --corner typ slow --f 60e9
+
+# outside CI: every corner, supply and temperature with the proofs, and the crossings outside the corners
+check: netlist
+	$(ERINF) check --corners typ,fast,slow --vcc 1.35,1.5 --proofs
+
+crossings: netlist
+	$(ERINF) check --crossings
 
 signoff: size-check netlist layout
 	signoff run $(CONFIG)

@@ -38,3 +38,10 @@ def test_corners_cover_the_specification_and_the_project(tmp_path):
 def test_a_missing_corner_file_fails(tmp_path):
     with pytest.raises(ErinfError, match="can't read corners"):
         bench.corners(tmp_path / "absent.toml")
+
+
+def test_every_deck_runs_on_one_thread(tmp_path):
+    text = "one thread\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"x = 1\"\n.endc\n.end\n"
+    assert bench.run(text, tmp_path, ("x",)) == {"x": 1.0}
+    written = (tmp_path / "deck.sp").read_text().splitlines()
+    assert written[:4] == ["one thread", ".control", "set num_threads=1", ".endc"]

@@ -12,7 +12,7 @@ from conftest import ROOT, need
 
 CASES = ROOT / "tests" / "cases" / "lna_bench"
 WRITTEN = ("lna.toml", "lna.sch", "benches/lna_sp.sp", "benches/lna_dc.sp", "benches/lna_supply.sp",
-           "benches/lna_noise.sp")
+           "benches/lna_noise.sp", "benches/lna_ring.sp")
 
 
 def pad_figures(tmp_path, temp_c):

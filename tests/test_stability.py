@@ -103,6 +103,35 @@ def test_judge_merges_pieces_in_either_order():
         assert result.points == 3
 
 
+def test_a_reflecting_port_reads_unstable_though_k_is_above_1():
+    # Delta = 1.1 x 1 + 0.1 x 0.5 = 1.15, K = (1 - 1.21 - 1 + 1.3225) / 0.1 = 1.125,
+    # B1 = 1 + 1.21 - 1 - 1.3225 = -0.1125, mu = -0.21 / (|1 - 1.15 x 1.1| + 0.05) = -0.6667
+    s = two_port(1.1, 0.1, -0.5, 1.0)
+    assert abs(stability.delta(s)[0]) == pytest.approx(1.15)
+    assert stability.rollet_k(s)[0] == pytest.approx(1.125)
+    assert stability.mu(s)[0] == pytest.approx(-0.6667, abs=1e-4)
+    result = stability.judge([(np.array([60e9]), s)])
+    assert result.k_min > 1
+    assert result.b1_min == pytest.approx(-0.1125)
+
+
+def dips(first, second):
+    """K of (1.04 - |S11|^2) / 0.4 with a dip at 2 GHz and one at 4 GHz, |S11| being first and second there."""
+    f = np.arange(1, 6) * 1e9
+    return f, np.concatenate([two_port(value, 0.1, 2, 0) for value in (0.3, first, 0.3, second, 0.3)])
+
+
+@pytest.mark.parametrize("first, second, deeper_hz", [(0.85, 0.9, 4e9), (0.9, 0.85, 2e9)])
+def test_judge_takes_the_deeper_of_two_unequal_dips_in_either_order(first, second, deeper_hz):
+    # K is (1.04 - 0.7225) / 0.4 = 0.79375 at |S11| = 0.85 and (1.04 - 0.81) / 0.4 = 0.575 at 0.9
+    f, s = dips(first, second)
+    assert stability.least(f, stability.rollet_k(s)) == (pytest.approx(0.575), deeper_hz)
+    low, high = (f[:3], s[:3]), (f[3:], s[3:])
+    for parts in ([low, high], [high, low]):
+        result = stability.judge(parts)
+        assert (result.k_min, result.k_min_hz) == (pytest.approx(0.575), deeper_hz)
+
+
 def test_local_minima():
     f = np.arange(1, 9) * 1e9
     assert stability.local_minima(f, [3, 1, 2, 2, 1, 1, 3, 0.5]) == [1, 4, 7]

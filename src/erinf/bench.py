@@ -65,11 +65,17 @@ def deck(bench, netlist, corner, vdd=None):
     return f"{title}\n{header(corner, supply)}{includes}{body}"
 
 
+# ngspice sets OpenMP to 2 threads at each analysis whatever OMP_NUM_THREADS says, which doubled the start-up
+# transient's CPU time, so every deck asks for one thread ahead of its own control block
+ONE_THREAD = ".control\nset num_threads=1\n.endc\n"
+
+
 def run(text, folder, names):
-    """Run one deck in its own folder and return the figures asked for."""
+    """Run one deck in its own folder, on one thread, and return the figures asked for."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
+    title, _, body = text.partition("\n")
+    (folder / "deck.sp").write_text(f"{title}\n{ONE_THREAD}{body}")
     shutil.copy(kit.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT)
     if not shutil.which("ngspice"):

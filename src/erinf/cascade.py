@@ -408,13 +408,7 @@ class Model:
         return y[:, 0, 0] - (y[:, :1, 1:] @ np.linalg.solve(y[:, 1:, 1:], y[:, 1:, :1]))[:, 0, 0]
 
     def line(self, name, length):
-        zc, gamma = self.constants[self.widths[name]]
-        angle = gamma * length * 1e-6
-        a = np.empty((len(self.f), 2, 2), dtype=complex)
-        a[:, 0, 0] = a[:, 1, 1] = np.cosh(angle)
-        a[:, 0, 1] = zc * np.sinh(angle)
-        a[:, 1, 0] = np.sinh(angle) / zc
-        return a
+        return line_chain(*self.constants[self.widths[name]], length)
 
     def stub(self, name, length, end):
         """A shunt line ended in an impedance to ground, as a shunt part."""
@@ -454,6 +448,34 @@ class Model:
                      lines["TLB1"], self.stages[0], lines["TLD1"], parallel(amplifier, *self.bridge(lengths)),
                      self.blocks["COUT"], self.pad)
 
+    def split(self, lengths):
+        """The cascade as five named blocks (name, (a, c)) that multiply back to it.
+
+        The stubs' bridge is cut as a pi. What couples the two stubs through VCC, a series admittance from N2
+        to N3, stays across stage 2, so stage 2's block runs from N2 to N3 with CIS and TLD2. TLC1's branch to
+        ground ends the interstage network. TLC2's branch ends stage 2's block rather than starting the output
+        network, because at the fast corner stage 2 seen back from N3 without it has a negative resistance at
+        60 GHz, and so no available gain.
+        """
+        lines = {name: self.line(name, lengths[name]) for name in ("TLB1", "TLD1", "TLD2")}
+        lines = {name: (a, passive_noise(a, self.temp_c)) for name, a in lines.items()}
+        y, _ = self.bridge(lengths)
+        coupling = -y[:, 0, 1]
+        across = np.empty_like(y)
+        across[:, 0, 0] = across[:, 1, 1] = coupling
+        across[:, 0, 1] = across[:, 1, 0] = -coupling
+        noise = 2 * rf.BOLTZMANN * kelvin(self.temp_c) * (across + hermitian(across))
+        near, far = shunt(y[:, 0, 0] - coupling), shunt(y[:, 1, 1] - coupling)
+        amplifier = chain(self.blocks["CIS"], self.stages[1], lines["TLD2"])
+        return [
+            ("input", chain(self.pad, self.blocks["CIN"], self.stub("TLS1", lengths["TLS1"], self.shorts["CS1"]),
+                            lines["TLB1"])),
+            ("stage 1", self.stages[0]),
+            ("interstage", chain(lines["TLD1"], (near, passive_noise(near, self.temp_c)))),
+            ("stage 2", chain(parallel(amplifier, across, noise), (far, passive_noise(far, self.temp_c)))),
+            ("output", chain(self.blocks["COUT"], self.pad)),
+        ]
+
     def network(self, lengths):
         """The cascade as a scikit-rf network, noise included."""
         a, c = self.cascade(lengths)
@@ -479,6 +501,16 @@ class Model:
             "b1_min": b1_min,
             "b1_min_ghz": b1_hz / 1e9,
         }
+
+
+def line_chain(zc, gamma, length_um):
+    """Chain matrix of a line of characteristic impedance zc and propagation constant gamma per metre."""
+    angle = gamma * length_um * 1e-6
+    a = np.empty((len(angle), 2, 2), dtype=complex)
+    a[:, 0, 0] = a[:, 1, 1] = np.cosh(angle)
+    a[:, 0, 1] = zc * np.sinh(angle)
+    a[:, 1, 0] = np.sinh(angle) / zc
+    return a
 
 
 def line_constants(w_um, f, temp_c):

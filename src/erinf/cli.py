@@ -88,6 +88,38 @@ def _bench(args):
     lna_bench.signoff_run(args.bench)
 
 
+def _list(kind, unit):
+    def parse(text):
+        words = [word.strip() for word in text.split(",")]
+        if not all(words):
+            raise argparse.ArgumentTypeError(f"'{text}' is not a comma list")
+        if kind is str:
+            return tuple(words)
+        try:
+            return tuple(float(word) for word in words)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a comma list of numbers in {unit}") from None
+    return parse
+
+
+def _check(args):
+    from . import check, pool
+    from .device import command_line
+
+    corners = tuple(check.CROSSINGS) if args.crossings else args.corners
+    out = Path(args.out or BUILD / ("crossings" if args.crossings else "check"))
+    request = check.Request(corners=corners, vccs=args.vcc, temps=args.temps, netlist=Path(args.netlist),
+                            lines=Path(args.lines) if args.lines else None, out=out,
+                            workers=args.workers, f=args.f, command=command_line(), crossings=args.crossings)
+    check.run(request)
+    if args.proofs:
+        from . import proof
+
+        _, views = check.validate(request)
+        proof.run(corners=tuple(args.corners), out=out.with_name(f"{out.name}_proofs"),
+                  workers=args.workers or pool.cores(), views=views)
+
+
 def _tline(args):
     from . import bench, tline
 
@@ -183,9 +215,33 @@ def parser():
     sizing.add_argument("--out", default=str(BUILD / "size"))
     sizing.set_defaults(run=_size)
 
-    benches = commands.add_parser("bench", help="a bench of the LNA as signoff runs it (sp or dc)")
-    benches.add_argument("bench", choices=("sp", "dc"))
+    benches = commands.add_parser("bench", help="a bench of the LNA as signoff runs it (sp, dc or ring)")
+    benches.add_argument("bench", choices=("sp", "dc", "ring"))
     benches.set_defaults(run=_bench)
+
+    checks = commands.add_parser("check", help="the LNA's sp, dc, noise and start-up benches at every corner, "
+                                               "supply and temperature")
+    checks.add_argument("--corners", type=_list(str, ""), default=("typ", "fast", "slow"),
+                        help="comma list of corners (default typ,fast,slow)")
+    checks.add_argument("--vcc", type=_list(float, "V"), default=(1.35, 1.5),
+                        help="comma list of supplies in V (default 1.35,1.5)")
+    checks.add_argument("--temps", type=_list(float, "C"), default=(0.0, 25.0, 50.0, 75.0, 100.0),
+                        help="comma list of temperatures in C (default 0,25,50,75,100)")
+    checks.add_argument("--netlist", default=str(BUILD / "netlist" / "lna.sim.spice"),
+                        help="netlist of the LNA (default build/netlist/lna.sim.spice, the simulation view)")
+    checks.add_argument("--lines", help="the lines' ladders (default NAME.lines.spice beside NAME.sim.spice)")
+    checks.add_argument("--f", type=float, default=60e9, help="design frequency in Hz (default 60e9)")
+    checks.add_argument("--workers", type=int, help="parallel ngspice runs, at most the cores (default: the cores)")
+    checks.add_argument("--out", help="output folder (default build/check, or build/crossings with --crossings)")
+    checks.add_argument("--crossings", action="store_true",
+                        help="run the crossings outside the corners instead (slow at 0 C, fast at 100 C, the "
+                             "passives at one extreme against the HBT at the other, cold and hot) and judge them "
+                             "against the rows at each supply; --corners and --temps are then not used")
+    checks.add_argument("--proofs", action="store_true",
+                        help="then compare the cascade of the tool's two-port models with ngspice and the Friis "
+                             "sum with .noise at each corner asked for, at its own temperature and 1.5 V, and "
+                             "print the FOM at typ")
+    checks.set_defaults(run=_check)
 
     netlist = commands.add_parser("netlist", help="write the LVS and simulation views with xschem")
     netlist.add_argument("--cell", default="lna_stage")

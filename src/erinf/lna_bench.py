@@ -230,8 +230,18 @@ def signoff_run(which):
     elif which == "dc":
         figures = dc_figures(folder / "dc", header, views)
         names = [name for name in figures if not name.endswith("_device")]
+    elif which == "ring":
+        # imported here, since ring imports this module
+        from . import ring
+
+        figures = ring.figures(folder / "ring", header, views, BENCHES / "lna_ring.sp")
+        names = ["ring_ratio", *sorted(name for name in figures if name.startswith("ring_ratio_"))]
+        for row in figures["rows"]:
+            print(f"* {row}")
+        print(f"* largest: {figures['ring_event']} at {figures['ring_node']}, "
+              f"{figures['run_s']:.0f} s in ngspice")
     else:
-        raise ErinfError(f"unknown bench {which}; the LNA has sp and dc")
+        raise ErinfError(f"unknown bench {which}; the LNA has sp, dc and ring")
     print(f"* simulated: the schematic's simulation view {views.sim.name} with {views.lines.name}")
     for name in names:
         print(f"{name} = {figures[name]:.6g}")

@@ -3,6 +3,8 @@
 import cmath
 import math
 
+import numpy as np
+
 from .errors import ErinfError
 
 T0_K = 290.0
@@ -102,3 +104,64 @@ def power_db(ratio):
     if not (math.isfinite(ratio) and ratio > 0):
         raise ErinfError(f"power ratio {ratio} has no value in dB")
     return 10 * math.log10(ratio)
+
+
+def _finite(**values):
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ErinfError(f"{name} {value!r} is not a finite number")
+
+
+def fom(gain_db, bw_ghz, nf_db, pd_mw):
+    """Gain x BW / ((NF - 1) x PD) in GHz/mW, with gain and NF in dB, BW in GHz and PD in mW."""
+    _finite(gain_db=gain_db, bw_ghz=bw_ghz, nf_db=nf_db, pd_mw=pd_mw)
+    if nf_db <= 1:
+        raise ErinfError(f"a noise figure of {nf_db} dB leaves NF - 1 at or below 0, so the FOM has no value")
+    if bw_ghz <= 0:
+        raise ErinfError(f"bandwidth {bw_ghz} GHz is not positive")
+    if pd_mw <= 0:
+        raise ErinfError(f"power {pd_mw} mW is not positive")
+    return gain_db * bw_ghz / ((nf_db - 1) * pd_mw)
+
+
+def band_3db(f, s21_db):
+    """Lower and upper edge of the contiguous band around the peak of S21 where it stays within 3 dB of the peak.
+
+    Each edge is interpolated linearly in dB between the two points that straddle it.
+    """
+    try:
+        f = np.asarray(f, dtype=float)
+        s21_db = np.asarray(s21_db, dtype=float)
+    except (TypeError, ValueError):
+        raise ErinfError("frequencies and S21 must be real numbers") from None
+    if f.ndim != 1 or f.shape != s21_db.shape or len(f) < 3:
+        raise ErinfError(f"{f.size} frequencies and {s21_db.size} values of S21 are not one curve of 3 or more points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s21_db))):
+        raise ErinfError("the S21 curve holds a value that is not finite")
+    if np.any(np.diff(f) <= 0):
+        raise ErinfError("frequencies are not strictly increasing")
+
+    peak = int(np.argmax(s21_db))
+    level = s21_db[peak] - 3.0
+    low = peak
+    while low > 0 and s21_db[low - 1] >= level:
+        low -= 1
+    high = peak
+    while high < len(f) - 1 and s21_db[high + 1] >= level:
+        high += 1
+    if low == 0:
+        raise ErinfError(f"S21 is still within 3 dB of its peak at the sweep's start, {f[0]:.6g}")
+    if high == len(f) - 1:
+        raise ErinfError(f"S21 is still within 3 dB of its peak at the sweep's end, {f[-1]:.6g}")
+
+    def crossing(inside, outside):
+        share = (s21_db[inside] - level) / (s21_db[inside] - s21_db[outside])
+        return float(f[inside] + share * (f[outside] - f[inside]))
+
+    return crossing(low, low - 1), crossing(high, high + 1)
+
+
+def bandwidth_3db(f, s21_db):
+    """Width of the 3 dB band of S21 around its peak, in the unit of f."""
+    low, high = band_3db(f, s21_db)
+    return high - low

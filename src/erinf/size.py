@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import (bench, cascade, design, instance_noise, lna_bench, networks, operating_point, pool, schematic,
+from . import (bench, cascade, design, instance_noise, lna_bench, networks, operating_point, pool, ring, schematic,
                sensitivity, sheet, stability, stage_model, supply, tline, via)
 from .errors import ErinfError
 
@@ -917,6 +917,7 @@ def write_design(folder, devices, sizing, command):
         "lna_dc.sp": dc_bench(command, devices),
         "lna_supply.sp": supply.bench_text(command),
         "lna_noise.sp": instance_noise.bench_text(command),
+        "lna_ring.sp": ring.bench_text(command),
     }
     for name, text in benches.items():
         (folder / "benches" / name).write_text(text)

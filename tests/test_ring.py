@@ -223,7 +223,8 @@ def test_missing_data_file_fails(tmp_path):
     (" time v(vcc)\n 0 1.5\n 1e-12 nan\n", "not finite"),
     (" time v(vcc)\n 0 1.5\n 2e-12 1.5\n 1e-12 1.5\n", "does not start at 0 and rise"),
     (" time v(vcc)\n 0 1.5\n 1e-12 1.5\n 2e-12 1.5\n", r"the data end at 0.002 ns, before 1 ns"),
-    (" time v(vcc)\n", "holds 0 points"),
+    (" time v(vcc)\n", "holds no points"),
+    (" time v(vcc)\n 0 1.5\n", "holds 1 points, under 2"),
     ("", "columns are 'nothing'"),
 ])
 def test_garbled_or_short_data_fails(tmp_path, text, message):

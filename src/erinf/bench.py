@@ -117,19 +117,18 @@ def parse(output, names, folder="run", returncode=0):
     return figures
 
 
-def read_wrdata(path, vectors):
-    """Frequencies and each complex vector from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, wanted, least=1):
+    """The numbers of a wrdata file written with wr_vecnames, its head checked against the names wanted."""
     path = Path(path)
     if not path.is_file():
         raise ErinfError(f"{path} was not written")
     rows = [row for row in path.read_text().splitlines() if row.strip()]
-    if len(rows) < 2:
-        raise ErinfError(f"{path} holds no points")
-    # wr_vecnames heads each column, a complex vector's twice
-    names = rows[0].split()
-    wanted = ["frequency"] + [name for vector in vectors for name in (vector, vector)]
+    names = rows[0].split() if rows else []
     if [name.lower() for name in names] != [name.lower() for name in wanted]:
-        raise ErinfError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(wanted)}'")
+        raise ErinfError(f"{path}: columns are '{' '.join(names) or 'nothing'}', not '{' '.join(wanted)}'")
+    points = len(rows) - 1
+    if points < least:
+        raise ErinfError(f"{path} holds no points" if not points else f"{path} holds {points} points, under {least}")
     for number, row in enumerate(rows[1:], start=2):
         if len(row.split()) != len(wanted):
             raise ErinfError(f"{path}: line {number} holds {len(row.split())} values, not {len(wanted)}")
@@ -139,4 +138,12 @@ def read_wrdata(path, vectors):
         raise ErinfError(f"{path}: a line is not numbers") from None
     if not np.all(np.isfinite(data)):
         raise ErinfError(f"{path}: a value is not finite")
+    return data
+
+
+def read_wrdata(path, vectors):
+    """Frequencies and each complex vector from a wrdata file written with wr_singlescale and wr_vecnames."""
+    # wr_vecnames heads each column, a complex vector's twice
+    wanted = ["frequency"] + [name for vector in vectors for name in (vector, vector)]
+    data = read_columns(path, wanted)
     return data[:, 0], {vector: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, vector in enumerate(vectors)}

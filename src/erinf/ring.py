@@ -218,25 +218,7 @@ def control(nodes, stops):
 
 def read_data(path, nodes, stop):
     """Time and each node's voltage from a wrdata file of a transient that must reach stop."""
-    path = Path(path)
-    if not path.is_file():
-        raise ErinfError(f"{path} was not written")
-    rows = [row for row in path.read_text().splitlines() if row.strip()]
-    wanted = ["time"] + [f"v({node.lower()})" for node in nodes]
-    if not rows or [name.lower() for name in rows[0].split()] != wanted:
-        found = rows[0] if rows else "nothing"
-        raise ErinfError(f"{path}: columns are '{found.strip()}', not '{' '.join(wanted)}'")
-    if len(rows) < 3:
-        raise ErinfError(f"{path} holds {len(rows) - 1} points")
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row.split()) != len(wanted):
-            raise ErinfError(f"{path}: line {number} holds {len(row.split())} values, not {len(wanted)}")
-    try:
-        data = np.array([[float(word) for word in row.split()] for row in rows[1:]])
-    except ValueError:
-        raise ErinfError(f"{path}: a line is not numbers") from None
-    if not np.all(np.isfinite(data)):
-        raise ErinfError(f"{path}: a value is not finite")
+    data = bench.read_columns(path, ["time"] + [f"v({node.lower()})" for node in nodes], least=2)
     t = data[:, 0]
     if t[0] != 0 or np.any(np.diff(t) <= 0):
         raise ErinfError(f"{path}: time does not start at 0 and rise at every point")

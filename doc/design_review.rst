@@ -46,7 +46,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - A 0.5 GHz grid steps over the supply resonance near 3 GHz, and K can't see an internal loop with a right-half-plane pole.
      - medium
      - Log grid below 10 GHz with refinement of every local minimum, and a start-up and kick transient.
-     - The grid and its refinement are built. The LNA's ``sp`` bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.25 GHz steps, and sweeps every local minimum of K and B1 again at 4 MHz (``src/erinf/stability.py``). ``tests/test_stability.py`` holds a two-port whose K falls below 1 over about 20 MHz between grid points, at 60.1 and 2.9 GHz: the refinement finds it and a plain 0.5 GHz grid misses it. The VCC probe model (1 nH and 0.5 ohm, ``design/lna/benches/probe.spice``) feeds every bench. VCC is decoupled by CVCC and a damping branch (RDAMP with CDAMP) at the optimum of parallel R-C damping, and the supply bench reads a Q of 0.44 to 0.51 at 1.67 to 1.85 GHz over the corners; ``tests/test_supply.py`` holds the bench's Q to hand-made RLC circuits within 5% and the committed design to 30 or less. Not built: the start-up and kick transient (``erinf check``, ``erinf:check``).
+     - The grid and its refinement are built. The LNA's ``sp`` bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.25 GHz steps, and sweeps every local minimum of K and B1 again at 4 MHz (``src/erinf/stability.py``). ``tests/test_stability.py`` holds a two-port whose K falls below 1 over about 20 MHz between grid points, at 60.1 and 2.9 GHz: the refinement finds it and a plain 0.5 GHz grid misses it. The VCC probe model (1 nH and 0.5 ohm, ``design/lna/benches/probe.spice``) feeds every bench. VCC is decoupled by CVCC and a damping branch (RDAMP with CDAMP) at the optimum of parallel R-C damping, and the supply bench reads a Q of 0.44 to 0.51 at 1.67 to 1.85 GHz over the corners; ``tests/test_supply.py`` holds the bench's Q to hand-made RLC circuits within 5% and the committed design to 30 or less. The start-up and kick transient is the bench ``ring`` (``lna_ring.sp``, ``erinf bench ring``): it ramps VCC through the probe model and kicks VB2, VB4 and VCC, and the project's row ``ring`` holds every ringing 20 ns after an event to at most 1% of its first peak at every corner of ``signoff run`` (schematic item; the layout item waits in ``signoff/pending``). ``tests/test_ring.py`` fails an under-damped hand RLC and passes a damped one, and holds the ratio to the hand envelope within 3%. ``erinf check`` runs it at every corner, supply and temperature (``doc/check.md``).
    * - D8
      - A planted fault that breaks the build (Nx of 4.5, a line of zero length) is caught by a crash, not by a figure.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - The FOM's arguments were thought to be in doubt.
      - rejected
      - No change. The paper's form with gain and NF in dB gives 3.44 GHz/mW, and the swapped-argument case (4.62) must fail.
-     - Not built. The FOM reporter (``erinf:proof:fom``).
+     - ``rf.fom``, printed by ``erinf check`` at the typical corner (13.22 GHz/mW for this LNA, ``doc/check.md``). ``tests/test_proof.py`` gives 3.44 for the paper's figures and 4.62 with the bandwidth and the NF exchanged, and tells them apart.
    * - R1
      - The post-layout deck gives series L and R only to labelled lines, so the cascode-base path (damping rppd, cmim, vias to ground) and Q1's emitter vias carry no inductance. About 20 pH in the base of the common-base device makes negative resistance that k, b1 and ring can't see.
      - high

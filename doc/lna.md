@@ -1,6 +1,6 @@
 # lna, the two-stage cascode LNA
 
-`lna` is the whole amplifier: two cascode stages between 50 ohm GSG pads, with the input, interstage and output networks drawn as TopMetal2 lines and the kit's RF capacitor `cap_rfcmim`. `erinf size --f 60e9 --zs 50 --stages 2` writes it from the device table. The design point is `design/lna/lna.toml`, the schematic `design/lna/lna.sch`, and the benches `design/lna/benches/lna_sp.sp`, `lna_dc.sp`, `lna_supply.sp` and `lna_noise.sp`. All six are generated. CI reruns the command into `build/size/written`, and signoff's `rebuilt` check holds the committed files to what it writes, byte for byte.
+`lna` is the whole amplifier: two cascode stages between 50 ohm GSG pads, with the input, interstage and output networks drawn as TopMetal2 lines and the kit's RF capacitor `cap_rfcmim`. `erinf size --f 60e9 --zs 50 --stages 2` writes it from the device table. The design point is `design/lna/lna.toml`, the schematic `design/lna/lna.sch`, and the benches `design/lna/benches/lna_sp.sp`, `lna_dc.sp`, `lna_supply.sp`, `lna_noise.sp` and `lna_ring.sp`. All seven are generated. CI reruns the command into `build/size/written`, and signoff's `rebuilt` check holds the committed files to what it writes, byte for byte.
 
 | Port | Kind | Note |
 |---|---|---|
@@ -106,7 +106,7 @@ B1 is least at 1 GHz at every corner, as drawn and doubled. The same run on the 
 | the cascode bases' rppd (RD1, RD2) | 0.24 dB of S21, 0.08 dB of NF | 60.9 at 110 GHz |
 | the VCC damping branch (RDAMP) | nothing measurable | 29.8 at 61.4 GHz |
 
-The stub feeds are what K needs. The cascode bases' series rppd is not, and in this design it works against K: stage 1 alone at the fast corner reads K of 0.53 at 60 GHz with RD1 and 0.95 without it (a study of the stage two-port on the sp grid, 2026-12-22). A resistance in the base of the common-base device is multiplied by its current gain into the collector, with a capacitive sign below the base capacitor's resonance. So RD1 was made a quarter of RD2, and both stay only because `lna_stage`, whose rows are signed off, has RD, and because the cascode-base loop is for the start-up and kick transient of `erinf check` to judge: K and B1 can't see it. `tests/test_sensitivity.py` keeps the issue's case that removing RD makes K fall below 1 as a listed miss (`xfail`), with these figures.
+The stub feeds are what K needs. The cascode bases' series rppd is not, and in this design it works against K: stage 1 alone at the fast corner reads K of 0.53 at 60 GHz with RD1 and 0.95 without it (a study of the stage two-port on the sp grid, 2026-12-22). A resistance in the base of the common-base device is multiplied by its current gain into the collector, with a capacitive sign below the base capacitor's resonance. So RD1 was made a quarter of RD2, and both stay only because `lna_stage`, whose rows are signed off, has RD, and because K and B1 can't see the cascode-base loop. The start-up bench `ring`, which kicks each cascode base, finds it quiet with them (notes on erinf check). `tests/test_sensitivity.py` keeps the issue's case that removing RD makes K fall below 1 as a listed miss (`xfail`), with these figures.
 
 **B1 and the DC blocks' loss.** At 1 GHz both ports reflect nearly all their power through CIN and COUT, so B1 = 1 + |S11|^2 - |S22|^2 - |Delta|^2 is a difference of numbers near 1. When S12 S21 is small, B1 is close to (1 + |S11|^2)(1 - |S22|^2), so it is set by the power that port 2 can deliver into the LNA at 1 GHz. Most of that goes into RF2 and the supply behind COUT, not into COUT's own loss. `erinf size` checks it by running the design with each DC block's series loss (the kit model's Rmim and Rskin, about 0.8 ohm) raised by 10%: B1 moves by under 0.00001 at every corner (0.00126 to 0.00126 at fast), so 10% less loss leaves it at 0.00125. A negative resistor can't be used for the other sign, because ngspice's noise analysis returns NaN with it, so the step down is the step up mirrored, which holds because the change is small and smooth. The substrate branch behind Cox (about 2 fF) passes almost no current at 1 GHz and is left out.
 
@@ -229,7 +229,7 @@ Every schematic item passes at every corner, and the slow corner keeps the margi
 - Q2 still gives half the source's own noise at the slow corner (section The cascode's noise).
 - S22 over 57 to 66 GHz is -3.2 to -4.8 dB, against -10 dB for the stretch row (section Rows out of reach).
 - B1 is least at 1 GHz, 0.0013 to 0.0020. It is set by the stub feed and the supply behind the output's DC block, not by the block's own loss (section Stability with margin), but it is small.
-- Stage 2 alone has K of 0.50 at 60 GHz, so an internal loop is not excluded by K and B1 of the whole amplifier. The start-up and kick transient that would judge it belongs to `erinf check`.
+- Stage 2 alone has K of 0.50 at 60 GHz, so K and B1 of the whole amplifier can't exclude an internal loop. The start-up bench `ring` kicks both cascode bases and VCC, and every ringing is under 0.03% of its first peak 20 ns later (notes on erinf check).
 
 ## Rows out of reach
 
@@ -246,14 +246,15 @@ The line lengths can't do it: with S22 as heavy as the binding rows, the refinem
 
 ## Benches
 
-The sp and dc benches are signoff commands (`erinf bench sp` and `erinf bench dc`, `cell = "lna"`). Each includes `$SIGNOFF_HEADER`, then the simulation view and the lines file from `build/netlist`, and runs ngspice in `$SIGNOFF_DIR`. Signoff hands the LVS view of the schematic in `$SIGNOFF_NETLIST`, and the bench checks that it holds exactly the devices of our own LVS view. Anything else, an extracted netlist in particular, makes the bench exit with 1 and say that the post-layout deck is not built, so that no layout item can pass on a schematic simulation. Each bench prints a comment line naming the view it simulated.
+The sp, dc and ring benches are signoff commands (`erinf bench sp`, `erinf bench dc` and `erinf bench ring`, `cell = "lna"`). Each includes `$SIGNOFF_HEADER`, then the simulation view and the lines file from `build/netlist`, and runs ngspice in `$SIGNOFF_DIR`. Signoff hands the LVS view of the schematic in `$SIGNOFF_NETLIST`, and the bench checks that it holds exactly the devices of our own LVS view. Anything else, an extracted netlist in particular, makes the bench exit with 1 and say that the post-layout deck is not built, so that no layout item can pass on a schematic simulation. Each bench prints a comment line naming the view it simulated.
 
 | Bench | Figures |
 |---|---|
 | sp | s21_db, s11_db and nf_db (290 K) at 60 GHz, nf_circuit_db (ngspice's, at the circuit temperature), s22_max_db over 57 to 66 GHz in 0.25 GHz steps, k_min and b1_min with their frequencies |
 | dc | power_mw from the supply with the bias, ic_NAME_ma and vce_NAME of every npn13G2, vce_min and vce_max |
 | supply | run by `erinf size` only: the largest \|Z\| at VCC from 0.1 to 30 GHz, its frequency and its Q |
-| noise | run by `erinf size` only: each instance's output noise at 60 GHz as a share of the source resistor's, and the NF built from the shares |
+| ring | the signoff command `erinf bench ring`: the largest ringing ratio after the VCC ramp and the kicks (notes on erinf check) |
+| noise | run by `erinf size` and `erinf check`: each instance's output noise at 60 GHz as a share of the source resistor's, and the NF built from the shares |
 
 The sp bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.25 GHz steps, asks `stability.refine_windows` for a window from the grid point below to the one above every local minimum of K and B1, and sweeps each window again at a step under 5 MHz in a second ngspice run. The NF conversion is tested on a matched 3.0 dB resistive pad in place of the LNA, which reads 3.58 dB at 100 C and 3.0 dB at 16.85 C (`tests/test_size.py`).
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import skrf
 
-from erinf import cascade, design, lna_bench, networks, rf, schematic, size, stage_model
+from erinf import cascade, design, lna_bench, networks, rf, schematic, size, stability, stage_model
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -116,7 +116,7 @@ def sweep_text(rows=((1e9, 0.0), (2e9, 0.0))):
 def test_a_sweep_file_reads_back(tmp_path):
     path = tmp_path / "sweep0.txt"
     path.write_text(sweep_text())
-    f, values = stage_model.read_sweep(path, stage_model.sweep_points("lin", 2, 1e9, 2e9))
+    f, values = stage_model.read_sweep(path, stability.sweep_points("lin", 2, 1e9, 2e9))
     stage_model.sweep_noise_check(path, values)
     assert list(f) == [1e9, 2e9]
     assert values["S_2_1"][0] == 2 + 1j
@@ -137,13 +137,13 @@ def test_a_missing_or_garbled_sweep_file_stops(tmp_path, garble, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(ErinfError, match=message):
-        stage_model.read_sweep(path, stage_model.sweep_points("lin", 2, 1e9, 2e9))
+        stage_model.read_sweep(path, stability.sweep_points("lin", 2, 1e9, 2e9))
 
 
 def test_nf_that_disagrees_with_the_noise_parameters_stops(tmp_path):
     path = tmp_path / "sweep0.txt"
     path.write_text(sweep_text())
-    _, values = stage_model.read_sweep(path, stage_model.sweep_points("lin", 2, 1e9, 2e9))
+    _, values = stage_model.read_sweep(path, stability.sweep_points("lin", 2, 1e9, 2e9))
     values["NF"] = values["NF"] + 0.5
     with pytest.raises(ErinfError, match="off what NFmin, Sopt and Rn give"):
         stage_model.sweep_noise_check(path, values)

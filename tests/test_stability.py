@@ -180,3 +180,18 @@ GOOD = two_port(0.5, 0.02, 2, 0.2)
 def test_garbled_input_stops(call):
     with pytest.raises(ErinfError):
         call()
+
+
+def test_sweep_points_of_each_kind_and_an_unknown_one():
+    assert len(stability.sweep_points("dec", 200, 1e9, 10e9)) == 201
+    assert list(stability.sweep_points("lin", 3, 1e9, 3e9)) == [1e9, 2e9, 3e9]
+    with pytest.raises(ErinfError, match="neither lin nor dec"):
+        stability.sweep_points("oct", 10, 1e9, 2e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_joined_pieces_keep_the_first_of_a_repeated_frequency(order):
+    pieces = [(np.array([2.0, 1.0]), np.array([20.0, 10.0])), (np.array([2.0, 3.0]), np.array([99.0, 30.0]))][::order]
+    f, values = stability.joined(pieces)
+    assert list(f) == [1.0, 2.0, 3.0]
+    assert values[1] == (20.0 if order == 1 else 99.0)

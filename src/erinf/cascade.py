@@ -529,7 +529,7 @@ def line_constants(w_um, f, temp_c):
 def reduced_points(sweep, f):
     """Indices of the optimiser's grid on a stage sweep: f, the S22 band and a thinned stability grid."""
     low, high, points = lna_bench.BAND_HZ
-    wanted = [stage_model.sweep_points(*piece) for piece in REDUCED] + [np.linspace(low, high, points), [f]]
+    wanted = [stability.sweep_points(*piece) for piece in REDUCED] + [np.linspace(low, high, points), [f]]
     return np.unique([sweep.index(value) for value in np.concatenate(wanted)])
 
 

@@ -313,14 +313,6 @@ def check_temp(folder, temp):
                          f"not the {temp:g} C asked for")
 
 
-def merge(parts):
-    """One curve of every (f, S) piece, sorted; a repeated frequency keeps its first piece."""
-    f = np.concatenate([part[0] for part in parts])
-    s = np.concatenate([part[1] for part in parts])
-    f, first = np.unique(f, return_index=True)
-    return f, s[first]
-
-
 def greatest(f, values):
     """(value, frequency) of the greatest value; of equal values the lower frequency."""
     value, at = stability.least(f, -np.asarray(values, dtype=float))
@@ -362,7 +354,7 @@ def sp_run(folder, header_lines, views, bench_path, point, f):
         "delta_at_f": float(abs(stability.delta(point_s)[0])),
     }
     figures.update(judge(parts))
-    fine_f, fine_s = merge(parts)
+    fine_f, fine_s = stability.joined(parts)
     return Result(point, figures, grid_f, grid_s, refer_curve(grid_nf, point.temp),
                   refer_curve(grid_nfmin, point.temp), fine_f, stability.rollet_k(fine_s), stability.mu(fine_s))
 
@@ -370,7 +362,7 @@ def sp_run(folder, header_lines, views, bench_path, point, f):
 def judge(parts):
     """Least K, B1 and mu, largest |Delta| and largest S22 in the band, over every (f, S) piece."""
     judged = stability.judge(parts)
-    f, s = merge(parts)
+    f, s = stability.joined(parts)
     mu_min, mu_min_hz = stability.least(f, stability.mu(s))
     delta_max, delta_max_hz = greatest(f, np.abs(stability.delta(s)))
     band = (f >= BAND_HZ[0]) & (f <= BAND_HZ[1])

@@ -29,15 +29,15 @@ BAND_HZ = (57e9, 66e9, 37)
 PAD_FF = 21.0
 # the LNA in every bench: VCC through the probe model
 SUPPLIED = ("Vsup supply 0 {vdd}", "Xprobe supply vcc vcc_probe", "Xdut rfin rfout vcc 0 lna")
+CONTROL = re.compile(r"^\* sweeps\s*$", re.MULTILINE)
+SP_NAMES = ("f_hz", "s21_db", "s11_db", "nf_raw_db", "s22_max_db")
+VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 
 
 def pads():
     """A bench's lines for the GSG pads at both RF ports."""
     return [f"* GSG pads: {PAD_FF:g} fF each, a stated estimate until the layout extracts them",
             f"Cpad1 rfin 0 {PAD_FF:g}f", f"Cpad2 rfout 0 {PAD_FF:g}f"]
-CONTROL = re.compile(r"^\* sweeps\s*$", re.MULTILINE)
-SP_NAMES = ("f_hz", "s21_db", "s11_db", "nf_raw_db", "s22_max_db")
-VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 
 
 @dataclass
@@ -152,12 +152,7 @@ def sp_figures(folder, header_lines, views, temp_c, bench_path=BENCHES / "lna_sp
     if not math.isclose(first["f_hz"], f, rel_tol=1e-6):
         raise ErinfError(f"{folder}: the run is at {first['f_hz']:g} Hz, not {f:g} Hz")
     parts = [read_s(folder / "grid" / f"coarse{index}.txt") for index in range(len(stability.COARSE))]
-    grid_f = np.concatenate([part[0] for part in parts])
-    grid_s = np.concatenate([part[1] for part in parts])
-    order = np.argsort(grid_f, kind="stable")
-    grid_f, grid_s = grid_f[order], grid_s[order]
-    keep = np.concatenate(([True], np.diff(grid_f) > 0))
-    grid_f, grid_s = grid_f[keep], grid_s[keep]
+    grid_f, grid_s = stability.joined(parts)
     windows = stability.refine_windows(grid_f, [stability.rollet_k(grid_s), stability.b1(grid_s)])
     bench.run(deck(bench_path, header_lines, views, refine_control(windows)), folder / "refine", ())
     parts += [read_s(folder / "refine" / f"fine{index}.txt") for index in range(len(windows))]

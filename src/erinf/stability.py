@@ -25,15 +25,24 @@ class Stability:
     points: int
 
 
-def _sweep(kind, points, start, stop):
+def sweep_points(kind, points, start, stop):
+    """The frequencies of one ngspice sweep."""
+    if kind == "lin":
+        return np.linspace(start, stop, points)
     if kind == "dec":
         return np.geomspace(start, stop, round(points * math.log10(stop / start)) + 1)
-    return np.linspace(start, stop, points)
+    raise ErinfError(f"a sweep of kind {kind!r} is neither lin nor dec")
 
 
 def coarse_grid():
     """Frequencies of the coarse sweeps, the shared 10 GHz point once."""
-    return np.unique(np.concatenate([_sweep(*sweep) for sweep in COARSE]))
+    return np.unique(np.concatenate([sweep_points(*sweep) for sweep in COARSE]))
+
+
+def joined(parts):
+    """One sorted curve of (f, values) pieces; a repeated frequency keeps its first piece."""
+    f, first = np.unique(np.concatenate([part[0] for part in parts]), return_index=True)
+    return f, np.concatenate([part[1] for part in parts])[first]
 
 
 # Input checks
@@ -190,9 +199,7 @@ def judge(parts):
         frequencies.append(f)
         matrices.append(s)
 
-    # A repeated frequency keeps its first piece
-    f, first = np.unique(np.concatenate(frequencies), return_index=True)
-    s = np.concatenate(matrices)[first]
+    f, s = joined(list(zip(frequencies, matrices)))
 
     k_min, k_min_hz = least(f, rollet_k(s))
     b1_min, b1_min_hz = least(f, b1(s))

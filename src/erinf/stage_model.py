@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, ladder, schematic
+from . import bench, ladder, schematic, stability
 from .errors import ErinfError
 
 FORMAT = {
@@ -208,15 +208,6 @@ class Sweep:
         return at
 
 
-def sweep_points(kind, points, start, stop):
-    """The frequencies of one ngspice sweep."""
-    if kind == "lin":
-        return np.linspace(start, stop, points)
-    if kind == "dec":
-        return np.geomspace(start, stop, round(points * math.log10(stop / start)) + 1)
-    raise ErinfError(f"a sweep of kind {kind!r} is neither lin nor dec")
-
-
 def sweep_deck(stage, corner, sweeps, vdd=None, title="stage two-port over frequency"):
     """The stage between 50 ohm ports, each sweep (kind, points, start, stop) written to sweep<k>.txt."""
     lines = _front(stage, corner, vdd, title) + ["set wr_singlescale", "set wr_vecnames"]
@@ -261,7 +252,7 @@ def simulate_sweep(stage, corner, sweeps, folder, vdd=None):
     parts = []
     for index, sweep in enumerate(sweeps):
         path = folder / f"sweep{index}.txt"
-        f, values = read_sweep(path, sweep_points(*sweep))
+        f, values = read_sweep(path, stability.sweep_points(*sweep))
         sweep_noise_check(path, values)
         parts.append((f, values))
 

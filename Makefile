@@ -10,7 +10,7 @@ SIZE := $(ERINF) size --f 60e9 --zs 50 --stages 2
 # erinf size budgets gain and noise on the slow corner's device table
 SLOW_TABLE := build/device/npn13G2_slow_100C/table.csv
 
-.PHONY: all netlist layout device size size-check sp check crossings signoff test clean
+.PHONY: all netlist layout device size size-check sp check mc-long crossings signoff test clean
 
 all: device size netlist layout
 
@@ -46,6 +46,10 @@ sp: $(VENV)/installed
 # outside CI: every corner, supply and temperature with the proofs, and the crossings outside the corners
 check: netlist
 	$(ERINF) check --corners typ,fast,slow --vcc 1.35,1.5 --proofs
+
+# outside CI: the yield over 1000 mismatch samples at the yield row's corners, for the interval in doc/mc.md
+mc-long: netlist
+	$(ERINF) mc --n 1000 --seed 7 --out build/mc-long
 
 crossings: netlist
 	$(ERINF) check --crossings

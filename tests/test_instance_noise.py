@@ -153,3 +153,54 @@ def test_noise_figure_must_match_the_sp_bench(offset_db, passes):
     else:
         with pytest.raises(ErinfError, match="more than 0.01 dB apart"):
             instance_noise.check_nf(noise, sp_nf_db)
+
+
+# the kit's MOS (PSP through OSDI): two flicker sources under one name, correlated parts
+
+MOS = {"n.xdut.xmo1.nsg13_lv_pmos": 0.5e-18, "n.xdut.xmo1.nsg13_lv_pmos_idid": 0.45e-18,
+       "n.xdut.xmo1.nsg13_lv_pmos_igig": 0.2e-18}
+
+
+def with_twice(powers, name, first, second):
+    """The print with name given twice, first and then second, as the OSDI model prints its flicker noise."""
+    text = output(powers)
+    line = f"onoise_{name} = {math.sqrt(first):.9e}"
+    return text.replace(instance_noise.END, f"{line}\nonoise_{name} = {math.sqrt(second):.9e}\n{instance_noise.END}")
+
+
+def test_mos_parts_need_not_add_up_and_repeated_flicker_adds_as_power():
+    name = "n.xdut.xmo1.nsg13_lv_pmos_flicker"
+    # 0.45 + 0.2 + 0.03 + 0.01 is over the total 0.5: the drain and induced gate noise are correlated
+    noise = instance_noise.parse(with_twice(dict(BASE, **MOS), name, 0.03e-18, 0.01e-18), F)
+    assert noise.instances["MO1"] == pytest.approx(0.5e-18)
+    # the same with the two values in the other order
+    again = instance_noise.parse(with_twice(dict(BASE, **MOS), name, 0.01e-18, 0.03e-18), F)
+    assert again.instances == noise.instances
+
+
+def test_repeated_name_outside_the_mos_fails():
+    with pytest.raises(ErinfError, match="printed twice"):
+        instance_noise.parse(with_twice(BASE, "q.xdut.xq1.qnpn13g2_ic", 1.5e-18, 1e-30), F)
+
+
+@pytest.mark.parametrize("step, passes", [(0.9e-6, True), (1.1e-6, False)])
+def test_parts_may_miss_their_total_by_a_millionth_of_the_output(step, passes):
+    # q.xdut.xq2's parts miss its total by far more than 0.1% of it, but by under or over 1e-6 of the output
+    total = sum(power for name, power in BASE.items() if "_" not in name.split(".")[-1] or name == "rsource")
+    device = {"q.xdut.xq2.qnpn13g2": 1e-24, "q.xdut.xq2.qnpn13g2_ic": 1e-24 + step * (total + 1e-24)}
+    text = output(dict(BASE, **device))
+    if passes:
+        instance_noise.parse(text, F)
+    else:
+        with pytest.raises(ErinfError, match="the parts of q.xdut.xq2.qnpn13g2 add up to"):
+            instance_noise.parse(text, F)
+
+
+def test_noise_figure_without_named_instances():
+    noise = instance_noise.parse(output(BASE), F)
+    # leaving out Q1 takes its 2.2e-18 (the transistor and its substrate resistor) off what the source's 4e-18 sees
+    assert noise.nf_db(("Q1",)) < noise.nf_db()
+    excess = ((noise.total - noise.load - 2.2e-18) / noise.source - 1) * (27 + 273.15) / 290
+    assert noise.nf_db(("Q1",)) == pytest.approx(10 * math.log10(1 + excess), abs=1e-9)
+    with pytest.raises(ErinfError, match="no noise of Q9"):
+        noise.nf_db(("Q9",))

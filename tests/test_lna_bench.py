@@ -17,7 +17,6 @@ CASES = ROOT / "tests" / "cases" / "lna_bench"
 DESIGN_DIR = ROOT / "design" / "lna"
 EXTRACTED = CASES / "extracted.spice"
 REFUSED = r"post-layout deck.* is not built yet, so an extracted netlist is refused"
-YIELD = "the yield figure needs the mismatch bench of erinf mc, which is not built yet"
 UNBUILT = lna_bench.Views(Path("lna.sim.spice"), Path("lna.lines.spice"), Path("lna.lvs.spice"))
 
 
@@ -87,13 +86,6 @@ def test_missing_header_is_refused(signoff, monkeypatch, tmp_path):
         lna_bench.signoff_run("dc")
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_YIELD_S21_MIN_DB", "SIGNOFF_YIELD_NF_MAX_DB"])
-def test_yield_run_is_refused(signoff, monkeypatch, name):
-    monkeypatch.setenv(name, "15")
-    with pytest.raises(ErinfError, match=YIELD):
-        lna_bench.signoff_run("sp")
-
-
 def test_unknown_bench_is_refused(signoff):
     with pytest.raises(ErinfError, match="unknown bench ac"):
         lna_bench.signoff_run("ac")
@@ -109,7 +101,7 @@ def test_lvs_view_is_simulated(signoff, capsys):
 @pytest.mark.parametrize("which, extra, message", [
     ("sp", {}, REFUSED),
     ("dc", {}, REFUSED),
-    ("sp", {"SIGNOFF_YIELD_S21_MIN_DB": "15"}, YIELD),
+    ("sp", {"SIGNOFF_YIELD_S21_MIN_DB": "12", "SIGNOFF_YIELD_NF_MAX_DB": "7", "SIGNOFF_SEED": "1"}, REFUSED),
 ])
 def test_refusal_stops_the_command(tmp_path, header, which, extra, message):
     # the command reads the views in build/netlist
@@ -230,9 +222,15 @@ def test_dc_bench_without_power_fails(tmp_path):
 def test_dc_run_at_typ(views, header, tmp_path):
     figures = lna_bench.dc_figures(tmp_path, header, views)
     vces = [value for name, value in figures.items() if name.startswith("vce_q")]
-    assert len(vces) == 6
+    # Q1 to Q4 and the mirrors QR1 and QR2, then the bandgap's QBGA and eight QBGB
+    assert len(vces) == 15
     assert all(figures["vce_min"] <= vce <= figures["vce_max"] for vce in vces)
     assert 5 < figures["power_mw"] < 12
+    # the plan's budget for the references and the cascode bases at typical
+    assert 0.7 < figures["bias_ma"] <= 0.9
+    # MO1 feeds QR1 and the two bases, and the mirror is 1:8
+    assert figures["iref_mo1_ma"] == pytest.approx(figures["ic_qr1_ma"], rel=0.05)
+    assert figures["ic_q1_ma"] == pytest.approx(8 * figures["ic_qr1_ma"], rel=0.05)
 
 
 # sp figures

@@ -261,3 +261,26 @@ def test_verified_b1_holds_with_the_dc_blocks_loss_changed(written):
         drawn, (lossier, _) = sizing.figures[("sp", name)], sizing.figures[("loss", name)]
         step = lossier["b1_min"] - drawn["b1_min"]
         assert drawn["b1_min"] - abs(step) > 0
+
+
+def test_verified_bias_reference_adds_little_noise(written):
+    # issue 17: the reference's noise at f stays under 0.05 dB of the LNA's NF
+    sizing, _ = written[0]
+    for job, found in sizing.figures.items():
+        if job[0] != "noise":
+            continue
+        reference = size.reference_names(found.instances)
+        assert found.nf_db() - found.nf_db(reference) < 0.05
+
+
+def test_verified_references_and_cascode_bases_within_the_plans_budget(written):
+    sizing, _ = written[0]
+    assert sizing.figures[("dc", "typ")]["bias_ma"] <= 0.9
+
+
+def test_reference_names_need_every_part_of_the_reference():
+    names = {name: 1.0 for name in (*size.bandgap_names(), "MO1", "MO2", "Q1")}
+    assert set(size.reference_names(names)) == set(names) - {"Q1"}
+    del names["MBG2"]
+    with pytest.raises(ErinfError, match="lacks MBG2"):
+        size.reference_names(names)

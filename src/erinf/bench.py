@@ -42,15 +42,27 @@ def corners(*configs):
     return found
 
 
-def header(corner, vdd=None):
+def header(corner, vdd=None, seed=None):
+    """The corner's model libraries, its temperature and the supply probe.
+
+    With a seed, each library is its _mismatch section and the seed is written as .option seed, the only way
+    ngspice repeats a draw (a 'set rndseed' draws anew on every run).
+    """
     models = kit.ngspice_models()
+    tail = "" if seed is None else "_mismatch"
     lines = [
-        f".lib {models / 'cornerHBT.lib'} hbt_{corner['hbt']}",
-        f".lib {models / 'cornerRES.lib'} res_{corner['res']}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner['cap']}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{corner['hbt']}{tail}",
+        f".lib {models / 'cornerRES.lib'} res_{corner['res']}{tail}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner['cap']}{tail}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}{tail}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner['process']}{tail}",
         f".option temp={corner['temp']}",
         f".include {PROBE}",
     ]
+    if seed is not None:
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+            raise ErinfError(f"a mismatch seed is a whole number of 0 or more, not {seed!r}")
+        lines.insert(5, f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 

@@ -35,14 +35,14 @@ NOISE_VECTORS = ("NF", "NFmin")
 # a run's analysis temperature must be the one asked for within this
 TEMP_TOLERANCE_C = 1e-6
 # the crossings outside the corners: the slow corner cold, the fast one hot, and the passives (rppd, cmim) at one
-# extreme against the HBT at the other, cold and hot
+# extreme against the active devices (the HBT and the reference's MOS) at the other, cold and hot
 CROSSINGS = {
-    "slow_cold": ({"hbt": "wcs", "res": "wcs", "cap": "wcs"}, 0.0),
-    "fast_hot": ({"hbt": "bcs", "res": "bcs", "cap": "bcs"}, 100.0),
-    "slow_hbt_fast_passives_cold": ({"hbt": "wcs", "res": "bcs", "cap": "bcs"}, 0.0),
-    "slow_hbt_fast_passives_hot": ({"hbt": "wcs", "res": "bcs", "cap": "bcs"}, 100.0),
-    "fast_hbt_slow_passives_cold": ({"hbt": "bcs", "res": "wcs", "cap": "wcs"}, 0.0),
-    "fast_hbt_slow_passives_hot": ({"hbt": "bcs", "res": "wcs", "cap": "wcs"}, 100.0),
+    "slow_cold": ({"hbt": "wcs", "process": "ss", "res": "wcs", "cap": "wcs"}, 0.0),
+    "fast_hot": ({"hbt": "bcs", "process": "ff", "res": "bcs", "cap": "bcs"}, 100.0),
+    "slow_hbt_fast_passives_cold": ({"hbt": "wcs", "process": "ss", "res": "bcs", "cap": "bcs"}, 0.0),
+    "slow_hbt_fast_passives_hot": ({"hbt": "wcs", "process": "ss", "res": "bcs", "cap": "bcs"}, 100.0),
+    "fast_hbt_slow_passives_cold": ({"hbt": "bcs", "process": "ff", "res": "wcs", "cap": "wcs"}, 0.0),
+    "fast_hbt_slow_passives_hot": ({"hbt": "bcs", "process": "ff", "res": "wcs", "cap": "wcs"}, 100.0),
 }
 # the check's columns that the specification's figures name
 FIGURES = {"sp.s21_db": "s21_db", "sp.nf_db": "nf_db", "sp.s11_db": "s11_db", "sp.k_min": "k_min",

@@ -120,6 +120,16 @@ def _check(args):
                   workers=args.workers or pool.cores(), views=views)
 
 
+def _mc(args):
+    from . import mc
+    from .device import command_line
+
+    request = mc.Request(samples=args.n, seed=args.seed, corners=args.corners, vcc=args.vcc,
+                         netlist=Path(args.netlist), lines=Path(args.lines) if args.lines else None,
+                         out=Path(args.out), workers=args.workers, command=command_line())
+    mc.run(request)
+
+
 def _tline(args):
     from . import bench, tline
 
@@ -168,8 +178,8 @@ def parser():
     mode.add_argument("--jc-sweep", action="store_true",
                       help="sweep current density for each Nx and VCE (the default)")
     mode.add_argument("--bias-drift", action="store_true",
-                      help="collector current of the mirror-biased stage over 0 to 100 C for "
-                           "rppd, rsil and rhigh reference resistors")
+                      help="Q1's collector current over 0 to 100 C with the bandgap's RBGP, RBGA and "
+                           "RBGB of rppd, rsil and rhigh")
     device.add_argument("--hbt", default="npn13G2")
     device.add_argument("--f", type=float, default=60e9, help="design frequency in Hz")
     device.add_argument("--nx", type=int, nargs="+", default=list(range(1, 11)))
@@ -181,8 +191,8 @@ def parser():
     bias.add_argument("--vbe", type=_range, help="VBE LOW:HIGH:POINTS in V, evenly spaced")
     device.add_argument("--corner", default="typ")
     device.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
-    device.add_argument("--design", default=str(DESIGN_DIR / "lna_stage.toml"),
-                        help="design point whose mirror --bias-drift takes")
+    device.add_argument("--design", default=str(DESIGN_DIR / "lna.toml"),
+                        help="design point whose bandgap and stage 1 --bias-drift takes")
     device.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
     device.add_argument("--out", default=str(BUILD / "device"))
     device.set_defaults(run=_device)
@@ -242,6 +252,19 @@ def parser():
                              "sum with .noise at each corner asked for, at its own temperature and 1.5 V, and "
                              "print the FOM at typ")
     checks.set_defaults(run=_check)
+
+    mismatch = commands.add_parser("mc", help="the LNA's yield over mismatch samples at each corner of the yield row")
+    mismatch.add_argument("--n", type=int, default=40, help="samples at each corner (default 40)")
+    mismatch.add_argument("--seed", type=int, default=7, help="base seed of the samples (default 7)")
+    mismatch.add_argument("--corners", type=_list(str, ""),
+                          help="comma list of corners (default: the yield row's, typ,fast,slow)")
+    mismatch.add_argument("--vcc", type=float, help="supply in V (default: the yield row's, 1.35)")
+    mismatch.add_argument("--netlist", default=str(BUILD / "netlist" / "lna.sim.spice"),
+                          help="netlist of the LNA (default build/netlist/lna.sim.spice, the simulation view)")
+    mismatch.add_argument("--lines", help="the lines' ladders (default NAME.lines.spice beside NAME.sim.spice)")
+    mismatch.add_argument("--workers", type=int, help="parallel ngspice runs, at most the cores (default: the cores)")
+    mismatch.add_argument("--out", default=str(BUILD / "mc"), help="output folder (default build/mc)")
+    mismatch.set_defaults(run=_mc)
 
     netlist = commands.add_parser("netlist", help="write the LVS and simulation views with xschem")
     netlist.add_argument("--cell", default="lna_stage")

@@ -14,6 +14,8 @@ TERMINALS = {
     "rfcmim": ("plus", "minus", "bn"),
     "line": ("a", "b"),
     "via": ("a", "b"),
+    "pmos": ("d", "g", "s", "b"),
+    "nmos": ("d", "g", "s", "b"),
 }
 SIZES = {
     "hbt": ("nx",),
@@ -22,9 +24,11 @@ SIZES = {
     "rfcmim": ("w", "l", "wfeed"),
     "line": ("w", "length"),
     "via": ("top", "columns", "rows", "pitch"),
+    "pmos": ("w", "l", "ng"),
+    "nmos": ("w", "l", "ng"),
 }
 # sizes that are not a positive number of um
-COUNTS = ("nx", "columns", "rows")
+COUNTS = ("nx", "columns", "rows", "ng")
 NAMES = ("top",)
 # in the LVS view these are shorts between their two nets
 SHORTS = ("line", "via")

@@ -27,6 +27,12 @@ LINE = re.compile(r"^(\S(?:.*\S)?) = (\S+)$")
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM")
 # parts add up to their device's total within this, for the small correlated terms of the transistor model
 SUM_TOLERANCE = 1e-3
+# or within this share of the output's noise, which no NF can show (the bandgap's transistors run at microamps)
+FLOOR_SHARE = 1e-6
+# The kit's MOS model (PSP through OSDI) prints its two flicker sources under one name, and its drain and
+# induced gate noise are correlated, so its parts do not add up to its total. Its repeated names are summed and
+# its total is taken as printed; the sum of every device against the output still holds it.
+CORRELATED = re.compile(r"\.nsg13_(lv|hv)_[np]mos$")
 # both analyses take the same noise sources, so they differ by little more than the sp bench's printed digits
 NF_TOLERANCE_DB = 0.01
 
@@ -51,9 +57,13 @@ class Noise:
         """Noise factor at the circuit temperature: everything but the load over the source."""
         return (self.total - self.load) / self.source
 
-    def nf_db(self):
-        """Noise figure referred to 290 K."""
-        excess = (self.factor_circuit() - 1) * rf.refer_factor(self.temp_c)
+    def nf_db(self, without=()):
+        """Noise figure referred to 290 K, with the named instances' noise left out if asked."""
+        missing = sorted(set(without) - set(self.instances))
+        if missing:
+            raise ErinfError(f"no noise of {', '.join(missing)} is printed")
+        left = self.total - self.load - sum(self.instances[name] for name in without)
+        excess = (left / self.source - 1) * rf.refer_factor(self.temp_c)
         return rf.factor_db(1 + excess)
 
 
@@ -107,7 +117,7 @@ def parse(output, f, where="run"):
             raise ErinfError(f"{where}: '{name}' is no noise vector")
         powers[name[len(PREFIX):]] = value ** 2
 
-    devices = _devices(powers, where)
+    devices = _devices(powers, where, FLOOR_SHARE * total)
     counted = sum(devices.values())
     if not math.isclose(counted, total, rel_tol=SUM_TOLERANCE):
         raise ErinfError(f"{where}: the devices' noise adds up to {counted:.6g} V^2/Hz, "
@@ -155,7 +165,12 @@ def _printed(output, where):
         if not (math.isfinite(value) and value >= 0):
             raise ErinfError(f"{where}: {name} is {text}")
         if name in values:
-            raise ErinfError(f"{where}: {name} is printed twice")
+            parent = _parent(name, values)
+            if parent is None or not CORRELATED.search(parent):
+                raise ErinfError(f"{where}: {name} is printed twice")
+            # densities: the two sources' powers add
+            values[name] = math.hypot(values[name], value)
+            continue
         values[name] = value
     temperatures = {match.group(1) for match in map(TEMPERATURE.match, lines) if match}
     if len(temperatures) != 1:
@@ -163,7 +178,7 @@ def _printed(output, where):
     return values, float(temperatures.pop())
 
 
-def _devices(powers, where):
+def _devices(powers, where, floor=0.0):
     """Each device's total: the names that are no part of another, checked against their parts."""
     parents = {name: _parent(name, powers) for name in powers}
     parts = defaultdict(list)
@@ -171,8 +186,10 @@ def _devices(powers, where):
         if parent is not None:
             parts[parent].append(name)
     for name, children in parts.items():
+        if CORRELATED.search(name):
+            continue
         added = sum(powers[child] for child in children)
-        if not math.isclose(added, powers[name], rel_tol=SUM_TOLERANCE):
+        if not math.isclose(added, powers[name], rel_tol=SUM_TOLERANCE, abs_tol=floor):
             raise ErinfError(f"{where}: the parts of {name} add up to {added:.6g} V^2/Hz, "
                              f"not its {powers[name]:.6g}")
     return {name: powers[name] for name, parent in parents.items() if parent is None}

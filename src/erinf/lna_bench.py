@@ -212,13 +212,21 @@ def signoff_run(which):
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             raise ErinfError(f"{name} is not set; this command is run by signoff")
-    if os.environ.get("SIGNOFF_YIELD_S21_MIN_DB") or os.environ.get("SIGNOFF_YIELD_NF_MAX_DB"):
-        raise ErinfError("the yield figure needs the mismatch bench of erinf mc, which is not built yet")
     views = Views.built()
     check_handed(os.environ["SIGNOFF_NETLIST"], views)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = signoff_header()
+    # imported here, since mc imports this module
+    from . import mc
+
+    asked = mc.signoff_yield(os.environ, os.environ["SIGNOFF_HEADER"])
+    if asked is not None and which != "sp":
+        raise ErinfError(f"bench {which} has no yield figure; the yield row is the sp bench's")
     if which == "sp":
+        if asked is not None:
+            die, lines = mc.read_lines(views).write(asked.seed, folder, "erinf bench sp")
+            views = Views(views.sim, lines, views.lvs)
+            print(f"* lines of seed {asked.seed}: {die.words()}")
         figures = sp_figures(folder / "sp", header, views, float(os.environ["SIGNOFF_TEMP"]))
         names = ("s21_db", "s11_db", "nf_db", "nf_circuit_db", "s22_max_db", "k_min", "k_min_ghz",
                  "b1_min", "b1_min_ghz")
@@ -240,4 +248,8 @@ def signoff_run(which):
     print(f"* simulated: the schematic's simulation view {views.sim.name} with {views.lines.name}")
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
+    if asked is not None:
+        passed = mc.passes(figures["s21_db"], figures["nf_db"], asked.s21_min_db, asked.nf_max_db)
+        figures["yield_pass"] = int(passed)
+        print(f"yield_pass = {figures['yield_pass']}")
     return figures

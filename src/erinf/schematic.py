@@ -190,9 +190,10 @@ def _via_agrees(row, device, path):
             and math.isclose(spice_number(params["pitch"], where), size["pitch"] * 1e-6, rel_tol=1e-9))
 
 
-MODELS = {"hbt": "npn13G2", "resistor": "rppd", "capacitor": "cap_cmim", "rfcmim": "cap_rfcmim"}
+MODELS = {"hbt": "npn13G2", "resistor": "rppd", "capacitor": "cap_cmim", "rfcmim": "cap_rfcmim",
+          "pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
 ORDER = {"hbt": ("c", "b", "e", "bn"), "resistor": ("p", "n", "bn"), "capacitor": ("plus", "minus"),
-         "rfcmim": ("plus", "minus", "bn")}
+         "rfcmim": ("plus", "minus", "bn"), "pmos": ("d", "g", "s", "b"), "nmos": ("d", "g", "s", "b")}
 
 
 def instances(path):
@@ -247,6 +248,11 @@ def check_devices(point, sim_path, lvs_path):
                                  f"'{' '.join(want)} {MODELS[device.kind]}'")
             if device.kind == "hbt":
                 agree = params.get("Nx") == str(device.size["nx"])
+            elif device.kind in ("pmos", "nmos"):
+                agree = (params.get("ng") == str(device.size["ng"]) and params.get("m") == "1"
+                         and all(key in params and math.isclose(spice_number(params[key], where),
+                                                                device.size[key] * 1e-6, rel_tol=1e-9)
+                                 for key in ("w", "l")))
             else:
                 agree = all(key in params and math.isclose(spice_number(params[key], where),
                                                            device.size[key] * 1e-6, rel_tol=1e-9)

@@ -22,6 +22,8 @@ SYMBOLS = {
     "rfcmim": "sg13g2_pr/cap_rfcmim.sym",
     "line": "tline.sym",
     "via": "gvia.sym",
+    "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
+    "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
 }
 # design point terminal -> symbol pin
 PINS = {
@@ -31,6 +33,8 @@ PINS = {
     "rfcmim": {"plus": "c0", "minus": "c1", "bn": "bn"},
     "line": {"a": "a", "b": "b"},
     "via": {"a": "a", "b": "b"},
+    "pmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
+    "nmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
 }
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*\bname=(\S+)", re.MULTILINE)
@@ -110,6 +114,9 @@ def attributes(device, ground):
     if device.kind == "rfcmim":
         return (f"name={device.name} model=cap_rfcmim w={number(size['w'])} l={number(size['l'])} "
                 f"wfeed={number(size['wfeed'])} spiceprefix=X")
+    if device.kind in ("pmos", "nmos"):
+        return (f"name={device.name} model=sg13_lv_{device.kind} w={number(size['w'])} l={number(size['l'])} "
+                f"ng={size['ng']} m=1 spiceprefix=X")
     if device.kind == "via":
         # ngspice reads a name as a parameter only in double quotes, which xschem keeps when escaped
         return (f'name={device.name} top=\\\\"{size["top"]}\\\\" columns={size["columns"]} rows={size["rows"]} '

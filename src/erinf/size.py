@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[2]
 TABLE = "npn13G2_slow_100C/table.csv"
 
 # drawing grid of each kind of size, um
-GRID_UM = {"line": 0.1, "capacitor": 0.1, "resistor": 0.01}
+GRID_UM = {"line": 0.1, "capacitor": 0.1, "resistor": 0.01, "mos": 0.01}
 LINE_W_UM = 10.0
 # longer lines are meandered in the layout
 MEANDER_ABOVE_UM = 150.0
@@ -68,7 +68,32 @@ CASCODE_FEED = {"w": 0.5, "l": 2.0}
 # reaches the output through the whole gain of stage 1's cascode
 DAMPING = {1: {"w": 80.0, "l": 0.5}, 2: {"w": 20.0, "l": 0.5}}
 MIRROR_CAP_UM = 20.0
+# the rppd width of the bandgap's resistors
 REFERENCE_W_UM = 0.5
+# The mirrors' reference: a current-mode bandgap (Banba's cell) shared by both mirrors. Two equal PMOS sources
+# feed A (QBGA, and RBGA to ground) and B (RBGP into the eight QBGB, and RBGB to ground), and an NMOS-input OTA
+# holds A and B equal, so each source carries VBE/RBGA + VT ln(8)/RBGP: the first part falls with temperature,
+# the second rises, and these lengths leave a rise of about 6% from 27 to 100 C, which keeps gm at the slow,
+# hot corner and stays inside the power budget's growth at the fast, hot one (doc/device.md). MO1 and MO2 copy
+# the source into the mirrors M1 and M2, in fingers of the core's. The OTA's load runs at the core's density,
+# so its two drains sit alike and its offset stays near a millivolt; its rppd tail and the short fingers
+# (2 / 1 um) let the cell settle inside the ring bench's 20 ns after VCC steps up. MBGN6 starts the cell:
+# while A is low, MBGP6 lifts BGS and MBGN5 pulls the gates down. MBGN6 is sized so that no operating point
+# with the cell nearly off (A near 0.4 V) is left from -40 to 125 C, and so that the start-up ends early enough
+# for the ring bench. (An npn sensor, saturated once the cell runs, made the transient drift off the operating
+# point by 0.1% in 100 ns, and the ring bench saw it.)
+BANDGAP_FINGER = {"w": 2.0, "l": 1.0}
+BANDGAP_N = 8
+BANDGAP_PTAT_L_UM = 25.0
+BANDGAP_VBE_L_UM = 420.0
+BANDGAP_TAIL_L_UM = 20.0
+BANDGAP_PAIR = {"w": 4.0, "l": 1.0}
+BANDGAP_LOAD = {"w": 3.2, "l": 1.0}
+BANDGAP_PULL_UP = {"w": 0.3, "l": 10.0}
+BANDGAP_KICK = {"w": 0.5, "l": 0.5}
+BANDGAP_SENSE = {"w": 0.5, "l": 1.0}
+# what one finger carries at typical, 27 C, for the first guess of an output's width
+BANDGAP_FINGER_MA = 0.0076
 # power: the limit at the fast corner and 100 C, where the mirrors give about 1.21 times their
 # typical current, with a tenth kept in hand
 POWER_GROWTH = 1.21
@@ -223,13 +248,62 @@ def grounded_capacitor(name, side, plus):
     return [rf_capacitor(name, side, plus, plate), ground_via(f"V{name}", PLATE_VIA, plate)]
 
 
+def mos(kind, name, d, g, s, b, w, l, ng=1):
+    return design.Device(kind, name, {"d": d, "g": g, "s": s, "b": b},
+                         {"w": snap(w, "mos"), "l": snap(l, "mos"), "ng": ng})
+
+
+def bandgap_devices():
+    """The shared reference's core: the cell, its OTA and its start-up (see BANDGAP_FINGER)."""
+    unit = BANDGAP_FINGER
+    return [
+        mos("pmos", "MBG1", "BGA", "BGG", "VCC", "VCC", **unit),
+        mos("pmos", "MBG2", "BGB", "BGG", "VCC", "VCC", **unit),
+        hbt("QBGA", 1, "BGA", "BGA", "GND"),
+        resistor("RBGP", REFERENCE_W_UM, BANDGAP_PTAT_L_UM, "BGB", "BGQ"),
+        *[hbt(f"QBGB{k + 1}", 1, "BGQ", "BGQ", "GND") for k in range(BANDGAP_N)],
+        resistor("RBGA", REFERENCE_W_UM, BANDGAP_VBE_L_UM, "BGA", "GND"),
+        resistor("RBGB", REFERENCE_W_UM, BANDGAP_VBE_L_UM, "BGB", "GND"),
+        # the OTA: B on the side of the load's diode, A on the output's, its tail an rppd
+        mos("nmos", "MBGN1", "BGL", "BGB", "BGT", "GND", **BANDGAP_PAIR),
+        mos("nmos", "MBGN2", "BGG", "BGA", "BGT", "GND", **BANDGAP_PAIR),
+        mos("pmos", "MBGP3", "BGL", "BGL", "VCC", "VCC", **BANDGAP_LOAD),
+        mos("pmos", "MBGP4", "BGG", "BGL", "VCC", "VCC", **BANDGAP_LOAD),
+        resistor("RBGT", REFERENCE_W_UM, BANDGAP_TAIL_L_UM, "BGT", "GND"),
+        # the start-up
+        mos("pmos", "MBGP6", "BGS", "GND", "VCC", "VCC", **BANDGAP_PULL_UP),
+        mos("nmos", "MBGN6", "BGS", "BGA", "GND", "GND", **BANDGAP_SENSE),
+        mos("nmos", "MBGN5", "BGG", "BGS", "GND", "GND", **BANDGAP_KICK),
+    ]
+
+
+def bandgap_names():
+    return tuple(device.name for device in bandgap_devices())
+
+
+def reference_names(instances):
+    """The instances of the bias reference among those of a noise run: the bandgap's and the outputs MO1, MO2."""
+    wanted = {name.upper() for name in bandgap_names()} | {"MO1", "MO2"}
+    found = [name for name in instances if name.upper() in wanted]
+    if len(found) != len(wanted):
+        raise ErinfError(f"the noise run lacks {', '.join(sorted(wanted - {name.upper() for name in found}))} "
+                         "of the bias reference")
+    return found
+
+
+def bandgap_output(index, w):
+    """MO1 or MO2: the copy of the bandgap's source into mirror M1 or M2, in fingers of about the core's width."""
+    fingers = max(1, round(w / BANDGAP_FINGER["w"]))
+    return mos("pmos", f"MO{index}", f"M{index}", "BGG", "VCC", "VCC", w, BANDGAP_FINGER["l"], fingers)
+
+
 def line(name, length, a, b, w=LINE_W_UM):
     length = snap(length, "line")
     return design.Device("line", name, {"a": a, "b": b}, {"w": w, "length": length},
                          {"meander": length > MEANDER_ABOVE_UM})
 
 
-def stage_devices(index, choice, reference_l, emitter_um, f):
+def stage_devices(index, choice, output_w, emitter_um, f):
     """Lower and cascode device, mirror, cascode base and emitter line of stage 1 (Q1, Q2) or 2 (Q3, Q4)."""
     low, high = 2 * index - 1, 2 * index
     c_low, b_low, e_low = f"C{low}", f"B{low}", f"E{low}"
@@ -241,7 +315,7 @@ def stage_devices(index, choice, reference_l, emitter_um, f):
         hbt(f"Q{low}", nx, c_low, b_low, e_low),
         hbt(f"Q{high}", nx, collector, cascode_base, c_low),
         hbt(f"QR{index}", 1, mirror, reference_base, "GND"),
-        resistor(f"RREF{index}", REFERENCE_W_UM, reference_l, "VCC", mirror),
+        bandgap_output(index, output_w),
         resistor(f"RB{index}", FEED["w"], FEED["l"], mirror, feed_end),
         resistor(f"RBR{index}", FEED["w"], feed_length(nx), mirror, reference_base),
         capacitor(f"CM{index}", MIRROR_CAP_UM, mirror, "GND"),
@@ -297,40 +371,39 @@ def stage_of(devices, index):
 
 
 def solve_bias(sizing, index, choice, corner, emitter_um):
-    """RREF for the chosen collector current at the typical corner, by secant on ngspice's .op.
+    """MO1 or MO2's width for the chosen collector current at the typical corner, by secant on ngspice's .op, with
+    the stage alone on the bandgap.
 
-    Returns the length and a line to print once the pool of runs is done.
+    Returns the width and a line to print once the pool of runs is done.
     """
     request = sizing.request
     target = choice.ic_ma
-    slope, offset = rppd_line(corner, REFERENCE_W_UM)
     reference_ma = target / choice.nx
-    # M sits a VBE plus a small base drop above ground
-    ohms = (request.vcc - 0.85) / (reference_ma * 1e-3)
-    guesses = [max((ohms - offset) / slope, 1.0)]
-    guesses.append(guesses[0] * 1.1)
+    guesses = [snap(BANDGAP_FINGER["w"] * reference_ma / BANDGAP_FINGER_MA, "mos")]
+    guesses.append(snap(guesses[0] * 1.1, "mos"))
     currents = []
     folder = Path(request.out) / f"bias{index}"
     for attempt in range(6):
-        length = snap(guesses[attempt], "resistor")
-        devices = stage_devices(index, choice, length, emitter_um, request.f)
+        width = guesses[attempt]
+        devices = stage_devices(index, choice, width, emitter_um, request.f) + bandgap_devices()
         two_port = stage_model.simulate(stage_of(devices, index), corner, request.f,
                                         folder / f"try{attempt}", request.vcc)
         current = two_port.bias["ic_lower_ma"]
         currents.append(current)
         if abs(current / target - 1) <= BIAS_TOLERANCE:
-            return length, (f"stage {index}: RREF{index} {REFERENCE_W_UM:g} x {length:g} um gives IC of "
-                            f"{current:.3f} mA for {target:.3f} mA at typical (reference "
-                            f"{two_port.bias['ic_reference_ma']:.3f} mA, 1:{choice.nx})")
+            output = bandgap_output(index, width)
+            return width, (f"stage {index}: MO{index} of {output.size['ng']} fingers, {width:g} / "
+                           f"{output.size['l']:g} um, gives IC of {current:.3f} mA for {target:.3f} mA at typical "
+                           f"(reference {two_port.bias['ic_reference_ma']:.3f} mA, 1:{choice.nx})")
         if attempt >= 1:
-            # current goes as 1/R
-            a, b = 1 / guesses[attempt - 1], 1 / guesses[attempt]
+            # current goes as the width
+            a, b = guesses[attempt - 1], guesses[attempt]
             ia, ib = currents[attempt - 1], currents[attempt]
             if ia == ib:
-                raise ErinfError(f"stage {index}: RREF{index} does not move the collector current")
-            inverse = b + (target - ib) * (b - a) / (ib - ia)
-            guesses.append(1 / inverse if inverse > 0 else guesses[attempt] * 2)
-    raise ErinfError(f"stage {index}: RREF{index} did not reach {target:.3f} mA within 1% in 6 runs "
+                raise ErinfError(f"stage {index}: MO{index}'s width does not move the collector current")
+            step = b + (target - ib) * (b - a) / (ib - ia)
+            guesses.append(snap(step if step > 0 else b / 2, "mos"))
+    raise ErinfError(f"stage {index}: MO{index} did not reach {target:.3f} mA within 1% in 6 runs "
                      f"(last {currents[-1]:.3f} mA)")
 
 
@@ -341,7 +414,7 @@ def emitter_start(request, choice, share=1.0):
     return snap(henry / ((figures.l + figures.l_int) * 1e-6), "line")
 
 
-def solve_degeneration(sizing, choice, reference_l, corner):
+def solve_degeneration(sizing, choice, output_w, corner):
     """TLE1 from L_E = Zs / (2 pi fT), then set so that Re(Zin) of stage 1 equals Zs at f."""
     request = sizing.request
     figures = tline.figures(LINE_W_UM * 1e-6, request.f)
@@ -356,7 +429,7 @@ def solve_degeneration(sizing, choice, reference_l, corner):
 
     def run(step):
         length = snap(length0 * step, "line")
-        devices = stage_devices(1, choice, reference_l, length, request.f)
+        devices = stage_devices(1, choice, output_w, length, request.f) + bandgap_devices()
         model = stage_model.simulate(stage_of(devices, 1), corner, request.f, folder / f"l{length:g}",
                                      request.vcc)
         return length, model.z_in(50.0).real
@@ -678,7 +751,7 @@ def supply_devices():
 
 def lna_devices(stage1, stage2, entry, between, exit_):
     feed = stub_feed_length()
-    devices = list(stage1) + list(stage2)
+    devices = list(stage1) + list(stage2) + bandgap_devices()
     devices += [
         rf_capacitor("CIN", entry.x1_cap_um, "N1", "RFIN"),
         line("TLS1", entry.stub_um, "N1", "NS1"),
@@ -718,6 +791,8 @@ def toml_text(devices, sizing, command):
         "rfcmim": "# cap_rfcmim, w, l and feed width in um; plus is the top plate, bn the substrate ring",
         "line": "# TopMetal2 lines over the Metal1 ground, width and centreline length in um",
         "via": "# via stacks down to the Metal1 ground: columns x rows of the top metal's cut at a pitch in um",
+        "pmos": "# sg13_lv_pmos of the bias reference: total width, length in um and fingers",
+        "nmos": "# sg13_lv_nmos of the bias reference: total width, length in um and fingers",
     }
     for kind in headings:
         parts += ["", headings[kind]]
@@ -781,6 +856,16 @@ def dc_bench(command, devices):
         drop = "" if emitter == "GND" else f" - v({_node(emitter)})"
         lines.append(f"let value = v({_node(device.nodes['c'])}){drop}")
         lines.append(f'echo "vce_{name} = $&value"')
+    outputs = [device.name.lower() for device in devices if device.kind == "pmos" and device.name.startswith("MO")]
+    for name in outputs:
+        lines.append(f"let value = @n.xdut.x{name}.nsg13_lv_pmos[ids] * 1e3")
+        lines.append(f'echo "iref_{name}_ma = $&value"')
+    # the references, the bandgap and the cascode bases: the supply's current less the cascode collectors'
+    cascodes = [device.name.lower() for device in devices if device.kind == "hbt" and device.nodes["b"].startswith("VB")]
+    if cascodes:
+        collectors = " + ".join(f"@q.xdut.x{name}.qnpn13g2[ic]" for name in cascodes)
+        lines.append(f"let value = (-i(vsup) - ({collectors})) * 1e3")
+        lines.append('echo "bias_ma = $&value"')
     lines += ["* sweeps", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -848,7 +933,7 @@ def run(request):
     stage2 = stage_devices(2, two, reference2, emitter2, request.f)
 
     def characterise(index):
-        devices = stage1 if index == 1 else stage2
+        devices = (stage1 if index == 1 else stage2) + bandgap_devices()
         return stage_model.simulate(stage_of(devices, index), match_corner, request.f,
                                     out / f"stage{index}", request.vcc)
 
@@ -1005,3 +1090,7 @@ def verify(sizing, views, staged, known):
         shares = ", ".join(f"{device} {share:.3f}" for device, share in list(found.shares().items())[:8])
         sizing.say(f"noise by instance at {name}, share of the source's own noise: {shares}; NF from the shares "
                    f"{found.nf_db():.2f} dB (290 K)")
+        reference = reference_names(found.instances)
+        share = sum(found.shares()[device] for device in reference)
+        sizing.say(f"the bias reference at {name} ({len(reference)} instances: the bandgap, MO1 and MO2): "
+                   f"{share:.2e} of the source's noise, {found.nf_db() - found.nf_db(reference):.1e} dB of the NF")

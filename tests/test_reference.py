@@ -1,0 +1,98 @@
+"""The LNA's bias reference, the bandgap of size.bandgap_devices, in the written schematic."""
+
+import math
+
+import pytest
+
+from erinf import bench, lna_bench, rf, schematic, size
+
+from conftest import ROOT, need
+
+DESIGN_DIR = ROOT / "design" / "lna"
+PROBES = {
+    "vbe_a": "v(xdut.bga)",
+    "offset": "v(xdut.bga) - v(xdut.bgb)",
+    "core_ma": "@n.xdut.xmbg1.nsg13_lv_pmos[ids] * 1e3",
+    "other_ma": "@n.xdut.xmbg2.nsg13_lv_pmos[ids] * 1e3",
+    "out1_ma": "@n.xdut.xmo1.nsg13_lv_pmos[ids] * 1e3",
+    "out2_ma": "@n.xdut.xmo2.nsg13_lv_pmos[ids] * 1e3",
+}
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    need("xschem")
+    lvs, sim, lines = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
+    return lna_bench.Views(sim, lines, lvs)
+
+
+def probe(folder, views, corner, vcc):
+    control = "\n".join(f'let value = {expression}\necho "{name} = $&value"' for name, expression in PROBES.items())
+    header = bench.header(corner) + f".param vdd={vcc:g}\n"
+    text = lna_bench.deck(lna_bench.BENCHES / "lna_dc.sp", header, views, control).replace("{vdd}", f"{vcc:g}")
+    return bench.run(text, folder, tuple(PROBES))
+
+
+def hand_ma(vbe, corner, sense=1):
+    """VBE over RBGA plus VT ln(8) over RBGP, each rppd's resistance from its line at the corner."""
+    slope, offset = size.rppd_line(corner, size.REFERENCE_W_UM)
+    ohm_vbe = slope * size.BANDGAP_VBE_L_UM + offset
+    ohm_ptat = slope * size.BANDGAP_PTAT_L_UM + offset
+    vt = rf.thermal_voltage(corner["temp"])
+    return 1e3 * (vbe / ohm_vbe + sense * vt * math.log(size.BANDGAP_N) / ohm_ptat)
+
+
+@pytest.fixture(scope="module")
+def typical(views, tmp_path_factory):
+    corner = bench.corners()["typ"]
+    folder = tmp_path_factory.mktemp("reference")
+    return corner, {vcc: probe(folder / f"v{vcc:g}", views, corner, vcc) for vcc in (1.35, 1.5)}
+
+
+def test_core_current_against_hand(typical):
+    corner, runs = typical
+    for figures in runs.values():
+        hand = hand_ma(figures["vbe_a"], corner)
+        assert figures["core_ma"] == pytest.approx(hand, rel=0.1)
+        # with the PTAT part's sense swapped the hand figure misses by far more than the 10%
+        assert not figures["core_ma"] == pytest.approx(hand_ma(figures["vbe_a"], corner, sense=-1), rel=0.1)
+        # the OTA holds A and B within 2 mV (1.3 mV here), so both sources carry one current
+        assert abs(figures["offset"]) < 2e-3
+        assert figures["other_ma"] == pytest.approx(figures["core_ma"], rel=0.01)
+
+
+def test_reference_holds_over_supply(typical):
+    _, runs = typical
+    for name in ("core_ma", "out1_ma", "out2_ma"):
+        assert runs[1.35][name] == pytest.approx(runs[1.5][name], rel=0.05)
+
+
+def test_outputs_are_copies_in_fingers(typical):
+    _, runs = typical
+    point = size.design.load(DESIGN_DIR / "lna.toml")
+    core = point.device("MBG1").size
+    for index in (1, 2):
+        output = point.device(f"MO{index}").size
+        ratio = (output["w"] / output["l"]) / (core["w"] / core["l"])
+        assert runs[1.5][f"out{index}_ma"] == pytest.approx(ratio * runs[1.5]["core_ma"], rel=0.1)
+
+
+def test_no_operating_point_with_the_cell_nearly_off(views, tmp_path):
+    # With a weaker start-up sensor the operating point at -35 C, slow HBT and MOS with fast passives, was found
+    # with A at 0.42 V and 0.28 of the current; the corners, the crossings' mixes and the ends of the range:
+    from erinf import check, pool
+
+    corners = bench.corners()
+    mixes = {"typ": corners["typ"], "fast": corners["fast"], "slow": corners["slow"],
+             "slow_hbt_fast_passives": check.CROSSINGS["slow_hbt_fast_passives_cold"][0],
+             "fast_hbt_slow_passives": check.CROSSINGS["fast_hbt_slow_passives_cold"][0]}
+    jobs = [(name, temp) for name in mixes for temp in (-40.0, -35.0, -30.0, -20.0, 0.0, 125.0)]
+
+    def one(job):
+        name, temp = job
+        return probe(tmp_path / f"{name}_{temp:g}", views, dict(mixes[name], temp=temp), 1.35)
+
+    typical = probe(tmp_path / "typ", views, corners["typ"], 1.5)["out1_ma"]
+    for job, figures in zip(jobs, pool.run_all(jobs, one)):
+        assert figures["vbe_a"] > 0.5, job
+        assert 0.75 < figures["out1_ma"] / typical < 1.35, job

@@ -304,6 +304,15 @@ def test_bad_request_stops_the_command(command, views, tmp_path, capsys, words, 
     assert not check.staging(out).exists()
 
 
+def test_benches_folder_without_the_benches_stops_the_command(command, views, tmp_path, capsys):
+    out = tmp_path / "mc"
+    (tmp_path / "benches").mkdir()
+    assert command("--benches", str(tmp_path / "benches"), "--netlist", str(views.sim), "--out", str(out)) == 1
+    captured = capsys.readouterr()
+    assert f"bench {tmp_path / 'benches'}" in captured.err and "does not exist" in captured.err
+    nothing_printed_as_yield(out, captured.out)
+
+
 def test_garbled_count_stops_the_command(command, tmp_path):
     with pytest.raises(SystemExit) as stopped:
         command("--n", "forty", "--out", str(tmp_path / "mc"))

@@ -26,20 +26,30 @@ def views(tmp_path_factory):
     return lna_bench.Views(sim, lines, lvs)
 
 
-def probe(folder, views, corner, vcc):
+def probe(folder, views, corner, vcc, seed=None):
     control = "\n".join(f'let value = {expression}\necho "{name} = $&value"' for name, expression in PROBES.items())
-    header = bench.header(corner) + f".param vdd={vcc:g}\n"
+    header = bench.header(corner, seed=seed) + f".param vdd={vcc:g}\n"
     text = lna_bench.deck(lna_bench.BENCHES / "lna_dc.sp", header, views, control).replace("{vdd}", f"{vcc:g}")
     return bench.run(text, folder, tuple(PROBES))
 
 
 def hand_ma(vbe, corner, sense=1):
-    """VBE over RBGA plus VT ln(8) over RBGP, each rppd's resistance from its line at the corner."""
+    """The cell's equations by hand, each rppd's resistance from its line at the corner.
+
+    QBGA's collector current IA and the eight QBGB's IB share A's voltage V with RBGA and RBGB, so one source
+    carries IA + V/RBGA = IB + V/RBGB, and RBGP drops VT ln(8 IA / IB) = IB RBGP. With RBGA and RBGB equal this is
+    VBE/RBGA + VT ln(8)/RBGP.
+    """
     slope, offset = size.rppd_line(corner, size.REFERENCE_W_UM)
-    ohm_vbe = slope * size.BANDGAP_VBE_L_UM + offset
-    ohm_ptat = slope * size.BANDGAP_PTAT_L_UM + offset
+    ohm_a = slope * size.BANDGAP_VBE_L_UM + offset
+    ohm_b = slope * size.BANDGAP_VBE_L_UM * size.BANDGAP_B_SHARE + offset
+    ohm_p = slope * size.BANDGAP_PTAT_L_UM + offset
     vt = rf.thermal_voltage(corner["temp"])
-    return 1e3 * (vbe / ohm_vbe + sense * vt * math.log(size.BANDGAP_N) / ohm_ptat)
+    steal = vbe * (1 / ohm_b - 1 / ohm_a)
+    current_b = vt * math.log(size.BANDGAP_N) / ohm_p
+    for _ in range(50):
+        current_b = vt * math.log(size.BANDGAP_N * (current_b + steal) / current_b) / ohm_p
+    return 1e3 * (vbe / ohm_b + sense * current_b)
 
 
 @pytest.fixture(scope="module")
@@ -96,3 +106,21 @@ def test_no_operating_point_with_the_cell_nearly_off(views, tmp_path):
     for job, figures in zip(jobs, pool.run_all(jobs, one)):
         assert figures["vbe_a"] > 0.5, job
         assert 0.75 < figures["out1_ma"] / typical < 1.35, job
+
+
+def test_no_mismatch_sample_with_the_cell_nearly_off(views, tmp_path):
+    # With RBGA and RBGB equal, 25 of 300 samples at 1.35 V (100 seeds at typ, fast and slow) kept the cell at a
+    # third of its current (10 at typ, 15 at fast); seeds 1 to 30 at typ and fast held six of them.
+    from erinf import pool
+
+    corners = bench.corners()
+    jobs = [(name, seed) for name in ("typ", "fast") for seed in range(1, 31)]
+
+    def one(job):
+        name, seed = job
+        return probe(tmp_path / f"{name}_{seed}", views, corners[name], 1.35, seed)
+
+    typical = probe(tmp_path / "typ", views, corners["typ"], 1.5)["out1_ma"]
+    for job, figures in zip(jobs, pool.run_all(jobs, one)):
+        assert figures["vbe_a"] > 0.6, job
+        assert figures["out1_ma"] / typical > 0.75, job

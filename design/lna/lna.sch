@@ -106,13 +106,13 @@ C {devices/lab_pin.sym} 1600 630 0 0 {name=l71 lab=VB4}
 C {sg13g2_pr/rppd.sym} 1920 600 0 0 {name=RD2 w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1920 570 0 0 {name=l72 lab=VB4}
 C {devices/lab_pin.sym} 1920 630 0 0 {name=l73 lab=VB4D}
-C {sg13g2_pr/rppd.sym} 2240 600 0 0 {name=RBGP w=0.5e-6 l=25e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 600 0 0 {name=RBGP w=0.5e-6 l=22e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2240 570 0 0 {name=l74 lab=BGB}
 C {devices/lab_pin.sym} 2240 630 0 0 {name=l75 lab=BGQ}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RBGA w=0.5e-6 l=420e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l76 lab=BGA}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l77 lab=GND}
-C {sg13g2_pr/rppd.sym} 320 800 0 0 {name=RBGB w=0.5e-6 l=420e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 800 0 0 {name=RBGB w=0.5e-6 l=378e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l78 lab=BGB}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l79 lab=GND}
 C {sg13g2_pr/rppd.sym} 640 800 0 0 {name=RBGT w=0.5e-6 l=20e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -160,15 +160,15 @@ C {devices/lab_pin.sym} 320 1170 0 0 {name=l105 lab=VDAMP}
 C {devices/lab_pin.sym} 290 1200 0 0 {name=l106 lab=GND}
 C {tline.sym} 640 1200 0 0 {name=TLE1 w=10e-6 length=172.9e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
 C {tline.sym} 960 1200 0 0 {name=TLE2 w=10e-6 length=59.2e-6 meander=0 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
-C {tline.sym} 1280 1200 0 0 {name=TLS1 w=10e-6 length=299.1e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
-C {tline.sym} 1600 1200 0 0 {name=TLB1 w=10e-6 length=99.4e-6 meander=0 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
+C {tline.sym} 1280 1200 0 0 {name=TLS1 w=10e-6 length=304.9e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
+C {tline.sym} 1600 1200 0 0 {name=TLB1 w=10e-6 length=106.4e-6 meander=0 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l107 lab=B1}
-C {tline.sym} 1920 1200 0 0 {name=TLD1 w=10e-6 length=229e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
+C {tline.sym} 1920 1200 0 0 {name=TLD1 w=10e-6 length=238.6e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
 C {devices/lab_pin.sym} 1920 1170 0 0 {name=l108 lab=C2}
-C {tline.sym} 2240 1200 0 0 {name=TLC1 w=10e-6 length=190.3e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
-C {tline.sym} 0 1400 0 0 {name=TLD2 w=10e-6 length=187.6e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
+C {tline.sym} 2240 1200 0 0 {name=TLC1 w=10e-6 length=200e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
+C {tline.sym} 0 1400 0 0 {name=TLD2 w=10e-6 length=178.4e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l109 lab=C4}
-C {tline.sym} 320 1400 0 0 {name=TLC2 w=10e-6 length=219.8e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
+C {tline.sym} 320 1400 0 0 {name=TLC2 w=10e-6 length=218.6e-6 meander=1 gnd=GND model=tline spiceprefix=X lvs_ignore=short}
 C {gvia.sym} 640 1400 0 0 {name=VCB1 top=\\"Metal5\\" columns=17 rows=17 pitch=0.48e-6 spiceprefix=X lvs_ignore=short}
 C {devices/lab_pin.sym} 640 1430 0 0 {name=l110 lab=GND}
 C {gvia.sym} 960 1400 0 0 {name=VE1 top=\\"TopMetal2\\" columns=5 rows=5 pitch=1.96e-6 spiceprefix=X lvs_ignore=short}
@@ -187,12 +187,12 @@ C {gvia.sym} 320 1600 0 0 {name=VCVCC top=\\"Metal5\\" columns=17 rows=17 pitch=
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l117 lab=GND}
 C {gvia.sym} 640 1600 0 0 {name=VCDAMP top=\\"Metal5\\" columns=17 rows=17 pitch=0.48e-6 spiceprefix=X lvs_ignore=short}
 C {devices/lab_pin.sym} 640 1630 0 0 {name=l118 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1600 0 0 {name=MO1 model=sg13_lv_pmos w=96.4e-6 l=1e-6 ng=48 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1600 0 0 {name=MO1 model=sg13_lv_pmos w=84.54e-6 l=1e-6 ng=42 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1630 0 1 {name=l119 lab=M1}
 C {devices/lab_pin.sym} 940 1600 0 0 {name=l120 lab=BGG}
 C {devices/lab_pin.sym} 980 1570 0 1 {name=l121 lab=VCC}
 C {devices/lab_pin.sym} 980 1600 0 1 {name=l122 lab=VCC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1600 0 0 {name=MO2 model=sg13_lv_pmos w=121.18e-6 l=1e-6 ng=61 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1600 0 0 {name=MO2 model=sg13_lv_pmos w=106.19e-6 l=1e-6 ng=53 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1630 0 1 {name=l123 lab=M2}
 C {devices/lab_pin.sym} 1260 1600 0 0 {name=l124 lab=BGG}
 C {devices/lab_pin.sym} 1300 1570 0 1 {name=l125 lab=VCC}

@@ -126,7 +126,8 @@ def _mc(args):
 
     request = mc.Request(samples=args.n, seed=args.seed, corners=args.corners, vcc=args.vcc,
                          netlist=Path(args.netlist), lines=Path(args.lines) if args.lines else None,
-                         out=Path(args.out), workers=args.workers, command=command_line())
+                         benches=Path(args.benches), out=Path(args.out), workers=args.workers,
+                         command=command_line())
     mc.run(request)
 
 
@@ -262,6 +263,8 @@ def parser():
     mismatch.add_argument("--netlist", default=str(BUILD / "netlist" / "lna.sim.spice"),
                           help="netlist of the LNA (default build/netlist/lna.sim.spice, the simulation view)")
     mismatch.add_argument("--lines", help="the lines' ladders (default NAME.lines.spice beside NAME.sim.spice)")
+    mismatch.add_argument("--benches", default=str(DESIGN_DIR / "benches"),
+                          help="folder of the LNA's benches lna_sp.sp and lna_dc.sp (default design/lna/benches)")
     mismatch.add_argument("--workers", type=int, help="parallel ngspice runs, at most the cores (default: the cores)")
     mismatch.add_argument("--out", default=str(BUILD / "mc"), help="output folder (default build/mc)")
     mismatch.set_defaults(run=_mc)

@@ -72,8 +72,8 @@ MIRROR_CAP_UM = 20.0
 REFERENCE_W_UM = 0.5
 # The mirrors' reference: a current-mode bandgap (Banba's cell) shared by both mirrors. Two equal PMOS sources
 # feed A (QBGA, and RBGA to ground) and B (RBGP into the eight QBGB, and RBGB to ground), and an NMOS-input OTA
-# holds A and B equal, so each source carries VBE/RBGA + VT ln(8)/RBGP: the first part falls with temperature,
-# the second rises, and these lengths leave a rise of about 6% from 27 to 100 C, which keeps gm at the slow,
+# holds A and B equal, so each source carries about VBE/RBGA + VT ln(8)/RBGP: the first part falls with
+# temperature, the second rises, and these lengths leave a rise of about 6% from 27 to 100 C, which keeps gm at the slow,
 # hot corner and stays inside the power budget's growth at the fast, hot one (doc/device.md). MO1 and MO2 copy
 # the source into the mirrors M1 and M2, in fingers of the core's. The OTA's load runs at the core's density,
 # so its two drains sit alike and its offset stays near a millivolt; its rppd tail and the short fingers
@@ -84,9 +84,15 @@ REFERENCE_W_UM = 0.5
 # point by 0.1% in 100 ns, and the ring bench saw it.)
 BANDGAP_FINGER = {"w": 2.0, "l": 1.0}
 BANDGAP_N = 8
-BANDGAP_PTAT_L_UM = 25.0
+BANDGAP_PTAT_L_UM = 22.0
 BANDGAP_VBE_L_UM = 420.0
 BANDGAP_TAIL_L_UM = 20.0
+# RBGB is this share of RBGA. With both diodes off, A and B sit at the current times RBGA and RBGB, so with
+# RBGB the shorter B sits lower, the OTA pulls the gates down and the cell leaves the low state on its own.
+# With them equal, the OTA's offset and the resistors' mismatch left operating points at a third of the
+# current (A at 0.4 to 0.53 V, which the start-up can't tell from a running cell) in 25 of 300 mismatch
+# samples at 1.35 V (100 seeds at typ, fast and slow); at 0.96 in 3 of them, at 0.90 in none.
+BANDGAP_B_SHARE = 0.90
 BANDGAP_PAIR = {"w": 4.0, "l": 1.0}
 BANDGAP_LOAD = {"w": 3.2, "l": 1.0}
 BANDGAP_PULL_UP = {"w": 0.3, "l": 10.0}
@@ -263,7 +269,7 @@ def bandgap_devices():
         resistor("RBGP", REFERENCE_W_UM, BANDGAP_PTAT_L_UM, "BGB", "BGQ"),
         *[hbt(f"QBGB{k + 1}", 1, "BGQ", "BGQ", "GND") for k in range(BANDGAP_N)],
         resistor("RBGA", REFERENCE_W_UM, BANDGAP_VBE_L_UM, "BGA", "GND"),
-        resistor("RBGB", REFERENCE_W_UM, BANDGAP_VBE_L_UM, "BGB", "GND"),
+        resistor("RBGB", REFERENCE_W_UM, BANDGAP_VBE_L_UM * BANDGAP_B_SHARE, "BGB", "GND"),
         # the OTA: B on the side of the load's diode, A on the output's, its tail an rppd
         mos("nmos", "MBGN1", "BGL", "BGB", "BGT", "GND", **BANDGAP_PAIR),
         mos("nmos", "MBGN2", "BGG", "BGA", "BGT", "GND", **BANDGAP_PAIR),

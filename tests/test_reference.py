@@ -124,3 +124,25 @@ def test_no_mismatch_sample_with_the_cell_nearly_off(views, tmp_path):
     for job, figures in zip(jobs, pool.run_all(jobs, one)):
         assert figures["vbe_a"] > 0.6, job
         assert figures["out1_ma"] / typical > 0.75, job
+
+
+def test_thin_oxide_devices_stay_within_their_supply(views, tmp_path):
+    # The process specification (SG13G2 Process Specification, section 1) gives the thin oxide for 1.2 V logic.
+    # VCC is 1.5 V, so no lv device may hold a steady 1.2 V across two of its terminals; the start-up's pull-up,
+    # whose gate sits at ground, is the 3.3 V PMOS for that reason.
+    point = size.design.load(DESIGN_DIR / "lna.toml")
+    thin = [device for device in point.devices if device.kind in ("pmos", "nmos")]
+    assert thin and point.device("MBGP6").kind == "hvpmos"
+    nets = sorted({net for device in thin for net in device.nodes.values()} - {"GND"})
+    corners = bench.corners()
+    for name in ("typ", "fast", "slow", "fast_hot"):
+        # the LNA's ports are the bench's own nodes, the rest are inside Xdut
+        control = "\n".join(f'let value = v({size._node(net)})\necho "v_{net.lower()} = $&value"' for net in nets)
+        header = bench.header(corners[name]) + ".param vdd=1.5\n"
+        text = lna_bench.deck(lna_bench.BENCHES / "lna_dc.sp", header, views, control).replace("{vdd}", "1.5")
+        volts = bench.run(text, tmp_path / name, tuple(f"v_{net.lower()}" for net in nets))
+        volts = {net: volts[f"v_{net.lower()}"] for net in nets} | {"GND": 0.0}
+        for device in thin:
+            across = [abs(volts[a] - volts[b]) for a, b in (("g", "s"), ("g", "d"), ("d", "s"), ("g", "b"))
+                      for a, b in [(device.nodes[a], device.nodes[b])]]
+            assert max(across) < 1.2, (name, device.name, across)

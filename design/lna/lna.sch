@@ -217,31 +217,31 @@ C {devices/lab_pin.sym} 20 1830 0 1 {name=l139 lab=BGG}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l140 lab=BGL}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l141 lab=VCC}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l142 lab=VCC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1800 0 0 {name=MBGP6 model=sg13_lv_pmos w=0.3e-6 l=10e-6 ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 1830 0 1 {name=l143 lab=BGS}
-C {devices/lab_pin.sym} 300 1800 0 0 {name=l144 lab=GND}
-C {devices/lab_pin.sym} 340 1770 0 1 {name=l145 lab=VCC}
-C {devices/lab_pin.sym} 340 1800 0 1 {name=l146 lab=VCC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1800 0 0 {name=MBGN1 model=sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 1770 0 1 {name=l147 lab=BGL}
-C {devices/lab_pin.sym} 620 1800 0 0 {name=l148 lab=BGB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1800 0 0 {name=MBGN1 model=sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1770 0 1 {name=l143 lab=BGL}
+C {devices/lab_pin.sym} 300 1800 0 0 {name=l144 lab=BGB}
+C {devices/lab_pin.sym} 340 1830 0 1 {name=l145 lab=BGT}
+C {devices/lab_pin.sym} 340 1800 0 1 {name=l146 lab=GND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1800 0 0 {name=MBGN2 model=sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1770 0 1 {name=l147 lab=BGG}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=l148 lab=BGA}
 C {devices/lab_pin.sym} 660 1830 0 1 {name=l149 lab=BGT}
 C {devices/lab_pin.sym} 660 1800 0 1 {name=l150 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1800 0 0 {name=MBGN2 model=sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1770 0 1 {name=l151 lab=BGG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1800 0 0 {name=MBGN6 model=sg13_lv_nmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1770 0 1 {name=l151 lab=BGS}
 C {devices/lab_pin.sym} 940 1800 0 0 {name=l152 lab=BGA}
-C {devices/lab_pin.sym} 980 1830 0 1 {name=l153 lab=BGT}
+C {devices/lab_pin.sym} 980 1830 0 1 {name=l153 lab=GND}
 C {devices/lab_pin.sym} 980 1800 0 1 {name=l154 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1800 0 0 {name=MBGN6 model=sg13_lv_nmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1770 0 1 {name=l155 lab=BGS}
-C {devices/lab_pin.sym} 1260 1800 0 0 {name=l156 lab=BGA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1800 0 0 {name=MBGN5 model=sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1770 0 1 {name=l155 lab=BGG}
+C {devices/lab_pin.sym} 1260 1800 0 0 {name=l156 lab=BGS}
 C {devices/lab_pin.sym} 1300 1830 0 1 {name=l157 lab=GND}
 C {devices/lab_pin.sym} 1300 1800 0 1 {name=l158 lab=GND}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MBGN5 model=sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1770 0 1 {name=l159 lab=BGG}
-C {devices/lab_pin.sym} 1580 1800 0 0 {name=l160 lab=BGS}
-C {devices/lab_pin.sym} 1620 1830 0 1 {name=l161 lab=GND}
-C {devices/lab_pin.sym} 1620 1800 0 1 {name=l162 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MBGP6 model=sg13_hv_pmos w=0.5e-6 l=3e-6 ng=1 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1830 0 1 {name=l159 lab=BGS}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l160 lab=GND}
+C {devices/lab_pin.sym} 1620 1770 0 1 {name=l161 lab=VCC}
+C {devices/lab_pin.sym} 1620 1800 0 1 {name=l162 lab=VCC}
 C {devices/lab_pin.sym} -340 2000 0 0 {name=l163 lab=CB1G lvs_ignore=open}
 C {devices/lab_pin.sym} -340 2010 0 0 {name=l164 lab=CB2G lvs_ignore=open}
 C {devices/lab_pin.sym} -340 2020 0 0 {name=l165 lab=CDAMPG lvs_ignore=open}

@@ -16,6 +16,7 @@ TERMINALS = {
     "via": ("a", "b"),
     "pmos": ("d", "g", "s", "b"),
     "nmos": ("d", "g", "s", "b"),
+    "hvpmos": ("d", "g", "s", "b"),
 }
 SIZES = {
     "hbt": ("nx",),
@@ -26,6 +27,7 @@ SIZES = {
     "via": ("top", "columns", "rows", "pitch"),
     "pmos": ("w", "l", "ng"),
     "nmos": ("w", "l", "ng"),
+    "hvpmos": ("w", "l", "ng"),
 }
 # sizes that are not a positive number of um
 COUNTS = ("nx", "columns", "rows", "ng")

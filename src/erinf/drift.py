@@ -34,7 +34,7 @@ RESISTOR_CORNERS = ("bcs", "wcs")
 LOWER = "Q1"
 # terminals that carry DC current; a capacitor carries none, and a gate only needs its driver
 CONDUCTING = {"hbt": ("c", "b", "e"), "resistor": ("p", "n"), "line": ("a", "b"), "via": ("a", "b"),
-              "pmos": ("d", "s"), "nmos": ("d", "s")}
+              "pmos": ("d", "s"), "nmos": ("d", "s"), "hvpmos": ("d", "s")}
 CAPACITORS = ("capacitor", "rfcmim")
 RAILS = ("VCC", "GND")
 # A bandgap also has an operating point with no current, and .op could land there. QBGA's VBE shows which
@@ -85,7 +85,7 @@ def dc_devices(point):
                 continue
             chosen.add(device.name)
             queue += [device.nodes[terminal] for terminal in terminals]
-            if device.kind in ("pmos", "nmos"):
+            if device.kind in ("pmos", "nmos", "hvpmos"):
                 queue.append(device.nodes["g"])
 
     for device in point.devices:

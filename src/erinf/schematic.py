@@ -191,9 +191,10 @@ def _via_agrees(row, device, path):
 
 
 MODELS = {"hbt": "npn13G2", "resistor": "rppd", "capacitor": "cap_cmim", "rfcmim": "cap_rfcmim",
-          "pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
+          "pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos", "hvpmos": "sg13_hv_pmos"}
 ORDER = {"hbt": ("c", "b", "e", "bn"), "resistor": ("p", "n", "bn"), "capacitor": ("plus", "minus"),
-         "rfcmim": ("plus", "minus", "bn"), "pmos": ("d", "g", "s", "b"), "nmos": ("d", "g", "s", "b")}
+         "rfcmim": ("plus", "minus", "bn"), "pmos": ("d", "g", "s", "b"), "nmos": ("d", "g", "s", "b"),
+         "hvpmos": ("d", "g", "s", "b")}
 
 
 def instances(path):
@@ -248,7 +249,7 @@ def check_devices(point, sim_path, lvs_path):
                                  f"'{' '.join(want)} {MODELS[device.kind]}'")
             if device.kind == "hbt":
                 agree = params.get("Nx") == str(device.size["nx"])
-            elif device.kind in ("pmos", "nmos"):
+            elif device.kind in ("pmos", "nmos", "hvpmos"):
                 agree = (params.get("ng") == str(device.size["ng"]) and params.get("m") == "1"
                          and all(key in params and math.isclose(spice_number(params[key], where),
                                                                 device.size[key] * 1e-6, rel_tol=1e-9)

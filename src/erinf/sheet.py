@@ -24,6 +24,7 @@ SYMBOLS = {
     "via": "gvia.sym",
     "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
     "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
+    "hvpmos": "sg13g2_pr/sg13_hv_pmos.sym",
 }
 # design point terminal -> symbol pin
 PINS = {
@@ -35,7 +36,9 @@ PINS = {
     "via": {"a": "a", "b": "b"},
     "pmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
     "nmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
+    "hvpmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
 }
+MOS_MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos", "hvpmos": "sg13_hv_pmos"}
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*\bname=(\S+)", re.MULTILINE)
 COLUMNS = 8
@@ -114,8 +117,8 @@ def attributes(device, ground):
     if device.kind == "rfcmim":
         return (f"name={device.name} model=cap_rfcmim w={number(size['w'])} l={number(size['l'])} "
                 f"wfeed={number(size['wfeed'])} spiceprefix=X")
-    if device.kind in ("pmos", "nmos"):
-        return (f"name={device.name} model=sg13_lv_{device.kind} w={number(size['w'])} l={number(size['l'])} "
+    if device.kind in MOS_MODELS:
+        return (f"name={device.name} model={MOS_MODELS[device.kind]} w={number(size['w'])} l={number(size['l'])} "
                 f"ng={size['ng']} m=1 spiceprefix=X")
     if device.kind == "via":
         # ngspice reads a name as a parameter only in double quotes, which xschem keeps when escaped

@@ -95,13 +95,13 @@ BANDGAP_TAIL_L_UM = 20.0
 BANDGAP_B_SHARE = 0.90
 BANDGAP_PAIR = {"w": 4.0, "l": 1.0}
 BANDGAP_LOAD = {"w": 3.2, "l": 1.0}
-BANDGAP_PULL_UP = {"w": 0.3, "l": 10.0}
+BANDGAP_PULL_UP = {"w": 0.5, "l": 3.0}
 BANDGAP_KICK = {"w": 0.5, "l": 0.5}
 BANDGAP_SENSE = {"w": 0.5, "l": 1.0}
 # what one finger carries at typical, 27 C, for the first guess of an output's width
 BANDGAP_FINGER_MA = 0.0076
-# power: the limit at the fast corner and 100 C, where the mirrors give about 1.21 times their
-# typical current, with a tenth kept in hand
+# power: the limit at the fast corner and 100 C, budgeted with the mirrors at 1.21 times their typical current
+# (the plan's figure for a reference fed from VCC; the bandgap gives about 1.17), with a tenth kept in hand
 POWER_GROWTH = 1.21
 POWER_MARGIN = 0.9
 # a 1:Nx mirror's reference costs a quarter or more of the stage's current below Nx 4
@@ -277,7 +277,7 @@ def bandgap_devices():
         mos("pmos", "MBGP4", "BGG", "BGL", "VCC", "VCC", **BANDGAP_LOAD),
         resistor("RBGT", REFERENCE_W_UM, BANDGAP_TAIL_L_UM, "BGT", "GND"),
         # the start-up
-        mos("pmos", "MBGP6", "BGS", "GND", "VCC", "VCC", **BANDGAP_PULL_UP),
+        mos("hvpmos", "MBGP6", "BGS", "GND", "VCC", "VCC", **BANDGAP_PULL_UP),
         mos("nmos", "MBGN6", "BGS", "BGA", "GND", "GND", **BANDGAP_SENSE),
         mos("nmos", "MBGN5", "BGG", "BGS", "GND", "GND", **BANDGAP_KICK),
     ]
@@ -799,6 +799,7 @@ def toml_text(devices, sizing, command):
         "via": "# via stacks down to the Metal1 ground: columns x rows of the top metal's cut at a pitch in um",
         "pmos": "# sg13_lv_pmos of the bias reference: total width, length in um and fingers",
         "nmos": "# sg13_lv_nmos of the bias reference: total width, length in um and fingers",
+        "hvpmos": "# sg13_hv_pmos (3.3 V oxide) of the bias reference: total width, length in um and fingers",
     }
     for kind in headings:
         parts += ["", headings[kind]]

@@ -24,6 +24,7 @@ FORMAT = {
     "rfcmim": "X{name} {plus} {minus} {bn} cap_rfcmim w={w}e-6 l={l}e-6 wfeed={wfeed}e-6",
     "pmos": "X{name} {d} {g} {s} {b} sg13_lv_pmos w={w}e-6 l={l}e-6 ng={ng} m=1",
     "nmos": "X{name} {d} {g} {s} {b} sg13_lv_nmos w={w}e-6 l={l}e-6 ng={ng} m=1",
+    "hvpmos": "X{name} {d} {g} {s} {b} sg13_hv_pmos w={w}e-6 l={l}e-6 ng={ng} m=1",
 }
 S_NAMES = ("s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im")
 NOISE_NAMES = ("nfmin_db", "sopt_re", "sopt_im", "rn")

@@ -40,8 +40,8 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
    * - D6
      - One ``.option seed`` for every run gives equal samples, and ``set rndseed`` gives a new draw every run.
      - medium
-     - Each sample's seed is derived from the base seed and its index and written as ``.option seed``.
-     - Not built. ``erinf mc`` (``erinf:mc``).
+     - Each sample's seed is derived from the base seed and its index and written as ``.option seed``, and the same seed draws the lines' spreads. The mirror's spread is measured rather than budgeted: 300 samples at typical and 1.35 V (notes on erinf mc).
+     - ``erinf mc`` and ``tests/test_mc.py``: two samples of one run differ, a rerun with the same base seed repeats every sample, another base seed gives other samples, and one real ngspice run shows the kit's draw following ``.option seed``. The yield row's schematic item is judged in ``signoff run`` on 40 samples at each corner (1.0 at typ, fast and slow, ``make signoff`` on commit 56932e6), and ``make mc-long`` gives the 1000-sample yields with their Clopper-Pearson intervals (notes on erinf mc).
    * - D7
      - A 0.5 GHz grid steps over the supply resonance near 3 GHz, and K can't see an internal loop with a right-half-plane pole.
      - medium
@@ -100,5 +100,5 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
    * - S5
      - RREF is fed from VCC, so at 1.35 V IC1 falls 22% and S21 about 2 dB, to 11.39 dB at the slow corner with the lossy lines and 20 pH returns, against the yield threshold of 12 dB.
      - high
-     - Open. A reference that holds its current over supply, a mirror of repeated instances, and the design centred again.
-     - Not built. ``erinf mc`` and the yield row will close it (``erinf:mc``, ``lna:spec:yield/schematic``).
+     - The mirrors' reference is a current-mode bandgap shared by both stages (notes on the device, section The bias reference): MO1's current moves at most 0.7% between 1.35 and 1.5 V at any corner and temperature, against 22%, and rises about 6% from 25 to 100 C to keep gm at the slow, hot corner. The mirror keeps one reference instance against one RF instance: with the reference held, the 10th-percentile sample at slow and 1.35 V keeps S21 of 15.07 dB against the 12.5 dB asked (15.16 dB over 1000 samples), so repeating instances would only cost current (the references, the bandgap and the cascode bases draw 0.885 mA of the 0.9 mA budget at typical).
+     - ``tests/test_reference.py`` (the cell against a hand solution, the supply, no nearly-off operating point at the corners, crossings and 30 mismatch seeds, no thin-oxide device over 1.2 V); ``erinf check`` at 1.35 and 1.5 V (notes on erinf check); ``erinf mc`` and the yield row, 1.0 at every corner in ``make signoff`` on commit 56932e6; ``tests/test_size.py`` for slow S21 of at least 16.5 dB and NF of at most 5.0 dB at 1.5 V.

@@ -101,7 +101,7 @@ BANDGAP_SENSE = {"w": 0.5, "l": 1.0}
 # what one finger carries at typical, 27 C, for the first guess of an output's width
 BANDGAP_FINGER_MA = 0.0076
 # power: the limit at the fast corner and 100 C, budgeted with the mirrors at 1.21 times their typical current
-# (the plan's figure for a reference fed from VCC; the bandgap gives about 1.17), with a tenth kept in hand
+# (the plan's figure for a reference fed from VCC; the bandgap gives about 1.18), with a tenth kept in hand
 POWER_GROWTH = 1.21
 POWER_MARGIN = 0.9
 # a 1:Nx mirror's reference costs a quarter or more of the stage's current below Nx 4

@@ -1,6 +1,6 @@
 # npn13G2 characterisation (erinf device)
 
-`erinf device` is the first step of the tool. It simulates the kit's npn13G2 on its own, over current density for each emitter count, and writes what `erinf size` later picks from: fT, fmax, NFmin, Rn, Gamma_opt, Rs,opt and the gain at the design frequency, with the thesis' closed forms for Fmin and Rs,opt evaluated beside them from the same point's simulated figures. A second mode, `--bias-drift`, simulates the bias current of `lna_stage` over temperature for three kinds of reference resistor, and it is the reason we use rppd.
+`erinf device` is the first step of the tool. It simulates the kit's npn13G2 on its own, over current density for each emitter count, and writes what `erinf size` later picks from: fT, fmax, NFmin, Rn, Gamma_opt, Rs,opt and the gain at the design frequency, with the thesis' closed forms for Fmin and Rs,opt evaluated beside them from the same point's simulated figures. A second mode, `--bias-drift`, simulates the LNA's bias current over temperature with three kinds of resistor in its bandgap reference, and it is the reason we use rppd. The reference itself, and the law of its current over temperature, are in the section The bias reference.
 
 ```
 erinf device --hbt npn13G2 --f 60e9 --jc-sweep               # Nx 1 to 10, VCE 0.55 and 0.83 V, typ
@@ -87,19 +87,68 @@ The gain of the same points at 60 GHz, from run 3 (`erinf device --corner typ --
 
 Q1's VBE of 0.829 V is the value the stage's hand calculation took from its DC bench. The slow corner at 100 C costs about 1 dB of NFmin at the same current, and its 2.58 dB agrees with the plan's 2.6 dB after the 290 K correction. The second stage (Q3, Q4) is not sized yet; `erinf size` will pick its Nx from the same table nearer peak fT.
 
+## The bias reference
+
+The LNA's two mirrors used to take their reference from VCC through an rppd RREF, so at 1.35 V every collector current fell by about 22% and S21 by about 2 dB (review finding S5). They now share one current-mode bandgap (Banba's cell), written by `erinf size` (`size.bandgap_devices`), and its PMOS copies MO1 and MO2 source the currents into the mirror nodes M1 and M2.
+
+Two equal PMOS sources, MBG1 and MBG2 (2 / 1 um each), feed node A, where QBGA (Nx 1) and RBGA go to ground, and node B, where RBGB goes to ground and RBGP leads to eight QBGB (Nx 1, repeated instances). An NMOS-input OTA (MBGN1 and MBGN2, 4 / 1 um, with the PMOS load MBGP3 and MBGP4 at the core's current density and an rppd tail RBGT) holds A and B equal by driving the sources' gates BGG. Each source then carries about VBE/RBGA + VT ln(8)/RBGP: the first part falls with temperature and the second rises. MO1 and MO2 are 42 and 53 fingers of the core's 2 / 1 um. The design choices and what each one fixed:
+
+- **RBGB is 0.9 of RBGA.** With both diodes off, A and B sit at the current times RBGA and RBGB. With the two equal, the OTA's offset and the resistors' mismatch left operating points with the cell at a third of its current in 25 of 300 mismatch samples at 1.35 V (100 seeds at each of typ, fast and slow; 10 at typ and 15 at fast), and one of signoff's yield samples at typ read 10.7 dB that way. With RBGB the shorter, B sits lower in that state, the OTA pulls the gates down and the cell leaves it on its own: none of the same 300 samples stays there. At 0.96 three still did.
+- **The start-up.** While A is low, MBGP6 (a 3.3 V PMOS of 0.5 / 3 um, gate at ground) lifts BGS and MBGN5 pulls BGG down; once A is up, MBGN6 (0.5 / 1 um) pulls BGS low. MBGN6's size is a compromise: at 1 / 1 um it let go early enough for the ring bench but left a nearly-off operating point at -35 and -30 C (slow HBT and MOS, fast passives, 1.35 V); at 0.3 / 2 um it had none but the cell settled too late after VCC stepped up, and the ring bench read 0.012 at slow, 0 C. An npn in MBGN6's place saturated once the cell ran and made the transient drift off the operating point by 0.1% in 100 ns, which the ring bench also saw. MBGP6 is the 3.3 V device because its gate holds the whole supply, which the thin oxide is not for (SG13G2 Process Specification, section 1: the thin oxide serves 1.2 V logic); every other MOS holds under 1.2 V between any two terminals at every corner and 1.5 V.
+- **Speed.** The ring bench judges every node 20 ns after VCC steps from 0 V in 100 ps. The first cell (fingers of 4 / 2 um, a self-biased tail of a few microamps) took about 150 to 500 ns to start and read 0.1 to 0.55 there. Fingers of 2 / 1 um cut the gates' capacitance on BGG by four, and the rppd tail of about 20 uA lets the OTA slew.
+
+**The law.** The issue asks for a current that moves less than 5% between 1.35 and 1.5 V, falls no more than 10% below typical at any corner and temperature, and may rise with temperature to keep gm at the slow, hot corner as long as the power at the fast, hot corner stays within 12 mW. rppd's sheet is 10% higher at the slow corner (286 against 260 ohm per square), so any current set by rppd sits about 9% below typical there, whatever the law over temperature. The lengths, RBGP 22 um and RBGA 420 um of 0.5 um rppd, give a rise of about 6% from 25 to 100 C: the current follows the slow, hot corner's gain without taking the fast, hot corner past the power budget's growth of 1.21.
+
+MO1's current in mA from `erinf check --corners typ,fast,slow --vcc 1.35,1.5 --proofs` on commit 56932e6, 2026-12-22 (`build/check/check.csv`, column iref_mo1_ma):
+
+| Corner, supply | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| typ, 1.5 V | 0.360 | 0.368 | 0.376 | 0.383 | 0.390 |
+| typ, 1.35 V | 0.359 | 0.367 | 0.374 | 0.381 | 0.388 |
+| fast, 1.5 V | 0.402 | 0.411 | 0.419 | 0.427 | 0.435 |
+| fast, 1.35 V | 0.401 | 0.409 | 0.417 | 0.425 | 0.432 |
+| slow, 1.5 V | 0.326 | 0.334 | 0.341 | 0.347 | 0.354 |
+| slow, 1.35 V | 0.325 | 0.332 | 0.339 | 0.345 | 0.351 |
+
+- Supply: from 1.5 to 1.35 V the current moves 0.7% at most (slow, 100 C), against 22% with RREF.
+- Corners: at each temperature the least current is 0.901 of the typical corner's at 1.5 V (slow, 1.35 V, 100 C). Against typical at 25 C alone, the slow corner at 0 C and 1.35 V is at 0.883; read that way the 10% would allow a rise of only about 1% from 0 to 100 C. We read the issue's "typical value" at each temperature, because it asks for a current that rises with absolute temperature, and that can't hold 0.9 of the 25 C value at the slow corner and 0 C. A flat law (the variant below) meets both readings, at 0.900 and 0.903.
+- The power at the fast corner and 100 C is 9.74 mW (`make signoff` on commit 56932e6), and MO1's current there is 1.18 times typical at 25 C.
+
+**What the law buys at the slow corner.** A variant with RBGP 28 um, RBGA 300 um and RBGB 270 um holds the current flat (+0.9% from 25 to 100 C). It was a run of `erinf size` in a copy of the sizing on commit d697ec1 (the start-up's pull-up still the thin-oxide PMOS, which sets no figure here), then `erinf check` of sp and dc on its views, 2026-12-22:
+
+| Law | Slow, 100 C, 1.5 V: S21 / NF (dB) | Slow, 100 C, 1.35 V: S21 / NF (dB) | Power, fast, 100 C (mW) |
+|---|---|---|---|
+| VCC-fed RREF (commit 72421b5) | 17.69 / 4.90 | 15.60 / 5.22 | 9.81 |
+| bandgap, flat | 16.95 / 4.98 | 16.38 / 5.09 | 9.29 |
+| bandgap, +6% from 25 to 100 C (this design) | 16.79 / 4.88 | 16.24 / 4.98 | 9.74 |
+
+Against the flat law the rise buys 0.10 dB of NF at the slow corner and 1.5 V and 0.11 dB at 1.35 V, for 0.44 mW at the fast, hot corner; the refinement of the lines landed 0.16 dB lower in S21 with it, as its search weighs every corner's margins. The margin that matters is the slow corner's NF against the 5.0 dB kept for extraction: 0.12 dB with the rise against 0.02 dB flat. Against the design with the VCC-fed reference, the slow corner at 1.5 V has 0.90 dB less S21 and 0.02 dB more NF, mostly where the refinement landed, and at 1.35 V, where the old current fell by about a fifth, 0.64 dB more S21 and 0.24 dB less NF.
+
+**Noise.** At 60 GHz the bandgap, MO1 and MO2 together give 2.3e-5 of the source's own noise at the slow corner and 1.0e-5 at typical, 4e-5 dB and 2e-5 dB of the NF (`erinf size`, noise by instance). The mirror nodes' CM1 and CM2 and the stub decoupling CS1 keep them off the RF path.
+
+**Current.** The references, the bandgap and the cascode bases draw 0.885 mA at typical, 25 C and 1.5 V (`erinf check`, dc bench, bias_ma), within the plan's 0.9 mA: MO1 and MO2 source 0.831 mA, and the bandgap's core with the cascode bases' currents take the other 0.055 mA.
+
+**Start-up at 1.35 V and 0 C.** In `erinf check`'s ring runs at 1.35 V and 0 C the largest ratio 20 ns after VCC steps up from 0 V is 0.0053 at typ, 0.0041 at fast and 0.0064 at slow (at C2), so every node has reached its operating point within 1% of its first swing by then. Before the start-up ends, C2 sits about 44 mV high for 5 to 10 ns. Over the whole check, 30 points, the largest ratio is 0.0064, against 0.01.
+
 ## Bias drift and the choice of rppd
 
-`erinf device --bias-drift` takes the DC circuit of `lna_stage` from its design point (RREF, the mirror QR with RBR, the feed RB, Q1, and Q2 with RCB) at VCC 1.5 V, and replaces RREF with rppd (the design's, 0.5 x 3.55 um), rsil (0.5 um wide) and rhigh (2 um wide, so its body and not its heads sets the resistance) in turn. Each kind is sized by simulation for the current the design's rppd gives Q1 at 27 C: first from the resistance of two lengths of it at 1 V, then by scaling the length until Q1's current is within 0.01%. The study then simulates Q1's current from 0 to 100 C in 5 K steps, and at 27 C with every resistor at the kit's best and worst case.
+The LNA's mirrors take their reference from a shared current-mode bandgap (Banba's cell), and each of its sources carries VBE/RBGA + VT ln(8)/RBGP. `erinf device --bias-drift` takes the LNA's design point and keeps the devices that carry Q1's DC current. These are found from Q1 through every terminal that conducts, up to VCC and ground, together with whatever drives a gate among them. For the written design this gives Q1, Q2 with RCB1 and RD1, QR1 with RBR1, RB1, CM1, MO1, RF1, the lines TLS1, TLB1, TLE1, TLD1 and TLC1 with the via VE1, and the whole bandgap with its OTA and start-up. The lines and the via are the ladders and via stacks of the simulation view, so their DC resistance stays in. MO2 and stage 2 are left out because MO2's gate takes no DC current. VCC is an ideal source.
 
-Figures from `erinf device --bias-drift`, at the typical corner:
+For each kind (rppd, rsil, rhigh) the study replaces the bandgap's RBGP, RBGA and RBGB. The OTA's tail RBGT stays rppd, and so do the mirror's resistors. rsil is drawn 0.5 um wide and rhigh 2 um wide, so that rhigh's two heads of 40 ohm stay under 1% of RBGP. A kind's resistance against length comes from two lengths of it (20 and 200 um) simulated at 1 V. The three resistances are then the rppd design's times one factor, so their ratios stay, and the factor follows Q1's current until it is within 0.01% of the rppd design's at the typical corner, 27 C and 1.5 V. With the sizes found, the study simulates Q1's current from 0 to 100 C in 5 K steps, at 27 C with every resistor at the kit's best and worst case (res_bcs, res_wcs), and at 27 C with VCC at 1.35 V. It writes `table.csv` (the current at every temperature), `sizes.csv` (each resistor's width, length and resistance at 1 V), `summary.md` and a plot to `build/device/bias_drift/`. A failed run or a garbled output stops the study with the run folder named and leaves no table, not even one of an earlier run.
 
-| RREF | Width | Length | IC1 at 0 C | IC1 at 27 C | IC1 at 100 C | Drift 0 to 100 C | res_bcs | res_wcs |
-|---|---|---|---|---|---|---|---|---|
-| rppd | 0.5 um | 3.55 um | 2.94 mA | 3.03 mA | 3.27 mA | +11.3% | 3.31 mA | 2.79 mA |
-| rsil | 0.5 um | 143 um | 3.18 mA | 3.03 mA | 2.73 mA | -14.2% | 3.48 mA | 2.68 mA |
-| rhigh | 2 um | 2.63 um | 2.77 mA | 3.03 mA | 3.85 mA | +39.1% | 3.90 mA | 2.48 mA |
+Figures from `erinf device --bias-drift` on commit 56932e6, 2026-12-22, at the typical corner (`build/device/bias_drift/summary.md`):
 
-The current rises with temperature because VBE falls by about 0.9 mV/K while RREF hardly moves. The thesis (section 5.7.1) found rsil the best compensation on its older process, with its positive temperature coefficient. Here rsil over-compensates, and its current falls by 14% from 0 to 100 C against a rise of 11% with rppd. rppd also has the narrowest spread over the resistor corners (-7.9% to +9.5% at 27 C, against -11% to +15% for rsil and -18% to +29% for rhigh), and it is 40 times shorter than rsil. We therefore keep rppd for RREF, RB, RBR and RCB. With rppd the current rises by 8.0% from 27 to 100 C, the figure the plan's power budget took for the fast and hot corner.
+| Resistors | Width (um) | RBGP (um) | RBGA (um) | RBGB (um) | IC1 at 0 C (mA) | IC1 at 27 C (mA) | IC1 at 100 C (mA) | Drift 0 to 100 C | res_bcs (mA) | res_wcs (mA) | IC1 at 1.35 V (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| rppd | 0.5 | 22 | 420 | 378 | 2.734 | 2.803 | 2.969 | +8.6% | 3.099 | 2.559 | 2.757 |
+| rsil | 0.5 | 839 | 15853 | 14268 | 2.952 | 2.803 | 2.487 | -15.8% | 3.233 | 2.474 | 2.757 |
+| rhigh | 2 | 15.86 | 301.2 | 271.1 | 2.573 | 2.803 | 3.513 | +36.6% | 3.659 | 2.272 | 2.757 |
+
+RBGP, RBGA and RBGB are 11.31, 213.4 and 192.1 kohm at 1 V and 27 C for every kind. With rppd the current rises by 8.6% from 0 to 100 C, and by 5.9% from 27 to 100 C, the rise the bandgap's lengths were chosen for. The cell balances the fall of VBE against the rise of VT with rppd's small coefficient (+170 ppm/K) in all three resistors. rsil's +3100 ppm/K divides both parts, so its current falls by 15.8%, and rhigh's -2300 ppm/K makes it rise by 36.6%. The thesis (section 5.7.1) used rsil's positive coefficient to compensate a mirror fed from VCC through a resistor. In the bandgap the current goes as 1/R at a fixed ratio, so a coefficient of the resistors shows up nearly in full in the current's drift.
+
+Giving rsil or rhigh a ratio of RBGA to RBGP of its own would move its drift, but not its spread over the resistor corners, which follows the sheet resistance. At 27 C the current spans -8.7% to +10.6% with rppd, -11.7% to +15.3% with rsil and -18.9% to +30.5% with rhigh. rsil would also need 15.9 mm for RBGA and 14.3 mm for RBGB at 0.5 um, 31 mm of strip in all against 820 um of rppd. rhigh is shorter (588 um in all), but at 2 um width its strips cover about 1180 um2 against 410 um2 of rppd. At 1.35 V IC1 is 1.65% below its value at 1.5 V for every kind, because the resistances are equal at 27 C, so the supply does not tell the kinds apart; the bandgap's own current moves by 0.3% at typical (section The bias reference), and the rest is Q1's lower VCE. We therefore keep rppd for RBGP, RBGA and RBGB, as for RBGT, RB, RBR and RCB.
+
+The cell `lna_stage` still takes its reference from VCC through an rppd RREF. The table this section held before was for that RREF, and the one above replaces it. The study now needs the bandgap and refuses a design point without RBGP, RBGA and RBGB, such as `lna_stage`'s.
 
 ## Run time
 
@@ -118,7 +167,8 @@ The default sweep (Nx 1 to 10, two VCE, 16 densities, 320 bias points in 40 ngsp
 - MSG, K and MAG of hand-made two-ports, with K of 0.58, 0.999, 1.001 and 1.50, against scikit-rf's (computed from S) within 1e-9, and at K 1.50 against a hand evaluation. With y12 and y21 exchanged MSG does not pass. A zero or non-finite y12 or y21, negative port conductances with K > 1, and a power ratio of zero or less stop the calculation.
 - The table's MSG, K and MAG at Nx 4, VCE 0.83 V and 1 mA/um2 against scikit-rf's from a second run that prints S-parameters, within 0.01 dB and 0.1%. ngspice output with a y-parameter missing or with y12 set to zero stops the command.
 - Two runs of the same sweep on two workers give the same table byte for byte.
-- The bias-drift study sizes every kind of RREF for the same current at 27 C within twice its tolerance, and swaps RREF alone.
+- The bias-drift study sizes every kind of resistor for the same IC1 at 27 C within twice its tolerance, swaps RBGP, RBGA and RBGB alone and keeps their ratios, and stops with no table on a failed or garbled run, a wrong kind (nokit) or a design point without the bandgap.
+- The bias reference (`tests/test_reference.py`, on the written schematic): the core's current at 1.35 and 1.5 V against a hand solution of the cell's equations from A's voltage and the rppd lines within 10%, and with the PTAT part's sign swapped the hand figure misses; the supply's effect under 5%; the outputs as copies of the core in fingers within 10%; no operating point with the cell nearly off at the corners and the crossings' mixes at -40, -35, -30, -20, 0 and 125 C, nor in 30 mismatch seeds at typ and fast at 1.35 V; and no thin-oxide MOS with 1.2 V or more between two terminals at any corner. `tests/test_size.py` holds the reference's noise under 0.05 dB of the NF and the references with the cascode bases under 0.9 mA at typical.
 
 ## Limits
 

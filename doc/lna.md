@@ -14,14 +14,14 @@
 ```
 RFIN ── CIN ── N1 ── TLB1 ── B1 ─┤Q1    stage 1: Q1 under Q2, TLE1 from E1 to E1V, VE1 from E1V to GND
                 │                       Q2's base VB2 ── RCB1 ── VCC, VB2 ── RD1 ── CB1 ── VCB1 ── GND
-              TLS1                      mirror QR1 (1:8), RREF1, RBR1 = 8 RB1, CM1
+              TLS1                      mirror QR1 (1:8) fed by MO1 from the bandgap, RBR1 = 8 RB1, CM1
                 │
                NS1 ── CS1 ── VCS1 ── GND    RB1 feeds Q1's base from M1 into NS1
                 │
                RB1 ── M1
 
 C2 ── TLD1 ── N2 ── CIS ── B3 ─┤Q3      stage 2: Q3 under Q4, TLE2 from E3 to E3V, VE3 from E3V to GND
-               │                        RB2 feeds B3 from M2; mirror QR2 (1:4)
+               │                        RB2 feeds B3 from M2; mirror QR2 (1:4) fed by MO2
              TLC1 ── VD1 ── CDEC1 ── VCDEC1 ── GND
                       │
                      RF1 ── VCC
@@ -34,6 +34,9 @@ C4 ── TLD2 ── N3 ── COUT ── RFOUT
 
 VCC ── CVCC ── VCVCC ── GND
 VCC ── RDAMP ── VDAMP ── CDAMP ── VCDAMP ── GND
+
+bandgap: MBG1 ── BGA (QBGA, RBGA), MBG2 ── BGB (RBGP ── BGQ ── QBGB1..8, RBGB), OTA MBGN1/MBGN2 holds BGA = BGB,
+         its output BGG drives MBG1, MBG2, MO1 and MO2; start-up MBGP6, MBGN6, MBGN5
 ```
 
 Each network is a T-section seen from its source side: a series DC block, a shunt stub ended by a capacitor to ground, and a series line to the device. At the input the stub's end NS1 is held at RF ground by CS1, and Q1's bias enters there, so RB1 sits behind the decoupling and adds no noise at the base. The collector feed lines TLC1 and TLC2 are the stubs of the interstage and output networks. Each ends on a node of its own (VD1, VD2), held by its own CDEC and fed from VCC through 10 ohm of rppd (RF1, RF2), so the two stubs never share an RF node.
@@ -50,9 +53,9 @@ The figures below are those that `erinf size --f 60e9 --zs 50 --stages 2` printe
 
 **Operating point of stage 1.** Q1 sits under its cascode at VCE = VCC - VBE(Q2) = 1.5 - 0.778 = 0.722 V at the slow corner and 100 C, so the table's VCE of 0.83 V is the nearer one. Its least NFmin is at 5.59 mA/um2, and Nx 8 has Rs,opt of 51.6 ohm there, the nearest to 50 ohm. IC1 is 2.82 mA.
 
-**Power and stage 2.** The power row allows 12 mW. The mirrors give about 1.21 times their typical current at the fast corner and 100 C, and we keep a tenth in hand, so the typical current may be 12 x 0.9 / (1.5 x 1.21) = 5.95 mA. Stage 1 with its reference takes 3.17 mA, which leaves 2.78 mA for stage 2 with its reference. Stage 2 takes Nx 4 or more, because below that a 1:Nx mirror's reference costs a quarter or more of the stage's current. Of the rows that fit, the greatest Gmax at the table's corner is 10.30 dB, and the least current within 0.1 dB of it is Nx 4 at 7.15 mA/um2, 1.80 mA.
+**Power and stage 2.** The power row allows 12 mW. The budget takes the mirrors at 1.21 times their typical current at the fast corner and 100 C, the plan's figure for a reference fed from VCC (the bandgap gives about 1.18, section The bias reference of the notes on the device), and we keep a tenth in hand, so the typical current may be 12 x 0.9 / (1.5 x 1.21) = 5.95 mA. Stage 1 with its reference takes 3.17 mA, which leaves 2.78 mA for stage 2 with its reference. Stage 2 takes Nx 4 or more, because below that a 1:Nx mirror's reference costs a quarter or more of the stage's current. Of the rows that fit, the greatest Gmax at the table's corner is 10.30 dB, and the least current within 0.1 dB of it is Nx 4 at 7.15 mA/um2, 1.80 mA.
 
-**Bias.** Each mirror is the one of `lna_stage`: QR with Nx 1, RB of 0.5 x 3.6 um and RBR of Nx times RB's resistance, so both base-current drops cancel. RBR's length comes from two ngspice runs of the rppd model, which give its resistance against length. RREF is then found by secant on ngspice's operating point of each stage alone at the typical corner, to 1%. RREF1 of 0.5 x 3.25 um gives 2.819 mA (reference 0.364 mA), and RREF2 of 0.5 x 2.51 um gives 1.798 mA (reference 0.459 mA). The cascode bases keep `lna_stage`'s RCB. RD, the rppd in series with CB, is 20 x 0.5 um (10 ohm) in stage 2 as in `lna_stage`, and 80 x 0.5 um (2.5 ohm) in stage 1, whose base resistor's noise reaches the output through stage 1's whole gain (section The cascode's noise). CB becomes the RF short below.
+**Bias.** Each mirror is the one of `lna_stage`: QR with Nx 1, RB of 0.5 x 3.6 um and RBR of Nx times RB's resistance, so both base-current drops cancel. RBR's length comes from two ngspice runs of the rppd model, which give its resistance against length. The mirrors no longer take their reference from VCC through RREF, whose current fell 22% at 1.35 V (review S5). One current-mode bandgap feeds both: its PMOS copies MO1 and MO2 source the reference currents into M1 and M2 (the notes on the device, section The bias reference). MO1's and MO2's widths are found by secant on ngspice's operating point of each stage alone on the bandgap at the typical corner, to 1%. MO1 of 42 fingers (84.54 / 1 um) gives 2.820 mA (reference 0.365 mA), and MO2 of 53 fingers (106.19 / 1 um) gives 1.802 mA (reference 0.460 mA). The cascode bases keep `lna_stage`'s RCB. RD, the rppd in series with CB, is 20 x 0.5 um (10 ohm) in stage 2 as in `lna_stage`, and 80 x 0.5 um (2.5 ohm) in stage 1, whose base resistor's noise reaches the output through stage 1's whole gain (section The cascode's noise). CB becomes the RF short below.
 
 **The RF short.** Above its series resonance a `cap_rfcmim` is an inductor: a 30 x 30 um one resonates at 28.4 GHz with its feed and plate (22 pH against 1.35 pF, the kit's model as `erinf.networks` evaluates it) and is 1.3 + j6.7 ohm at 60 GHz. At a cascode base that inductance makes negative resistance. With CB of 30 um, stage 2 alone had K of -0.20 at 60 GHz (a run of `erinf size` on the way to this design). So every capacitor that must short 60 GHz to ground, CB1, CB2, CS1, CDEC1 and CDEC2, is sized where it is series resonant at f on its via stack: 16.7 x 16.7 um, which with its via is 1.0 ohm at 60 GHz at the typical corner and 1.0 + j0.5 ohm at the slow one, whose plate has 10% more capacitance. The closed forms take the stub's end as that impedance, so the stub is the shorted stub of the closed form less the length of line whose reactance the cap's end leaves.
 
@@ -209,27 +212,30 @@ The notes on the line model carry the residual of IHP's line as shunt loss that 
 
 ## Figures at every corner
 
-The schematic's simulation view (each line an RLGC ladder from the line model, each via its R and L, each RF capacitor the kit's `cap_rfcmim`) with the bench's pad estimate and the VCC probe model. These are the schematic items of `signoff run signoff/lna.toml` in the `.ci/run` of commit 0bf0246 on a fresh clone, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz.
+The schematic's simulation view (each line an RLGC ladder from the line model, each via its R and L, each RF capacitor the kit's `cap_rfcmim`) with the bench's pad estimate and the VCC probe model. These are the schematic items of `make signoff` (`signoff run signoff/lna.toml`) on commit 56932e6, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz.
 
 | Row | Limit | typ | fast | slow | fast_hot |
 |---|---|---|---|---|---|
-| s21 (dB) | at least 15 | 23.87 | 26.87 | 17.69 | 24.25 |
-| nf (dB) | at most 6 | 3.22 | 2.45 | 4.90 | 3.51 |
-| s11 (dB) | at most -10 | -15.06 | -12.87 | -16.01 | -14.96 |
-| k | above 1 | 40.6 | 29.9 | 71.9 | 44.8 |
-| b1 | above 0 | 0.00160 | 0.00126 | 0.00202 | 0.00127 |
-| power (mW) | at most 12 | 8.11 | 8.72 | 7.84 | 9.81 |
-| s22_band (dB, stretch) | at most -10 | -3.66 | -3.24 | -4.84 | -3.92 |
+| s21 (dB) | at least 15 | 23.21 | 27.10 | 16.79 | 23.97 |
+| nf (dB) | at most 6 | 3.16 | 2.38 | 4.88 | 3.43 |
+| s11 (dB) | at most -10 | -15.25 | -13.19 | -15.83 | -15.00 |
+| k | above 1 | 43.0 | 32.5 | 74.7 | 48.5 |
+| b1 | above 0 | 0.00161 | 0.00126 | 0.00203 | 0.00127 |
+| power (mW) | at most 12 | 8.23 | 8.92 | 7.87 | 9.74 |
+| ring | at most 0.01 | 0.0048 | 0.0045 | 0.0028 | 0.0015 |
+| s22_band (dB, stretch) | at most -10 | -3.68 | -3.23 | -4.78 | -3.89 |
 
-In the same run the least VCE of any device is 0.500 V, at the fast corner and 1.35 V, and the largest is 0.859 V, at the fast corner and 1.5 V (project rows lna_vce_min and lna_vce_max, at least 0.45 V and at most 1.2 V, at 1.35 V and 1.5 V at every corner).
+The yield row (40 mismatch samples at 1.35 V, at least 0.9 of them with S21 of at least 12 dB and NF of at most 7 dB) is 1.0 at typ, fast and slow in the same run. Over its 120 samples S21 spans 20.83 to 24.21 dB at typ, 24.55 to 27.46 dB at fast and 14.34 to 17.86 dB at slow, and NF reaches 3.55, 2.71 and 5.42 dB. The method and the 1000-sample yields are in the notes on erinf mc.
 
-Every schematic item passes at every corner, and the slow corner keeps the margin that extraction will take: S21 of at least 16.5 dB and NF of at most 5.0 dB, which `tests/test_size.py` holds on the design that `erinf size` writes. The layout items stay in `signoff/pending`, because the LNA is not laid out yet, and the yield row waits for `erinf mc`: its bench refuses the yield runs with a message rather than printing a figure without the mismatch study. What is weak:
+In the same run the least VCE of any device is 0.490 V, at the fast corner and 1.35 V, and the largest is 0.860 V, at the fast corner and 1.5 V (project rows lna_vce_min and lna_vce_max, at least 0.45 V and at most 1.2 V, at 1.35 V and 1.5 V at every corner).
 
-- The slow corner holds S21 with 2.69 dB to spare and NF with 1.10 dB. The fast corner holds S11 with 2.87 dB.
+Every schematic item passes at every corner, and the slow corner keeps the margin that extraction will take: S21 of at least 16.5 dB and NF of at most 5.0 dB, which `tests/test_size.py` holds on the design that `erinf size` writes. The layout items stay in `signoff/pending`, because the LNA is not laid out yet. What is weak:
+
+- The slow corner holds S21 with 1.79 dB to spare against the row and 0.29 dB against the 16.5 dB kept for extraction, and NF with 1.12 dB and 0.12 dB. The fast corner holds S11 with 3.19 dB. With the bandgap the refinement landed on 0.90 dB less S21 and 0.02 dB less NF at the slow corner than the design of commit 72421b5 with its VCC-fed reference (17.69 dB, 4.90 dB). The refinement weighs the rows' margins at every corner, and its seeded search lands elsewhere whenever the stages' sweeps move.
 - Q2 still gives half the source's own noise at the slow corner (section The cascode's noise).
 - S22 over 57 to 66 GHz is -3.2 to -4.8 dB, against -10 dB for the stretch row (section Rows out of reach).
 - B1 is least at 1 GHz, 0.0013 to 0.0020. It is set by the stub feed and the supply behind the output's DC block, not by the block's own loss (section Stability with margin), but it is small.
-- Stage 2 alone has K of 0.50 at 60 GHz, so K and B1 of the whole amplifier can't exclude an internal loop. The start-up bench `ring` kicks both cascode bases and VCC, and every ringing is under 0.03% of its first peak 20 ns later (notes on erinf check).
+- Stage 2 alone has K of 0.50 at 60 GHz, so K and B1 of the whole amplifier can't exclude an internal loop. The start-up bench `ring` kicks both cascode bases and VCC, and every ringing after the kicks is under 0.03% of its first peak 20 ns later. The largest ratio, 0.0048, is the bandgap still settling 20 ns after VCC steps up from 0 V (notes on erinf check, and the notes on the device, section The bias reference).
 
 ## Rows out of reach
 
@@ -251,7 +257,7 @@ The sp, dc and ring benches are signoff commands (`erinf bench sp`, `erinf bench
 | Bench | Figures |
 |---|---|
 | sp | s21_db, s11_db and nf_db (290 K) at 60 GHz, nf_circuit_db (ngspice's, at the circuit temperature), s22_max_db over 57 to 66 GHz in 0.25 GHz steps, k_min and b1_min with their frequencies |
-| dc | power_mw from the supply with the bias, ic_NAME_ma and vce_NAME of every npn13G2, vce_min and vce_max |
+| dc | power_mw from the supply with the bias, ic_NAME_ma and vce_NAME of every npn13G2, iref_mo1_ma and iref_mo2_ma (the bandgap's copies into the mirrors), bias_ma (the supply's current less the cascode collectors': the references, the bandgap and the cascode bases), vce_min and vce_max |
 | supply | run by `erinf size` only: the largest \|Z\| at VCC from 0.1 to 30 GHz, its frequency and its Q |
 | ring | the signoff command `erinf bench ring`: the largest ringing ratio after the VCC ramp and the kicks (notes on erinf check) |
 | noise | run by `erinf size` and `erinf check`: each instance's output noise at 60 GHz as a share of the source resistor's, and the NF built from the shares |

@@ -10,7 +10,7 @@ SIZE := $(ERINF) size --f 60e9 --zs 50 --stages 2
 # erinf size budgets gain and noise on the slow corner's device table
 SLOW_TABLE := build/device/npn13G2_slow_100C/table.csv
 
-.PHONY: all netlist layout device size size-check sp check mc-long crossings signoff test clean
+.PHONY: all netlist layout device size size-check schematic schematic-png sp check mc-long crossings signoff test clean
 
 all: device size netlist layout
 
@@ -39,6 +39,14 @@ size: $(SLOW_TABLE)
 
 size-check: $(SLOW_TABLE)
 	$(SIZE) --design build/size/written
+
+# lna_stage's schematic from its design point; erinf size writes lna's
+schematic: $(VENV)/installed
+	$(ERINF) schematic --cell lna_stage
+
+# pictures of the committed schematics for the notes (needs rsvg-convert, Debian's librsvg2-bin)
+schematic-png: $(VENV)/installed
+	$(foreach cell,$(CELLS),$(ERINF) schematic --cell $(cell) --png doc/$(cell)_schematic.png &&) true
 
 sp: $(VENV)/installed
 	$(ERINF) sp --cell lna_stage --corner typ slow --f 60e9

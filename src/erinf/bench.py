@@ -129,6 +129,20 @@ def parse(output, names, folder="run", returncode=0):
     return figures
 
 
+def rppd_resistances(resistors, corner, folder):
+    """Each rppd of a design point at the corner and its temperature, from ngspice's operating point."""
+    text = ["rppd of a design point", header(corner).rstrip("\n")]
+    for k, device in enumerate(resistors):
+        text.append(f"V{k} n{k} 0 1")
+        text.append(f"X{device.name} n{k} 0 0 rppd w={device.size['w']:g}e-6 l={device.size['l']:g}e-6 m=1 b=0")
+    text += [".control", "op"]
+    for k, device in enumerate(resistors):
+        text += [f"let value = -1 / i(v{k})", f'echo "ohm_{device.name} = $&value"']
+    text += [".endc", ".end"]
+    values = run("\n".join(text) + "\n", folder, tuple(f"ohm_{device.name}" for device in resistors))
+    return {device.name: values[f"ohm_{device.name}"] for device in resistors}
+
+
 def read_columns(path, wanted, least=1):
     """The numbers of a wrdata file written with wr_vecnames, its head checked against the names wanted."""
     path = Path(path)

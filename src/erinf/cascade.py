@@ -175,20 +175,6 @@ def sweeps_for(f):
     return (*stability.COARSE, ("lin", points, low, high), ("lin", 1, f, f))
 
 
-def resistances(resistors, corner, folder):
-    """Each rppd at the corner and its temperature, from ngspice's operating point."""
-    text = ["rppd of the cascade", bench.header(corner).rstrip("\n")]
-    for k, device in enumerate(resistors):
-        text.append(f"V{k} n{k} 0 1")
-        text.append(f"X{device.name} n{k} 0 0 rppd w={device.size['w']:g}e-6 l={device.size['l']:g}e-6 m=1 b=0")
-    text += [".control", "op"]
-    for k, device in enumerate(resistors):
-        text += [f"let value = -1 / i(v{k})", f'echo "ohm_{device.name} = $&value"']
-    text += [".endc", ".end"]
-    values = bench.run("\n".join(text) + "\n", folder, tuple(f"ohm_{device.name}" for device in resistors))
-    return {device.name: values[f"ohm_{device.name}"] for device in resistors}
-
-
 def characterise(devices, names, folder, f=lna_bench.F_DESIGN, vdd=None, workers=None):
     """Each stage swept in ngspice and the rppd measured at every named corner."""
     known = bench.corners()
@@ -205,7 +191,7 @@ def characterise(devices, names, folder, f=lna_bench.F_DESIGN, vdd=None, workers
     def one(job):
         name, index = job
         if index is None:
-            return resistances(resistors, known[name], folder / name / "rppd")
+            return bench.rppd_resistances(resistors, known[name], folder / name / "rppd")
         return stage_model.simulate_sweep(stages[index], known[name], sweeps, folder / name / f"stage{index}", vdd)
 
     results = dict(zip(jobs, pool.run_all(jobs, one, workers, label="sweeps")))

@@ -61,6 +61,26 @@ def _netlist(args):
         print(f"wrote {path}")
 
 
+def _schematic(args):
+    from . import design, drawing, lna_drawing, render
+
+    if args.cell not in lna_drawing.DRAWINGS:
+        raise ErinfError(f"no drawing of {args.cell}; cells drawn: {', '.join(sorted(lna_drawing.DRAWINGS))}")
+    schematic = DESIGN_DIR / f"{args.cell}.sch"
+    if args.png:
+        out = render.png(schematic, Path(args.png), f"erinf schematic --cell {args.cell} --png {args.png}")
+        print(f"wrote {out}")
+        return
+    if args.cell == "lna":
+        raise ErinfError("the LNA's schematic is written by erinf size, with its design point")
+    point = design.load(DESIGN_DIR / f"{args.cell}.toml")
+    staged = schematic.with_suffix(".sch.part")
+    drawing.write(lna_drawing.DRAWINGS[args.cell](point, DESIGN_DIR), staged, f"erinf schematic --cell {args.cell}",
+                  notes=lna_drawing.NOTES[args.cell], directions=lna_drawing.DIRECTIONS[args.cell])
+    staged.replace(schematic)
+    print(f"wrote {schematic}")
+
+
 def _sp(args):
     from . import small_signal
     from .device import command_line
@@ -273,6 +293,13 @@ def parser():
     netlist.add_argument("--cell", default="lna_stage")
     netlist.add_argument("--out", default=str(BUILD / "netlist"))
     netlist.set_defaults(run=_netlist)
+
+    drawn = commands.add_parser("schematic", help="draw a cell's xschem schematic from its design point, or render "
+                                                   "the committed one to PNG")
+    drawn.add_argument("--cell", default="lna_stage",
+                       help="lna_stage or lna (default lna_stage); erinf size writes lna's schematic")
+    drawn.add_argument("--png", help="render design/lna/CELL.sch to this PNG file instead of writing the schematic")
+    drawn.set_defaults(run=_schematic)
 
     sp = commands.add_parser("sp", help="S-parameters and noise of a cell at one frequency, per corner")
     sp.add_argument("--cell", default="lna_stage")

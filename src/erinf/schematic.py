@@ -47,7 +47,7 @@ def netlist(cell, design_dir, out_dir=Path("build/netlist"), command=None) -> li
     for view in VIEWS:
         for suffix in ("spice", "log"):
             (out_dir / f"{cell}.{view}.{suffix}").unlink(missing_ok=True)
-    env = _environment(design_dir)
+    env = environment(design_dir)
     views = {view: _run(xschem, rcfile, schematic, cell, view, setting, out_dir, env)
              for view, setting in VIEWS.items()}
 
@@ -277,13 +277,16 @@ def _line_agrees(row, device, point, path):
     return params["meander"] == str(int(meander(point, device)))
 
 
-def _environment(design_dir):
+def environment(design_dir):
+    """What every xschem run needs, whatever the caller's environment holds."""
     home = os.environ.get("HOME")
     if not home:
         raise ErinfError("HOME is not set; xschem keeps its settings in $HOME/.xschem")
     Path(home, ".xschem").mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
-    # The kit's xschemrc sources the files of the kit named by $PDK.
+    # The kit's xschemrc reads $PWD, which make and env -i leave unset, and sources the files of the kit named
+    # by $PDK.
+    env["PWD"] = os.getcwd()
     env["PDK"] = kit.KIT
     env["XSCHEM_USER_LIBRARY_PATH"] = str(design_dir)
     return env
@@ -309,8 +312,8 @@ def _run(xschem, rcfile, schematic, cell, view, setting, out_dir, env):
     messages = "\n".join(part for part in (done.stdout, done.stderr,
                                            log.read_text() if log.is_file() else "") if part)
     if done.returncode != 0:
-        raise ErinfError(f"xschem failed on the {view} view of {cell} "
-                         f"(exit {done.returncode}); see {log}\n{_diagnostics(messages)}")
+        raise ErinfError(f"xschem failed on the {view} view of {cell} (exit {done.returncode}), "
+                         f"{_diagnostics(messages)}; see {log}")
     if not path.is_file():
         raise ErinfError(f"xschem wrote no {view} view of {cell} ({path} is missing); see {log}")
     text = path.read_text()
@@ -323,6 +326,23 @@ def _run(xschem, rcfile, schematic, cell, view, setting, out_dir, env):
     return path
 
 
+def first_error(messages):
+    """The first error of an xschem log with the lines that explain it, or None.
+
+    A Tcl error in the rc file comes first and is what matters: everything after it (missing symbols, undriven
+    nodes) follows from it.
+    """
+    rows = [row.strip() for row in messages.splitlines()]
+    for index, row in enumerate(rows):
+        if not re.search(r"\berror\b|symbol not found", row, re.I):
+            continue
+        quoted = [row]
+        if row.endswith(":"):
+            quoted += [more for more in rows[index + 1:index + 3] if more]
+        return " ".join(quoted)
+    return None
+
+
 def _diagnostics(messages):
-    lines = [line for line in messages.splitlines() if re.search(r"error|warning", line, re.I)]
-    return "\n".join(lines[:20])
+    first = first_error(messages)
+    return f"first error: {first}" if first else "the log names no error"

@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import (bench, cascade, design, instance_noise, lna_bench, networks, operating_point, pool, ring, schematic,
-               sensitivity, sheet, stability, stage_model, supply, tline, via)
+from . import (bench, cascade, design, drawing, instance_noise, lna_bench, lna_drawing, networks, operating_point, pool,
+               ring, schematic, sensitivity, stability, stage_model, supply, tline, via)
 from .errors import ErinfError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -684,7 +684,7 @@ def _z(z):
 # the LNA
 
 PORTS = ["RFIN", "RFOUT", "VCC", "GND"]
-DIRECTIONS = {"RFIN": "in", "RFOUT": "out"}
+DIRECTIONS = lna_drawing.DIRECTIONS["lna"]
 
 
 def stub_feed_length(corner=None):
@@ -993,7 +993,7 @@ def refine(sizing, devices):
 def write_design(folder, devices, sizing, command):
     folder = Path(folder)
     (folder / "benches").mkdir(parents=True, exist_ok=True)
-    for name in ("tline.sym", "gvia.sym"):
+    for name in drawing.OWN_SYMBOLS:
         symbol = Path(sizing.request.design_dir) / name
         if not symbol.is_file():
             symbol = ROOT / "design" / "lna" / name
@@ -1001,9 +1001,8 @@ def write_design(folder, devices, sizing, command):
     point_path = folder / "lna.toml"
     point_path.write_text(toml_text(devices, sizing, command))
     point = design.load(point_path)
-    notes = ("Two cascode stages between 50 ohm GSG pads. Lines are TopMetal2 (w, length); the LVS view "
-             "shorts each line, and the labels of the nets it merges are dropped there.",)
-    sheet.write(point, folder / "lna.sch", command, folder, notes=notes, directions=DIRECTIONS)
+    drawing.write(lna_drawing.lna(point, folder), folder / "lna.sch", command, notes=lna_drawing.NOTES["lna"],
+                  directions=DIRECTIONS)
     benches = {
         "lna_sp.sp": sp_bench(command),
         "lna_dc.sp": dc_bench(command, devices),

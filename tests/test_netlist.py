@@ -4,7 +4,7 @@ import shlex
 
 import pytest
 
-from erinf import design, ladder, schematic, spice
+from erinf import design, drawing, ladder, schematic, spice
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -142,7 +142,7 @@ def test_schematic_values_equal_the_design_point():
     ports = [attributes["lab"] for symbol, attributes in placed if symbol in PORT_SYMBOLS]
     assert ports == POINT.ports
     devices = {attributes["name"]: (symbol, attributes) for symbol, attributes in placed
-               if not symbol.startswith("devices/")}
+               if not symbol.startswith("devices/") and symbol not in (drawing.GROUND_SYMBOL, drawing.SUPPLY_SYMBOL)}
     assert set(devices) == {device.name for device in POINT.devices}
     for device in POINT.devices:
         symbol, attributes = devices[device.name]

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from erinf import bench, design, lna_bench, networks, schematic, size
+from erinf import bench, design, drawing, lna_bench, networks, schematic, size
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -64,7 +64,7 @@ def test_written_files_name_the_command(written):
 
 def test_written_schematic_agrees_with_its_design_point(written, tmp_path):
     _, folder = written[0]
-    for name in ("tline.sym", "gvia.sym"):
+    for name in drawing.OWN_SYMBOLS:
         (folder / name).write_bytes((ROOT / "design" / "lna" / name).read_bytes())
     lvs, sim, _ = schematic.netlist("lna", folder, tmp_path)
     point = design.load(folder / "lna.toml")

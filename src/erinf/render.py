@@ -149,3 +149,50 @@ def texts(data):
             key, _, value = body.partition(b"\0")
             found[key.decode("latin-1")] = value.decode("latin-1")
     return found
+
+
+# a text's box from its font size: ascent and descent of the font, and the width of an average character
+ASCENT = 0.9
+DESCENT = 0.2
+SVG_TEXT = re.compile(r"<text\b[^>]*>")
+
+
+def text_boxes(svg_text):
+    """Box (left, top, right, bottom) and string of every text an xschem SVG draws, at its baseline's left end.
+
+    A text turned by 270 degrees runs upwards from its point. Any other turn, and a text whose size or place
+    can't be read, is an error, so no text is left out of the comparison.
+    """
+    boxes = []
+    for match in re.finditer(r"(<text\b[^>]*>)([^<]*)</text>", svg_text):
+        head, string = match[1], match[2]
+        if not string.strip():
+            continue
+        size = re.search(r'font-size="([\d.]+)"', head)
+        place = re.search(rf'transform="\s*translate\({NUMBER},\s*{NUMBER}\)\s*(?:rotate\((\d+)\))?\s*"', head)
+        if not size or not place:
+            raise ErinfError(f"can't read the size or place of the SVG text '{string}'")
+        height, x, y, turn = float(size[1]), float(place[1]), float(place[2]), place[3]
+        width = TEXT_WIDTH * height * len(string)
+        if turn is None:
+            box = (x, y - ASCENT * height, x + width, y + DESCENT * height)
+        elif turn == "270":
+            box = (x - ASCENT * height, y - width, x + DESCENT * height, y)
+        else:
+            raise ErinfError(f"the SVG text '{string}' is turned by {turn} degrees")
+        boxes.append((box, string))
+    if not boxes and SVG_TEXT.search(svg_text) is None:
+        raise ErinfError("the SVG holds no text")
+    return boxes
+
+
+def overlaps(boxes, allowance=0.5):
+    """Every pair of boxes that overlap by more than allowance in both directions."""
+    found = []
+    for index, (first, one) in enumerate(boxes):
+        for second, other in boxes[index + 1:]:
+            across = min(first[2], second[2]) - max(first[0], second[0])
+            down = min(first[3], second[3]) - max(first[1], second[1])
+            if across > allowance and down > allowance:
+                found.append((one, other))
+    return found

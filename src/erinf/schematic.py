@@ -206,8 +206,10 @@ def instances(path):
             continue
         positional = [field for field in fields[1:] if "=" not in field]
         params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-        if not positional or fields[0].upper() in found:
+        if not positional:
             raise ErinfError(f"{path}: can't read instance '{row.strip()}'")
+        if fields[0][1:].upper() in found:
+            raise ErinfError(f"{path}: instance {fields[0]} is written twice")
         found[fields[0][1:].upper()] = (positional[:-1], positional[-1], params)
     return found
 

@@ -1,9 +1,11 @@
-"""An xschem schematic written from a design point.
+"""An xschem schematic of any design point, on a grid joined by labels, and what every schematic writer shares.
 
-Every device is placed on a grid with the kit's symbol (or the project's tline.sym and gvia.sym), and a pin
-carries a net label, so most of the schematic is joined by names. A line or a via stack joins its two nets only
-in the simulation view: in the LVS view it is a short. A net that the short merges into another name is therefore
-wired to a single label marked lvs_ignore=open, which the LVS view drops, so the merged net keeps one name.
+A cell with a drawing of its own (lna, lna_stage) is written by erinf.drawing. Any other design point, a hand-made
+cell or a copy of the LNA with changed nets, is written here: every device is placed on a grid with the kit's
+symbol (or the project's tline.sym and gvia.sym), and a pin carries a net label, so most of the schematic is joined
+by names. A line or a via stack joins its two nets only in the simulation view: in the LVS view it is a short. A net
+that the short merges into another name is therefore wired to a single label marked lvs_ignore=open, which the LVS
+view drops, so the merged net keeps one name.
 """
 
 import re

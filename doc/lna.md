@@ -39,6 +39,14 @@ bandgap: MBG1 ── BGA (QBGA, RBGA), MBG2 ── BGB (RBGP ── BGQ ── Q
          its output BGG drives MBG1, MBG2, MO1 and MO2; start-up MBGP6, MBGN6, MBGN5
 ```
 
+### The schematic
+
+![The LNA's schematic as erinf size writes it](lna_schematic.png)
+
+The schematic reads as the circuit does. RFIN enters on the left, the input network and stage 1 come first, the interstage follows, then stage 2, and the output network reaches RFOUT on the right. Each stage's mirror sits below it, and the bandgap below both. Every device shows its name and its value in units: a line its width and centreline length in um (and whether it is meandered), an rppd its resistance at the typical corner and 27 C and its w x l, a capacitor its plate's capacitance and size, a via stack its metals and cut array. The kit symbols' own texts are hidden, because they print the rppd's expression unevaluated and in metres.
+
+`erinf size` writes the sheet through the drawing in `erinf.lna_drawing`, which places every device and wire by name, and `erinf.drawing` writes it. The writer follows every wire from pin to pin and refuses a drawing that joins two nets, leaves a pin open, or puts a label on a net that a line or via merges into another in the LVS view. Such a net is drawn all in wires with one label marked `lvs_ignore=open`, as before. The instances keep the design point's order, so the netlists did not change when the sheet was redrawn. `make netlist` on commit e802f0b (the grid of labels) and on 9cdd4ff (the drawn sheet) wrote byte-identical `lna.sim.spice`, `lna.lvs.spice` and `lna.lines.spice`, and the same for `lna_stage`, compared with `cmp` on 2026-12-22. That comparison was run once. `tests/test_drawing.py` instead holds each netlist to every element of the design point, once, with its nodes and sizes, and refuses a copy of the design point with one element dropped. `make schematic-png` draws the pictures here with xschem and rsvg-convert, and a test refuses a picture whose schematic has changed since.
+
 Each network is a T-section seen from its source side: a series DC block, a shunt stub ended by a capacitor to ground, and a series line to the device. At the input the stub's end NS1 is held at RF ground by CS1, and Q1's bias enters there, so RB1 sits behind the decoupling and adds no noise at the base. The collector feed lines TLC1 and TLC2 are the stubs of the interstage and output networks. Each ends on a node of its own (VD1, VD2), held by its own CDEC and fed from VCC through 10 ohm of rppd (RF1, RF2), so the two stubs never share an RF node.
 
 VCC itself is decoupled on chip by CVCC (2 pF) and by a damping branch, RDAMP of 13.7 ohm in series with CDAMP (8 pF), which holds the resonance of the on-chip capacitance with the probe's inductance to a Q under 1 (section The supply).

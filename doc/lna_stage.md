@@ -23,6 +23,10 @@ VCC ──RREF── M ──RB── B1 ──┤Q1      Q2's collector ── 
             GND            (QR's collector is M)
 ```
 
+![lna_stage's schematic](lna_stage_schematic.png)
+
+The schematic is drawn from the design point by `erinf schematic --cell lna_stage` (`make schematic`), with the drawing of `erinf.lna_drawing`: the input on the left, the cascode in the middle with its base network to the left, the output to the right and the mirror below. Each device shows its value in units, as in the LNA's sheet (notes on the LNA, section The schematic). The netlists written from it are byte-identical to those of the hand-drawn sheet it replaced (`make netlist` on commits e802f0b and 9cdd4ff, compared with `cmp` once).
+
 ## Hand calculation
 
 Device values come from the plan's first sweep of npn13G2 and from the kit's model files (rppd of 260 ohm per square, cmim of 1.5 fF/um2 and 40 aF/um of edge). The one simulated input is Q1's VBE, printed as vbe1 by the DC bench of the next section: 0.829 V at 3 mA and 27 C, and 0.839 V at the fast corner, 0 C and 1.35 V.

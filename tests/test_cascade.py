@@ -55,6 +55,11 @@ def test_a_bound_without_room_for_the_search_stops(devices, corners):
         cascade.refine(devices, corners, bound=1)
 
 
+def test_stage_sweeps_hold_the_s22_band_around_f():
+    assert cascade.sweeps_for(77e9)[-2:] == (("lin", 48, 73.15e9, 84.7e9), ("lin", 1, 77e9, 77e9))
+    assert cascade.sweeps_for(60e9)[-2:] == (("lin", 37, 57e9, 66e9), ("lin", 1, 60e9, 60e9))
+
+
 # the goal
 
 def comfortable(limits):

@@ -112,6 +112,25 @@ def test_the_table_states_the_emitter_area(low_bias):
     assert low_bias["beta"] == pytest.approx(low_bias["ic_ma"] * 1e3 / low_bias["ib_ua"], rel=1e-5)
 
 
+def test_the_table_records_its_frequency(low_bias, tmp_path):
+    assert low_bias["f_hz"] == 60e9
+    done = erinf("device", "--nx", "4", "--vce", "0.83", "--jc", "1:1:1", "--f", "77e9", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["npn13G2_typ_27C_77GHz"]
+    lines = (tmp_path / "npn13G2_typ_27C_77GHz" / "table.csv").read_text().splitlines()
+    row = next(csv.DictReader(lines[1:]))
+    assert row["f_hz"] == "77000000000"
+    # the same bias point, its gain and noise taken higher up
+    assert float(row["ic_ma"]) == pytest.approx(low_bias["ic_ma"], rel=1e-6)
+    assert float(row["msg_db"]) < low_bias["msg_db"]
+
+
+@pytest.mark.parametrize("f, name", [(60e9, "npn13G2_slow_100C"), (77e9, "npn13G2_slow_100C_77GHz"),
+                                     (60.5e9, "npn13G2_slow_100C_60.5GHz"), (59.999e9, "npn13G2_slow_100C_59.999GHz")])
+def test_only_the_default_frequency_keeps_the_plain_folder_name(f, name):
+    assert device.folder_name("npn13G2", "slow", 100.0, f) == name
+
+
 # closed forms, evaluated at IC 3 mA, RB 10 ohm, RE 2 ohm, fT 200 GHz, beta 700, n 1.02, 60 GHz, 16.85 C
 
 HAND = dict(ic=3e-3, rb=10.0, re=2.0, ft=200e9, beta=700.0, n=1.02, f=60e9, temp_c=16.85)

@@ -171,6 +171,12 @@ def test_bench_without_one_sweeps_line_is_refused(tmp_path, control):
 
 # S-parameter files
 
+def test_s22_sweep_follows_f_or_the_band_given():
+    assert "sp lin 37 5.7e+10 6.6e+10 0" in lna_bench.first_control()
+    assert "sp lin 48 7.315e+10 8.47e+10 0" in lna_bench.first_control(77e9)
+    assert "sp lin 41 7e+10 8e+10 0" in lna_bench.first_control(77e9, lna_bench.s22_band(77e9, (70e9, 80e9)))
+
+
 def test_s_file_is_read_into_the_matrix():
     f, s = lna_bench.read_s(CASES / "s.txt")
     assert f == pytest.approx([1e9, 2e9])

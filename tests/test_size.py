@@ -136,6 +136,120 @@ def test_missing_device_table_stops_with_its_path(tmp_path):
         size.run(request)
 
 
+# the device table's frequency
+TABLE_60 = ROOT / "tests" / "cases" / "size" / "table_60GHz.csv"
+REMEDY_77 = "erinf device --hbt npn13G2 --f 77e9 --jc-sweep --corner slow --out "
+
+
+def place_table(folder, name, text):
+    path = folder / name / "table.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def made_at(text, *values):
+    """The case table with its rows' f_hz set in turn to the values given."""
+    lines = text.splitlines()
+    rows = [row.rsplit(",", 1)[0] + f",{values[k % len(values)]}" for k, row in enumerate(lines[2:])]
+    return "\n".join(lines[:2] + rows) + "\n"
+
+
+def test_table_made_at_f_is_read(tmp_path):
+    place_table(tmp_path, "npn13G2_slow_100C_77GHz", made_at(TABLE_60.read_text(), 77000000000))
+    path, rows = size.device_table(size.Request(f=77e9, device_dir=tmp_path))
+    assert path == tmp_path / "npn13G2_slow_100C_77GHz" / "table.csv"
+    assert len(rows) == 10 and all(row["f_hz"] == 77e9 for row in rows)
+    place_table(tmp_path, "npn13G2_slow_100C", TABLE_60.read_text())
+    path, _ = size.device_table(size.Request(device_dir=tmp_path))
+    assert path == tmp_path / "npn13G2_slow_100C" / "table.csv"
+
+
+@pytest.mark.parametrize("f, name, made, said", [
+    # a 60 GHz table put where the 77 GHz one belongs
+    (77e9, "npn13G2_slow_100C_77GHz", (60000000000,), "made at 60 GHz, not at 77 GHz"),
+    # the default table's name holding a table of another frequency
+    (60e9, "npn13G2_slow_100C", (77000000000,), "made at 77 GHz, not at 60 GHz"),
+    # a hertz away
+    (60e9, "npn13G2_slow_100C", (60000000001,), "made at 60.000000001 GHz, not at 60 GHz"),
+    # rows of two frequencies, in both orders
+    (77e9, "npn13G2_slow_100C_77GHz", (77000000000, 60000000000), "made at 60, 77 GHz"),
+    (77e9, "npn13G2_slow_100C_77GHz", (60000000000, 77000000000), "made at 60, 77 GHz"),
+])
+def test_table_made_at_another_frequency_is_refused(tmp_path, f, name, made, said):
+    place_table(tmp_path, name, made_at(TABLE_60.read_text(), *made))
+    with pytest.raises(ErinfError, match=said) as raised:
+        size.device_table(size.Request(f=f, device_dir=tmp_path))
+    assert f"erinf device --hbt npn13G2 --f {f / 1e9:g}e9 --jc-sweep --corner slow --out {tmp_path}" in str(raised.value)
+
+
+@pytest.mark.parametrize("text", [
+    # made before the table recorded its frequency
+    (ROOT / "tests" / "cases" / "operating_point" / "nx_pick.csv").read_text(),
+    TABLE_60.read_text().replace(",60000000000\n", ",sixty\n", 1),
+    TABLE_60.read_text().replace(",60000000000\n", ",\n", 1),
+])
+def test_table_without_a_readable_frequency_is_refused(tmp_path, text):
+    place_table(tmp_path, "npn13G2_slow_100C_77GHz", text)
+    with pytest.raises(ErinfError, match="make it with " + REMEDY_77):
+        size.device_table(size.Request(f=77e9, device_dir=tmp_path))
+
+
+def test_size_refuses_a_table_of_another_frequency_in_one_line(tmp_path):
+    place_table(tmp_path / "device", "npn13G2_slow_100C_77GHz", TABLE_60.read_text())
+    done = subprocess.run([sys.executable, "-m", "erinf.cli", "size", "--f", "77e9", "--device-dir",
+                           str(tmp_path / "device"), "--design", str(tmp_path / "design"), "--out",
+                           str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stderr.count("\n") == 1 and done.stderr.startswith("erinf: error: ")
+    assert "made at 60 GHz, not at 77 GHz; make it with " + REMEDY_77 in done.stderr
+    assert not (tmp_path / "design").exists()
+
+
+# the S22 band
+def test_default_band_is_the_specifications_share_of_f():
+    assert size.Request().band == (57e9, 66e9, 37)
+    low, high, points = size.Request(f=77e9).band
+    assert (low, high) == (pytest.approx(73.15e9), pytest.approx(84.7e9))
+    assert (high - low) / (points - 1) <= lna_bench.BAND_STEP_HZ < (high - low) / (points - 2)
+
+
+@pytest.mark.parametrize("band, said", [
+    ((66e9, 57e9), "is empty"),
+    ((60e9, 60e9), "is empty"),
+    ((0.99e9, 60e9), "not inside 1 to 110 GHz"),
+    ((60e9, 110.01e9), "not inside 1 to 110 GHz"),
+    ((60e9, 201e9), "not inside 1 to 110 GHz"),
+    ((math.nan, 60e9), "is empty"),
+])
+def test_s22_band_outside_the_lines_fit_or_empty_is_refused(band, said):
+    with pytest.raises(ErinfError, match=said):
+        size.check(size.Request(f=77e9, s22_band=band))
+
+
+def test_default_band_above_the_lines_fit_is_refused():
+    size.check(size.Request(f=100e9))
+    with pytest.raises(ErinfError, match="95.475 to 110.55 GHz is not inside"):
+        size.check(size.Request(f=100.5e9))
+
+
+def test_s22_band_at_the_edges_is_taken_and_recorded():
+    request = size.Request(f=77e9, s22_band=(1e9, 110e9))
+    size.check(request)
+    assert request.band == (1e9, 110e9, 437)
+    assert size.recorded_command(request) == "erinf size --f 77e9 --zs 50 --stages 2 --s22-band 1e9:110e9"
+    assert size.recorded_command(size.Request(f=77e9)) == "erinf size --f 77e9 --zs 50 --stages 2"
+    assert size.recorded_command(size.Request(s22_band=(57e9, 66e9))) == "erinf size --f 60e9 --zs 50 --stages 2"
+
+
+@pytest.mark.parametrize("text", ["57e9", "57e9:66e9:37", "low:66e9", ""])
+def test_garbled_s22_band_stops_the_command(text):
+    done = subprocess.run([sys.executable, "-m", "erinf.cli", "size", "--s22-band", text], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "is not LOW:HIGH in Hz" in done.stderr
+
+
 def test_snap_to_the_drawing_grid():
     assert size.snap(123.44, "line") == pytest.approx(123.4)
     assert size.snap(3.284, "resistor") == pytest.approx(3.28)

@@ -169,9 +169,9 @@ class Characterised:
     ohms: dict
 
 
-def sweeps_for(f):
-    """ngspice's sweeps for the stages: the sp bench's stability grid, its S22 band and f."""
-    low, high, points = lna_bench.BAND_HZ
+def sweeps_for(f, band=None):
+    """ngspice's sweeps for the stages: the sp bench's stability grid, the S22 band (by default around f) and f."""
+    low, high, points = band or lna_bench.s22_band(f)
     return (*stability.COARSE, ("lin", points, low, high), ("lin", 1, f, f))
 
 
@@ -189,8 +189,8 @@ def resistances(resistors, corner, folder):
     return {device.name: values[f"ohm_{device.name}"] for device in resistors}
 
 
-def characterise(devices, names, folder, f=lna_bench.F_DESIGN, vdd=None, workers=None):
-    """Each stage swept in ngspice and the rppd measured at every named corner."""
+def characterise(devices, names, folder, f=lna_bench.F_DESIGN, vdd=None, workers=None, band=None):
+    """Each stage swept in ngspice and the rppd measured at every named corner, over the grid of sweeps_for."""
     known = bench.corners()
     unknown = [name for name in names if name not in known]
     if unknown:
@@ -199,7 +199,7 @@ def characterise(devices, names, folder, f=lna_bench.F_DESIGN, vdd=None, workers
     resistors = [by_name["RF1"], by_name["RF2"]] + [d for d in supply_parts(devices) if d.kind == "resistor"]
     stages = {index: stage_of(devices, index) for index in (1, 2)}
     folder = Path(folder)
-    sweeps = sweeps_for(f)
+    sweeps = sweeps_for(f, band)
     jobs = [(name, index) for name in names for index in (1, 2, None)]
 
     def one(job):
@@ -324,7 +324,8 @@ def noise_factor(c, z_source=Z0):
 class Model:
     """The LNA at one corner on part of its stages' grid, with every part fixed but the six lines' lengths."""
 
-    def __init__(self, devices, measured, f=lna_bench.F_DESIGN, reduced=False, vcc_impedance=probe_impedance):
+    def __init__(self, devices, measured, f=lna_bench.F_DESIGN, reduced=False, vcc_impedance=probe_impedance,
+                 band=None):
         stage1, stage2 = measured.stages
         if stage1.f.shape != stage2.f.shape or not np.allclose(stage1.f, stage2.f, rtol=stage_model.F_TOLERANCE):
             raise ErinfError(f"{measured.name}: the two stages were swept on different grids")
@@ -332,10 +333,11 @@ class Model:
         self.name = measured.name
         self.temp_c = float(measured.corner["temp"])
         cap = measured.corner["cap"]
-        at = reduced_points(stage1, f) if reduced else np.arange(len(stage1.f))
+        band = band or lna_bench.s22_band(f)
+        at = reduced_points(stage1, f, band) if reduced else np.arange(len(stage1.f))
         self.f = stage1.f[at]
         self.at_f = int(np.flatnonzero(at == stage1.index(f))[0])
-        low, high, points = lna_bench.BAND_HZ
+        low, high, points = band
         self.band = np.array([int(np.flatnonzero(at == stage1.index(value))[0])
                               for value in np.linspace(low, high, points)])
         self.widths = {name: by_name[name].size["w"] for name in LINES}
@@ -527,9 +529,9 @@ def line_constants(w_um, f, temp_c):
     return np.array(zc), np.array(gamma)
 
 
-def reduced_points(sweep, f):
+def reduced_points(sweep, f, band=None):
     """Indices of the optimiser's grid on a stage sweep: f, the S22 band and a thinned stability grid."""
-    low, high, points = lna_bench.BAND_HZ
+    low, high, points = band or lna_bench.s22_band(f)
     wanted = [stability.sweep_points(*piece) for piece in REDUCED] + [np.linspace(low, high, points), [f]]
     return np.unique([sweep.index(value) for value in np.concatenate(wanted)])
 
@@ -624,7 +626,8 @@ class Refinement:
     figures_after: dict = field(default_factory=dict)
 
 
-def refine(devices, corners, f=lna_bench.F_DESIGN, seed=SEED, bound=EVALUATIONS, vcc_impedance=probe_impedance):
+def refine(devices, corners, f=lna_bench.F_DESIGN, seed=SEED, bound=EVALUATIONS, vcc_impedance=probe_impedance,
+           band=None):
     """The six lines' lengths that best meet the goal on the cascade, snapped to the drawing grid.
 
     The search starts from the design's own lengths and never returns lengths that score worse.
@@ -636,7 +639,7 @@ def refine(devices, corners, f=lna_bench.F_DESIGN, seed=SEED, bound=EVALUATIONS,
     if bound < 2:
         raise ErinfError(f"a bound of {bound} evaluations leaves none for the search")
     wanted = limits()
-    models = {name: Model(devices, corners[name], f, True, vcc_impedance) for name in GOAL}
+    models = {name: Model(devices, corners[name], f, True, vcc_impedance, band) for name in GOAL}
     start = lengths_of(devices)
 
     def objective(x):
@@ -662,7 +665,7 @@ def refine(devices, corners, f=lna_bench.F_DESIGN, seed=SEED, bound=EVALUATIONS,
     report = Refinement(start, after, score_before, score_after, search.count + 1, bound,
                         len(next(iter(models.values())).f), 0.0)
     for name, corner in corners.items():
-        model = Model(devices, corner, f, False, vcc_impedance)
+        model = Model(devices, corner, f, False, vcc_impedance, band)
         report.figures_before[name] = model.figures(start)
         report.figures_after[name] = model.figures(after)
     report.seconds = time.monotonic() - started

@@ -32,6 +32,15 @@ def _device(args):
     print(f"wrote {folder}")
 
 
+def _band(text):
+    words = text.split(":")
+    try:
+        low, high = (float(word) for word in words)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not LOW:HIGH in Hz") from None
+    return (low, high)
+
+
 def _range(text):
     words = text.split(":")
     try:
@@ -78,7 +87,7 @@ def _size(args):
 
     request = size.Request(f=args.f, zs=args.zs, stages=args.stages, vcc=args.vcc,
                            design_dir=Path(args.design), device_dir=Path(args.device_dir), out=Path(args.out),
-                           match_corner=args.match_corner, workers=args.workers)
+                           match_corner=args.match_corner, workers=args.workers, s22_band=args.s22_band)
     size.run(request)
 
 
@@ -220,6 +229,9 @@ def parser():
     sizing.add_argument("--stages", type=int, default=2)
     sizing.add_argument("--vcc", type=float, default=1.5, help="supply in V")
     sizing.add_argument("--match-corner", default="slow", help="corner the networks are matched at")
+    sizing.add_argument("--s22-band", type=_band, metavar="LOW:HIGH",
+                        help="band LOW:HIGH in Hz over which the largest S22 is judged, inside 1 to 110 GHz "
+                             "(default f x 57/60 to f x 66/60, which is 57 to 66 GHz at 60 GHz)")
     sizing.add_argument("--design", default=str(DESIGN_DIR), help="folder the design is written to")
     sizing.add_argument("--device-dir", default=str(BUILD / "device"), help="folder of the device tables")
     sizing.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")

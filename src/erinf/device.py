@@ -35,6 +35,9 @@ FMAX_CENTRES = (1, 2, 3)
 SLOPE_DB_DEC = -20.0
 SLOPE_TOLERANCE = 2.0
 Z0 = 50.0
+# a table of the default frequency keeps the plain folder name that the Makefile follows; one of another f has
+# the frequency in its folder's name as well as in its column f_hz
+DEFAULT_HZ = 60e9
 
 COLUMNS = (
     "nx", "vce_v", "vbe_v", "ic_ma", "ib_ua", "beta", "ic_per_emitter_ma", "jc_ma_um2",
@@ -42,7 +45,7 @@ COLUMNS = (
     "nfmin_db", "rn_ohm", "gopt_mag", "gopt_deg", "rsopt_ohm", "xopt_ohm",
     "rb_ohm", "re_ohm", "rb_zin_ohm", "n",
     "fmin_full_db", "fmin_simple_db", "rsopt_closed_ohm",
-    "msg_db", "k", "gmax_db",
+    "msg_db", "k", "gmax_db", "f_hz",
 )
 # instance model of the kit's npn13G2 subcircuit, and what is read of it
 MODEL = "xq1:npn13g2_nx_vbic"
@@ -56,7 +59,7 @@ class Sweep:
     vce: tuple = (0.55, 0.83)
     corner: str = "typ"
     temp: float | None = None
-    f: float = 60e9
+    f: float = DEFAULT_HZ
     jc: tuple | None = (1.0, 40.0, 16)
     vbe: tuple | None = None
     out: Path = Path("build/device")
@@ -94,7 +97,12 @@ class Sweep:
 
     @property
     def name(self):
-        return f"{self.hbt}_{self.corner}_{self.temp:g}C"
+        return folder_name(self.hbt, self.corner, self.temp, self.f)
+
+
+def folder_name(hbt, corner, temp_c, f):
+    name = f"{hbt}_{corner}_{temp_c:g}C"
+    return name if f == DEFAULT_HZ else f"{name}_{f / 1e9:g}GHz"
 
 
 def bias_grid(low, high, count, spacing=np.geomspace):
@@ -327,6 +335,7 @@ def point_row(values, k, nx, vce, vbe, n, sweep):
         "fmin_simple_db": referred_db(fmin_simple(ic, rb, ft, beta, sweep.f, temp), temp),
         "rsopt_closed_ohm": rsopt_closed(ft, sweep.f, rb, ic, nx, temp),
         "msg_db": rf.power_db(gains[0]), "k": gains[1], "gmax_db": rf.power_db(gains[2]),
+        "f_hz": round(sweep.f),
     }
     return row
 

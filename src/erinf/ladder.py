@@ -24,6 +24,8 @@ PER_WAVELENGTH = 60
 # corners of the parallel R-L pairs
 CORNERS_HZ = (0.3e9, 1.5e9, 6e9, 25e9, 100e9, 400e9)
 FIT_HZ = np.geomspace(1e7, F_TOP, 120)
+# G' is placed at 60 GHz whatever f the LNA is sized for, because a netlist carries no design frequency. Rising as
+# f^2 from there, it lies 0.8% above the line model's at 77 GHz and 1.6% above at 110 GHz.
 DESIGN_HZ = 60e9
 Z_REF = 50.0
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, rf, schematic, stability
+from . import bench, ladder, rf, schematic, stability
 from .errors import ErinfError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -23,7 +23,10 @@ BENCHES = ROOT / "design" / "lna" / "benches"
 NETLISTS = ROOT / "build" / "netlist"
 CELL = "lna"
 F_DESIGN = 60e9
-BAND_HZ = (57e9, 66e9, 37)
+# S22 is judged over the specification's 57 to 66 GHz around 60 GHz, and around another f over the same shares of
+# it, on points at most a quarter GHz apart
+BAND_GHZ_AT_60 = (57, 66)
+BAND_STEP_HZ = 0.25e9
 # GSG pad: a 60 x 60 um TopMetal2 plate over the Metal1 ground, from Magic's TopMetal2-to-Metal1
 # coefficients (3.716 aF/um2 and 32.3 aF/um of edge), until the layout extracts it
 PAD_FF = 21.0
@@ -32,6 +35,17 @@ SUPPLIED = ("Vsup supply 0 {vdd}", "Xprobe supply vcc vcc_probe", "Xdut rfin rfo
 CONTROL = re.compile(r"^\* sweeps\s*$", re.MULTILINE)
 SP_NAMES = ("f_hz", "s21_db", "s11_db", "nf_raw_db", "s22_max_db")
 VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
+
+
+def s22_band(f=F_DESIGN, given=None):
+    """The S22 band as (low, high, points): the given LOW and HIGH in Hz, or the default shares of f."""
+    low, high = given or (f * BAND_GHZ_AT_60[0] / 60, f * BAND_GHZ_AT_60[1] / 60)
+    if not low < high:
+        raise ErinfError(f"S22 band {low / 1e9:g} to {high / 1e9:g} GHz is empty: LOW must be under HIGH")
+    if not (1e9 <= low and high <= ladder.F_TOP):
+        raise ErinfError(f"S22 band {low / 1e9:g} to {high / 1e9:g} GHz is not inside 1 to "
+                         f"{ladder.F_TOP / 1e9:g} GHz, where the lines' ladders are fitted")
+    return low, high, math.ceil(round((high - low) / BAND_STEP_HZ, 6)) + 1
 
 
 def pads():
@@ -109,8 +123,8 @@ def _wrdata(name):
     return f"wrdata {name} {' '.join(VECTORS)}"
 
 
-def first_control(f=F_DESIGN):
-    low, high, points = BAND_HZ
+def first_control(f=F_DESIGN, band=None):
+    low, high, points = band or s22_band(f)
     lines = [
         "set wr_singlescale",
         "set wr_vecnames",
@@ -145,10 +159,11 @@ def read_s(path):
     return f, s
 
 
-def sp_figures(folder, header_lines, views, temp_c, bench_path=BENCHES / "lna_sp.sp", f=F_DESIGN):
-    """S21, S11 and NF (290 K) at f, the largest S22 in the band, and the least K and B1 on the grid."""
+def sp_figures(folder, header_lines, views, temp_c, bench_path=BENCHES / "lna_sp.sp", f=F_DESIGN, band=None):
+    """S21, S11 and NF (290 K) at f, the largest S22 in the band (by default around f), and the least K and B1
+    on the grid."""
     folder = Path(folder)
-    first = bench.run(deck(bench_path, header_lines, views, first_control(f)), folder / "grid", SP_NAMES)
+    first = bench.run(deck(bench_path, header_lines, views, first_control(f, band)), folder / "grid", SP_NAMES)
     if not math.isclose(first["f_hz"], f, rel_tol=1e-6):
         raise ErinfError(f"{folder}: the run is at {first['f_hz']:g} Hz, not {f:g} Hz")
     parts = [read_s(folder / "grid" / f"coarse{index}.txt") for index in range(len(stability.COARSE))]

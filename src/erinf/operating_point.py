@@ -29,8 +29,8 @@ DIGITS = 9
 
 # reading the table
 
-def load_table(path):
-    """Rows of a device table, with nx as int and the other columns as float."""
+def load_table(path, columns=COLUMNS):
+    """Rows of a device table with the given columns, nx as int and the others as float."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -43,7 +43,7 @@ def load_table(path):
         raise ErinfError(f"{path}, line 1: expected '{FIRST_LINE} erinf device ...'")
     reader = csv.reader(lines[1:])
     header = next(reader, [])
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise ErinfError(f"{path}, line 2: the header lacks {', '.join(missing)}")
 
@@ -52,7 +52,7 @@ def load_table(path):
         if len(values) != len(header):
             raise ErinfError(f"{path}, line {number}: {len(values)} values for {len(header)} columns")
         text = dict(zip(header, values))
-        rows.append({name: _number(text[name], name, path, number) for name in COLUMNS})
+        rows.append({name: _number(text[name], name, path, number) for name in columns})
     if not rows:
         raise ErinfError(f"{path}: the device table has no rows")
     return rows

@@ -197,14 +197,15 @@ def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=Tru
 
 
 def figures(folder, header_lines, views, corner, capacitors=STUB_DECOUPLING, returns=True,
-            bench_path=lna_bench.BENCHES / "lna_sp.sp"):
+            bench_path=lna_bench.BENCHES / "lna_sp.sp", f=lna_bench.F_DESIGN, band=None):
     """The sp bench's figures on the perturbed copy of views at corner, and the copy."""
     for key in ("cap", "temp"):
         if key not in corner:
             raise ErinfError(f"corner {corner.get('name', corner)} gives no {key}")
     folder = Path(folder)
     perturbed = perturb(views, folder / "views", corner["cap"], capacitors, returns)
-    found = lna_bench.sp_figures(folder / "sp", header_lines, perturbed.views, float(corner["temp"]), bench_path)
+    found = lna_bench.sp_figures(folder / "sp", header_lines, perturbed.views, float(corner["temp"]), bench_path, f,
+                                 band)
     return found, perturbed
 
 
@@ -232,7 +233,8 @@ def short_instances(path, names):
     return text
 
 
-def without(folder, header_lines, views, corner, names, bench_path=lna_bench.BENCHES / "lna_sp.sp"):
+def without(folder, header_lines, views, corner, names, bench_path=lna_bench.BENCHES / "lna_sp.sp",
+            f=lna_bench.F_DESIGN, band=None):
     """The sp bench's figures with the named resistors shorted, to price what each measure costs."""
     folder = Path(folder)
     copy = lna_bench.Views(folder / "views" / views.sim.name, views.lines, views.lvs)
@@ -240,7 +242,7 @@ def without(folder, header_lines, views, corner, names, bench_path=lna_bench.BEN
         raise ErinfError(f"the copy would overwrite {views.sim}")
     copy.sim.parent.mkdir(parents=True, exist_ok=True)
     copy.sim.write_text(short_instances(views.sim, tuple(names)))
-    return lna_bench.sp_figures(folder / "sp", header_lines, copy, float(corner["temp"]), bench_path)
+    return lna_bench.sp_figures(folder / "sp", header_lines, copy, float(corner["temp"]), bench_path, f, band)
 
 
 def series_loss(w_um, l_um, wfeed_um, corner):
@@ -272,7 +274,8 @@ def add_loss(path, blocks, corner, share):
     return _rewritten(path, change), added
 
 
-def with_loss(folder, header_lines, views, corner, blocks, share, bench_path=lna_bench.BENCHES / "lna_sp.sp"):
+def with_loss(folder, header_lines, views, corner, blocks, share, bench_path=lna_bench.BENCHES / "lna_sp.sp",
+              f=lna_bench.F_DESIGN, band=None):
     """The sp bench's figures with the named blocks' series loss raised by share, and the ohms added."""
     folder = Path(folder)
     copy = lna_bench.Views(folder / "views" / views.sim.name, views.lines, views.lvs)
@@ -281,4 +284,4 @@ def with_loss(folder, header_lines, views, corner, blocks, share, bench_path=lna
     text, added = add_loss(views.sim, tuple(blocks), corner["cap"], share)
     copy.sim.parent.mkdir(parents=True, exist_ok=True)
     copy.sim.write_text(text)
-    return lna_bench.sp_figures(folder / "sp", header_lines, copy, float(corner["temp"]), bench_path), added
+    return lna_bench.sp_figures(folder / "sp", header_lines, copy, float(corner["temp"]), bench_path, f, band), added

@@ -17,12 +17,13 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import (bench, cascade, design, instance_noise, lna_bench, networks, operating_point, pool, ring, schematic,
-               sensitivity, sheet, stability, stage_model, supply, tline, via)
+from . import (bench, cascade, design, device, instance_noise, lna_bench, networks, operating_point, pool, ring,
+               schematic, sensitivity, sheet, stability, stage_model, supply, tline, via)
 from .errors import ErinfError
 
 ROOT = Path(__file__).resolve().parents[2]
-TABLE = "npn13G2_slow_100C/table.csv"
+# the device table: npn13G2 at the slow corner and 100 C, made at the request's f
+TABLE = ("npn13G2", "slow", 100.0)
 
 # drawing grid of each kind of size, um
 GRID_UM = {"line": 0.1, "capacitor": 0.1, "resistor": 0.01, "mos": 0.01}
@@ -137,6 +138,12 @@ class Request:
     verify_corners: tuple = ("typ", "fast", "slow", "fast_hot")
     workers: int | None = None
     write: bool = True
+    # LOW and HIGH in Hz; by default the specification's 57 to 66 GHz as shares of f
+    s22_band: tuple | None = None
+
+    @property
+    def band(self):
+        return lna_bench.s22_band(self.f, self.s22_band)
 
 
 @dataclass
@@ -175,10 +182,27 @@ def power_limit_mw():
 
 # the operating point
 
+def device_table(request):
+    """The device table's path and rows, refused unless every row was made at the request's f."""
+    hbt, corner, temp_c = TABLE
+    folder = Path(request.device_dir)
+    path = folder / device.folder_name(hbt, corner, temp_c, request.f) / "table.csv"
+    remedy = (f"make it with erinf device --hbt {hbt} --f {request.f / 1e9:.12g}e9 --jc-sweep --corner {corner} "
+              f"--out {folder}")
+    try:
+        rows = operating_point.load_table(path, (*operating_point.COLUMNS, "f_hz"))
+    except ErinfError as err:
+        raise ErinfError(f"{err}; {remedy}") from None
+    made = sorted({row["f_hz"] for row in rows})
+    if made != [round(request.f)]:
+        raise ErinfError(f"{path} was made at {', '.join(f'{value / 1e9:.12g}' for value in made)} GHz, not at "
+                         f"{request.f / 1e9:.12g} GHz; {remedy}")
+    return path, rows
+
+
 def operating_points(sizing):
     request = sizing.request
-    path = Path(request.device_dir) / TABLE
-    rows = operating_point.load_table(path)
+    path, rows = device_table(request)
     sizing.say(f"device table: {path} (slow corner, 100 C, where gain and noise are budgeted)")
 
     vce, at_vce = operating_point.nearest_vce(rows, FIRST_VCE)
@@ -884,6 +908,9 @@ def recorded_command(request):
         words += f" --vcc {request.vcc:g}"
     if request.match_corner != Request.match_corner:
         words += f" --match-corner {request.match_corner}"
+    if request.band != lna_bench.s22_band(request.f):
+        low, high, _ = request.band
+        words += f" --s22-band {low / 1e9:.12g}e9:{high / 1e9:.12g}e9"
     return words
 
 
@@ -896,6 +923,8 @@ def check(request):
         raise ErinfError(f"--stages {request.stages}: erinf sizes the two-stage cascode LNA only")
     if not 1e9 <= request.f <= 110e9:
         raise ErinfError(f"frequency {request.f:g} Hz is outside 1 to 110 GHz, where the lines are fitted")
+    # an S22 band outside the lines' fit stops here
+    lna_bench.s22_band(request.f, request.s22_band)
     if not request.zs > 0:
         raise ErinfError(f"source impedance {request.zs:g} ohm is not positive")
     if not request.vcc > 0:
@@ -982,8 +1011,8 @@ def refine(sizing, devices):
     request = sizing.request
     names = tuple(dict.fromkeys((*cascade.GOAL, *request.verify_corners)))
     measured = cascade.characterise(devices, names, Path(request.out) / "cascade", request.f, request.vcc,
-                                    request.workers)
-    lengths, report = cascade.refine(devices, measured, request.f)
+                                    request.workers, request.band)
+    lengths, report = cascade.refine(devices, measured, request.f, band=request.band)
     moved = ", ".join(f"{name} {report.before[name]:g} to {report.after[name]:g} um" for name in cascade.LINES)
     sizing.say(f"refinement: {report.evaluations} of at most {report.bound} evaluations on {report.grid_points} "
                f"points, score {report.score_before:.3f} to {report.score_after:.3f}: {moved}")
@@ -1039,27 +1068,30 @@ def verify(sizing, views, staged, known):
         if kind == "without":
             names = MEASURES[job[2]]
             return sensitivity.without(out / f"without_{'_'.join(names).lower()}_{name}", header, views, corner,
-                                       names, benches / "lna_sp.sp")
+                                       names, benches / "lna_sp.sp", request.f, request.band)
         if kind == "sp":
             return lna_bench.sp_figures(folder, header, views, float(corner["temp"]), benches / "lna_sp.sp",
-                                        request.f)
+                                        request.f, request.band)
         if kind == "doubled":
-            return sensitivity.figures(folder, header, views, corner, bench_path=benches / "lna_sp.sp")
+            return sensitivity.figures(folder, header, views, corner, bench_path=benches / "lna_sp.sp", f=request.f,
+                                       band=request.band)
         if kind == "supply":
             return supply.figures(folder, header, views, benches / "lna_supply.sp")
         if kind == "loss":
-            return sensitivity.with_loss(folder, header, views, corner, DC_BLOCKS, LOSS_ERROR, benches / "lna_sp.sp")
+            return sensitivity.with_loss(folder, header, views, corner, DC_BLOCKS, LOSS_ERROR, benches / "lna_sp.sp",
+                                         request.f, request.band)
         if kind == "noise":
             return instance_noise.measure(folder, header, views, benches / "lna_noise.sp", request.f)
         return lna_bench.dc_figures(folder, header, views, benches / "lna_dc.sp")
 
     results = dict(zip(jobs, pool.run_all(jobs, one, request.workers, label="verify")))
     sizing.figures.update(results)
+    low, high, _ = request.band
     for name in corners:
         figures = results[("sp", name)]
         sizing.say(f"verify {name} ({known[name]['temp']:g} C): S21 {figures['s21_db']:.2f} dB, "
                    f"NF {figures['nf_db']:.2f} dB (290 K), S11 {figures['s11_db']:.2f} dB, "
-                   f"S22 up to {figures['s22_max_db']:.2f} dB in 57 to 66 GHz, least K "
+                   f"S22 up to {figures['s22_max_db']:.2f} dB in {low / 1e9:g} to {high / 1e9:g} GHz, least K "
                    f"{figures['k_min']:.3f} at {figures['k_min_ghz']:.3f} GHz, least B1 "
                    f"{figures['b1_min']:.4f} at {figures['b1_min_ghz']:.3f} GHz")
     for name in corners:

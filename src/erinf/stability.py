@@ -12,6 +12,8 @@ import numpy as np
 
 from .errors import ErinfError
 
+# The grid ends at 110 GHz at any design frequency, because the lines' ladders are fitted up to there, and erinf
+# size takes no f or S22 band above it.
 COARSE = (("dec", 200, 1e9, 10e9), ("lin", 401, 10e9, 110e9))
 STEP_HZ = 4e6
 

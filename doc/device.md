@@ -21,7 +21,7 @@ erinf device --bias-drift
 | `--workers` | the cores | ngspice runs at a time, one thread each |
 | `--out` | build/device | output folder |
 
-The sweep writes `build/device/npn13G2_CORNER_TEMPC/` with `table.csv` (every bias point), `summary.md` (the point of least NFmin for each Nx, and where Rs,opt reaches 50 ohm), and plots of fT, NFmin and Rs,opt against current density for each VCE, the closed forms dashed and dotted. A run that fails for any reason (an ngspice error, a garbled or short output, a point whose h21 is off its slope) stops with the run folder named, and leaves no table behind, not even one of an earlier run.
+The sweep writes `build/device/npn13G2_CORNER_TEMPC/`, or `npn13G2_CORNER_TEMPC_FGHz/` at any frequency other than 60 GHz, with `table.csv` (every bias point, each row with the frequency `f_hz` it was taken at), `summary.md` (the point of least NFmin for each Nx, and where Rs,opt reaches 50 ohm), and plots of fT, NFmin and Rs,opt against current density for each VCE, the closed forms dashed and dotted. A run that fails for any reason (an ngspice error, a garbled or short output, a point whose h21 is off its slope) stops with the run folder named, and leaves no table behind, not even one of an earlier run.
 
 ## How the device is simulated
 

@@ -264,6 +264,12 @@ The sp, dc and ring benches are signoff commands (`erinf bench sp`, `erinf bench
 
 The sp bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.25 GHz steps, asks `stability.refine_windows` for a window from the grid point below to the one above every local minimum of K and B1, and sweeps each window again at a step under 5 MHz in a second ngspice run. The NF conversion is tested on a matched 3.0 dB resistive pad in place of the LNA, which reads 3.58 dB at 100 C and 3.0 dB at 16.85 C (`tests/test_size.py`).
 
+## Another frequency
+
+`erinf size --f F` sizes the same topology at another frequency from 1 to 110 GHz. It reads the slow corner's device table made at F, which `erinf device --hbt npn13G2 --f F --jc-sweep --corner slow` writes beside the 60 GHz one (77 GHz goes to `build/device/npn13G2_slow_100C_77GHz/`). Every row of the table records its frequency in `f_hz`, and a table made at any other frequency, or one without that column, stops the command with a line that names the `erinf device` command to run. The sizing never starts `erinf device` itself.
+
+The S22 band follows F. By default it keeps the specification's shares of 60 GHz, so it runs from 0.95 F to 1.1 F (73.15 to 84.7 GHz at 77 GHz), and `--s22-band LOW:HIGH` in Hz sets another. Its points are at most 0.25 GHz apart. A band must lie inside 1 to 110 GHz, where the lines' ladders are fitted, so above 100 GHz the band must be given with `--s22-band`. The stability grid keeps its top of 110 GHz at every F for the same reason. The ladders' shunt loss stays fitted at 60 GHz, because a netlist carries no design frequency, and at 77 GHz it is 0.8% above the line model's. The specification's limits are the same at every frequency.
+
 ## Run time
 
 `erinf size` took a median of 19.3 s of wall time (88.7 s of CPU) over five runs on the 8-core machine (`farm-bench -n 5`, 2026-12-22), against 4.1 s before this work. Most of it is the verify step, which now runs 38 ngspice jobs (sp as drawn and doubled, the supply, the DC blocks' loss and each measure's cost at the corners, dc and the noise bench). The stage sweeps take under a second and the refinement about 5 s.

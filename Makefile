@@ -26,7 +26,8 @@ netlist: $(VENV)/installed
 layout: $(VENV)/installed
 	$(foreach cell,$(DRAWN),$(ERINF) layout --cell $(cell) &&) true
 
-$(SLOW_TABLE): $(VENV)/installed
+# the table follows the code that writes it, so a checkout keeps no table of an older layout
+$(SLOW_TABLE): $(VENV)/installed src/erinf/device.py
 	$(ERINF) device --hbt npn13G2 --f 60e9 --jc-sweep --corner slow
 
 device: $(VENV)/installed $(SLOW_TABLE)

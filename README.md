@@ -9,6 +9,8 @@ make          # device tables, erinf size (writes design/lna/lna.*), the netlist
 make test     # reruns erinf size into build/size/written, runs pytest, then signoff run signoff/lna.toml
 make device   # characterises npn13G2 at typ and slow (build/device) and runs the bias-drift study
 make size     # erinf size --f 60e9 --zs 50 --stages 2, which writes the LNA's design point, schematic and benches
+make schematic  # erinf schematic --cell lna_stage, which draws lna_stage's schematic from its design point
+make schematic-png  # pictures of both schematics for the notes (doc/*_schematic.png)
 make sp       # S-parameters, noise and noise by instance of lna_stage at 60 GHz, typ and slow (build/sp)
 make check    # erinf check over typ, fast and slow, 1.35 and 1.5 V, 0 to 100 C, with the proofs (build/check)
 make crossings # the crossings outside the corners, judged against the rows (build/crossings)
@@ -22,7 +24,8 @@ Each creates the virtual environment `.venv` from `pyproject.toml` when it is mi
 | Tool | Use | How it is found |
 |---|---|---|
 | ngspice | every bench, the device characterisation and erinf's own DC runs | `ngspice` on PATH, models from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
-| xschem | schematics, and the LVS and simulation netlists | `xschem` on PATH, with the kit's `xschemrc` |
+| xschem | schematics, and the LVS and simulation netlists | `xschem` on PATH, with the kit's `xschemrc`; erinf sets `PWD` and makes `$HOME/.xschem` for every run |
+| rsvg-convert | the PNG pictures of `make schematic-png` only, outside CI | Debian's `librsvg2-bin` |
 | KLayout | layout from the kit's SG13_dev PCells and our own primitives | `klayout` on PATH, run as `klayout -zz -r` with `KLAYOUT_PATH` set to the kit |
 | Magic, netgen | extraction and LVS inside signoff; Magic also extracts the test lines that the line model's C' is held to | on PATH, Magic with the kit's magicrc |
 | signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification | `signoff` on PATH |

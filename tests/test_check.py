@@ -2,12 +2,17 @@ import csv
 import dataclasses
 import os
 import shutil
+import signal
 import stat
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from erinf import check, cli
+from erinf import check, cli, output
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -53,7 +58,7 @@ def test_bad_request_stops_the_command(command, tmp_path, capsys, words, message
     assert command(*words, "--out", str(out)) == 1
     assert message in capsys.readouterr().err
     assert not out.exists()
-    assert not check.staging(out).exists()
+    assert not output.staging(out).exists()
 
 
 def test_missing_netlist_stops_the_command(command, tmp_path, capsys):
@@ -103,11 +108,11 @@ def test_killed_ngspice_stops_the_command(command, tmp_path, monkeypatch, capsys
     out = tmp_path / "check"
     assert command(*ONE_POINT, "--out", str(out)) == 1
     error = capsys.readouterr().err
-    point = check.staging(out) / "runs" / "typ_1.5V_25C"
+    point = output.staging(out) / "runs" / "typ_1.5V_25C"
     assert (f"{point / 'noise'}: ngspice exited with -9" in error
             or f"{point / 'ring' / 'run'}: ngspice exited with -9" in error)
     assert not out.exists()
-    nothing_written(check.staging(out))
+    assert not output.staging(out).exists()
 
 
 def test_silent_ngspice_stops_the_command(command, tmp_path, monkeypatch, capsys):
@@ -115,19 +120,21 @@ def test_silent_ngspice_stops_the_command(command, tmp_path, monkeypatch, capsys
     out = tmp_path / "check"
     assert command(*ONE_POINT, "--out", str(out)) == 1
     error = capsys.readouterr().err
-    assert f"erinf: error: {check.staging(out) / 'runs' / 'typ_1.5V_25C'}" in error
+    assert f"erinf: error: {output.staging(out) / 'runs' / 'typ_1.5V_25C'}" in error
     assert not out.exists()
-    nothing_written(check.staging(out))
+    assert not output.staging(out).exists()
 
 
-def test_failed_check_removes_the_earlier_table(command, tmp_path, monkeypatch):
+def test_failed_check_leaves_the_earlier_table(command, tmp_path, monkeypatch):
     out = tmp_path / "check"
     out.mkdir()
     (out / check.MARKER).write_text("written by erinf check\n")
     (out / "check.md").write_text("an earlier table\n")
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 0"))
     assert command(*ONE_POINT, "--out", str(out)) == 1
-    assert not out.exists()
+    assert sorted(path.name for path in out.iterdir()) == sorted([check.MARKER, "check.md"])
+    assert (out / "check.md").read_text() == "an earlier table\n"
+    assert not output.staging(out).exists()
 
 
 # one point in ngspice
@@ -166,7 +173,7 @@ def test_one_point_writes_every_output(command, tmp_path, capsys):
     assert network.f[0] == pytest.approx(1e9) and network.f[-1] == pytest.approx(110e9)
     assert sorted(path.name for path in (out / "plots").iterdir()) == [
         "typ_smith.png", "typ_sparameters.png", "typ_stability.png"]
-    assert not check.staging(out).exists()
+    assert not output.staging(out).exists()
     decks = list((out / "runs").rglob("deck.sp"))
     assert decks and all("set num_threads=1" in deck.read_text() for deck in decks)
 
@@ -289,3 +296,48 @@ def test_crossings_at_a_supply_no_row_is_asked_at_stop(command, tmp_path, capsys
     assert command("--crossings", "--vcc", "1.4", "--out", str(out)) == 1
     assert "judged at 1.35, 1.5 V only" in capsys.readouterr().err
     nothing_written(out)
+
+
+# an interrupt
+
+def test_interrupt_ends_every_ngspice_and_leaves_the_earlier_table(tmp_path):
+    need("ngspice")
+    # each run is a shell and its ngspice, one process group, and the shell notes when ngspice has ended
+    shells, pids, finished = tmp_path / "shells", tmp_path / "pids", tmp_path / "finished"
+    path = fake_ngspice(tmp_path / "bin", f'echo $$ >> {shells}\n{shutil.which("ngspice")} "$@" &\n'
+                                          f'echo $! >> {pids}\nwait $!\nstatus=$?\necho $$ >> {finished}\n'
+                                          f'exit $status')
+    out = tmp_path / "check"
+    out.mkdir()
+    (out / check.MARKER).write_text("written by erinf check\n")
+    (out / "check.md").write_text("an earlier table\n")
+    process = subprocess.Popen([sys.executable, "-m", "erinf.cli", "check", *ONE_POINT, "--out", str(out)],
+                               cwd=ROOT, env=dict(os.environ, PATH=path), stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    for _ in range(3000):
+        if pids.is_file() and pids.read_text().strip() or process.poll() is not None:
+            break
+        time.sleep(0.01)
+    assert process.poll() is None, "erinf check ended before its first ngspice started"
+    process.send_signal(signal.SIGINT)
+    _, error = process.communicate(timeout=120)
+
+    assert process.returncode == 130
+    assert error.splitlines()[-1] == "erinf: interrupted; earlier outputs are left as they were"
+    started = [int(pid) for path in (shells, pids) for pid in path.read_text().split()]
+    assert started
+    for pid in started:
+        assert not running(pid), pid
+    ended = finished.read_text().split() if finished.is_file() else []
+    assert len(ended) < len(shells.read_text().split())
+    assert sorted(path.name for path in out.iterdir()) == sorted([check.MARKER, "check.md"])
+    assert (out / "check.md").read_text() == "an earlier table\n"
+    assert not output.staging(out).exists()
+
+
+def running(pid):
+    """Whether a process is alive; a zombie has ended and only waits to be reaped."""
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False

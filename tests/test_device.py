@@ -269,19 +269,21 @@ def fake_ngspice(folder, filter_command):
     ("grep -v '^y21if_2 = '", "no value for y21if_2"),
     ("sed -e 's/^y12rf_1 = .*/y12rf_1 = 0/' -e 's/^y12if_1 = .*/y12if_1 = 0/'", "y12 and y21 both nonzero"),
 ])
-def test_spoilt_ngspice_output_stops_the_command_and_leaves_no_table(filter_command, message, tmp_path):
+def test_spoilt_ngspice_output_stops_the_command_and_leaves_the_earlier_table(filter_command, message, tmp_path):
     need("ngspice")
     out = tmp_path / "out"
-    stale = out / "npn13G2_typ_27C" / "table.csv"
-    stale.parent.mkdir(parents=True)
-    stale.write_text("# written by erinf device, an earlier run\n")
+    earlier = out / "npn13G2_typ_27C" / "table.csv"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("# written by erinf device, an earlier run\n")
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
     done = erinf("device", "--nx", "2", "--vce", "0.55", "--jc", "1:10:4", "--out", str(out),
                  env=fake_ngspice(bin_folder, filter_command))
     assert done.returncode != 0
     assert message in done.stderr
-    assert not stale.exists()
+    assert [path.name for path in earlier.parent.iterdir()] == ["table.csv"]
+    assert earlier.read_text() == "# written by erinf device, an earlier run\n"
+    assert sorted(path.name for path in out.iterdir()) == ["npn13G2_typ_27C"]
 
 
 def test_two_runs_give_the_same_table(tmp_path):

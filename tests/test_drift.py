@@ -87,7 +87,7 @@ def test_a_design_without_the_bandgap_resistor_is_refused(tmp_path):
     ("head -n 40", "no value for"),
     ("sed 's/^ic1_21 = .*/ic1_21 = 2.8x-3/'", "not a number"),
 ])
-def test_a_spoilt_temperature_run_stops_the_study_with_no_table(spoil, message, tmp_path, monkeypatch):
+def test_a_spoilt_temperature_run_stops_the_study_and_leaves_the_earlier_table(spoil, message, tmp_path, monkeypatch):
     need("ngspice")
     # an ngspice on PATH that spoils only the runs over temperature, the last of each kind
     folder = tmp_path / "bin"
@@ -104,4 +104,6 @@ def test_a_spoilt_temperature_run_stops_the_study_with_no_table(spoil, message, 
     with pytest.raises(ErinfError, match=message) as caught:
         drift.run(drift.Study(design=LNA, out=out, workers=2))
     assert "temperature" in str(caught.value)
-    assert not [path.name for path in out.iterdir() if path.is_file()]
+    assert [path.name for path in out.iterdir()] == ["table.csv"]
+    assert (out / "table.csv").read_text() == "# written by erinf device --bias-drift, an earlier run\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bin", "out"]

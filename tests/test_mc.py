@@ -8,7 +8,7 @@ import stat
 import numpy as np
 import pytest
 
-from erinf import bench, check, cli, lna_bench, mc, schematic
+from erinf import bench, cli, lna_bench, mc, output, schematic
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -268,7 +268,7 @@ def test_yield_of_a_whole_run(views, tmp_path, monkeypatch, capsys, failing, pri
     assert sorted(path.name for path in (out / "plots").iterdir()) == [
         "fast_histogram.png", "slow_histogram.png", "typ_histogram.png"]
     assert (out / "mc.md").read_text().startswith("<!-- written by erinf mc")
-    assert not check.staging(out).exists()
+    assert not output.staging(out).exists()
 
 
 # bad input
@@ -283,7 +283,7 @@ def command():
 def nothing_printed_as_yield(out, printed):
     assert "Yield" not in printed and "Pass" not in printed
     assert not out.exists()
-    for folder in (out, check.staging(out)):
+    for folder in (out, output.staging(out)):
         assert not (folder / "mc.csv").exists() and not (folder / "mc.md").exists()
 
 
@@ -301,7 +301,7 @@ def test_bad_request_stops_the_command(command, views, tmp_path, capsys, words, 
     captured = capsys.readouterr()
     assert f"erinf: error: {message}" in captured.err
     nothing_printed_as_yield(out, captured.out)
-    assert not check.staging(out).exists()
+    assert not output.staging(out).exists()
 
 
 def test_benches_folder_without_the_benches_stops_the_command(command, views, tmp_path, capsys):
@@ -332,19 +332,21 @@ def test_killed_ngspice_sample_stops_the_command(command, views, tmp_path, monke
     assert command("--n", "2", "--corners", "typ", "--workers", "2", "--netlist", str(views.sim),
                    "--out", str(out)) == 1
     captured = capsys.readouterr()
-    folder = check.staging(out) / "samples" / "sample_0002" / "typ"
+    folder = output.staging(out) / "samples" / "sample_0002" / "typ"
     assert f"erinf: error: {folder / 'sp' / 'grid'}: ngspice exited with -9" in captured.err
     nothing_printed_as_yield(out, captured.out)
 
 
-def test_earlier_output_is_not_left_beside_a_failed_run(command, views, tmp_path, monkeypatch):
+def test_failed_run_leaves_the_earlier_output(command, views, tmp_path, monkeypatch):
     out = tmp_path / "mc"
     out.mkdir()
     (out / mc.MARKER).write_text("written by erinf mc\n")
     (out / "mc.csv").write_text("an earlier table\n")
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 0"))
     assert command("--n", "1", "--corners", "typ", "--netlist", str(views.sim), "--out", str(out)) == 1
-    assert not out.exists()
+    assert sorted(path.name for path in out.iterdir()) == sorted([mc.MARKER, "mc.csv"])
+    assert (out / "mc.csv").read_text() == "an earlier table\n"
+    assert not output.staging(out).exists()
 
 
 def test_foreign_output_folder_is_not_replaced(command, views, tmp_path, capsys):

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from erinf import bench, design, lna_bench, networks, schematic, size
+from erinf import bench, design, lna_bench, networks, output, schematic, size
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -134,6 +134,49 @@ def test_missing_device_table_stops_with_its_path(tmp_path):
     request = size.Request(device_dir=tmp_path, out=tmp_path / "out", design_dir=tmp_path / "design")
     with pytest.raises(ErinfError, match="npn13G2_slow_100C"):
         size.run(request)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_foreign_report_folder_is_not_replaced(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "notes.txt").write_text("mine\n")
+    with pytest.raises(ErinfError, match="is not the report folder of an earlier erinf size"):
+        size.run(size.Request(device_dir=tmp_path, out=out, design_dir=tmp_path / "design"))
+    assert [path.name for path in out.iterdir()] == ["notes.txt"]
+
+
+def staged_design(stage):
+    staged = stage / "lna"
+    files = [staged / "lna.toml", staged / "benches" / "lna_sp.sp"]
+    for path in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"new {path.name}\n")
+    return staged, files
+
+
+def test_design_beside_the_report_keeps_the_files_size_does_not_write(tmp_path):
+    design_dir, out = tmp_path / "design", tmp_path / "size"
+    design_dir.mkdir()
+    (design_dir / "lna_stage.toml").write_text("another cell\n")
+    (design_dir / "lna.toml").write_text("an earlier design\n")
+    with output.folder(out) as stage:
+        staged, files = staged_design(stage)
+        placed = size.place(files, staged, design_dir, out, stage)
+    assert placed == [design_dir / "lna.toml", design_dir / "benches" / "lna_sp.sp"]
+    assert (design_dir / "lna_stage.toml").read_text() == "another cell\n"
+    assert [path.read_text() for path in placed] == ["new lna.toml\n", "new lna_sp.sp\n"]
+    assert sorted(path.name for path in design_dir.iterdir()) == ["benches", "lna.toml", "lna_stage.toml"]
+
+
+def test_design_inside_the_report_folder_moves_in_with_it(tmp_path):
+    out = tmp_path / "size"
+    design_dir = out / "written"
+    with output.folder(out) as stage:
+        staged, files = staged_design(stage)
+        placed = size.place(files, staged, design_dir, out, stage)
+        assert not design_dir.exists()
+    assert [path.read_text() for path in placed] == ["new lna.toml\n", "new lna_sp.sp\n"]
 
 
 def test_snap_to_the_drawing_grid():

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, pool
 from .errors import ErinfError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -92,14 +92,16 @@ def run(text, folder, names):
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT)
     if not shutil.which("ngspice"):
         raise ErinfError("ngspice is not on PATH")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=NGSPICE_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise ErinfError(f"{folder}: ngspice did not finish in {NGSPICE_SECONDS} s") from None
-    output = done.stdout + done.stderr
+    # started through the pool, which kills it on an interrupt or another run's failure
+    with pool.child(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) as process:
+        try:
+            stdout, stderr = process.communicate(timeout=NGSPICE_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise ErinfError(f"{folder}: ngspice did not finish in {NGSPICE_SECONDS} s") from None
+    output = stdout + stderr
     (folder / "run.log").write_text(output)
-    return parse(output, names, folder, done.returncode)
+    return parse(output, names, folder, process.returncode)
 
 
 def parse(output, names, folder="run", returncode=0):

@@ -8,14 +8,13 @@ failed or interrupted check leaves no table at the output that could pass for a 
 
 import csv
 import math
-import shutil
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import bench, instance_noise, lna_bench, pool, rf, ring, stability
+from . import bench, instance_noise, lna_bench, output, pool, rf, ring, stability
 from .errors import ErinfError
 
 KINDS = ("sp", "dc", "noise", "ring")
@@ -167,17 +166,12 @@ def validate(request):
         if not path.is_file():
             raise ErinfError(f"bench {path} does not exist")
 
-    for folder in (Path(request.out), staging(request.out)):
+    for folder in (Path(request.out), output.staging(request.out)):
         if folder.exists() and not folder.is_dir():
             raise ErinfError(f"{folder} is a file, not a folder for the check's output")
         if folder.exists() and not (folder / MARKER).is_file() and any(folder.iterdir()):
             raise ErinfError(f"{folder} exists and is not the folder of an earlier erinf check")
     return known, views
-
-
-def staging(out):
-    out = Path(out)
-    return out.with_name(f"{out.name}.partial")
 
 
 # The points
@@ -406,61 +400,57 @@ def startup(folder, header_lines, views, bench_path):
 def run(request):
     """Validate, run every point and kind, then write the tables, Touchstone files and plots."""
     known, views = validate(request)
-    out, stage = Path(request.out), staging(request.out)
-    for folder in (stage, out):
-        if folder.exists():
-            shutil.rmtree(folder)
-    stage.mkdir(parents=True)
-    (stage / MARKER).write_text(f"written by {request.command}\n")
+    out = Path(request.out)
+    with output.folder(out) as stage:
+        (stage / MARKER).write_text(f"written by {request.command}\n")
 
-    asked = points(request)
-    typical = fom_point(known)
-    extra = [] if request.crossings else [(typical, kind) for kind in ("sp", "dc")
-                                          if typical not in asked and kind in request.kinds]
-    # the start-up transients take longest, so they start first
-    jobs = [(point, kind) for kind in sorted(request.kinds, key=lambda kind: kind != "ring") for point in asked]
-    jobs += extra
-    benches = Path(request.benches)
+        asked = points(request)
+        typical = fom_point(known)
+        extra = [] if request.crossings else [(typical, kind) for kind in ("sp", "dc")
+                                              if typical not in asked and kind in request.kinds]
+        # the start-up transients take longest, so they start first
+        jobs = [(point, kind) for kind in sorted(request.kinds, key=lambda kind: kind != "ring") for point in asked]
+        jobs += extra
+        benches = Path(request.benches)
 
-    def one(job):
-        point, kind = job
-        header_lines = header(known[point.corner], point)
-        folder = stage / "runs" / point.label / kind
-        path = benches / BENCH_FILES[kind]
-        if kind == "sp":
-            return sp_run(folder, header_lines, views, path, point, request.f)
-        if kind == "dc":
-            return lna_bench.dc_figures(folder, header_lines, views, path)
-        if kind == "noise":
-            return noise_run(folder, header_lines, views, path, point, request.f)
-        return startup(folder, header_lines, views, path)
+        def one(job):
+            point, kind = job
+            header_lines = header(known[point.corner], point)
+            folder = stage / "runs" / point.label / kind
+            path = benches / BENCH_FILES[kind]
+            if kind == "sp":
+                return sp_run(folder, header_lines, views, path, point, request.f)
+            if kind == "dc":
+                return lna_bench.dc_figures(folder, header_lines, views, path)
+            if kind == "noise":
+                return noise_run(folder, header_lines, views, path, point, request.f)
+            return startup(folder, header_lines, views, path)
 
-    workers = min(request.workers or pool.cores(), pool.cores())
-    results = dict(zip(jobs, pool.run_all(jobs, one, workers, label="check")))
-    rows, sweeps = [], []
-    for point in asked:
-        sweep = results[(point, "sp")] if "sp" in request.kinds else Result(point)
-        row = {"corner": point.corner, "vcc_v": point.vcc, "temp_c": point.temp}
-        row.update(sweep.figures)
-        for kind in request.kinds:
-            if kind != "sp":
-                row.update(results[(point, kind)])
-        rows.append(row)
-        sweeps.append(sweep)
-    fom = None if request.crossings else figure_of_merit(results, typical, request.kinds)
-    verdicts = None
-    if request.crossings:
-        judged = crossing_rows()
-        verdicts = [judge_crossing(row, judged) for row in rows]
+        workers = min(request.workers or pool.cores(), pool.cores())
+        results = dict(zip(jobs, pool.run_all(jobs, one, workers, label="check")))
+        rows, sweeps = [], []
+        for point in asked:
+            sweep = results[(point, "sp")] if "sp" in request.kinds else Result(point)
+            row = {"corner": point.corner, "vcc_v": point.vcc, "temp_c": point.temp}
+            row.update(sweep.figures)
+            for kind in request.kinds:
+                if kind != "sp":
+                    row.update(results[(point, kind)])
+            rows.append(row)
+            sweeps.append(sweep)
+        fom = None if request.crossings else figure_of_merit(results, typical, request.kinds)
+        verdicts = None
+        if request.crossings:
+            judged = crossing_rows()
+            verdicts = [judge_crossing(row, judged) for row in rows]
 
-    columns = _columns(rows)
-    write_csv(rows, columns, stage / "check.csv", request.command)
-    write_markdown(rows, columns, fom, views, request, stage / "check.md", verdicts)
-    if "sp" in request.kinds:
-        write_touchstone(sweeps, stage / "s2p", request.command)
-        plot(sweeps, request, stage / "plots")
+        columns = _columns(rows)
+        write_csv(rows, columns, stage / "check.csv", request.command)
+        write_markdown(rows, columns, fom, views, request, stage / "check.md", verdicts)
+        if "sp" in request.kinds:
+            write_touchstone(sweeps, stage / "s2p", request.command)
+            plot(sweeps, request, stage / "plots")
 
-    stage.rename(out)
     summary(rows, fom, out, verdicts)
     return rows, fom
 

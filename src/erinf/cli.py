@@ -44,21 +44,47 @@ def _range(text):
 
 
 def _layout(args):
-    from . import design
+    from . import design, output
     from .layout import run
 
     kit.check_hbt(args.hbt)
     point = design.load(args.design or DESIGN_DIR / f"{args.cell}.toml")
     out = Path(args.out or BUILD / "gds" / f"{point.cell}.gds")
-    run(point, out)
+    with output.files(out.parent, out.name) as stage:
+        run(point, stage / out.name)
     print(f"wrote {out}")
 
 
 def _netlist(args):
+    for path in _write_views(args.cell, Path(args.out)):
+        print(f"wrote {path}")
+
+
+def _write_views(cell, out_dir):
+    from . import output
     from .schematic import netlist
 
-    for path in netlist(args.cell, DESIGN_DIR, Path(args.out)):
-        print(f"wrote {path}")
+    with output.files(out_dir, cell) as stage:
+        written = netlist(cell, DESIGN_DIR, stage)
+    return [out_dir / path.name for path in written]
+
+
+def _lna_netlist(args):
+    """The LNA's simulation view for check and mc; the default one is written from the committed schematic when
+    it or its lines are missing."""
+    from .check import lines_for
+
+    netlist = Path(args.netlist)
+    if netlist != BUILD / "netlist" / "lna.sim.spice":
+        if not netlist.is_file():
+            raise ErinfError(f"netlist {netlist} does not exist (erinf netlist --cell lna --out {netlist.parent} "
+                             f"writes lna.sim.spice there)")
+        return netlist
+    if not netlist.is_file() or (args.lines is None and not lines_for(netlist).is_file()):
+        print(f"writing the LNA's views into {netlist.parent} from {DESIGN_DIR / 'lna.sch'}, as erinf netlist "
+              f"--cell lna does", flush=True)
+        _write_views("lna", netlist.parent)
+    return netlist
 
 
 def _sp(args):
@@ -108,7 +134,7 @@ def _check(args):
 
     corners = tuple(check.CROSSINGS) if args.crossings else args.corners
     out = Path(args.out or BUILD / ("crossings" if args.crossings else "check"))
-    request = check.Request(corners=corners, vccs=args.vcc, temps=args.temps, netlist=Path(args.netlist),
+    request = check.Request(corners=corners, vccs=args.vcc, temps=args.temps, netlist=_lna_netlist(args),
                             lines=Path(args.lines) if args.lines else None, out=out,
                             workers=args.workers, f=args.f, command=command_line(), crossings=args.crossings)
     check.run(request)
@@ -125,7 +151,7 @@ def _mc(args):
     from .device import command_line
 
     request = mc.Request(samples=args.n, seed=args.seed, corners=args.corners, vcc=args.vcc,
-                         netlist=Path(args.netlist), lines=Path(args.lines) if args.lines else None,
+                         netlist=_lna_netlist(args), lines=Path(args.lines) if args.lines else None,
                          benches=Path(args.benches), out=Path(args.out), workers=args.workers,
                          command=command_line())
     mc.run(request)
@@ -199,7 +225,8 @@ def parser():
     device.set_defaults(run=_device)
 
     layout = commands.add_parser("layout", help="draw a cell's GDS with KLayout")
-    layout.add_argument("--cell", default="lna_stage")
+    layout.add_argument("--cell", default="lna_stage",
+                        help="cell to draw (default lna_stage; the LNA is not drawn yet)")
     layout.add_argument("--design", help="design point (default design/lna/CELL.toml)")
     layout.add_argument("--hbt", default="npn13G2")
     layout.add_argument("--out", help="GDS to write (default build/gds/CELL.gds)")
@@ -293,6 +320,14 @@ def main(argv=None):
     except ErinfError as err:
         print(f"erinf: error: {err}", file=sys.stderr)
         return 1
+    except OSError as err:
+        # outside the staging, such as a full disk: one line naming the path, no traceback
+        where = f"{err.filename}: " if err.filename else ""
+        print(f"erinf: error: {where}{err.strerror or err}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("erinf: interrupted; earlier outputs are left as they were", file=sys.stderr)
+        return 130
     return 0
 
 

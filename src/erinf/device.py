@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, kit, pool, rf
+from . import bench, kit, output, pool, rf
 from .errors import ErinfError
 
 # Gummel run and bias points
@@ -361,41 +361,32 @@ def _run_one(sweep, runs, job):
     return [point_row(values, k, nx, vce, point, n, sweep) for k, point in enumerate(vbes)]
 
 
-OUTPUTS = ("table.csv", "summary.md")
-
-
 def run(sweep):
     """Run the whole sweep and write the table, the summary and the plots."""
     sweep.check()
     kit.pdk_root()
     folder = sweep.out / sweep.name
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in [folder / name for name in OUTPUTS] + list(folder.glob("*.png")):
-        stale.unlink(missing_ok=True)
+    with output.folder(folder) as stage:
+        jobs = [(nx, vce) for vce in sweep.vce for nx in sweep.nx]
+        runs = stage / "runs"
+        results = pool.run_all(jobs, lambda job: _run_one(sweep, runs, job), sweep.workers,
+                               label="device")
+        rows = [row for result in results for row in result]
 
-    jobs = [(nx, vce) for vce in sweep.vce for nx in sweep.nx]
-    runs = folder / "runs"
-    results = pool.run_all(jobs, lambda job: _run_one(sweep, runs, job), sweep.workers,
-                           label="device")
-    rows = [row for result in results for row in result]
-
-    table = folder / "table.csv"
-    write_table(rows, table, sweep.command)
-    from . import device_report
-    device_report.plots(rows, sweep, folder)
-    device_report.summary(rows, sweep, folder / "summary.md")
+        write_table(rows, stage / "table.csv", sweep.command)
+        from . import device_report
+        device_report.plots(rows, sweep, stage)
+        device_report.summary(rows, sweep, stage / "summary.md")
     return folder
 
 
 def write_table(rows, path, command):
-    partial = path.with_suffix(".partial")
-    with partial.open("w", newline="") as handle:
+    with Path(path).open("w", newline="") as handle:
         handle.write(f"# written by {command}\n")
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
         writer.writeheader()
         for row in rows:
             writer.writerow({key: _format(row[key]) for key in COLUMNS})
-    partial.replace(path)
 
 
 def _format(value):

@@ -8,6 +8,7 @@ supply.
 """
 
 import csv
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,7 +17,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import bench, design, ladder, pool, schematic, stage_model  # noqa: E402
+from . import bench, design, ladder, output, pool, schematic, stage_model  # noqa: E402
 from .errors import ErinfError  # noqa: E402
 
 KINDS = ("rppd", "rsil", "rhigh")
@@ -226,19 +227,17 @@ def run(study):
     corners = bench.corners()
     if study.corner not in corners:
         raise ErinfError(f"unknown corner '{study.corner}'")
-    study.out.mkdir(parents=True, exist_ok=True)
-    for name in ("table.csv", "sizes.csv", "summary.md", "bias_drift.png"):
-        (study.out / name).unlink(missing_ok=True)
-
-    dc = circuit(point)
-    typical = corners[study.corner]
-    rppd = design_sizes(dc)
-    target = collector_current(dc, rppd, typical, (REFERENCE_C,), study.out / "runs" / "target")[0]
-    wanted = dict(zip(SWAPPED, resistances("rppd", [rppd[name][1:] for name in SWAPPED], typical,
-                                           study.out / "runs" / "r_rppd")))
-    results = pool.run_all(study.kinds, lambda kind: _study_kind(dc, corners, study, kind, target, wanted),
-                           study.workers, label="bias drift")
-    write(results, target, study)
+    with output.folder(study.out) as stage:
+        staged = dataclasses.replace(study, out=stage)
+        dc = circuit(point)
+        typical = corners[study.corner]
+        rppd = design_sizes(dc)
+        target = collector_current(dc, rppd, typical, (REFERENCE_C,), stage / "runs" / "target")[0]
+        wanted = dict(zip(SWAPPED, resistances("rppd", [rppd[name][1:] for name in SWAPPED], typical,
+                                               stage / "runs" / "r_rppd")))
+        results = pool.run_all(study.kinds, lambda kind: _study_kind(dc, corners, staged, kind, target, wanted),
+                               study.workers, label="bias drift")
+        write(results, target, staged)
     return study.out
 
 
@@ -257,12 +256,9 @@ def _widths(result):
 
 def write(results, target, study):
     for name, rows in (("table.csv", _temperature_rows(results)), ("sizes.csv", _size_rows(results))):
-        path = study.out / name
-        partial = path.with_suffix(".partial")
-        with partial.open("w", newline="") as handle:
+        with (study.out / name).open("w", newline="") as handle:
             handle.write(f"# written by {study.command}\n")
             csv.writer(handle, lineterminator="\n").writerows(rows)
-        partial.replace(path)
 
     lengths = " | ".join(f"{name} length (um)" for name in SWAPPED)
     lines = [

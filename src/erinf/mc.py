@@ -11,7 +11,6 @@ import csv
 import dataclasses
 import math
 import re
-import shutil
 import tomllib
 from dataclasses import dataclass
 from fractions import Fraction
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, check, ladder, lna_bench, pool, schematic, tline
+from . import bench, check, ladder, lna_bench, output, pool, schematic, tline
 from .errors import ErinfError
 
 # an earlier mc's output folder carries this file, so only such a folder is ever replaced
@@ -322,7 +321,7 @@ def validate(request):
         if not (Path(request.benches) / name).is_file():
             raise ErinfError(f"bench {Path(request.benches) / name} does not exist")
 
-    for folder in (Path(request.out), check.staging(request.out)):
+    for folder in (Path(request.out), output.staging(request.out)):
         if folder.exists() and not folder.is_dir():
             raise ErinfError(f"{folder} is a file, not a folder for mc's output")
         if folder.exists() and not (folder / MARKER).is_file() and any(folder.iterdir()):
@@ -337,64 +336,60 @@ def sample_folder(stage, index, count):
 def run(request):
     """Validate, write each sample's lines, run every sample at every corner, then write and print the yield."""
     plan = validate(request)
-    out, stage = Path(request.out), check.staging(request.out)
-    for folder in (stage, out):
-        if folder.exists():
-            shutil.rmtree(folder)
-    stage.mkdir(parents=True)
-    (stage / MARKER).write_text(f"written by {request.command}\n")
+    out = Path(request.out)
+    with output.folder(out) as stage:
+        (stage / MARKER).write_text(f"written by {request.command}\n")
 
-    print(f"{request.samples} samples from seed {request.seed} at {', '.join(plan.corners)}, {plan.vcc:g} V")
-    print("line spreads, one draw a sample for every line:")
-    for spread in SPREADS:
-        print(f"  {spread.words()}")
+        print(f"{request.samples} samples from seed {request.seed} at {', '.join(plan.corners)}, {plan.vcc:g} V")
+        print("line spreads, one draw a sample for every line:")
+        for spread in SPREADS:
+            print(f"  {spread.words()}")
 
-    # each sample's lines, written once for all its corners
-    indices = range(1, request.samples + 1)
-    seeds = {index: sample_seed(request.seed, index) for index in indices}
+        # each sample's lines, written once for all its corners
+        indices = range(1, request.samples + 1)
+        seeds = {index: sample_seed(request.seed, index) for index in indices}
 
-    def write_lines(index):
-        return plan.lines.write(seeds[index], sample_folder(stage, index, request.samples), request.command)
+        def write_lines(index):
+            return plan.lines.write(seeds[index], sample_folder(stage, index, request.samples), request.command)
 
-    written = dict(zip(indices, pool.run_all(indices, write_lines, 1, label="lines")))
+        written = dict(zip(indices, pool.run_all(indices, write_lines, 1, label="lines")))
 
-    benches = Path(request.benches)
-    jobs = [(index, corner) for index in indices for corner in plan.corners]
+        benches = Path(request.benches)
+        jobs = [(index, corner) for index in indices for corner in plan.corners]
 
-    def one(job):
-        index, corner = job
-        folder = sample_folder(stage, index, request.samples) / corner
-        header = bench.header(plan.known[corner], seed=seeds[index]) + f".param vdd={plan.vcc:g}\n"
-        views = lna_bench.Views(plan.views.sim, written[index][1], plan.views.lvs)
-        temp = float(plan.known[corner]["temp"])
-        sp = lna_bench.sp_figures(folder / "sp", header, views, temp, benches / SP_BENCH)
-        dc = lna_bench.dc_figures(folder / "dc", header, views, benches / DC_BENCH)
-        for name in ("ic_q1_ma", "ic_q3_ma"):
-            if name not in dc:
-                raise ErinfError(f"{folder / 'dc'}: the dc bench prints no {name}")
-        return sp, dc, temp
+        def one(job):
+            index, corner = job
+            folder = sample_folder(stage, index, request.samples) / corner
+            header = bench.header(plan.known[corner], seed=seeds[index]) + f".param vdd={plan.vcc:g}\n"
+            views = lna_bench.Views(plan.views.sim, written[index][1], plan.views.lvs)
+            temp = float(plan.known[corner]["temp"])
+            sp = lna_bench.sp_figures(folder / "sp", header, views, temp, benches / SP_BENCH)
+            dc = lna_bench.dc_figures(folder / "dc", header, views, benches / DC_BENCH)
+            for name in ("ic_q1_ma", "ic_q3_ma"):
+                if name not in dc:
+                    raise ErinfError(f"{folder / 'dc'}: the dc bench prints no {name}")
+            return sp, dc, temp
 
-    workers = min(request.workers or pool.cores(), pool.cores())
-    results = pool.run_all(jobs, one, workers, label="mc")
+        workers = min(request.workers or pool.cores(), pool.cores())
+        results = pool.run_all(jobs, one, workers, label="mc")
 
-    records = []
-    for (index, corner), (sp, dc, temp) in zip(jobs, results):
-        die = written[index][0]
-        records.append({
-            "sample": index, "seed": seeds[index], "corner": corner, "vcc_v": plan.vcc, "temp_c": temp,
-            "width_delta_nm": die.width_nm, "height_scale": die.height_scale,
-            "sheet_scale": die.sheet_scale, "s21_db": sp["s21_db"], "nf_db": sp["nf_db"],
-            "s11_db": sp["s11_db"], "k_min": sp["k_min"], "b1_min": sp["b1_min"], "ic_q1_ma": dc["ic_q1_ma"],
-            "ic_q3_ma": dc["ic_q3_ma"], "power_mw": dc["power_mw"],
-            "pass": int(passes(sp["s21_db"], sp["nf_db"], plan.row.s21_min_db, plan.row.nf_max_db)),
-        })
-    records.sort(key=lambda record: (plan.corners.index(record["corner"]), record["sample"]))
-    found = summary(records, plan.row)
-    write_csv(records, stage / "mc.csv", request.command)
-    write_markdown(found, plan, request, stage / "mc.md")
-    plot(records, found, plan, stage / "plots")
+        records = []
+        for (index, corner), (sp, dc, temp) in zip(jobs, results):
+            die = written[index][0]
+            records.append({
+                "sample": index, "seed": seeds[index], "corner": corner, "vcc_v": plan.vcc, "temp_c": temp,
+                "width_delta_nm": die.width_nm, "height_scale": die.height_scale,
+                "sheet_scale": die.sheet_scale, "s21_db": sp["s21_db"], "nf_db": sp["nf_db"],
+                "s11_db": sp["s11_db"], "k_min": sp["k_min"], "b1_min": sp["b1_min"], "ic_q1_ma": dc["ic_q1_ma"],
+                "ic_q3_ma": dc["ic_q3_ma"], "power_mw": dc["power_mw"],
+                "pass": int(passes(sp["s21_db"], sp["nf_db"], plan.row.s21_min_db, plan.row.nf_max_db)),
+            })
+        records.sort(key=lambda record: (plan.corners.index(record["corner"]), record["sample"]))
+        found = summary(records, plan.row)
+        write_csv(records, stage / "mc.csv", request.command)
+        write_markdown(found, plan, request, stage / "mc.md")
+        plot(records, found, plan, stage / "plots")
 
-    stage.rename(out)
     report(found, plan, request, out)
     return records, found
 

@@ -14,7 +14,7 @@ import numpy as np
 import skrf
 from skrf.network import a2s, cascade_list
 
-from . import bench, cascade, design, instance_noise, lna_bench, pool, rf, schematic, size, stage_model
+from . import bench, cascade, design, instance_noise, lna_bench, output, pool, rf, schematic, size, stage_model
 from .errors import ErinfError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -273,25 +273,26 @@ def run(corners=CORNERS, out=OUT, workers=2, design_dir=DESIGN_DIR, views=None, 
     views = views or lna_bench.Views.built()
     schematic.check_devices(point, views.sim, views.lvs)
     known = bench.corners()
-    out = Path(out)
     benches = Path(design_dir) / "benches"
-    measured = cascade.characterise(point.devices, corners, out / "stages", f, None, workers)
-
     jobs = [(kind, name) for name in corners for kind in ("band", "noise")]
     if "typ" in corners:
         jobs.append(("dc", "typ"))
 
-    def one(job):
-        kind, name = job
-        corner = known[name]
-        header = size.own_header(corner, corner["vdd"])
-        if kind == "band":
-            return simulate_band(out / f"band_{name}", header, views, benches / "lna_sp.sp")
-        if kind == "noise":
-            return instance_noise.measure(out / f"noise_{name}", header, views, benches / "lna_noise.sp", f)
-        return lna_bench.dc_figures(out / f"dc_{name}", header, views, benches / "lna_dc.sp")
+    # the runs' folders are the only files written; the proofs are judged once they are in place
+    with output.folder(out) as stage:
+        measured = cascade.characterise(point.devices, corners, stage / "stages", f, None, workers)
 
-    results = dict(zip(jobs, pool.run_all(jobs, one, workers, label="proofs")))
+        def one(job):
+            kind, name = job
+            corner = known[name]
+            header = size.own_header(corner, corner["vdd"])
+            if kind == "band":
+                return simulate_band(stage / f"band_{name}", header, views, benches / "lna_sp.sp")
+            if kind == "noise":
+                return instance_noise.measure(stage / f"noise_{name}", header, views, benches / "lna_noise.sp", f)
+            return lna_bench.dc_figures(stage / f"dc_{name}", header, views, benches / "lna_dc.sp")
+
+        results = dict(zip(jobs, pool.run_all(jobs, one, workers, label="proofs")))
     lengths = cascade.lengths_of(point.devices)
     proofs = Proofs({}, {})
     for name in corners:

@@ -7,6 +7,8 @@ RF capacitor model. The six lines are then refined with scipy on the cascade of 
 The design point, the schematic and the benches are written, and the written schematic is simulated at every
 corner, also with its ground returns and stub decoupling made worse, before the command ends."""
 
+import contextlib
+import dataclasses
 import functools
 import math
 import re
@@ -17,12 +19,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import (bench, cascade, design, instance_noise, lna_bench, networks, operating_point, pool, ring, schematic,
-               sensitivity, sheet, stability, stage_model, supply, tline, via)
+from . import (bench, cascade, design, instance_noise, lna_bench, networks, operating_point, output, pool, ring,
+               schematic, sensitivity, sheet, stability, stage_model, supply, tline, via)
 from .errors import ErinfError
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = "npn13G2_slow_100C/table.csv"
+# the report folder is replaced whole, so an existing one must hold this file
+MARKER = ".erinf-size"
 
 # drawing grid of each kind of size, um
 GRID_UM = {"line": 0.1, "capacitor": 0.1, "resistor": 0.01, "mos": 0.01}
@@ -904,12 +908,47 @@ def check(request):
     for name in (request.match_corner, *request.verify_corners, "typ", "fast", "fast_hot"):
         if name not in known:
             raise ErinfError(f"unknown corner {name}; known: {', '.join(sorted(known))}")
+    out = Path(request.out)
+    if out.is_dir() and any(out.iterdir()) and not (out / MARKER).is_file():
+        raise ErinfError(f"{out} exists and is not the report folder of an earlier erinf size; remove it or "
+                         f"give another --out")
     return known
 
 
 def run(request):
-    """Size the LNA, write it to a staging folder, simulate it there, then write it to the design folder."""
+    """Size the LNA and simulate the written design in the report folder's staging folder, then move the design
+    and the report folder into place."""
     known = check(request)
+    out = Path(request.out)
+    with output.folder(out) as stage:
+        (stage / MARKER).write_text(f"written by {recorded_command(request)}\n")
+        sizing, files = sized(dataclasses.replace(request, out=stage), known)
+        written = place(files, stage / "lna", Path(request.design_dir), out, stage) if request.write else []
+    for path in written:
+        sizing.say(f"wrote {path}")
+    sizing.request = request
+    return sizing
+
+
+def place(files, staged, design_dir, out, stage):
+    """Copy the staged design into the design folder, or into the report's staging folder when it lies inside
+    the report folder, and return where each file will be."""
+    # The design folder also holds what size does not write (lna_stage's schematic and benches, the probe), so
+    # it can't be replaced whole; each file is moved into it once every one is written.
+    try:
+        inside = design_dir.resolve().relative_to(out.resolve())
+    except ValueError:
+        inside = None
+    with output.files(design_dir, "lna") if inside is None else contextlib.nullcontext(stage / inside) as target:
+        for path in files:
+            copy = target / path.relative_to(staged)
+            copy.parent.mkdir(parents=True, exist_ok=True)
+            copy.write_bytes(path.read_bytes())
+    return [design_dir / path.relative_to(staged) for path in files]
+
+
+def sized(request, known):
+    """Size the LNA, write it into the report folder and simulate it there; the sizing and the files written."""
     sizing = Sizing(request)
     out = Path(request.out)
     typical = dict(known["typ"])
@@ -966,15 +1005,7 @@ def run(request):
                     (f"{name} ngspice", sizing.figures[("sp", name)])]
     for row in cascade.side_by_side(columns):
         sizing.say(row)
-    if request.write:
-        design_dir = Path(request.design_dir)
-        design_dir.mkdir(parents=True, exist_ok=True)
-        (design_dir / "benches").mkdir(exist_ok=True)
-        for path in files:
-            target = design_dir / path.relative_to(staged)
-            target.write_bytes(path.read_bytes())
-            sizing.say(f"wrote {target}")
-    return sizing
+    return sizing, files
 
 
 def refine(sizing, devices):

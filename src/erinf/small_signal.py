@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, pool, rf, schematic
+from . import bench, output, pool, rf, schematic
 from .errors import ErinfError
 
 NAMES = ("f_hz", "s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "nfmin_db", "zopt_re", "zopt_im", "rn",
@@ -213,13 +213,14 @@ def summary(figures, study, corner_name, path):
 def run(study):
     """Write the views, then run every corner; returns {corner: figures}."""
     corners = check(study)
-    study.out.mkdir(parents=True, exist_ok=True)
-    views = schematic.netlist(study.cell, study.design_dir, study.netlist_dir, study.command)
-    netlists = [path for path in views if path.name.endswith((".sim.spice", ".lines.spice"))]
+    netlist_dir = Path(study.netlist_dir)
+    with output.files(netlist_dir, study.cell) as stage:
+        views = schematic.netlist(study.cell, study.design_dir, stage, study.command)
+    netlists = [netlist_dir / path.name for path in views if path.name.endswith((".sim.spice", ".lines.spice"))]
+    names = list(corners)
 
-    def one(corner_name):
-        folder = study.out / f"{study.cell}_{corner_name}"
-        (folder / "summary.md").unlink(missing_ok=True)
+    def one(job):
+        corner_name, folder = job
         corner = corners[corner_name]
         text = with_frequency(bench.deck(study.bench, netlists, corner), study.f, study.bench)
         figures = refer(bench.run(text, folder, NAMES), corner, study.f, folder)
@@ -235,6 +236,6 @@ def run(study):
         summary(figures, study, corner_name, folder / "summary.md")
         return figures
 
-    names = list(corners)
-    results = pool.run_all(names, one, study.workers, label="sp")
+    with output.folders([Path(study.out) / f"{study.cell}_{name}" for name in names]) as stages:
+        results = pool.run_all(list(zip(names, stages)), one, study.workers, label="sp")
     return dict(zip(names, results))

@@ -34,7 +34,7 @@ The output folder holds:
 
 Per corner the command prints the samples that pass, the yield with its two-sided 95% Clopper-Pearson interval, whether it meets the row's 0.9, the 10th percentile of S21 (linear interpolation between samples), and the mean and sample standard deviation of IC1 and IC3. A yield meets the row when passes over samples is at least 0.9 in exact arithmetic, so 36 of 40 meets it and 35 of 40 does not. When the run has another count or supply than the row's 40 samples at 1.35 V, the command says so below the table.
 
-Everything is written into `OUT.partial` and renamed to `OUT` only when every sample has been read. A failed or killed ngspice run stops the command with exit 1 and a message naming the run's folder inside the sample's, and no table, CSV or histogram is written. An earlier output at `OUT` is removed when a run starts, so it can't pass for the new one. `--n` of 0 or less, a negative seed, a corner that neither the specification nor the project defines, a supply of 0 V or less and a missing netlist or lines file stop the command before any run.
+Everything is written into `OUT.partial`, which takes the place of `OUT` only when every sample has been read. A failed or killed ngspice run stops the command with exit 1 and a message naming the run's folder inside the sample's. The staging folder is then removed, and an earlier output at `OUT` is left as it was. Ctrl-C kills every ngspice run and exits with 130. Like `erinf check`, mc writes the LNA's views from the committed schematic when the default netlist is missing. `--n` of 0 or less, a negative seed, a corner that neither the specification nor the project defines, a supply of 0 V or less and a missing netlist or lines file stop the command before any run.
 
 ## Samples and seeds
 

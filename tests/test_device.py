@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 import skrf
 
-from erinf import bench, device
+from erinf import bench, device, device_report
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -158,13 +158,13 @@ def rows_of(pairs):
     ([(1, 2.0), (2, 1.6), (4, 1.6), (8, 2.0)], 2),
 ])
 def test_least_nfmin_does_not_depend_on_the_order(pairs, expected):
-    assert device.least_nfmin(rows_of(pairs))["jc_ma_um2"] == expected
-    assert device.least_nfmin(rows_of(pairs[::-1]))["jc_ma_um2"] == expected
+    assert device_report.least_nfmin(rows_of(pairs))["jc_ma_um2"] == expected
+    assert device_report.least_nfmin(rows_of(pairs[::-1]))["jc_ma_um2"] == expected
 
 
 def test_least_nfmin_of_nothing_is_an_error():
     with pytest.raises(ErinfError):
-        device.least_nfmin([])
+        device_report.least_nfmin([])
 
 
 # limits of the sweep

@@ -5,7 +5,7 @@ import stat
 
 import pytest
 
-from erinf import design, drift, size, stage_model
+from erinf import design, drift, lna_parts, stage_model
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -54,7 +54,7 @@ def test_every_kind_keeps_the_resistance_ratios(study):
 def test_only_the_bandgap_resistors_change_kind():
     dc = drift.circuit(design.load(LNA))
     names = {device.name for device in dc.devices}
-    assert set(size.bandgap_names()) | {"Q1", "Q2", "QR1", "MO1", "RB1", "RBR1", "RCB1", "RD1", "CM1"} <= names
+    assert set(lna_parts.bandgap_names()) | {"Q1", "Q2", "QR1", "MO1", "RB1", "RBR1", "RCB1", "RD1", "CM1"} <= names
     assert not names & {"Q3", "QR2", "MO2", "RB2", "CB1", "CIN"}
 
     text = drift.netlist(dc, {name: ("rsil", 0.5, 100.0) for name in drift.SWAPPED})

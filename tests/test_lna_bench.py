@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erinf import bench, lna_bench, schematic, stability
+from erinf import bench, lna_bench, schematic, signoff_bench, stability
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -63,36 +63,36 @@ def handed(folder, text):
 def test_extracted_netlist_is_refused(signoff, monkeypatch, which):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(EXTRACTED))
     with pytest.raises(ErinfError, match=REFUSED):
-        lna_bench.signoff_run(which)
+        signoff_bench.signoff_run(which)
     assert not signoff.exists()
 
 
 def test_missing_netlist_is_refused(signoff, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(ErinfError, match=r"\$SIGNOFF_NETLIST .*absent\.spice does not exist"):
-        lna_bench.signoff_run("sp")
+        signoff_bench.signoff_run("sp")
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_HEADER"])
 def test_unset_variable_is_refused(signoff, monkeypatch, name):
     monkeypatch.delenv(name)
     with pytest.raises(ErinfError, match=f"{name} is not set"):
-        lna_bench.signoff_run("dc")
+        signoff_bench.signoff_run("dc")
 
 
 def test_missing_header_is_refused(signoff, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     with pytest.raises(ErinfError, match=r"\$SIGNOFF_HEADER .*absent\.spice does not exist"):
-        lna_bench.signoff_run("dc")
+        signoff_bench.signoff_run("dc")
 
 
 def test_unknown_bench_is_refused(signoff):
     with pytest.raises(ErinfError, match="unknown bench ac"):
-        lna_bench.signoff_run("ac")
+        signoff_bench.signoff_run("ac")
 
 
 def test_lvs_view_is_simulated(signoff, capsys):
-    figures = lna_bench.signoff_run("dc")
+    figures = signoff_bench.signoff_run("dc")
     printed = capsys.readouterr().out
     assert f"vce_min = {figures['vce_min']:.6g}" in printed
     assert "power_mw = " in printed and "_device" not in printed

@@ -8,7 +8,7 @@ import stat
 import numpy as np
 import pytest
 
-from erinf import bench, check, cli, lna_bench, mc, schematic
+from erinf import bench, check, cli, lna_bench, mc, schematic, signoff_bench
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -379,7 +379,7 @@ def fake_sp(monkeypatch, s21, nf, seen):
         seen["lines"] = views.lines
         return {"s21_db": s21, "s11_db": -15.0, "nf_db": nf, "nf_circuit_db": nf - 0.3, "s22_max_db": -12.0,
                 "k_min": 5.0, "k_min_ghz": 60.0, "b1_min": 0.01, "b1_min_ghz": 1.0}
-    monkeypatch.setattr(lna_bench, "sp_figures", sp)
+    monkeypatch.setattr(signoff_bench, "sp_figures", sp)
 
 
 @pytest.mark.parametrize("s21, nf, passed", [
@@ -387,7 +387,7 @@ def fake_sp(monkeypatch, s21, nf, seen):
 def test_sp_bench_prints_yield_pass(signoff, monkeypatch, capsys, s21, nf, passed):
     seen = {}
     fake_sp(monkeypatch, s21, nf, seen)
-    figures = lna_bench.signoff_run("sp")
+    figures = signoff_bench.signoff_run("sp")
     printed = capsys.readouterr().out
     assert figures["yield_pass"] == passed
     assert re.search(rf"^yield_pass = {passed}$", printed, re.MULTILINE)
@@ -402,7 +402,7 @@ def test_sp_bench_without_thresholds_prints_no_yield(signoff, monkeypatch, capsy
     monkeypatch.delenv("SIGNOFF_YIELD_NF_MAX_DB")
     seen = {}
     fake_sp(monkeypatch, 20.0, 4.0, seen)
-    lna_bench.signoff_run("sp")
+    signoff_bench.signoff_run("sp")
     assert "yield_pass" not in capsys.readouterr().out
     assert seen["lines"].parent != signoff
 
@@ -437,17 +437,17 @@ def test_header_without_a_seed_stops_the_bench(signoff, monkeypatch, tmp_path):
     header.write_text(bench.header(bench.corners()["slow"]) + ".param vdd=1.35\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(ErinfError, match="writes .option seed nowhere"):
-        lna_bench.signoff_run("sp")
+        signoff_bench.signoff_run("sp")
 
 
 def test_dc_bench_takes_no_yield(signoff):
     with pytest.raises(ErinfError, match="bench dc has no yield figure"):
-        lna_bench.signoff_run("dc")
+        signoff_bench.signoff_run("dc")
 
 
 def test_yield_run_of_the_sp_bench_in_ngspice(signoff, capsys):
     need("ngspice")
-    figures = lna_bench.signoff_run("sp")
+    figures = signoff_bench.signoff_run("sp")
     printed = capsys.readouterr().out
     assert figures["yield_pass"] == int(figures["s21_db"] >= S21_MIN and figures["nf_db"] <= NF_MAX)
     assert re.search(r"^yield_pass = [01]$", printed, re.MULTILINE)

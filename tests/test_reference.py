@@ -1,10 +1,10 @@
-"""The LNA's bias reference, the bandgap of size.bandgap_devices, in the written schematic."""
+"""The LNA's bias reference, the bandgap of lna_parts.bandgap_devices, in the written schematic."""
 
 import math
 
 import pytest
 
-from erinf import bench, lna_bench, rf, schematic, size
+from erinf import bench, lna_bench, lna_parts, rf, schematic, size
 
 from conftest import ROOT, need
 
@@ -40,15 +40,15 @@ def hand_ma(vbe, corner, sense=1):
     carries IA + V/RBGA = IB + V/RBGB, and RBGP drops VT ln(8 IA / IB) = IB RBGP. With RBGA and RBGB equal this is
     VBE/RBGA + VT ln(8)/RBGP.
     """
-    slope, offset = size.rppd_line(corner, size.REFERENCE_W_UM)
-    ohm_a = slope * size.BANDGAP_VBE_L_UM + offset
-    ohm_b = slope * size.BANDGAP_VBE_L_UM * size.BANDGAP_B_SHARE + offset
-    ohm_p = slope * size.BANDGAP_PTAT_L_UM + offset
+    slope, offset = size.rppd_line(corner, lna_parts.REFERENCE_W_UM)
+    ohm_a = slope * lna_parts.BANDGAP_VBE_L_UM + offset
+    ohm_b = slope * lna_parts.BANDGAP_VBE_L_UM * lna_parts.BANDGAP_B_SHARE + offset
+    ohm_p = slope * lna_parts.BANDGAP_PTAT_L_UM + offset
     vt = rf.thermal_voltage(corner["temp"])
     steal = vbe * (1 / ohm_b - 1 / ohm_a)
-    current_b = vt * math.log(size.BANDGAP_N) / ohm_p
+    current_b = vt * math.log(lna_parts.BANDGAP_N) / ohm_p
     for _ in range(50):
-        current_b = vt * math.log(size.BANDGAP_N * (current_b + steal) / current_b) / ohm_p
+        current_b = vt * math.log(lna_parts.BANDGAP_N * (current_b + steal) / current_b) / ohm_p
     return 1e3 * (vbe / ohm_b + sense * current_b)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from erinf import bench, lna_bench, ring, schematic, size
+from erinf import bench, lna_bench, ring, schematic, signoff_bench, size
 from erinf.errors import ErinfError
 
 from conftest import ROOT, hand_views as views, need
@@ -68,19 +68,19 @@ def test_signoff_prints_the_ratio(tmp_path, monkeypatch, capsys):
     tank_bench(tmp_path)
     (tmp_path / "header.spice").write_text(HEADER)
     monkeypatch.setattr(lna_bench.Views, "built", classmethod(lambda cls: hand))
-    monkeypatch.setattr(lna_bench, "BENCHES", tmp_path)
+    monkeypatch.setattr(signoff_bench, "BENCHES", tmp_path)
     settings = {"SIGNOFF_DIR": tmp_path / "signoff", "SIGNOFF_NETLIST": hand.lvs,
                 "SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_TEMP": "27"}
     for name, value in settings.items():
         monkeypatch.setenv(name, str(value))
-    found = lna_bench.signoff_run("ring")
+    found = signoff_bench.signoff_run("ring")
     printed = capsys.readouterr().out
     assert f"ring_ratio = {found['ring_ratio']:.6g}\n" in printed
     assert "* largest: TANK kick at TANK" in printed
 
     monkeypatch.setenv("SIGNOFF_NETLIST", str(EXTRACTED))
     with pytest.raises(ErinfError, match="extracted netlist is refused"):
-        lna_bench.signoff_run("ring")
+        signoff_bench.signoff_run("ring")
 
 
 # the copy of the view with the kicked and watched nets as ports

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from erinf import bench, design, lna_bench, networks, schematic, size
+from erinf import bench, design, lna_bench, lna_parts, networks, schematic, size, supply
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -137,10 +137,10 @@ def test_missing_device_table_stops_with_its_path(tmp_path):
 
 
 def test_snap_to_the_drawing_grid():
-    assert size.snap(123.44, "line") == pytest.approx(123.4)
-    assert size.snap(3.284, "resistor") == pytest.approx(3.28)
-    assert size.snap(14.04, "capacitor") == pytest.approx(14.0)
-    assert size.snap(14.06, "capacitor") == pytest.approx(14.1)
+    assert lna_parts.snap(123.44, "line") == pytest.approx(123.4)
+    assert lna_parts.snap(3.284, "resistor") == pytest.approx(3.28)
+    assert lna_parts.snap(14.04, "capacitor") == pytest.approx(14.0)
+    assert lna_parts.snap(14.06, "capacitor") == pytest.approx(14.1)
 
 
 def test_drawn_t_section_meets_its_target_on_the_line_model():
@@ -152,7 +152,7 @@ def test_drawn_t_section_meets_its_target_on_the_line_model():
     back = size.back_impedance(size.network_abcd(net, 60e9, corner, 27.0), source)
     # the lengths are snapped to 0.1 um after the fit
     assert abs(back - load.conjugate()) <= 0.01 * abs(load)
-    assert size.SHORTEST_LINE_UM <= net.stub_um <= size.LONGEST_LINE_UM
+    assert lna_parts.SHORTEST_LINE_UM <= net.stub_um <= lna_parts.LONGEST_LINE_UM
 
 
 # via stacks that can't be drawn stop the sizing before any run
@@ -194,7 +194,7 @@ def test_stub_feed_under_the_least_rppd_length_stops_the_sizing(monkeypatch):
 
 
 def test_probe_model_is_read_from_the_benches_probe():
-    assert size.probe_model() == (pytest.approx(1e-9), pytest.approx(0.5))
+    assert supply.probe_model() == (pytest.approx(1e-9), pytest.approx(0.5))
 
 
 @pytest.mark.parametrize("body", ["Lprobe source mid 1n\n", "Lprobe source mid 1n\nRprobe mid pad half\n",
@@ -203,12 +203,12 @@ def test_probe_model_that_is_not_one_l_and_one_r_fails(tmp_path, body):
     path = tmp_path / "probe.spice"
     path.write_text(f".subckt vcc_probe source pad\n{body}.ends vcc_probe\n")
     with pytest.raises(ErinfError):
-        size.probe_model(path)
+        supply.probe_model(path)
 
 
 def test_missing_probe_model_fails(tmp_path):
     with pytest.raises(ErinfError, match="can't read"):
-        size.probe_model(tmp_path / "none.spice")
+        supply.probe_model(tmp_path / "none.spice")
 
 
 def _supply_peak(inductance, capacitance, ratio, ohms):
@@ -279,7 +279,7 @@ def test_verified_references_and_cascode_bases_within_the_plans_budget(written):
 
 
 def test_reference_names_need_every_part_of_the_reference():
-    names = {name: 1.0 for name in (*size.bandgap_names(), "MO1", "MO2", "Q1")}
+    names = {name: 1.0 for name in (*lna_parts.bandgap_names(), "MO1", "MO2", "Q1")}
     assert set(size.reference_names(names)) == set(names) - {"Q1"}
     del names["MBG2"]
     with pytest.raises(ErinfError, match="lacks MBG2"):

@@ -19,7 +19,7 @@ import skrf
 from scipy.optimize import differential_evolution
 from skrf.network import a2s, s2a
 
-from . import bench, lna_bench, networks, pool, rf, size, stability, stage_model, tline, via
+from . import bench, lna_bench, lna_parts, networks, pool, rf, stability, stage_model, supply, tline, via
 from .errors import ErinfError
 
 Z0 = 50.0
@@ -109,8 +109,8 @@ def with_lengths(devices, lengths):
     out = []
     for device in devices:
         if device.name in lengths:
-            device = size.line(device.name, lengths[device.name], device.nodes["a"], device.nodes["b"],
-                               device.size["w"])
+            device = lna_parts.line(device.name, lengths[device.name], device.nodes["a"], device.nodes["b"],
+                                device.size["w"])
         out.append(device)
     return out
 
@@ -120,7 +120,7 @@ def stage_names(index):
     low, high = 2 * index - 1, 2 * index
     return (f"Q{low}", f"Q{high}", f"QR{index}", f"MO{index}", f"RB{index}", f"RBR{index}", f"CM{index}",
             f"RCB{index}", f"RD{index}", f"CB{index}", f"VCB{index}", f"TLE{index}", f"VE{low}",
-            *size.bandgap_names())
+            *lna_parts.bandgap_names())
 
 
 def ends(device):
@@ -154,7 +154,7 @@ def stage_of(devices, index):
     missing = [name for name in stage_names(index) if name not in by_name]
     if missing:
         raise ErinfError(f"stage {index} lacks {', '.join(missing)}")
-    return size.stage_of([by_name[name] for name in stage_names(index)], index)
+    return lna_parts.stage_of([by_name[name] for name in stage_names(index)], index)
 
 
 # the corners' own measurements
@@ -217,7 +217,7 @@ def characterise(devices, names, folder, f=lna_bench.F_DESIGN, vdd=None, workers
 
 def probe_impedance(f):
     """The benches' VCC probe, with nothing across VCC outside the chip."""
-    inductance, resistance = size.probe_model()
+    inductance, resistance = supply.probe_model()
     return resistance + 2j * np.pi * np.asarray(f, dtype=float) * inductance
 
 
@@ -647,14 +647,14 @@ def refine(devices, corners, f=lna_bench.F_DESIGN, seed=SEED, bound=EVALUATIONS,
     search = Budget(objective, bound - 1)
     x0 = np.array([start[name] for name in LINES])
     score_before = search(x0)
-    spans = [(max(size.SHORTEST_LINE_UM, value * (1 - LENGTH_SPAN)),
-              min(size.LONGEST_LINE_UM, value * (1 + LENGTH_SPAN))) for value in x0]
+    spans = [(max(lna_parts.SHORTEST_LINE_UM, value * (1 - LENGTH_SPAN)),
+              min(lna_parts.LONGEST_LINE_UM, value * (1 + LENGTH_SPAN))) for value in x0]
     try:
         differential_evolution(search, spans, rng=seed, popsize=POPULATION, maxiter=GENERATIONS, polish=False,
                                x0=x0, tol=0)
     except Spent:
         pass
-    after = {name: size.snap(value, "line") for name, value in zip(LINES, search.best)}
+    after = {name: lna_parts.snap(value, "line") for name, value in zip(LINES, search.best)}
     score_after = objective([after[name] for name in LINES])
     if score_after > score_before:
         after, score_after = dict(start), score_before

@@ -83,9 +83,9 @@ def _size(args):
 
 
 def _bench(args):
-    from . import lna_bench
+    from . import signoff_bench
 
-    lna_bench.signoff_run(args.bench)
+    signoff_bench.signoff_run(args.bench)
 
 
 def _list(kind, unit):

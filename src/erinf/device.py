@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, kit, pool, rf
+from .device_probe import FMAX_CENTRES, FREQUENCIES, PROBE_HZ, SLOPE_DB_DEC, SLOPE_TOLERANCE
 from .errors import ErinfError
 
 # Gummel run and bias points
@@ -27,13 +28,6 @@ GUMMEL_VBE = (0.40, 1.10, 0.002)
 N_FIT_AMPS = (1e-8, 1e-6)
 JC_MAX_MA_UM2 = kit.MAX_IC_PER_EMITTER_MA / kit.emitter_area_um2(1)
 
-# .sp runs at PROBE_HZ x 1/2, 1, 2, 4 and 8. fT is read at PROBE_HZ, and fmax at the first of
-# PROBE_HZ x 1, 2 or 4 where the root of U is on its slope; the octave either side checks it.
-PROBE_HZ = 20e9
-FREQUENCIES = 5
-FMAX_CENTRES = (1, 2, 3)
-SLOPE_DB_DEC = -20.0
-SLOPE_TOLERANCE = 2.0
 Z0 = 50.0
 
 COLUMNS = (
@@ -329,13 +323,6 @@ def point_row(values, k, nx, vce, vbe, n, sweep):
         "msg_db": rf.power_db(gains[0]), "k": gains[1], "gmax_db": rf.power_db(gains[2]),
     }
     return row
-
-
-def least_nfmin(rows):
-    """The row of least NFmin; of equal ones, the lower current density."""
-    if not rows:
-        raise ErinfError("no rows to pick the least NFmin from")
-    return min(rows, key=lambda row: (row["nfmin_db"], row["jc_ma_um2"]))
 
 
 # the sweep

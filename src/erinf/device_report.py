@@ -9,7 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import kit  # noqa: E402
-from .device import PROBE_HZ, least_nfmin  # noqa: E402
+from .device_probe import PROBE_HZ  # noqa: E402
+from .errors import ErinfError  # noqa: E402
 
 TARGET_OHM = 50.0
 
@@ -22,6 +23,13 @@ def _groups(rows):
         for points in by_nx.values():
             points.sort(key=lambda row: row["jc_ma_um2"])
     return groups
+
+
+def least_nfmin(rows):
+    """The row of least NFmin; of equal ones, the lower current density."""
+    if not rows:
+        raise ErinfError("no rows to pick the least NFmin from")
+    return min(rows, key=lambda row: (row["nfmin_db"], row["jc_ma_um2"]))
 
 
 def crossings(points, key, target):

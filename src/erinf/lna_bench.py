@@ -8,7 +8,6 @@ layout does not exist yet.
 """
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -194,62 +193,3 @@ def _dc_names(text):
     if "power_mw" not in names:
         raise ErinfError("the dc bench prints no power_mw")
     return names
-
-
-# signoff's command
-
-def signoff_header():
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        raise ErinfError("SIGNOFF_HEADER is not set; this command is run by signoff")
-    path = Path(header)
-    if not path.is_file():
-        raise ErinfError(f"$SIGNOFF_HEADER {path} does not exist")
-    return f".include {path.resolve()}\n"
-
-
-def signoff_run(which):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
-        if not os.environ.get(name):
-            raise ErinfError(f"{name} is not set; this command is run by signoff")
-    views = Views.built()
-    check_handed(os.environ["SIGNOFF_NETLIST"], views)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = signoff_header()
-    # imported here, since mc imports this module
-    from . import mc
-
-    asked = mc.signoff_yield(os.environ, os.environ["SIGNOFF_HEADER"])
-    if asked is not None and which != "sp":
-        raise ErinfError(f"bench {which} has no yield figure; the yield row is the sp bench's")
-    if which == "sp":
-        if asked is not None:
-            die, lines = mc.read_lines(views).write(asked.seed, folder, "erinf bench sp")
-            views = Views(views.sim, lines, views.lvs)
-            print(f"* lines of seed {asked.seed}: {die.words()}")
-        figures = sp_figures(folder / "sp", header, views, float(os.environ["SIGNOFF_TEMP"]))
-        names = ("s21_db", "s11_db", "nf_db", "nf_circuit_db", "s22_max_db", "k_min", "k_min_ghz",
-                 "b1_min", "b1_min_ghz")
-    elif which == "dc":
-        figures = dc_figures(folder / "dc", header, views)
-        names = [name for name in figures if not name.endswith("_device")]
-    elif which == "ring":
-        # imported here, since ring imports this module
-        from . import ring
-
-        figures = ring.figures(folder / "ring", header, views, BENCHES / "lna_ring.sp")
-        names = ["ring_ratio", *sorted(name for name in figures if name.startswith("ring_ratio_"))]
-        for row in figures["rows"]:
-            print(f"* {row}")
-        print(f"* largest: {figures['ring_event']} at {figures['ring_node']}, "
-              f"{figures['run_s']:.0f} s in ngspice")
-    else:
-        raise ErinfError(f"unknown bench {which}; the LNA has sp, dc and ring")
-    print(f"* simulated: the schematic's simulation view {views.sim.name} with {views.lines.name}")
-    for name in names:
-        print(f"{name} = {figures[name]:.6g}")
-    if asked is not None:
-        passed = mc.passes(figures["s21_db"], figures["nf_db"], asked.s21_min_db, asked.nf_max_db)
-        figures["yield_pass"] = int(passed)
-        print(f"yield_pass = {figures['yield_pass']}")
-    return figures

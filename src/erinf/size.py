@@ -9,7 +9,6 @@ corner, also with its ground returns and stub decoupling made worse, before the 
 
 import functools
 import math
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,17 +19,13 @@ from scipy.optimize import least_squares
 from . import (bench, cascade, design, instance_noise, lna_bench, networks, operating_point, pool, ring, schematic,
                sensitivity, sheet, stability, stage_model, supply, tline, via)
 from .errors import ErinfError
+from .lna_parts import (BANDGAP_FINGER, GRID_UM, LINE_W_UM, LONGEST_LINE_UM, REFERENCE_W_UM, SHORTEST_LINE_UM,
+                    bandgap_devices, bandgap_names, hbt, line, mos, resistor, snap, stage_of)
+from .supply import probe_model
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = "npn13G2_slow_100C/table.csv"
 
-# drawing grid of each kind of size, um
-GRID_UM = {"line": 0.1, "capacitor": 0.1, "resistor": 0.01, "mos": 0.01}
-LINE_W_UM = 10.0
-# longer lines are meandered in the layout
-MEANDER_ABOVE_UM = 150.0
-SHORTEST_LINE_UM = 20.0
-LONGEST_LINE_UM = 1500.0
 # series DC blocks
 DC_BLOCK_UM = 14.0
 # every capacitor with RF current is the kit's cap_rfcmim with its model's default feed, the width that
@@ -68,36 +63,6 @@ CASCODE_FEED = {"w": 0.5, "l": 2.0}
 # reaches the output through the whole gain of stage 1's cascode
 DAMPING = {1: {"w": 80.0, "l": 0.5}, 2: {"w": 20.0, "l": 0.5}}
 MIRROR_CAP_UM = 20.0
-# the rppd width of the bandgap's resistors
-REFERENCE_W_UM = 0.5
-# The mirrors' reference: a current-mode bandgap (Banba's cell) shared by both mirrors. Two equal PMOS sources
-# feed A (QBGA, and RBGA to ground) and B (RBGP into the eight QBGB, and RBGB to ground), and an NMOS-input OTA
-# holds A and B equal, so each source carries about VBE/RBGA + VT ln(8)/RBGP: the first part falls with
-# temperature, the second rises, and these lengths leave a rise of about 6% from 27 to 100 C, which keeps gm at the slow,
-# hot corner and stays inside the power budget's growth at the fast, hot one (doc/device.md). MO1 and MO2 copy
-# the source into the mirrors M1 and M2, in fingers of the core's. The OTA's load runs at the core's density,
-# so its two drains sit alike and its offset stays near a millivolt; its rppd tail and the short fingers
-# (2 / 1 um) let the cell settle inside the ring bench's 20 ns after VCC steps up. MBGN6 starts the cell:
-# while A is low, MBGP6 lifts BGS and MBGN5 pulls the gates down. MBGN6 is sized so that no operating point
-# with the cell nearly off (A near 0.4 V) is left from -40 to 125 C, and so that the start-up ends early enough
-# for the ring bench. (An npn sensor, saturated once the cell runs, made the transient drift off the operating
-# point by 0.1% in 100 ns, and the ring bench saw it.)
-BANDGAP_FINGER = {"w": 2.0, "l": 1.0}
-BANDGAP_N = 8
-BANDGAP_PTAT_L_UM = 22.0
-BANDGAP_VBE_L_UM = 420.0
-BANDGAP_TAIL_L_UM = 20.0
-# RBGB is this share of RBGA. With both diodes off, A and B sit at the current times RBGA and RBGB, so with
-# RBGB the shorter B sits lower, the OTA pulls the gates down and the cell leaves the low state on its own.
-# With them equal, the OTA's offset and the resistors' mismatch left operating points at a third of the
-# current (A at 0.4 to 0.53 V, which the start-up can't tell from a running cell) in 25 of 300 mismatch
-# samples at 1.35 V (100 seeds at typ, fast and slow); at 0.96 in 3 of them, at 0.90 in none.
-BANDGAP_B_SHARE = 0.90
-BANDGAP_PAIR = {"w": 4.0, "l": 1.0}
-BANDGAP_LOAD = {"w": 3.2, "l": 1.0}
-BANDGAP_PULL_UP = {"w": 0.5, "l": 3.0}
-BANDGAP_KICK = {"w": 0.5, "l": 0.5}
-BANDGAP_SENSE = {"w": 0.5, "l": 1.0}
 # what one finger carries at typical, 27 C, for the first guess of an output's width
 BANDGAP_FINGER_MA = 0.0076
 # power: the limit at the fast corner and 100 C, budgeted with the mirrors at 1.21 times their typical current
@@ -160,11 +125,6 @@ class Sizing:
         print(text, flush=True)
 
 
-def snap(value, kind):
-    grid = GRID_UM[kind]
-    return round(round(value / grid) * grid, 6)
-
-
 def power_limit_mw():
     data = tomllib.loads(bench.LIMITS.read_text())
     for row in data.get("spec", []):
@@ -216,15 +176,6 @@ def operating_points(sizing):
 
 # devices of the LNA
 
-def hbt(name, nx, c, b, e):
-    return design.Device("hbt", name, {"c": c, "b": b, "e": e, "bn": "GND"}, {"nx": nx})
-
-
-def resistor(name, w, length, p, n):
-    return design.Device("resistor", name, {"p": p, "n": n, "bn": "GND"},
-                         {"w": w, "l": snap(length, "resistor")})
-
-
 def capacitor(name, side, plus, minus):
     side = snap(side, "capacitor")
     return design.Device("capacitor", name, {"plus": plus, "minus": minus}, {"w": side, "l": side})
@@ -254,39 +205,6 @@ def grounded_capacitor(name, side, plus):
     return [rf_capacitor(name, side, plus, plate), ground_via(f"V{name}", PLATE_VIA, plate)]
 
 
-def mos(kind, name, d, g, s, b, w, l, ng=1):
-    return design.Device(kind, name, {"d": d, "g": g, "s": s, "b": b},
-                         {"w": snap(w, "mos"), "l": snap(l, "mos"), "ng": ng})
-
-
-def bandgap_devices():
-    """The shared reference's core: the cell, its OTA and its start-up (see BANDGAP_FINGER)."""
-    unit = BANDGAP_FINGER
-    return [
-        mos("pmos", "MBG1", "BGA", "BGG", "VCC", "VCC", **unit),
-        mos("pmos", "MBG2", "BGB", "BGG", "VCC", "VCC", **unit),
-        hbt("QBGA", 1, "BGA", "BGA", "GND"),
-        resistor("RBGP", REFERENCE_W_UM, BANDGAP_PTAT_L_UM, "BGB", "BGQ"),
-        *[hbt(f"QBGB{k + 1}", 1, "BGQ", "BGQ", "GND") for k in range(BANDGAP_N)],
-        resistor("RBGA", REFERENCE_W_UM, BANDGAP_VBE_L_UM, "BGA", "GND"),
-        resistor("RBGB", REFERENCE_W_UM, BANDGAP_VBE_L_UM * BANDGAP_B_SHARE, "BGB", "GND"),
-        # the OTA: B on the side of the load's diode, A on the output's, its tail an rppd
-        mos("nmos", "MBGN1", "BGL", "BGB", "BGT", "GND", **BANDGAP_PAIR),
-        mos("nmos", "MBGN2", "BGG", "BGA", "BGT", "GND", **BANDGAP_PAIR),
-        mos("pmos", "MBGP3", "BGL", "BGL", "VCC", "VCC", **BANDGAP_LOAD),
-        mos("pmos", "MBGP4", "BGG", "BGL", "VCC", "VCC", **BANDGAP_LOAD),
-        resistor("RBGT", REFERENCE_W_UM, BANDGAP_TAIL_L_UM, "BGT", "GND"),
-        # the start-up
-        mos("hvpmos", "MBGP6", "BGS", "GND", "VCC", "VCC", **BANDGAP_PULL_UP),
-        mos("nmos", "MBGN6", "BGS", "BGA", "GND", "GND", **BANDGAP_SENSE),
-        mos("nmos", "MBGN5", "BGG", "BGS", "GND", "GND", **BANDGAP_KICK),
-    ]
-
-
-def bandgap_names():
-    return tuple(device.name for device in bandgap_devices())
-
-
 def reference_names(instances):
     """The instances of the bias reference among those of a noise run: the bandgap's and the outputs MO1, MO2."""
     wanted = {name.upper() for name in bandgap_names()} | {"MO1", "MO2"}
@@ -301,12 +219,6 @@ def bandgap_output(index, w):
     """MO1 or MO2: the copy of the bandgap's source into mirror M1 or M2, in fingers of about the core's width."""
     fingers = max(1, round(w / BANDGAP_FINGER["w"]))
     return mos("pmos", f"MO{index}", f"M{index}", "BGG", "VCC", "VCC", w, BANDGAP_FINGER["l"], fingers)
-
-
-def line(name, length, a, b, w=LINE_W_UM):
-    length = snap(length, "line")
-    return design.Device("line", name, {"a": a, "b": b}, {"w": w, "length": length},
-                         {"meander": length > MEANDER_ABOVE_UM})
 
 
 def stage_devices(index, choice, output_w, emitter_um, f):
@@ -368,13 +280,6 @@ def feed_length(nx, corner=None):
 
 
 # the stages alone
-
-def stage_of(devices, index):
-    low, high = 2 * index - 1, 2 * index
-    feed = "NS1" if index == 1 else None
-    return stage_model.Stage(devices=devices, base=f"B{low}", collector=f"C{high}", lower=f"Q{low}",
-                             cascode=f"Q{high}", reference=f"QR{index}", feed=feed)
-
 
 def solve_bias(sizing, index, choice, corner, emitter_um):
     """MO1 or MO2's width for the chosen collector current at the typical corner, by secant on ngspice's .op, with
@@ -690,30 +595,6 @@ DIRECTIONS = {"RFIN": "in", "RFOUT": "out"}
 def stub_feed_length(corner=None):
     """Length of the rppd of STUB_FEED_W_UM that gives STUB_FEED_OHM."""
     return rppd_length(STUB_FEED_OHM, STUB_FEED_W_UM, corner)
-
-
-def probe_model(path=bench.PROBE):
-    """Series inductance in H and resistance in ohm of the benches' VCC probe subcircuit."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise ErinfError(f"can't read the probe model {path}: {err}") from None
-    match = re.search(r"^\.subckt\s+vcc_probe\b[^\n]*\n(.*?)^\.ends", text, re.I | re.M | re.S)
-    if not match:
-        raise ErinfError(f"{path} has no .subckt vcc_probe")
-    values = {"l": [], "r": []}
-    for row in match[1].splitlines():
-        fields = row.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        kind = fields[0][0].lower()
-        if kind not in values or len(fields) != 4:
-            raise ErinfError(f"{path}: the probe holds '{row.strip()}', not only one L and one R in series")
-        values[kind].append(schematic.spice_number(fields[3], f"{path}, {fields[0]}"))
-    if len(values["l"]) != 1 or len(values["r"]) != 1:
-        raise ErinfError(f"{path}: the probe must hold exactly one inductor and one resistor")
-    return values["l"][0], values["r"][0]
 
 
 def damping_resistance(inductance, capacitance, ratio):

@@ -6,12 +6,13 @@ where |Z| has fallen to 1/sqrt(2) of its peak, each interpolated between grid po
 """
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import bench, lna_bench
+from . import bench, lna_bench, schematic
 from .errors import ErinfError
 
 SWEEP_HZ = (0.1e9, 30e9)
@@ -104,3 +105,27 @@ def resonance(f, z):
     f_high = np.interp(level, magnitude[high - 1:high + 1][::-1], f[high - 1:high + 1][::-1])
     return Resonance(float(f[peak]), float(magnitude[peak]), float(f[peak] / (f_high - f_low)),
                      float(f_low), float(f_high))
+
+
+def probe_model(path=bench.PROBE):
+    """Series inductance in H and resistance in ohm of the benches' VCC probe subcircuit."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise ErinfError(f"can't read the probe model {path}: {err}") from None
+    match = re.search(r"^\.subckt\s+vcc_probe\b[^\n]*\n(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise ErinfError(f"{path} has no .subckt vcc_probe")
+    values = {"l": [], "r": []}
+    for row in match[1].splitlines():
+        fields = row.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].lower()
+        if kind not in values or len(fields) != 4:
+            raise ErinfError(f"{path}: the probe holds '{row.strip()}', not only one L and one R in series")
+        values[kind].append(schematic.spice_number(fields[3], f"{path}, {fields[0]}"))
+    if len(values["l"]) != 1 or len(values["r"]) != 1:
+        raise ErinfError(f"{path}: the probe must hold exactly one inductor and one resistor")
+    return values["l"][0], values["r"][0]

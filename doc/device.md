@@ -89,7 +89,7 @@ Q1's VBE of 0.829 V is the value the stage's hand calculation took from its DC b
 
 ## The bias reference
 
-The LNA's two mirrors used to take their reference from VCC through an rppd RREF, so at 1.35 V every collector current fell by about 22% and S21 by about 2 dB (review finding S5). They now share one current-mode bandgap (Banba's cell), written by `erinf size` (`size.bandgap_devices`), and its PMOS copies MO1 and MO2 source the currents into the mirror nodes M1 and M2.
+The LNA's two mirrors used to take their reference from VCC through an rppd RREF, so at 1.35 V every collector current fell by about 22% and S21 by about 2 dB (review finding S5). They now share one current-mode bandgap (Banba's cell), written by `erinf size` (`lna_parts.bandgap_devices`), and its PMOS copies MO1 and MO2 source the currents into the mirror nodes M1 and M2.
 
 Two equal PMOS sources, MBG1 and MBG2 (2 / 1 um each), feed node A, where QBGA (Nx 1) and RBGA go to ground, and node B, where RBGB goes to ground and RBGP leads to eight QBGB (Nx 1, repeated instances). An NMOS-input OTA (MBGN1 and MBGN2, 4 / 1 um, with the PMOS load MBGP3 and MBGP4 at the core's current density and an rppd tail RBGT) holds A and B equal by driving the sources' gates BGG. Each source then carries about VBE/RBGA + VT ln(8)/RBGP: the first part falls with temperature and the second rises. MO1 and MO2 are 42 and 53 fingers of the core's 2 / 1 um. The design choices and what each one fixed:
 

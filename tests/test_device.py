@@ -167,6 +167,94 @@ def test_least_nfmin_of_nothing_is_an_error():
         device_report.least_nfmin([])
 
 
+# the summary on the terminal
+
+PRINTED_HEAD = ["Nx", "JC (mA/um2)", "IC (mA)", "fT (GHz)", "NFmin (dB)", "Fmin 4.1 (dB)", "Fmin 4.2 (dB)",
+                "Rs,opt (ohm)", "Rs,opt 4.3 (ohm)", "RB (ohm)", "peak fT"]
+
+
+def printed_rows(text, vce):
+    """The cells of the printed table under VCE vce, split on the header's column starts."""
+    lines = text.splitlines()
+    start = lines.index(f"VCE {vce:g} V")
+    head = lines[start + 1]
+    assert head.startswith("  Nx  ")
+    starts = [head.index(name) for name in PRINTED_HEAD]
+    assert [head[a:b].strip() for a, b in zip(starts, starts[1:] + [None])] == PRINTED_HEAD
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("  ") or not line.strip()[0].isdigit():
+            break
+        rows.append([line[a:b].strip() for a, b in zip(starts, starts[1:] + [None])])
+    return rows, lines[start + 2 + len(rows):]
+
+
+@pytest.fixture(scope="module")
+def small_sweep(tmp_path_factory):
+    """Nx 8 at VCE 0.55 V over 2 to 6 mA/um2, where Rs,opt falls through 50 ohm."""
+    need("ngspice")
+    out = tmp_path_factory.mktemp("device")
+    done = erinf("device", "--nx", "8", "--vce", "0.55", "--jc", "2:6:3", "--workers", "1", "--out", str(out))
+    assert done.returncode == 0, done.stderr
+    return done.stdout, table(out)
+
+
+def test_the_sweep_prints_its_summary_with_units(small_sweep):
+    stdout, rows = small_sweep
+    assert stdout.splitlines()[0] == "npn13G2 at typ, 27 C, 60 GHz: each Nx at its bias point of least NFmin, " \
+                                     "noise figures at 290 K"
+    printed, rest = printed_rows(stdout, 0.55)
+    best = min(rows, key=lambda row: row["nfmin_db"])
+    peak = max(rows, key=lambda row: row["ft_ghz"])
+    assert printed == [["8", f"{best['jc_ma_um2']:.3g}", f"{best['ic_ma']:.3g}", f"{best['ft_ghz']:.0f}",
+                        f"{best['nfmin_db']:.2f}", f"{best['fmin_full_db']:.2f}", f"{best['fmin_simple_db']:.2f}",
+                        f"{best['rsopt_ohm']:.1f}", f"{best['rsopt_closed_ohm']:.1f}", f"{best['rb_ohm']:.2f}",
+                        f"{peak['ft_ghz']:.0f} GHz at {peak['jc_ma_um2']:.3g} mA/um2"]]
+    assert rest[0] == "  Rs,opt of 50 ohm:"
+    assert re.fullmatch(r"    Nx 8 at [\d.]+ mA/um2 \([\d.]+ mA\), NFmin [\d.]+ dB", rest[1])
+    assert re.fullmatch(r"  lowest NFmin there: [\d.]+ dB, with Nx 8 at [\d.]+ mA/um2", rest[2])
+    assert rest[3].startswith("wrote ")
+
+
+def hand_row(nx, jc, nfmin, ft, rsopt):
+    return {"nx": nx, "vce_v": 0.55, "jc_ma_um2": jc, "ic_ma": jc * 0.063 * nx, "ft_ghz": ft, "nfmin_db": nfmin,
+            "fmin_full_db": nfmin + 0.3, "fmin_simple_db": nfmin + 0.1, "rsopt_ohm": rsopt,
+            "rsopt_closed_ohm": rsopt * 0.98, "rb_ohm": 12.0}
+
+
+HAND_ROWS = [hand_row(4, 2.0, 1.70, 150.0, 120.0), hand_row(4, 4.0, 1.60, 190.0, 90.0),
+             hand_row(4, 8.0, 1.65, 230.0, 70.0),
+             hand_row(8, 2.0, 1.72, 150.0, 60.0), hand_row(8, 4.0, 1.62, 190.0, 45.0),
+             hand_row(8, 8.0, 1.66, 229.0, 35.0)]
+HAND_SWEEP = device.Sweep(temp=27.0)
+
+
+@pytest.mark.parametrize("rows", [HAND_ROWS, HAND_ROWS[::-1]], ids=["rising", "falling"])
+def test_the_printed_picks_do_not_depend_on_the_order(rows, capsys):
+    device_report.show(rows, HAND_SWEEP)
+    printed, rest = printed_rows(capsys.readouterr().out, 0.55)
+    assert [cells[0] for cells in printed] == ["4", "8"]
+    assert [cells[1] for cells in printed] == ["4", "4"]
+    assert [cells[10] for cells in printed] == ["230 GHz at 8 mA/um2", "229 GHz at 8 mA/um2"]
+    # 60 to 45 ohm from 2 to 4 mA/um2: two thirds of the way in log JC
+    assert rest[:2] == ["  Rs,opt of 50 ohm:", "    Nx 8 at 3.17 mA/um2 (1.6 mA), NFmin 1.65 dB"]
+    assert rest[2] == "  lowest NFmin there: 1.65 dB, with Nx 8 at 3.17 mA/um2"
+
+
+def test_rsopt_just_short_of_the_target_prints_that_it_is_not_reached(capsys):
+    rows = [hand_row(8, 2.0, 1.72, 150.0, 50.01), hand_row(8, 4.0, 1.62, 190.0, 50.02)]
+    device_report.show(rows, HAND_SWEEP)
+    _, rest = printed_rows(capsys.readouterr().out, 0.55)
+    assert rest == ["  Rs,opt of 50 ohm: not reached by any Nx in this sweep"]
+
+
+def test_a_row_without_a_closed_form_stops_the_summary(capsys):
+    rows = [dict(row) for row in HAND_ROWS]
+    del rows[1]["rsopt_closed_ohm"]
+    with pytest.raises(KeyError, match="rsopt_closed_ohm"):
+        device_report.show(rows, HAND_SWEEP)
+
+
 # limits of the sweep
 
 @pytest.mark.parametrize("slope, good", [(-20.0, True), (-21.99, True), (-22.01, False),

@@ -1,5 +1,6 @@
 import csv
 import os
+import re
 import shutil
 import stat
 
@@ -105,3 +106,38 @@ def test_a_spoilt_temperature_run_stops_the_study_with_no_table(spoil, message, 
         drift.run(drift.Study(design=LNA, out=out, workers=2))
     assert "temperature" in str(caught.value)
     assert not [path.name for path in out.iterdir() if path.is_file()]
+
+
+# the summary on the terminal
+
+def hand_result(kind, scale, ohms):
+    currents = [2.8 * (1 + scale * (temp - drift.REFERENCE_C) / 100) for temp in drift.TEMPS_C]
+    return {"kind": kind, "sizes": {name: (kind, 0.5, length) for name, length in zip(drift.SWAPPED, (22, 420, 378))},
+            "ohms": dict(zip(drift.SWAPPED, ohms)), "ic_ma": currents, "spread_ma": [3.1, 2.56],
+            "low_vcc_ma": 2.754}
+
+
+def test_the_study_prints_its_summary_with_units(tmp_path, capsys):
+    ohms = (11.31e3, 213.4e3, 192.1e3)
+    results = [hand_result("rppd", 0.08, ohms), hand_result("rsil", -0.15, ohms)]
+    drift.show(results, 2.8e-3, drift.Study(design=LNA, out=tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == ("Q1's current with the bandgap's RBGP, RBGA and RBGB of each kind, sized for 2.8 mA at 27 C, "
+                        "typ corner, VCC 1.5 V; the corner columns at 27 C")
+    assert re.split(r"\s{2,}", lines[1].strip()) == [
+        "kind", "width (um)", "RBGP length (um)", "RBGA length (um)", "RBGB length (um)", "IC1 at 0 C (mA)",
+        "IC1 at 27 C (mA)", "IC1 at 100 C (mA)", "drift 0 to 100 C", "res_bcs (mA)", "res_wcs (mA)",
+        "IC1 at 1.35 V (mA)", "1.35 against 1.5 V"]
+    assert lines[2].split() == ["rppd", "0.5", "22", "420", "378", "2.740", "2.800", "2.964", "+8.2%", "3.100",
+                                "2.560", "2.754", "-1.64%"]
+    assert lines[3].split()[0] == "rsil" and lines[3].split()[8] == "-14.4%"
+    assert lines[4] == "resistances at 1 V and 27 C"
+    assert re.split(r"\s{2,}", lines[5].strip()) == ["kind", "RBGP (kohm)", "RBGA (kohm)", "RBGB (kohm)", "RBGA / RBGP"]
+    assert lines[6].split() == ["rppd", "11.31", "213.4", "192.1", "18.87"]
+
+
+def test_a_result_without_its_low_supply_current_stops_the_summary(tmp_path):
+    result = hand_result("rppd", 0.08, (11.31e3, 213.4e3, 192.1e3))
+    del result["low_vcc_ma"]
+    with pytest.raises(KeyError, match="low_vcc_ma"):
+        drift.show([result], 2.8e-3, drift.Study(design=LNA, out=tmp_path))

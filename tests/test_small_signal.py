@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 import skrf
 
-from erinf import bench, rf, small_signal
+from erinf import bench, cli, rf, small_signal
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -106,6 +106,66 @@ def test_a_run_off_frequency_or_with_nf_below_nfmin_stops():
         small_signal.refer(good | {"f_hz": 61e9}, corner, F, "run")
     with pytest.raises(ErinfError, match="below NFmin"):
         small_signal.refer(good | {"nf_db": 2.4}, corner, F, "run")
+
+
+# the figures on the terminal
+
+SIX = ["S21 (dB)", "S11 (dB)", "S22 (dB)", "NF (dB)", "NFmin (dB)", "MAG or MSG (dB)"]
+
+
+def printed(text):
+    """Each corner's printed cells, by the header's column starts."""
+    lines = text.splitlines()
+    head = lines[1]
+    names = ["corner", "T (C)", *SIX]
+    starts = [head.index(name) for name in names]
+    assert [head[a:b].strip() for a, b in zip(starts, starts[1:] + [None])] == names
+    rows = {}
+    for line in lines[2:]:
+        if not line.startswith("  "):
+            break
+        cells = [line[a:b].strip() for a, b in zip(starts, starts[1:] + [None])]
+        rows[cells[0]] = cells[1:]
+    return rows, lines[2 + len(rows)]
+
+
+def expected(figures, gain):
+    return [f"{figures['temp_c']:g}", f"{figures['s21_db']:.2f}", f"{figures['s11_db']:.2f}",
+            f"{figures['s22_db']:.2f}", f"{figures['nf_290_db']:.2f}", f"{figures['nfmin_290_db']:.2f}",
+            f"{figures['gmax_db']:.2f} {gain}"]
+
+
+def test_sp_prints_six_figures_per_corner(study, capsys):
+    setup, figures = study
+    small_signal.show(figures, setup)
+    rows, note = printed(capsys.readouterr().out)
+    assert set(rows) == {"typ", "slow"}
+    for corner, values in figures.items():
+        assert rows[corner] == expected(values, "MAG" if values["k"] > 1 else "MSG"), corner
+    assert note.startswith("NF from the 50 ohm source and NFmin, both at 290 K")
+
+
+HAND = {"temp_c": 27.0, "s21_db": 7.271, "s11_db": -5.951, "s22_db": -1.623, "nf_290_db": 3.024,
+        "nfmin_290_db": 2.611, "gmax_db": 14.262}
+
+
+@pytest.mark.parametrize("k, gain", [(1.0, "MSG"), (1.0001, "MAG"), (0.5, "MSG")])
+def test_the_command_prints_mag_only_past_k_of_one(k, gain, monkeypatch, tmp_path, capsys):
+    found = {"typ": HAND | {"k": k}, "slow": HAND | {"temp_c": 100.0, "s21_db": 4.87, "k": 2.0}}
+    monkeypatch.setattr(small_signal, "run", lambda study: found)
+    assert cli.main(["sp", "--corner", "typ", "slow", "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    rows, _ = printed(out)
+    assert rows == {"typ": expected(found["typ"], gain), "slow": expected(found["slow"], "MAG")}
+    assert out.splitlines()[-2:] == [f"wrote {tmp_path / 'lna_stage_typ' / 'summary.md'}",
+                                     f"wrote {tmp_path / 'lna_stage_slow' / 'summary.md'}"]
+
+
+def test_a_corner_without_a_figure_stops_the_printout():
+    study = small_signal.Study(bench=BENCH, design_dir=DESIGN_DIR)
+    with pytest.raises(KeyError, match="nfmin_290_db"):
+        small_signal.show({"typ": {key: value for key, value in HAND.items() if key != "nfmin_290_db"} | {"k": 2.0}},
+                          study)
 
 
 def test_unknown_corner_stops_the_command():

@@ -512,7 +512,7 @@ def write_csv(rows, columns, path, command):
 
 
 def _at(value, ghz, digits):
-    return f"{value:.{digits}f} at {ghz:.3f}"
+    return f"{value:.{digits}f} at {ghz:.3f} GHz"
 
 
 def _rf_row(row):
@@ -575,7 +575,7 @@ def write_markdown(rows, columns, fom, views, request, path, verdicts=None):
     if "nf_noise_db" in first:
         head += [".noise NF (dB)", "Largest noise share"]
     if "k_min" in first:
-        head += ["Least K at GHz", "Least B1 at GHz", "Least mu at GHz", "abs(Delta)", "Largest abs(Delta) at GHz"]
+        head += ["Least K", "Least B1", "Least mu", "abs(Delta)", "Largest abs(Delta)"]
     if len(head) > 3:
         lines += ["## RF and stability", ""] + _table(head, [_rf_row(row) for row in rows]) + [""]
 

@@ -3,9 +3,10 @@
 import argparse
 import math
 import sys
+from collections import Counter
 from pathlib import Path
 
-from . import kit
+from . import kit, printout
 from .errors import ErinfError
 
 DESIGN_DIR = Path("design/lna")
@@ -45,19 +46,42 @@ def _range(text):
 
 def _layout(args):
     from . import design
-    from .layout import run
+    from .layout import extent_um, readback, run
 
     kit.check_hbt(args.hbt)
     point = design.load(args.design or DESIGN_DIR / f"{args.cell}.toml")
     out = Path(args.out or BUILD / "gds" / f"{point.cell}.gds")
     run(point, out)
+    width, height = extent_um(out)
+    print(f"{point.cell}: {width:.1f} x {height:.1f} um")
+    drawn = readback.read(out)
+    if drawn:
+        rows = [[line.name, f"{line.width:.2f}", f"{line.length:.1f}", f"{point.device(line.name).size['length']:.1f}"]
+                for line in drawn]
+        for text in printout.aligned(["line", "width (um)", "drawn length (um)", "design length (um)"], rows):
+            print(f"  {text}")
+        print("no parallel runs of lines closer than the least pitch of their widths")
     print(f"wrote {out}")
 
 
 def _netlist(args):
+    from . import design
     from .schematic import netlist
 
-    for path in netlist(args.cell, DESIGN_DIR, Path(args.out)):
+    paths = netlist(args.cell, DESIGN_DIR, Path(args.out))
+    point = design.load(DESIGN_DIR / f"{args.cell}.toml")
+    kinds = Counter(device.kind for device in point.devices)
+    shorts = sum(kinds[kind] for kind in design.SHORTS)
+    print(f"{point.cell}: ports {', '.join(point.ports)}; both views hold every device of {point.path.name}")
+    print(f"  simulation view: {len(point.devices)} devices ("
+          + ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items())) + ")")
+    print(f"  LVS view: {len(point.devices) - shorts} devices, each line and via a short")
+    lines = point.of_kind("line")
+    if lines:
+        total = sum(line.size["length"] for line in lines)
+        print(f"  lines: {len(lines)} of TopMetal2, {total / 1e3:.3f} mm in all, each an RLGC ladder in the "
+              "lines file")
+    for path in paths:
         print(f"wrote {path}")
 
 
@@ -68,7 +92,9 @@ def _sp(args):
     study = small_signal.Study(bench=Path(args.bench), design_dir=DESIGN_DIR, cell=args.cell,
                                corners=tuple(args.corner), f=args.f, out=Path(args.out),
                                netlist_dir=BUILD / "netlist", workers=args.workers, command=command_line())
-    for corner in small_signal.run(study):
+    results = small_signal.run(study)
+    small_signal.show(results, study)
+    for corner in results:
         folder = study.out / f"{study.cell}_{corner}"
         print(f"wrote {folder / 'summary.md'}")
 

@@ -204,7 +204,8 @@ def vbe_for(ic_target, vbe, ic, folder):
     return float(np.interp(math.log(ic_target), np.log(ic), vbe))
 
 
-# closed forms of the thesis, section 4.2.2 and 4.2.3
+# closed forms of "Design of a 60 GHz Low Noise Amplifier in a 0.13 um SiGe BiCMOS Process", sections 4.2.2
+# and 4.2.3
 
 def fmin_full(ic, rb, re, ft, beta, n, f, temp_c):
     """Equation 4.1: noise factor at temp_c, source at the same temperature."""
@@ -371,6 +372,7 @@ def run(sweep):
     from . import device_report
     device_report.plots(rows, sweep, folder)
     device_report.summary(rows, sweep, folder / "summary.md")
+    device_report.show(rows, sweep)
     return folder
 
 

@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import kit  # noqa: E402
+from . import kit, printout  # noqa: E402
 from .device_probe import PROBE_HZ  # noqa: E402
 from .errors import ErinfError  # noqa: E402
 
@@ -82,43 +82,85 @@ def summary(rows, sweep, path):
             "Each row is the bias point of least NFmin for that Nx. The closed forms are the "
             "thesis' equations 4.1 (full), 4.2 (simplified) and 4.3.",
             "",
-            "| Nx | JC (mA/um2) | IC (mA) | fT (GHz) | NFmin (dB) | Fmin 4.1 (dB) | Fmin 4.2 (dB) "
-            "| Rs,opt (ohm) | Rs,opt 4.3 (ohm) | RB (ohm) | peak fT (GHz) |",
-            "|---|---|---|---|---|---|---|---|---|---|---|",
+            "| " + " | ".join(HEAD) + " |",
+            "|---" * len(HEAD) + "|",
         ]
-        best = {}
-        for nx, points in sorted(by_nx.items()):
-            row = best[nx] = least_nfmin(points)
-            peak = max(points, key=lambda point: (point["ft_ghz"], -point["jc_ma_um2"]))
-            lines.append(
-                f"| {nx} | {row['jc_ma_um2']:.3g} | {row['ic_ma']:.3g} | {row['ft_ghz']:.0f} "
-                f"| {row['nfmin_db']:.2f} | {row['fmin_full_db']:.2f} | {row['fmin_simple_db']:.2f} "
-                f"| {row['rsopt_ohm']:.1f} | {row['rsopt_closed_ohm']:.1f} | {row['rb_ohm']:.2f} "
-                f"| {peak['ft_ghz']:.0f} at {peak['jc_ma_um2']:.3g} |")
+        lines += ["| " + " | ".join(cells) + " |" for cells in best_cells(by_nx)]
 
         lines += ["", f"Rs,opt of {TARGET_OHM:g} ohm:", ""]
-        reached = []
-        for nx, points in sorted(by_nx.items()):
-            for jc in crossings(points, "rsopt_ohm", TARGET_OHM):
-                nfmin = interpolate(points, "nfmin_db", jc)
-                reached.append((nfmin, nx, jc))
-                lines.append(f"- Nx {nx} at {jc:.3g} mA/um2 ({jc * kit.emitter_area_um2(nx):.3g} mA), "
-                             f"NFmin {nfmin:.2f} dB")
+        reached = target_points(by_nx)
+        lines += [f"- {point_words(*point)}" for point in reached]
         if reached:
-            nfmin, nx, jc = min(reached)
-            lines += ["", f"The lowest NFmin with Rs,opt at {TARGET_OHM:g} ohm is {nfmin:.2f} dB, "
-                          f"with Nx {nx} at {jc:.3g} mA/um2."]
+            lines += ["", f"The lowest NFmin with Rs,opt at {TARGET_OHM:g} ohm is {lowest_words(reached)}."]
         else:
             lines.append("- not reached by any Nx in this sweep")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+HEAD = ("Nx", "JC (mA/um2)", "IC (mA)", "fT (GHz)", "NFmin (dB)", "Fmin 4.1 (dB)", "Fmin 4.2 (dB)", "Rs,opt (ohm)",
+        "Rs,opt 4.3 (ohm)", "RB (ohm)", "peak fT")
+
+
+def best_cells(by_nx):
+    """For each Nx, its point of least NFmin beside the closed forms, and its peak fT."""
+    found = []
+    for nx, points in sorted(by_nx.items()):
+        row = least_nfmin(points)
+        peak = max(points, key=lambda point: (point["ft_ghz"], -point["jc_ma_um2"]))
+        found.append([
+            f"{nx}", f"{row['jc_ma_um2']:.3g}", f"{row['ic_ma']:.3g}", f"{row['ft_ghz']:.0f}",
+            f"{row['nfmin_db']:.2f}", f"{row['fmin_full_db']:.2f}", f"{row['fmin_simple_db']:.2f}",
+            f"{row['rsopt_ohm']:.1f}", f"{row['rsopt_closed_ohm']:.1f}", f"{row['rb_ohm']:.2f}",
+            f"{peak['ft_ghz']:.0f} GHz at {peak['jc_ma_um2']:.3g} mA/um2"])
+    return found
+
+
+def target_points(by_nx):
+    """NFmin, Nx and JC wherever Rs,opt crosses TARGET_OHM, by Nx and then JC."""
+    found = []
+    for nx, points in sorted(by_nx.items()):
+        for jc in crossings(points, "rsopt_ohm", TARGET_OHM):
+            found.append((interpolate(points, "nfmin_db", jc), nx, jc))
+    return found
+
+
+def point_words(nfmin, nx, jc):
+    return f"Nx {nx} at {jc:.3g} mA/um2 ({jc * kit.emitter_area_um2(nx):.3g} mA), NFmin {nfmin:.2f} dB"
+
+
+def lowest_words(reached):
+    nfmin, nx, jc = min(reached)
+    return f"{nfmin:.2f} dB, with Nx {nx} at {jc:.3g} mA/um2"
+
+
+def show(rows, sweep):
+    """The summary's tables on the terminal."""
+    print(f"{sweep.hbt} at {sweep.corner}, {sweep.temp:g} C, {sweep.f / 1e9:g} GHz: each Nx at its bias point of "
+          "least NFmin, noise figures at 290 K")
+    print("closed forms: the thesis' equations 4.1 (full Fmin), 4.2 (simplified Fmin) and 4.3 (Rs,opt)")
+    for vce, by_nx in _groups(rows).items():
+        print(f"VCE {vce:g} V")
+        for line in printout.aligned(list(HEAD), best_cells(by_nx)):
+            print(f"  {line}")
+        reached = target_points(by_nx)
+        if not reached:
+            print(f"  Rs,opt of {TARGET_OHM:g} ohm: not reached by any Nx in this sweep")
+            continue
+        print(f"  Rs,opt of {TARGET_OHM:g} ohm:")
+        for point in reached:
+            print(f"    {point_words(*point)}")
+        print(f"  lowest NFmin there: {lowest_words(reached)}")
+
+
 def plots(rows, sweep, folder):
+    # closed forms of "Design of a 60 GHz Low Noise Amplifier in a 0.13 um SiGe BiCMOS Process", section 4.2
     figures = (
-        ("ft", "fT (GHz)", (("ft_ghz", "-"),)),
+        ("ft", "fT (GHz)", (("ft_ghz", "-", None),)),
         ("nfmin", f"NFmin at {sweep.f / 1e9:g} GHz, 290 K (dB)",
-         (("nfmin_db", "-"), ("fmin_full_db", "--"), ("fmin_simple_db", ":"))),
-        ("rsopt", "Rs,opt (ohm)", (("rsopt_ohm", "-"), ("rsopt_closed_ohm", "--"))),
+         (("nfmin_db", "-", "NFmin, ngspice"), ("fmin_full_db", "--", "Fmin, the thesis' equation 4.1 (full)"),
+          ("fmin_simple_db", ":", "Fmin, the thesis' equation 4.2 (simplified)"))),
+        ("rsopt", "Rs,opt (ohm)", (("rsopt_ohm", "-", "Rs,opt, ngspice"),
+                                   ("rsopt_closed_ohm", "--", "Rs,opt, the thesis' equation 4.3"))),
     )
     for vce, by_nx in _groups(rows).items():
         for name, label, curves in figures:
@@ -126,15 +168,17 @@ def plots(rows, sweep, folder):
             colours = plt.cm.viridis([index / max(1, len(by_nx) - 1) for index in range(len(by_nx))])
             for colour, (nx, points) in zip(colours, sorted(by_nx.items())):
                 jc = [point["jc_ma_um2"] for point in points]
-                for key, style in curves:
+                for key, style, _ in curves:
                     axes.plot(jc, [point[key] for point in points], style, color=colour,
                               label=f"Nx {nx}" if style == "-" else None)
+            # the line styles in the legend, drawn in grey
+            if len(curves) > 1:
+                for _, style, meaning in curves:
+                    axes.plot([], [], style, color="grey", label=meaning)
             axes.set_xscale("log")
             axes.set_xlabel("JC (mA/um2)")
             axes.set_ylabel(label)
-            note = "; dashed and dotted: closed forms" if len(curves) > 1 else ""
-            axes.set_title(f"{sweep.hbt}, {sweep.corner}, {sweep.temp:g} C, VCE {vce:g} V{note}",
-                           fontsize=9)
+            axes.set_title(f"{sweep.hbt}, {sweep.corner}, {sweep.temp:g} C, VCE {vce:g} V", fontsize=9)
             axes.grid(True, which="both", alpha=0.3)
             axes.legend(fontsize=7, ncol=2)
             figure.tight_layout()

@@ -16,7 +16,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import bench, design, ladder, pool, schematic, stage_model  # noqa: E402
+from . import bench, design, ladder, pool, printout, schematic, stage_model  # noqa: E402
 from .errors import ErinfError  # noqa: E402
 
 KINDS = ("rppd", "rsil", "rhigh")
@@ -239,6 +239,7 @@ def run(study):
     results = pool.run_all(study.kinds, lambda kind: _study_kind(dc, corners, study, kind, target, wanted),
                            study.workers, label="bias drift")
     write(results, target, study)
+    show(results, target, study)
     return study.out
 
 
@@ -264,7 +265,7 @@ def write(results, target, study):
             csv.writer(handle, lineterminator="\n").writerows(rows)
         partial.replace(path)
 
-    lengths = " | ".join(f"{name} length (um)" for name in SWAPPED)
+    head, rows = current_table(results)
     lines = [
         f"<!-- written by {study.command} -->",
         f"# Bias drift of the LNA's Q1 from {TEMPS_C[0]} to {TEMPS_C[-1]} C, by kind of the bandgap's resistors",
@@ -275,31 +276,19 @@ def write(results, target, study):
         f"current at {REFERENCE_C} C with every resistor at the kit's best and worst case, and the last two "
         f"are Q1's current at {LOW_VCC:g} V and its change from {VCC:g} V.",
         "",
-        f"| kind | width (um) | {lengths} | IC1 at {TEMPS_C[0]} C (mA) | IC1 at {REFERENCE_C} C (mA) | "
-        f"IC1 at {TEMPS_C[-1]} C (mA) | drift {TEMPS_C[0]} to {TEMPS_C[-1]} C | res_bcs (mA) | res_wcs (mA) | "
-        f"IC1 at {LOW_VCC:g} V (mA) | {LOW_VCC:g} against {VCC:g} V |",
-        "|---" * (10 + len(SWAPPED)) + "|",
+        "| " + " | ".join(head) + " |",
+        "|---" * len(head) + "|",
     ]
-    for result in results:
-        currents = dict(zip(TEMPS_C, result["ic_ma"]))
-        lengths = " | ".join(_length(result["sizes"][name][2]) for name in SWAPPED)
-        supply = (result["low_vcc_ma"] / currents[REFERENCE_C] - 1) * 100
-        lines.append(
-            f"| {result['kind']} | {_widths(result)} | {lengths} | {currents[TEMPS_C[0]]:.3f} | "
-            f"{currents[REFERENCE_C]:.3f} | {currents[TEMPS_C[-1]]:.3f} | {drift_pct(result):+.1f}% | "
-            f"{result['spread_ma'][0]:.3f} | {result['spread_ma'][1]:.3f} | {result['low_vcc_ma']:.3f} | "
-            f"{supply:+.2f}% |")
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows]
+    head, rows = resistance_table(results)
     lines += [
         "",
-        f"Resistances at 1 V and {REFERENCE_C} C, {study.corner} corner (kohm):",
+        f"Resistances at 1 V and {REFERENCE_C} C, {study.corner} corner:",
         "",
-        "| kind | " + " | ".join(SWAPPED) + " | RBGA / RBGP |",
-        "|---" * (2 + len(SWAPPED)) + "|",
+        "| " + " | ".join(head) + " |",
+        "|---" * len(head) + "|",
     ]
-    for result in results:
-        ohms = result["ohms"]
-        lines.append(f"| {result['kind']} | " + " | ".join(f"{ohms[name] / 1e3:.4g}" for name in SWAPPED)
-                     + f" | {ohms['RBGA'] / ohms['RBGP']:.4g} |")
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows]
     (study.out / "summary.md").write_text("\n".join(lines) + "\n")
 
     figure, axes = plt.subplots(figsize=(6.5, 4))
@@ -313,6 +302,41 @@ def write(results, target, study):
     figure.tight_layout()
     figure.savefig(study.out / "bias_drift.png", dpi=110)
     plt.close(figure)
+
+
+def current_table(results):
+    """Per kind: the sizes, Q1's current over temperature, at the resistor corners and at the lower supply."""
+    head = ["kind", "width (um)", *[f"{name} length (um)" for name in SWAPPED],
+            f"IC1 at {TEMPS_C[0]} C (mA)", f"IC1 at {REFERENCE_C} C (mA)", f"IC1 at {TEMPS_C[-1]} C (mA)",
+            f"drift {TEMPS_C[0]} to {TEMPS_C[-1]} C", "res_bcs (mA)", "res_wcs (mA)", f"IC1 at {LOW_VCC:g} V (mA)",
+            f"{LOW_VCC:g} against {VCC:g} V"]
+    rows = []
+    for result in results:
+        currents = dict(zip(TEMPS_C, result["ic_ma"]))
+        supply = (result["low_vcc_ma"] / currents[REFERENCE_C] - 1) * 100
+        rows.append([result["kind"], _widths(result), *[_length(result["sizes"][name][2]) for name in SWAPPED],
+                     f"{currents[TEMPS_C[0]]:.3f}", f"{currents[REFERENCE_C]:.3f}", f"{currents[TEMPS_C[-1]]:.3f}",
+                     f"{drift_pct(result):+.1f}%", f"{result['spread_ma'][0]:.3f}", f"{result['spread_ma'][1]:.3f}",
+                     f"{result['low_vcc_ma']:.3f}", f"{supply:+.2f}%"])
+    return head, rows
+
+
+def resistance_table(results):
+    head = ["kind", *[f"{name} (kohm)" for name in SWAPPED], "RBGA / RBGP"]
+    rows = [[result["kind"], *[f"{result['ohms'][name] / 1e3:.4g}" for name in SWAPPED],
+             f"{result['ohms']['RBGA'] / result['ohms']['RBGP']:.4g}"] for result in results]
+    return head, rows
+
+
+def show(results, target, study):
+    """The summary's tables on the terminal."""
+    print(f"Q1's current with the bandgap's RBGP, RBGA and RBGB of each kind, sized for {target * 1e3:.4g} mA at "
+          f"{REFERENCE_C} C, {study.corner} corner, VCC {VCC:g} V; the corner columns at {REFERENCE_C} C")
+    for line in printout.aligned(*current_table(results)):
+        print(f"  {line}")
+    print(f"resistances at 1 V and {REFERENCE_C} C")
+    for line in printout.aligned(*resistance_table(results)):
+        print(f"  {line}")
 
 
 def _temperature_rows(results):

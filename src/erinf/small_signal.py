@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, pool, rf, schematic
+from . import bench, pool, printout, rf, schematic
 from .errors import ErinfError
 
 NAMES = ("f_hz", "s21_db", "s11_db", "s22_db", "s12_db", "nf_db", "nfmin_db", "zopt_re", "zopt_im", "rn",
@@ -208,6 +208,21 @@ def summary(figures, study, corner_name, path):
     for name, value in sorted(shares.items(), key=lambda item: -item[1]):
         lines.append(f"| {name} | {value:.4f} | {100 * value / excess:.1f}% |")
     path.write_text("\n".join(lines) + "\n")
+
+
+def show(results, study):
+    """S21, S11, S22, NF, NFmin and the greatest gain of each corner on the terminal."""
+    head = ["corner", "T (C)", "S21 (dB)", "S11 (dB)", "S22 (dB)", "NF (dB)", "NFmin (dB)", "MAG or MSG (dB)"]
+    rows = []
+    for name, figures in results.items():
+        gain = "MAG" if figures["k"] > 1 else "MSG"
+        rows.append([name, f"{figures['temp_c']:g}", f"{figures['s21_db']:.2f}", f"{figures['s11_db']:.2f}",
+                     f"{figures['s22_db']:.2f}", f"{figures['nf_290_db']:.2f}", f"{figures['nfmin_290_db']:.2f}",
+                     f"{figures['gmax_db']:.2f} {gain}"])
+    print(f"{study.cell} at {study.f / 1e9:g} GHz, {Path(study.bench).name} between 50 ohm ports")
+    for line in printout.aligned(head, rows):
+        print(f"  {line}")
+    print("NF from the 50 ohm source and NFmin, both at 290 K; MSG where K <= 1, which leaves no MAG")
 
 
 def run(study):

@@ -38,6 +38,16 @@ def run(point, out_gds):
     check_pitches(out_gds)
 
 
+def extent_um(gds):
+    """Width and height of the top cell of gds in um."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
 def check_pitches(gds):
     """Fail on parallel runs of lines in gds that lie closer than the line model's least pitch."""
     from .pitch import gds_pitch_faults

@@ -4,6 +4,7 @@ import argparse
 import math
 import sys
 from collections import Counter
+from importlib import metadata
 from pathlib import Path
 
 from . import kit, printout
@@ -196,8 +197,23 @@ def _tline(args):
               f"no figure here; only the temperature of {args.temp:g} C does")
 
 
+def _corner_words():
+    """The known corners with their temperatures, for the help of every option that takes a corner."""
+    from . import bench
+
+    try:
+        known = bench.corners()
+    except ErinfError as err:
+        return f"the corners can't be read: {err}"
+    words = [f"{name} ({corner['temp']:g} C)" for name, corner in known.items()]
+    return ", ".join(words[:-1]) + " or " + words[-1] if len(words) > 1 else words[0]
+
+
 def parser():
+    corners = _corner_words()
     top = argparse.ArgumentParser(prog="erinf", description=__doc__)
+    top.add_argument("--version", action="version", version=f"%(prog)s {metadata.version('erinf')}",
+                     help="print the version and stop")
     commands = top.add_subparsers(dest="command", required=True)
 
     device = commands.add_parser("device", help="characterise the HBT against current density")
@@ -207,59 +223,70 @@ def parser():
     mode.add_argument("--bias-drift", action="store_true",
                       help="Q1's collector current over 0 to 100 C with the bandgap's RBGP, RBGA and "
                            "RBGB of rppd, rsil and rhigh")
-    device.add_argument("--hbt", default="npn13G2")
-    device.add_argument("--f", type=float, default=60e9, help="design frequency in Hz")
-    device.add_argument("--nx", type=int, nargs="+", default=list(range(1, 11)))
+    device.add_argument("--hbt", default="npn13G2", help="HBT of the kit (default %(default)s)")
+    device.add_argument("--f", type=float, default=60e9, help="design frequency in Hz (default 60e9)")
+    device.add_argument("--nx", type=int, nargs="+", default=list(range(1, 11)),
+                        help="emitter counts Nx, each 1 to 10 (default 1 to 10)")
     device.add_argument("--vce", type=float, nargs="+", default=[0.55, 0.83],
-                        help="VCE in V (default: the lower and the cascode device of lna_stage)")
+                        help="VCE in V (default 0.55 and 0.83: the lower and the cascode device of lna_stage)")
     bias = device.add_mutually_exclusive_group()
     bias.add_argument("--jc", type=_range, default=(1.0, 40.0, 16),
                       help="current density LOW:HIGH:POINTS in mA/um2, log-spaced (default 1:40:16)")
-    bias.add_argument("--vbe", type=_range, help="VBE LOW:HIGH:POINTS in V, evenly spaced")
-    device.add_argument("--corner", default="typ")
+    bias.add_argument("--vbe", type=_range, help="VBE LOW:HIGH:POINTS in V, evenly spaced, in place of --jc")
+    device.add_argument("--corner", default="typ", help=f"corner: {corners}; default %(default)s")
     device.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
     device.add_argument("--design", default=str(DESIGN_DIR / "lna.toml"),
-                        help="design point whose bandgap and stage 1 --bias-drift takes")
+                        help="design point whose bandgap and stage 1 --bias-drift takes (default %(default)s)")
     device.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
-    device.add_argument("--out", default=str(BUILD / "device"))
+    device.add_argument("--out", default=str(BUILD / "device"), help="output folder (default %(default)s)")
     device.set_defaults(run=_device)
 
     layout = commands.add_parser("layout", help="draw a cell's GDS with KLayout")
     layout.add_argument("--cell", default="lna_stage")
     layout.add_argument("--design", help="design point (default design/lna/CELL.toml)")
-    layout.add_argument("--hbt", default="npn13G2")
+    layout.add_argument("--hbt", default="npn13G2", help="HBT of the kit (default %(default)s)")
     layout.add_argument("--out", help="GDS to write (default build/gds/CELL.gds)")
     layout.set_defaults(run=_layout)
 
     line = commands.add_parser("tline", help="Z0, permittivity, L', C', R', G' and loss of a TopMetal2 line")
-    line.add_argument("--w", type=float, default=10.0, help="width in um")
-    line.add_argument("--length", type=float, default=100.0, help="centreline length in um")
-    line.add_argument("--f", type=float, default=60e9, help="frequency in Hz")
-    line.add_argument("--temp", type=float, default=27.0, help="temperature in C")
-    line.add_argument("--corner", default="typ", help="for the record; the stack is the typical one")
+    line.add_argument("--w", type=float, default=10.0, help="width in um (default %(default)g)")
+    line.add_argument("--length", type=float, default=100.0, help="centreline length in um (default %(default)g)")
+    line.add_argument("--f", type=float, default=60e9, help="frequency in Hz (default 60e9)")
+    line.add_argument("--temp", type=float, default=27.0, help="temperature in C (default %(default)g)")
+    line.add_argument("--corner", default="typ",
+                      help=f"corner, for the record, since the kit gives the stack at typ only: {corners}; "
+                           "default %(default)s")
     line.add_argument("--no-cover", action="store_true", help="leave out the oxide and nitride over the strip")
     line.set_defaults(run=_tline)
 
     sizing = commands.add_parser("size", help="size the LNA and write its design point, schematic and benches")
-    sizing.add_argument("--f", type=float, default=60e9, help="design frequency in Hz")
-    sizing.add_argument("--zs", type=float, default=50.0, help="source and load impedance in ohm")
-    sizing.add_argument("--stages", type=int, default=2)
-    sizing.add_argument("--vcc", type=float, default=1.5, help="supply in V")
-    sizing.add_argument("--match-corner", default="slow", help="corner the networks are matched at")
-    sizing.add_argument("--design", default=str(DESIGN_DIR), help="folder the design is written to")
-    sizing.add_argument("--device-dir", default=str(BUILD / "device"), help="folder of the device tables")
+    sizing.add_argument("--f", type=float, default=60e9, help="design frequency in Hz (default 60e9)")
+    sizing.add_argument("--zs", type=float, default=50.0,
+                        help="source and load impedance in ohm (default %(default)g)")
+    sizing.add_argument("--stages", type=int, default=2,
+                        help="number of cascode stages; only 2 is sized (default %(default)s)")
+    sizing.add_argument("--vcc", type=float, default=1.5, help="supply in V (default %(default)g)")
+    sizing.add_argument("--match-corner", default="slow",
+                        help=f"corner the networks are matched at: {corners}; default %(default)s")
+    sizing.add_argument("--design", default=str(DESIGN_DIR),
+                        help="folder the design is written to (default %(default)s)")
+    sizing.add_argument("--device-dir", default=str(BUILD / "device"),
+                        help="folder of the device tables (default %(default)s)")
     sizing.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
-    sizing.add_argument("--out", default=str(BUILD / "size"))
+    sizing.add_argument("--out", default=str(BUILD / "size"),
+                        help="folder of the runs and plots (default %(default)s)")
     sizing.set_defaults(run=_size)
 
     benches = commands.add_parser("bench", help="a bench of the LNA as signoff runs it (sp, dc or ring)")
-    benches.add_argument("bench", choices=("sp", "dc", "ring"))
+    benches.add_argument("bench", choices=("sp", "dc", "ring"),
+                         help="the bench: sp (S-parameters, noise and stability), dc (power, currents and VCEs) "
+                              "or ring (start-up and ringing)")
     benches.set_defaults(run=_bench)
 
     checks = commands.add_parser("check", help="the LNA's sp, dc, noise and start-up benches at every corner, "
                                                "supply and temperature")
     checks.add_argument("--corners", type=_list(str, ""), default=("typ", "fast", "slow"),
-                        help="comma list of corners (default typ,fast,slow)")
+                        help=f"comma list of corners out of {corners}; default typ,fast,slow")
     checks.add_argument("--vcc", type=_list(float, "V"), default=(1.35, 1.5),
                         help="comma list of supplies in V (default 1.35,1.5)")
     checks.add_argument("--temps", type=_list(float, "C"), default=(0.0, 25.0, 50.0, 75.0, 100.0),
@@ -281,10 +308,11 @@ def parser():
     checks.set_defaults(run=_check)
 
     mismatch = commands.add_parser("mc", help="the LNA's yield over mismatch samples at each corner of the yield row")
-    mismatch.add_argument("--n", type=int, default=40, help="samples at each corner (default 40)")
-    mismatch.add_argument("--seed", type=int, default=7, help="base seed of the samples (default 7)")
+    mismatch.add_argument("--n", type=int, default=40, help="samples at each corner (default %(default)s)")
+    mismatch.add_argument("--seed", type=int, default=7, help="base seed of the samples (default %(default)s)")
     mismatch.add_argument("--corners", type=_list(str, ""),
-                          help="comma list of corners (default: the yield row's, typ,fast,slow)")
+                          help=f"comma list of corners out of {corners}; default the yield row's, "
+                               "typ,fast,slow")
     mismatch.add_argument("--vcc", type=float, help="supply in V (default: the yield row's, 1.35)")
     mismatch.add_argument("--netlist", default=str(BUILD / "netlist" / "lna.sim.spice"),
                           help="netlist of the LNA (default build/netlist/lna.sim.spice, the simulation view)")
@@ -296,17 +324,20 @@ def parser():
     mismatch.set_defaults(run=_mc)
 
     netlist = commands.add_parser("netlist", help="write the LVS and simulation views with xschem")
-    netlist.add_argument("--cell", default="lna_stage")
-    netlist.add_argument("--out", default=str(BUILD / "netlist"))
+    netlist.add_argument("--cell", default="lna_stage",
+                         help="cell whose schematic design/lna/CELL.sch is netlisted (default %(default)s)")
+    netlist.add_argument("--out", default=str(BUILD / "netlist"), help="output folder (default %(default)s)")
     netlist.set_defaults(run=_netlist)
 
     sp = commands.add_parser("sp", help="S-parameters and noise of a cell at one frequency, per corner")
-    sp.add_argument("--cell", default="lna_stage")
-    sp.add_argument("--bench", default=str(DESIGN_DIR / "benches" / "stage_sp.sp"))
-    sp.add_argument("--corner", nargs="+", default=["typ"])
-    sp.add_argument("--f", type=float, default=60e9, help="frequency in Hz")
+    sp.add_argument("--cell", default="lna_stage", help="cell placed by the bench (default %(default)s)")
+    sp.add_argument("--bench", default=str(DESIGN_DIR / "benches" / "stage_sp.sp"),
+                    help="bench deck (default %(default)s)")
+    sp.add_argument("--corner", nargs="+", default=["typ"],
+                    help=f"one or more corners out of {corners}; default typ")
+    sp.add_argument("--f", type=float, default=60e9, help="frequency in Hz (default 60e9)")
     sp.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
-    sp.add_argument("--out", default=str(BUILD / "sp"))
+    sp.add_argument("--out", default=str(BUILD / "sp"), help="output folder (default %(default)s)")
     sp.set_defaults(run=_sp)
     return top
 

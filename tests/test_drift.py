@@ -1,11 +1,12 @@
 import csv
 import os
+import re
 import shutil
 import stat
 
 import pytest
 
-from erinf import design, drift, size, stage_model
+from erinf import design, drift, lna_parts, stage_model
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -54,7 +55,7 @@ def test_every_kind_keeps_the_resistance_ratios(study):
 def test_only_the_bandgap_resistors_change_kind():
     dc = drift.circuit(design.load(LNA))
     names = {device.name for device in dc.devices}
-    assert set(size.bandgap_names()) | {"Q1", "Q2", "QR1", "MO1", "RB1", "RBR1", "RCB1", "RD1", "CM1"} <= names
+    assert set(lna_parts.bandgap_names()) | {"Q1", "Q2", "QR1", "MO1", "RB1", "RBR1", "RCB1", "RD1", "CM1"} <= names
     assert not names & {"Q3", "QR2", "MO2", "RB2", "CB1", "CIN"}
 
     text = drift.netlist(dc, {name: ("rsil", 0.5, 100.0) for name in drift.SWAPPED})
@@ -107,3 +108,38 @@ def test_a_spoilt_temperature_run_stops_the_study_and_leaves_the_earlier_table(s
     assert [path.name for path in out.iterdir()] == ["table.csv"]
     assert (out / "table.csv").read_text() == "# written by erinf device --bias-drift, an earlier run\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["bin", "out"]
+
+
+# the summary on the terminal
+
+def hand_result(kind, scale, ohms):
+    currents = [2.8 * (1 + scale * (temp - drift.REFERENCE_C) / 100) for temp in drift.TEMPS_C]
+    return {"kind": kind, "sizes": {name: (kind, 0.5, length) for name, length in zip(drift.SWAPPED, (22, 420, 378))},
+            "ohms": dict(zip(drift.SWAPPED, ohms)), "ic_ma": currents, "spread_ma": [3.1, 2.56],
+            "low_vcc_ma": 2.754}
+
+
+def test_the_study_prints_its_summary_with_units(tmp_path, capsys):
+    ohms = (11.31e3, 213.4e3, 192.1e3)
+    results = [hand_result("rppd", 0.08, ohms), hand_result("rsil", -0.15, ohms)]
+    drift.show(results, 2.8e-3, drift.Study(design=LNA, out=tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == ("Q1's current with the bandgap's RBGP, RBGA and RBGB of each kind, sized for 2.8 mA at 27 C, "
+                        "typ corner, VCC 1.5 V; the corner columns at 27 C")
+    assert re.split(r"\s{2,}", lines[1].strip()) == [
+        "kind", "width (um)", "RBGP length (um)", "RBGA length (um)", "RBGB length (um)", "IC1 at 0 C (mA)",
+        "IC1 at 27 C (mA)", "IC1 at 100 C (mA)", "drift 0 to 100 C", "res_bcs (mA)", "res_wcs (mA)",
+        "IC1 at 1.35 V (mA)", "1.35 against 1.5 V"]
+    assert lines[2].split() == ["rppd", "0.5", "22", "420", "378", "2.740", "2.800", "2.964", "+8.2%", "3.100",
+                                "2.560", "2.754", "-1.64%"]
+    assert lines[3].split()[0] == "rsil" and lines[3].split()[8] == "-14.4%"
+    assert lines[4] == "resistances at 1 V and 27 C"
+    assert re.split(r"\s{2,}", lines[5].strip()) == ["kind", "RBGP (kohm)", "RBGA (kohm)", "RBGB (kohm)", "RBGA / RBGP"]
+    assert lines[6].split() == ["rppd", "11.31", "213.4", "192.1", "18.87"]
+
+
+def test_a_result_without_its_low_supply_current_stops_the_summary(tmp_path):
+    result = hand_result("rppd", 0.08, (11.31e3, 213.4e3, 192.1e3))
+    del result["low_vcc_ma"]
+    with pytest.raises(KeyError, match="low_vcc_ma"):
+        drift.show([result], 2.8e-3, drift.Study(design=LNA, out=tmp_path))

@@ -95,14 +95,6 @@ class Result:
 
 # Input checks
 
-def lines_for(netlist):
-    netlist = Path(netlist)
-    if not netlist.name.endswith(".sim.spice"):
-        raise ErinfError(f"{netlist}: give the lines' file too, as only NAME.sim.spice has a default "
-                         "NAME.lines.spice beside it")
-    return netlist.with_name(netlist.name[:-len(".sim.spice")] + ".lines.spice")
-
-
 def _numbers(values, name, unit):
     values = tuple(values)
     if not values:
@@ -155,7 +147,7 @@ def validate(request):
     netlist = Path(request.netlist)
     if not netlist.is_file():
         raise ErinfError(f"netlist {netlist} does not exist")
-    lines = Path(request.lines) if request.lines is not None else lines_for(netlist)
+    lines = Path(request.lines) if request.lines is not None else lna_bench.lines_for(netlist)
     if not lines.is_file():
         raise ErinfError(f"lines' file {lines} for {netlist.name} does not exist")
     lvs = netlist.with_name(netlist.name.replace(".sim.spice", ".lvs.spice"))
@@ -502,7 +494,7 @@ def write_csv(rows, columns, path, command):
 
 
 def _at(value, ghz, digits):
-    return f"{value:.{digits}f} at {ghz:.3f}"
+    return f"{value:.{digits}f} at {ghz:.3f} GHz"
 
 
 def _rf_row(row):
@@ -565,7 +557,7 @@ def write_markdown(rows, columns, fom, views, request, path, verdicts=None):
     if "nf_noise_db" in first:
         head += [".noise NF (dB)", "Largest noise share"]
     if "k_min" in first:
-        head += ["Least K at GHz", "Least B1 at GHz", "Least mu at GHz", "abs(Delta)", "Largest abs(Delta) at GHz"]
+        head += ["Least K", "Least B1", "Least mu", "abs(Delta)", "Largest abs(Delta)"]
     if len(head) > 3:
         lines += ["## RF and stability", ""] + _table(head, [_rf_row(row) for row in rows]) + [""]
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, check, ladder, lna_bench, output, pool, schematic, tline
+from . import bench, ladder, lna_bench, output, pool, schematic, tline
 from .errors import ErinfError
 
 # an earlier mc's output folder carries this file, so only such a folder is ever replaced
@@ -313,7 +313,7 @@ def validate(request):
     netlist = Path(request.netlist)
     if not netlist.is_file():
         raise ErinfError(f"netlist {netlist} does not exist")
-    lines_path = Path(request.lines) if request.lines is not None else check.lines_for(netlist)
+    lines_path = Path(request.lines) if request.lines is not None else lna_bench.lines_for(netlist)
     if not lines_path.is_file():
         raise ErinfError(f"lines' file {lines_path} for {netlist.name} does not exist")
     views = lna_bench.Views(netlist, lines_path, netlist.with_name(netlist.name.replace(".sim.", ".lvs.")))

@@ -109,10 +109,11 @@ def test_killed_ngspice_stops_the_command(command, tmp_path, monkeypatch, capsys
     assert command(*ONE_POINT, "--out", str(out)) == 1
     error = capsys.readouterr().err
     point = output.staging(out) / "runs" / "typ_1.5V_25C"
-    assert (f"{point / 'noise'}: ngspice exited with -9" in error
-            or f"{point / 'ring' / 'run'}: ngspice exited with -9" in error)
+    named = point / "noise" if f"{point / 'noise'}: ngspice exited with -9" in error else point / "ring" / "run"
+    assert f"{named}: ngspice exited with -9" in error
     assert not out.exists()
-    assert not output.staging(out).exists()
+    # the folder the error names stays, beside the output, for its log
+    assert (named / "run.log").is_file()
 
 
 def test_silent_ngspice_stops_the_command(command, tmp_path, monkeypatch, capsys):
@@ -122,7 +123,7 @@ def test_silent_ngspice_stops_the_command(command, tmp_path, monkeypatch, capsys
     error = capsys.readouterr().err
     assert f"erinf: error: {output.staging(out) / 'runs' / 'typ_1.5V_25C'}" in error
     assert not out.exists()
-    assert not output.staging(out).exists()
+    assert list((output.staging(out) / "runs" / "typ_1.5V_25C").rglob("run.log"))
 
 
 def test_failed_check_leaves_the_earlier_table(command, tmp_path, monkeypatch):
@@ -134,7 +135,9 @@ def test_failed_check_leaves_the_earlier_table(command, tmp_path, monkeypatch):
     assert command(*ONE_POINT, "--out", str(out)) == 1
     assert sorted(path.name for path in out.iterdir()) == sorted([check.MARKER, "check.md"])
     assert (out / "check.md").read_text() == "an earlier table\n"
-    assert not output.staging(out).exists()
+    assert output.staging(out).is_dir()
+    assert command(*ONE_POINT, "--out", str(out)) == 1
+    assert (out / "check.md").read_text() == "an earlier table\n"
 
 
 # one point in ngspice

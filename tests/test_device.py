@@ -390,7 +390,8 @@ def test_spoilt_ngspice_output_stops_the_command_and_leaves_the_earlier_table(fi
     assert message in done.stderr
     assert [path.name for path in earlier.parent.iterdir()] == ["table.csv"]
     assert earlier.read_text() == "# written by erinf device, an earlier run\n"
-    assert sorted(path.name for path in out.iterdir()) == ["npn13G2_typ_27C"]
+    # the failed run's folders stay beside it, for the log its error names
+    assert sorted(path.name for path in out.iterdir()) == ["npn13G2_typ_27C", "npn13G2_typ_27C.partial"]
 
 
 def test_two_runs_give_the_same_table(tmp_path):

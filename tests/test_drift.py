@@ -107,7 +107,7 @@ def test_a_spoilt_temperature_run_stops_the_study_and_leaves_the_earlier_table(s
     assert "temperature" in str(caught.value)
     assert [path.name for path in out.iterdir()] == ["table.csv"]
     assert (out / "table.csv").read_text() == "# written by erinf device --bias-drift, an earlier run\n"
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["bin", "out"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bin", "out", "out.partial"]
 
 
 # the summary on the terminal

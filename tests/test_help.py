@@ -29,18 +29,14 @@ def options():
 
 
 OPTIONS = options()
-# the help of layout's --cell is written on another branch
-ELSEWHERE = {("layout", "--cell")}
 
 
 def test_every_command_is_walked():
     assert {command for command, _ in OPTIONS} == {"device", "layout", "tline", "size", "bench", "check", "mc",
-                                                   "netlist", "sp"}
+                                                   "netlist", "schematic", "sp"}
 
 
-@pytest.mark.parametrize("key", [
-    pytest.param(key, marks=pytest.mark.xfail(strict=True, reason="its help is written on another branch"))
-    if key in ELSEWHERE else key for key in sorted(OPTIONS)], ids=" ".join)
+@pytest.mark.parametrize("key", sorted(OPTIONS), ids=" ".join)
 def test_option_has_help_with_its_default(key):
     action = OPTIONS[key]
     assert action.help and action.help is not argparse.SUPPRESS, f"{' '.join(key)} has no help"

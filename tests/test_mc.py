@@ -346,7 +346,8 @@ def test_failed_run_leaves_the_earlier_output(command, views, tmp_path, monkeypa
     assert command("--n", "1", "--corners", "typ", "--netlist", str(views.sim), "--out", str(out)) == 1
     assert sorted(path.name for path in out.iterdir()) == sorted([mc.MARKER, "mc.csv"])
     assert (out / "mc.csv").read_text() == "an earlier table\n"
-    assert not output.staging(out).exists()
+    # the failed run's folders stay beside the output for their logs
+    assert list(output.staging(out).rglob("run.log"))
 
 
 def test_foreign_output_folder_is_not_replaced(command, views, tmp_path, capsys):

@@ -35,8 +35,10 @@ def test_finished_folder_replaces_the_earlier_one(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["out"]
 
 
-@pytest.mark.parametrize("error", [ErinfError("a run failed"), KeyboardInterrupt()])
-def test_stopped_folder_leaves_the_earlier_one(tmp_path, error):
+# a failed run keeps its staging beside the output for the logs its error names; an interrupt keeps nothing
+@pytest.mark.parametrize("error, left", [(ErinfError("a run failed"), ["out", "out.partial"]),
+                                         (KeyboardInterrupt(), ["out"]), (ValueError("a crash"), ["out"])])
+def test_stopped_folder_leaves_the_earlier_one(tmp_path, error, left):
     out = tmp_path / "out"
     before = earlier(out)
     with pytest.raises(type(error)):
@@ -44,7 +46,7 @@ def test_stopped_folder_leaves_the_earlier_one(tmp_path, error):
             (stage / "table.csv").write_text("half a table\n")
             raise error
     assert snapshot(out) == before
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["out"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == left
 
 
 def test_leftover_staging_of_an_earlier_run_is_cleared(tmp_path):
@@ -105,7 +107,7 @@ def test_killed_device_run_leaves_the_earlier_table(tmp_path, monkeypatch, capsy
     need("ngspice")
     out = tmp_path / "device"
     assert cli.main(["device", *TINY_SWEEP, "--out", str(out)]) == 0
-    before = snapshot(out)
+    before = snapshot(out / "npn13G2_typ_27C")
     assert (out / "npn13G2_typ_27C" / "table.csv").is_file()
 
     # the first ngspice run of the second sweep is the real one, every later one kills itself
@@ -115,8 +117,9 @@ def test_killed_device_run_leaves_the_earlier_table(tmp_path, monkeypatch, capsy
     capsys.readouterr()
     assert cli.main(["device", *TINY_SWEEP, "--out", str(out)]) == 1
     assert "ngspice exited with -9" in capsys.readouterr().err
-    assert snapshot(out) == before
-    assert sorted(path.name for path in out.iterdir()) == ["npn13G2_typ_27C"]
+    assert snapshot(out / "npn13G2_typ_27C") == before
+    assert sorted(path.name for path in out.iterdir()) == ["npn13G2_typ_27C", "npn13G2_typ_27C.partial"]
+    assert list((out / "npn13G2_typ_27C.partial").rglob("run.log"))
 
 
 # Tests run as root, which writes into a folder without write permission anyway; a path under a regular file

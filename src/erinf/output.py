@@ -1,5 +1,5 @@
 """Outputs staged beside their place and moved in only once complete, so an error or an interrupt leaves the
-earlier output or none."""
+earlier output or none in place. A failed run's staging stays beside it, named .partial, for its logs."""
 
 import shutil
 from contextlib import contextmanager
@@ -51,8 +51,13 @@ def folders(outs):
         yield stages
         for out, stage in zip(outs, stages):
             _replace(stage, out)
-    finally:
+    except ErinfError:
+        # A failed run keeps its staging beside the output, because its error names a run folder in there whose
+        # log tells why; the next run removes it. An interrupt or a crash leaves nothing.
+        raise
+    except BaseException:
         _discard(stages)
+        raise
 
 
 @contextmanager

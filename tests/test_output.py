@@ -35,15 +35,23 @@ def test_finished_folder_replaces_the_earlier_one(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["out"]
 
 
-# a failed run keeps its staging beside the output for the logs its error names; an interrupt keeps nothing
-@pytest.mark.parametrize("error, left", [(ErinfError("a run failed"), ["out", "out.partial"]),
-                                         (KeyboardInterrupt(), ["out"]), (ValueError("a crash"), ["out"])])
-def test_stopped_folder_leaves_the_earlier_one(tmp_path, error, left):
+# a failed run keeps its staging beside the output when it holds a run folder, for the log its error names; an
+# interrupt or a crash keeps nothing
+@pytest.mark.parametrize("error, run, left", [
+    (ErinfError("a run failed"), True, ["out", "out.partial"]),
+    (ErinfError("a run failed"), False, ["out"]),
+    (KeyboardInterrupt(), True, ["out"]),
+    (ValueError("a crash"), True, ["out"]),
+])
+def test_stopped_folder_leaves_the_earlier_one(tmp_path, error, run, left):
     out = tmp_path / "out"
     before = earlier(out)
     with pytest.raises(type(error)):
         with output.folder(out) as stage:
             (stage / "table.csv").write_text("half a table\n")
+            if run:
+                (stage / "runs").mkdir()
+                (stage / "runs" / "run.log").write_text("why it failed\n")
             raise error
     assert snapshot(out) == before
     assert sorted(path.name for path in tmp_path.iterdir()) == left

@@ -53,7 +53,9 @@ def folders(outs):
             _replace(stage, out)
     except ErinfError:
         # A failed run keeps its staging beside the output, because its error names a run folder in there whose
-        # log tells why; the next run removes it. An interrupt or a crash leaves nothing.
+        # log tells why; the next run removes it. One that holds no run folder, an interrupt or a crash leaves
+        # nothing.
+        _discard([stage for stage in stages if not any(path.is_dir() for path in stage.glob("*"))])
         raise
     except BaseException:
         _discard(stages)

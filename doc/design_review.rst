@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work (findings D1 to D9), and a second reading of the plan and the specification gave four more cases (R1 to R4). The review of the sized LNA gave five more (S1 to S5). This table keeps each finding with the case that fails, what we changed, and the test or run that covers it. Where the part is not built yet, the row says so and names the part that will cover it, and ``signoff/pending`` lists that part.
+The plan was reviewed once before any design work (findings D1 to D9), and a second reading of the plan and the specification gave four more cases (R1 to R4). The review of the sized LNA gave five more (S1 to S5), and the two tries of a new user (U1 after the sizing, U2 after check and mc) are kept as rows of their own. This table keeps each finding with the case that fails, what we changed, and the test or run that covers it. Where the part is not built yet, the row says so and names the part that will cover it, and ``signoff/pending`` lists that part.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,13 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - high
      - The mirrors' reference is a current-mode bandgap shared by both stages (notes on the device, section The bias reference): MO1's current moves at most 0.7% between 1.35 and 1.5 V at any corner and temperature, against 22%, and rises about 6% from 25 to 100 C to keep gm at the slow, hot corner. The mirror keeps one reference instance against one RF instance: with the reference held, the 10th-percentile sample at slow and 1.35 V keeps S21 of 15.07 dB against the 12.5 dB asked (15.16 dB over 1000 samples), so repeating instances would only cost current (the references, the bandgap and the cascode bases draw 0.885 mA of the 0.9 mA budget at typical).
      - ``tests/test_reference.py`` (the cell against a hand solution, the supply, no nearly-off operating point at the corners, crossings and 30 mismatch seeds, no thin-oxide device over 1.2 V); ``erinf check`` at 1.35 and 1.5 V (notes on erinf check); ``erinf mc`` and the yield row, 1.0 at every corner in ``make signoff`` on commit 56932e6; ``tests/test_size.py`` for slow S21 of at least 16.5 dB and NF of at most 5.0 dB at 1.5 V.
+   * - U1
+     - A new user, from a fresh clone in an empty environment: ``make`` stopped in xschem with an undriven node because the kit's xschemrc reads ``PWD``, which ``make`` does not set. The LNA's schematic was a grid of labels with lengths in metres. ``erinf device`` and ``erinf sp`` printed only paths, options had no help, an interrupted sweep left a table without its summary, and ``erinf size --f 77e9`` ran on the 60 GHz table.
+     - medium
+     - Every xschem run gets ``PWD`` and ``$HOME/.xschem``, and a failing run quotes the log's first error. Both schematics are drawn as signal paths from the design point (notes on the LNA, section The schematic), with each device's value in units. Every command prints its result, every option states its unit and default, and every command writes through a staging folder that replaces its output only when complete. The device table records its frequency, ``erinf size`` refuses a table made at another one, and the S22 band follows f.
+     - ``tests/test_fresh_clone.py`` (slow): a clone under ``env -i`` with HOME, PATH and PDK_ROOT runs ``make`` and ``pytest -m 'not slow'``. ``tests/test_drawing.py``: no two labels of either schematic overlap in xschem's SVG, every line shows its width and length in um, each netlist holds every element of the design point once with its nodes and sizes, a copy with one element dropped fails, and the drawing writer refuses shorts, opens and labels on merged nets. The redraw left all six netlists byte-identical (``make netlist`` on commits e802f0b and 9cdd4ff, compared once with ``cmp``). ``tests/test_help.py``, ``tests/test_output.py``, ``tests/test_pool.py``, and the frequency cases of ``tests/test_size.py``.
+   * - U2
+     - A new user, after ``make``: ``erinf check`` and ``erinf mc`` stopped when the netlists did not exist, with no word of the command that writes them, ``erinf layout`` drew ``lna_stage`` without saying so, Ctrl-C waited for every queued run, the stretch row p1db had no row in ``signoff/pending``, and three import circles remained.
+     - medium
+     - ``erinf check`` and ``erinf mc`` write the LNA's views from the committed schematic when the default netlist is missing, and name ``erinf netlist`` for a missing one given. ``erinf layout --help`` says that it draws ``lna_stage`` until the LNA is drawn. An interrupt cancels the queued runs, ends the process group of every ngspice the pool started and leaves the earlier output. ``erinf:p1db`` is in ``signoff/pending``. Commands import benches, benches import models and the simulator, and nothing imports upward.
+     - ``tests/test_fresh_clone.py`` (slow): a clone with only the environment and the device tables runs ``erinf check --corners typ --vcc 1.5`` and ``erinf mc --n 2 --corners typ`` to their tables. ``tests/test_check.py``: SIGINT to ``erinf check`` leaves no ngspice it started and no partial output, and exits with 130. ``tests/test_imports.py`` fails on any import cycle and on a planted one.

@@ -1,5 +1,6 @@
 import os
 import shutil
+import stat
 from pathlib import Path
 
 import pytest
@@ -31,3 +32,12 @@ def hand_views(folder, body):
     lines = folder / "lna.lines.spice"
     lines.write_text("* no lines\n")
     return lna_bench.Views(sim, lines, folder / "lna.lvs.spice")
+
+
+def fake_ngspice(folder, body):
+    """An ngspice first on PATH that runs the given shell lines; returns the PATH that finds it."""
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text(f"#!/bin/sh\n{body}\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"

@@ -3,7 +3,6 @@ import dataclasses
 import os
 import shutil
 import signal
-import stat
 import subprocess
 import sys
 import time
@@ -15,7 +14,7 @@ import pytest
 from erinf import check, cli, output
 from erinf.errors import ErinfError
 
-from conftest import ROOT, need
+from conftest import ROOT, fake_ngspice, need
 
 NETLIST = ROOT / "build" / "netlist" / "lna.sim.spice"
 ONE_POINT = ("--corners", "typ", "--vcc", "1.5", "--temps", "25", "--workers", "3")
@@ -31,15 +30,6 @@ def command():
 def nothing_written(out):
     assert not (out / "check.md").exists()
     assert not (out / "check.csv").exists()
-
-
-def fake_ngspice(folder, body):
-    """An ngspice first on PATH that runs the given shell lines."""
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text(f"#!/bin/sh\n{body}\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
 # bad input

@@ -361,7 +361,7 @@ def test_empty_schematic_has_no_frame(tmp_path):
 def test_first_error_is_the_rc_files():
     log = (CASES / "drawing" / "xschem_rc_error.txt").read_text()
     assert schematic.first_error(log) == ("Tcl_AppInit() error: can not execute "
-                                          "/opt/pdk/ihp-sg13g2/libs.tech/xschem/xschemrc, please fix: "
+                                          "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc, please fix: "
                                           "can't read \"env(PWD)\": no such variable Line No: 54")
 
 

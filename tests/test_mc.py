@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import stat
 
 import numpy as np
 import pytest
@@ -11,7 +10,7 @@ import pytest
 from erinf import bench, cli, lna_bench, mc, output, schematic, signoff_bench
 from erinf.errors import ErinfError
 
-from conftest import ROOT, need
+from conftest import ROOT, fake_ngspice, need
 
 DESIGN_DIR = ROOT / "design" / "lna"
 S21_MIN, NF_MAX = 12.0, 7.0
@@ -22,15 +21,6 @@ def views(tmp_path_factory):
     need("xschem")
     lvs, sim, lines = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
     return lna_bench.Views(sim, lines, lvs)
-
-
-def fake_ngspice(folder, body):
-    """An ngspice first on PATH that runs the given shell lines."""
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text(f"#!/bin/sh\n{body}\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
 # seeds

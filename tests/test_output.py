@@ -1,6 +1,4 @@
-import os
 import shutil
-import stat
 from pathlib import Path
 
 import pytest
@@ -8,7 +6,7 @@ import pytest
 from erinf import cli, output
 from erinf.errors import ErinfError
 
-from conftest import ROOT, need
+from conftest import ROOT, fake_ngspice, need
 
 TINY_SWEEP = ("--nx", "1", "2", "--vce", "0.8", "--jc", "1:10:3", "--workers", "1")
 
@@ -102,14 +100,6 @@ def test_output_that_is_a_file_is_refused(tmp_path):
 
 
 # commands
-
-def fake_ngspice(folder, body):
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text(f"#!/bin/sh\n{body}\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return f"{folder}{os.pathsep}{os.environ['PATH']}"
-
 
 def test_killed_device_run_leaves_the_earlier_table(tmp_path, monkeypatch, capsys):
     need("ngspice")

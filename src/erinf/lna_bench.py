@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, ladder, rf, schematic, stability
+from . import bench, ladder, rf, stability
 from .errors import ErinfError
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -29,7 +29,7 @@ At every point, four benches run in folders of their own, one ngspice thread eac
 | noise | `lna_noise.sp` | NF from `.noise` and the instance with the largest share |
 | ring | `lna_ring.sp` | the largest ringing ratio and where it falls |
 
-The output folder holds `check.md` and `check.csv`, one Touchstone file a point on the stability grid (`s2p/`), and three plots a corner (`plots/`: S-parameters and NF against frequency, K and mu against frequency, S11 and S22 on the Smith chart), with every supply and temperature overlaid. Everything is written into `OUT.partial`, which takes the place of `OUT` only when every run has been read. A failed or interrupted check removes it and leaves an earlier output at `OUT` as it was, so no table can pass for a complete one. The proofs' run folders are staged the same way in `OUT_proofs`. An unknown corner, a supply of 0 or below, a temperature outside -40 to 125 C, a missing netlist and a killed ngspice run each stop the command with a message and exit 1 (`tests/test_check.py`). An output folder that can't be written is a one-line error with exit 1 as well. Ctrl-C kills every ngspice run the check started and exits with 130.
+The output folder holds `check.md` and `check.csv`, one Touchstone file a point on the stability grid (`s2p/`), and three plots a corner (`plots/`: S-parameters and NF against frequency, K and mu against frequency, S11 and S22 on the Smith chart), with every supply and temperature overlaid. Everything is written into `OUT.partial`, which takes the place of `OUT` only when every run has been read. A failed or interrupted check leaves an earlier output at `OUT` as it was, so no table can pass for a complete one. After a failed run `OUT.partial` stays, because the error names a run folder in it whose `run.log` tells why, and the next run removes it. An interrupt removes it. The proofs' run folders are staged the same way in `OUT_proofs`. An unknown corner, a supply of 0 or below, a temperature outside -40 to 125 C, a missing netlist and a killed ngspice run each stop the command with a message and exit 1 (`tests/test_check.py`). An output folder that can't be written is a one-line error with exit 1 as well. Ctrl-C kills every ngspice run the check started and exits with 130.
 
 When the default netlist or its lines are missing, as in a fresh clone that holds only the device tables, the check writes the LNA's views into `build/netlist` from the committed schematic first, as `erinf netlist --cell lna` does, and says so in one line. A netlist given with `--netlist` is never written, and when it is missing the message names that command.
 

@@ -163,7 +163,7 @@ The default sweep (Nx 1 to 10, two VCE, 16 densities, 320 bias points in 40 ngsp
 - The closed forms at one point against a hand evaluation written out in the test, and with fT and RB exchanged they do not pass.
 - The pick of least NFmin gives the same point with the sweep in either order, with two unequal minima in either order, and the lower density of two equal values.
 - The slope limits just inside and just past 2 dB/decade, the fmax probe on three one-pole roll-offs, and the sweep's limits (Nx 0 and 11, a current density above 3 mA per emitter or a VBE sweep that runs past it, VCE just outside 0.3 to 1.6 V, an unknown corner and the HBT nokit).
-- Bad input stops the command with a non-zero exit and no table: an unknown HBT, Nx outside 1 to 10, a missing `PDK_ROOT`, a Gummel file that is short, garbled, empty or falling, and ngspice output that is cut short, holds a garbled number or a NaN. The sweep is written into a staging folder beside its own, so a table of an earlier run is left as it was when a run fails or ngspice is killed.
+- Bad input stops the command with a non-zero exit and no table: an unknown HBT, Nx outside 1 to 10, a missing `PDK_ROOT`, a Gummel file that is short, garbled, empty or falling, and ngspice output that is cut short, holds a garbled number or a NaN. The sweep is written into a staging folder beside its own, so a table of an earlier run is left as it was when a run fails or ngspice is killed. A failed sweep's staging stays for the run log its error names.
 - MSG, K and MAG of hand-made two-ports, with K of 0.58, 0.999, 1.001 and 1.50, against scikit-rf's (computed from S) within 1e-9, and at K 1.50 against a hand evaluation. With y12 and y21 exchanged MSG does not pass. A zero or non-finite y12 or y21, negative port conductances with K > 1, and a power ratio of zero or less stop the calculation.
 - The table's MSG, K and MAG at Nx 4, VCE 0.83 V and 1 mA/um2 against scikit-rf's from a second run that prints S-parameters, within 0.01 dB and 0.1%. ngspice output with a y-parameter missing or with y12 set to zero stops the command.
 - Two runs of the same sweep on two workers give the same table byte for byte.

@@ -34,7 +34,7 @@ The output folder holds:
 
 Per corner the command prints the samples that pass, the yield with its two-sided 95% Clopper-Pearson interval, whether it meets the row's 0.9, the 10th percentile of S21 (linear interpolation between samples), and the mean and sample standard deviation of IC1 and IC3. A yield meets the row when passes over samples is at least 0.9 in exact arithmetic, so 36 of 40 meets it and 35 of 40 does not. When the run has another count or supply than the row's 40 samples at 1.35 V, the command says so below the table.
 
-Everything is written into `OUT.partial`, which takes the place of `OUT` only when every sample has been read. A failed or killed ngspice run stops the command with exit 1 and a message naming the run's folder inside the sample's. The staging folder is then removed, and an earlier output at `OUT` is left as it was. Ctrl-C kills every ngspice run and exits with 130. Like `erinf check`, mc writes the LNA's views from the committed schematic when the default netlist is missing. `--n` of 0 or less, a negative seed, a corner that neither the specification nor the project defines, a supply of 0 V or less and a missing netlist or lines file stop the command before any run.
+Everything is written into `OUT.partial`, which takes the place of `OUT` only when every sample has been read. A failed or killed ngspice run stops the command with exit 1 and a message naming the run's folder inside the sample's. An earlier output at `OUT` is left as it was, and the staging folder stays beside it for the run's log until the next run. An interrupt removes it. Ctrl-C kills every ngspice run and exits with 130. Like `erinf check`, mc writes the LNA's views from the committed schematic when the default netlist is missing. `--n` of 0 or less, a negative seed, a corner that neither the specification nor the project defines, a supply of 0 V or less and a missing netlist or lines file stop the command before any run.
 
 ## Samples and seeds
 
@@ -88,7 +88,7 @@ A yield run stops with exit 1, before any simulation, when one threshold is set 
 | `test_clopper_pearson_of_36_of_40`, `test_clopper_pearson_at_the_edges` | 36 of 40 gives 0.7633626 to 0.9720746, each bound leaving 2.5% of the binomial beyond 36, and 0 or n of n give 1 - 0.025^(1/n) on their open side |
 | `test_drawn_spreads_have_the_stated_sigma`, `test_spreads_from_the_process_specification` | the standard deviation of 1000 drawn widths, heights and sheet resistances is within 10% of the stated sigma |
 | `test_no_spread_rebuilds_the_written_lines`, `test_drawn_lines_follow_the_draw`, `test_lines_file_of_another_view_is_refused` | no spread reproduces the lines file, a higher h lowers C', a wider strip raises it and a higher sheet resistance raises R, and a stale lines file is refused |
-| `test_bad_request_stops_the_command`, `test_killed_ngspice_sample_stops_the_command` and three more | `--n 0`, `--n -3`, `--seed -1`, the corner `nokit`, 0 V, 0 workers and a killed ngspice run (a fake ngspice that kills itself on sample 2's seed) exit 1 with a message and print no yield, a failed run leaves no earlier output behind, and a foreign output folder is kept |
+| `test_bad_request_stops_the_command`, `test_killed_ngspice_sample_stops_the_command` and three more | `--n 0`, `--n -3`, `--seed -1`, the corner `nokit`, 0 V, 0 workers and a killed ngspice run (a fake ngspice that kills itself on sample 2's seed) exit 1 with a message and print no yield, a failed run leaves the earlier output as it was, and a foreign output folder is kept |
 | `test_sp_bench_prints_yield_pass`, `test_garbled_yield_run_stops_the_bench` and four more | `yield_pass` just either side of each threshold, a missing or garbled seed or threshold and a header without the seed exit 1, the dc bench refuses the thresholds, a run without them prints no `yield_pass`, and one yield run of the sp bench in ngspice |
 
 ## Results

@@ -15,7 +15,8 @@ from pathlib import Path
 
 from . import bench, networks
 from .errors import ErinfError
-from .sheet import HEADER, PINS, PORT_SYMBOLS, SYMBOLS, attributes, kept_names, symbol_path, symbol_pins
+from .sheet import (HEADER, PINS, PORT_SYMBOLS, SYMBOLS, attributes, check_bodies, kept_names, symbol_path,
+                    symbol_pins)
 
 GROUND_SYMBOL = "ground.sym"
 SUPPLY_SYMBOL = "supply.sym"
@@ -204,6 +205,7 @@ class _Nets:
 def connect(drawing):
     """Pieces of wire, each joint's net, and the labels the writer adds; refuses a drawing that shorts or opens."""
     point, kept = drawing.point, kept_names(drawing.point)
+    check_bodies(point, kept)
     unplaced = [device.name for device in point.devices if device.name not in drawing.places]
     if unplaced:
         raise ErinfError(f"the drawing of {point.cell} does not place {', '.join(unplaced)}")
@@ -229,8 +231,10 @@ def connect(drawing):
     carried = {}
     for spot, net, what, names in anchors:
         carried.setdefault(nets.root(spot), []).append((net, what, names))
-    wired = {nets.root(end) for piece in pieces for end in piece}
-    stray = sorted({nets.root(end) for piece in pieces for end in piece} - set(carried))
+    wired = {}
+    for piece in pieces:
+        wired.setdefault(nets.root(piece[0]), []).append(piece)
+    stray = sorted(set(wired) - set(carried))
     if stray:
         raise ErinfError(f"the drawing of {point.cell} has a wire at {stray[0]} that reaches no pin")
 
@@ -254,11 +258,9 @@ def connect(drawing):
         for root in roots:
             if root in named:
                 continue
-            own = [piece for piece in pieces if nets.root(piece[0]) == root]
-            adds.append(_name_label(drawing, net, own, merged))
+            adds.append(_name_label(drawing, net, wired[root], merged))
     for net, (spot, _) in drawing.names.items():
-        if net not in groups or not any(_on(spot, [piece for piece in pieces if nets.root(piece[0]) == root])
-                                        for root in groups[net]):
+        if net not in groups or not any(_on(spot, wired.get(root, [])) for root in groups[net]):
             raise ErinfError(f"the drawing names {net} at {spot}, which is not on a wire of {net}")
     return pieces, adds
 
@@ -342,18 +344,13 @@ def write(drawing, path, command, notes=(), directions=None):
     pieces, adds = connect(drawing)
     # a label inside a wire is joined to it only at a wire's end
     pieces = _split(pieces, {(mark.x, mark.y) for mark, _ in adds})
-    for device in point.of_kind("resistor"):
-        # the body is an attribute, which the LVS view can't rename
-        if kept_names(point)[device.nodes["bn"]] != device.nodes["bn"]:
-            raise ErinfError(f"{point.path}: the body of {device.name} is on {device.nodes['bn']}, which a line "
-                             f"or via merges into another net in the LVS view")
     with tempfile.TemporaryDirectory(prefix="erinf-sheet-") as folder:
         texts = values(point, Path(folder))
 
     directions = directions or {}
     rows = [HEADER.format(command=command)]
-    left = min(x for x, _ in [*drawing.ports.values(), *(place_xy(p) for p in drawing.places.values())])
-    top = min(y for _, y in [*drawing.ports.values(), *(place_xy(p) for p in drawing.places.values())])
+    spots = [*drawing.ports.values(), *((place.x, place.y) for place in drawing.places.values())]
+    left, top = min(x for x, _ in spots), min(y for _, y in spots)
     y_text = top - 60 - 40 * len(notes)
     for index, note in enumerate((f"{point.cell}: written by {command} from {Path(point.path).name}", *notes)):
         size = 0.5 if index == 0 else 0.3
@@ -385,7 +382,3 @@ def write(drawing, path, command, notes=(), directions=None):
     text = "\n".join(rows) + "\n"
     Path(path).write_text(text)
     return text
-
-
-def place_xy(place):
-    return (place.x, place.y)

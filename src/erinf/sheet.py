@@ -101,6 +101,15 @@ def kept_names(point):
     return kept
 
 
+def check_bodies(point, kept):
+    """Refuse a resistor whose body is on a net that a line or via merges into another in the LVS view."""
+    for device in point.of_kind("resistor"):
+        # the body is an attribute, which the LVS view can't rename
+        if kept[device.nodes["bn"]] != device.nodes["bn"]:
+            raise ErinfError(f"{point.path}: the body of {device.name} is on {device.nodes['bn']}, which a line "
+                             f"or via merges into {kept[device.nodes['bn']]} in the LVS view")
+
+
 def number(value_um):
     """A length in um as the metres the kit's symbols take (14 -> 14e-6)."""
     text = f"{value_um:.4f}".rstrip("0").rstrip(".")
@@ -134,11 +143,7 @@ def attributes(device, ground):
 def write(point, path, command, design_dir, notes=(), ground="GND", directions=None):
     """Write the schematic of a design point to path; returns its text."""
     kept = kept_names(point)
-    for device in point.of_kind("resistor"):
-        # the body is an attribute, which the LVS view can't rename
-        if kept[device.nodes["bn"]] != device.nodes["bn"]:
-            raise ErinfError(f"{point.path}: the body of {device.name} is on {device.nodes['bn']}, which a line "
-                             f"or via merges into {kept[device.nodes['bn']]} in the LVS view")
+    check_bodies(point, kept)
     directions = directions or {}
     lines = [HEADER.format(command=command)]
     y_text = -200

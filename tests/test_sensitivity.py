@@ -203,3 +203,49 @@ def test_committed_design_with_its_cascode_base_damping_reads_k_above_1(tmp_path
                    "alone reads K of 0.95 at 60 GHz against 0.53 with RD1")
 def test_committed_design_without_its_cascode_base_damping_reads_k_below_1(tmp_path, views):
     assert without_damping(tmp_path, views["committed"], "fast", ("RD1", "RD2"))["k_min"] < 1
+
+
+TERMINAL_SIM = """** hand-written
+.subckt lna RFIN RFOUT VCC GND
+XQ1 C1 B1 E1 GND npn13G2 Nx=8
+XQ2 C2 VB2 C1 GND npn13G2 Nx=8
+XRD1 VB2 VB2D GND rppd w=80e-6 l=0.5e-6 m=1 b=0
+.ends
+"""
+
+
+def test_parts_added_at_each_terminal(tmp_path):
+    path = tmp_path / "lna.sim.spice"
+    path.write_text(TERMINAL_SIM)
+    rows = sensitivity.added_at_terminals(path, ("Q2",), 0.5, 5e-12, 5e-15).splitlines()
+    assert "XQ2 Q2_C_DOUBLED Q2_B_DOUBLED Q2_E_DOUBLED GND npn13G2 Nx=8" in rows
+    assert "RDOUBLED_Q2_b Q2_B_DOUBLED Q2_B_DOUBLED_M 0.5" in rows
+    assert "LDOUBLED_Q2_b Q2_B_DOUBLED_M VB2 5e-12" in rows
+    assert "CDOUBLED_Q2_b Q2_B_DOUBLED GND 5e-15" in rows
+    assert "LDOUBLED_Q2_e Q2_E_DOUBLED_M C1 5e-12" in rows
+    assert "XQ1 C1 B1 E1 GND npn13G2 Nx=8" in rows
+    assert sum(row.startswith(("R", "L", "C")) for row in rows) == 9
+
+
+def test_no_capacitor_added_when_c_is_zero(tmp_path):
+    path = tmp_path / "lna.sim.spice"
+    path.write_text(TERMINAL_SIM)
+    rows = sensitivity.added_at_terminals(path, ("Q1", "Q2"), 1.0, 1e-11, 0).splitlines()
+    assert not [row for row in rows if row.startswith("C")]
+    assert sum(row.startswith("L") for row in rows) == 6
+
+
+@pytest.mark.parametrize("devices, r, l, c, message", [
+    (("Q3",), 0.5, 5e-12, 5e-15, "no instance XQ3"),
+    (("RD1",), 0.5, 5e-12, 5e-15, "not an npn13G2"),
+    (("Q2", "q2"), 0.5, 5e-12, 5e-15, "name one twice"),
+    ((), 0.5, 5e-12, 5e-15, "none"),
+    (("Q2",), 0, 5e-12, 5e-15, "R of 0"),
+    (("Q2",), 0.5, -1e-12, 5e-15, "L of -1e-12"),
+    (("Q2",), 0.5, 5e-12, float("nan"), "C of nan"),
+])
+def test_terminal_parts_refused(tmp_path, devices, r, l, c, message):
+    path = tmp_path / "lna.sim.spice"
+    path.write_text(TERMINAL_SIM)
+    with pytest.raises(ErinfError, match=message):
+        sensitivity.added_at_terminals(path, devices, r, l, c)

@@ -6,6 +6,7 @@ corner plus its via's as drawn, so with both changes that via's inductance is co
 can be left out, and the sp bench runs on the copy as on the view it came from.
 """
 
+import math
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +25,7 @@ SHORTED = "SHORTED"
 # where B1 is least, its few fF pass almost no current
 LOSS_ELEMENTS = ("Rmim", "Rskin")
 LOSS = "LOSS"
+GROUND = schematic.GROUND
 
 
 @dataclass(frozen=True)
@@ -140,6 +142,48 @@ def _rewritten(path, change):
         replaced = change(name, fields) if name else None
         rows += [row] if replaced is None else replaced
     return "\n".join(rows) + "\n"
+
+
+TERMINALS = ("c", "b", "e")
+
+
+def added_at_terminals(path, devices, r_ohm, l_h, c_f):
+    """The simulation view with a series R and L and a shunt C to GND added at each terminal of the named devices.
+
+    The added parts sit between each device's pin and the net it was on, the C on the pin's side, as the review of
+    the LNA added them on top of the view.
+    """
+    wanted = [name.upper() for name in devices]
+    if not wanted or len(set(wanted)) != len(wanted):
+        raise ErinfError(f"devices '{', '.join(devices)}' are none or name one twice")
+    for what, value, least in (("R", r_ohm, "above 0"), ("L", l_h, "above 0"), ("C", c_f, "of 0 or more")):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and (value > 0 or what == "C" and value == 0)):
+            raise ErinfError(f"the added {what} of {value!r} is not a finite value {least}")
+    placed = schematic.instances(path)
+    nets = {net.upper() for its, _, _ in placed.values() for net in its}
+    for name in wanted:
+        if name not in placed:
+            raise ErinfError(f"{path} has no instance X{name}")
+        its, model, _ = placed[name]
+        if model.lower() != "npn13g2" or len(its) != 4:
+            raise ErinfError(f"{path}: X{name} is '{' '.join(its)} {model}', not an npn13G2 on c, b, e and bulk")
+
+    def change(key, fields):
+        if key not in wanted:
+            return None
+        rows = []
+        for index, terminal in enumerate(TERMINALS, start=1):
+            pin, middle = f"{key}_{terminal.upper()}_{ADDED}", f"{key}_{terminal.upper()}_{ADDED}_M"
+            if pin in nets or middle in nets:
+                raise ErinfError(f"{path} already has a net {pin}")
+            rows += [f"R{ADDED}_{key}_{terminal} {pin} {middle} {r_ohm!r}",
+                     f"L{ADDED}_{key}_{terminal} {middle} {fields[index]} {l_h!r}"]
+            if c_f:
+                rows.append(f"C{ADDED}_{key}_{terminal} {pin} {GROUND} {c_f!r}")
+            fields[index] = pin
+        return [" ".join(fields), *rows]
+
+    return _rewritten(path, change)
 
 
 def add_decoupling(path, capacitors, corner, returns):

@@ -154,12 +154,21 @@ def test_shorted_instance_becomes_a_zero_volt_source(tmp_path):
     assert "XCDEC2" not in text and "XCDEC1 VD1 CDEC1G" in text
 
 
-@pytest.mark.parametrize("names, message", [(("RD9",), "no instance XRD9"), ((), "empty"),
-                                            (("CDEC1", "cdec1"), "names one twice")])
-def test_short_of_a_missing_or_repeated_instance_fails(tmp_path, names, message):
+def test_opened_instances_are_left_out(tmp_path):
+    views = written(tmp_path)
+    rows = sensitivity.short_instances(views.sim, (), ("CDEC2", "VCDEC2")).splitlines()
+    assert not [row for row in rows if row.startswith(("XCDEC2", "XVCDEC2"))]
+    assert len(rows) == len(SIM.splitlines()) - 2
+
+
+@pytest.mark.parametrize("names, opened, message", [
+    (("RD9",), (), "no instance XRD9"), ((), (), "none"), (("CDEC1", "cdec1"), (), "name one twice"),
+    ((), ("CDEC9",), "no instance XCDEC9"), ((), ("CDEC2", "cdec2"), "name one twice"),
+    (("CDEC2",), ("CDEC2",), "both shorted and opened")])
+def test_short_of_a_missing_or_repeated_instance_fails(tmp_path, names, opened, message):
     views = written(tmp_path)
     with pytest.raises(ErinfError, match=message):
-        sensitivity.short_instances(views.sim, names)
+        sensitivity.short_instances(views.sim, names, opened)
 
 
 def test_block_loss_raised_by_its_share(tmp_path):

@@ -253,15 +253,23 @@ def figures(folder, header_lines, views, corner, capacitors=STUB_DECOUPLING, ret
     return found, perturbed
 
 
-def short_instances(path, names):
-    """The simulation view with each named two-terminal instance replaced by a 0 V source across its nets."""
+def short_instances(path, names, opened=()):
+    """The simulation view with each named two-terminal instance replaced by a 0 V source across its nets, and
+    each opened instance left out."""
     wanted = {name.upper() for name in names}
-    if not wanted or len(wanted) != len(names):
-        raise ErinfError(f"instances to short: '{', '.join(names)}' is empty or names one twice")
+    dropped = {name.upper() for name in opened}
+    if not wanted | dropped or len(wanted) != len(names) or len(dropped) != len(opened):
+        raise ErinfError(f"instances to short: '{', '.join(names)}', to open: '{', '.join(opened)}' are none or "
+                         f"name one twice")
+    if wanted & dropped:
+        raise ErinfError(f"{', '.join(sorted(wanted & dropped))} is both shorted and opened")
     placed = schematic.instances(path)
     done = set()
 
     def change(key, fields):
+        if key in dropped:
+            done.add(key)
+            return []
         if key not in wanted:
             return None
         nets = placed[key][0]
@@ -271,21 +279,22 @@ def short_instances(path, names):
         return [f"V{SHORTED}_{key} {nets[0]} {nets[1]} dc 0"]
 
     text = _rewritten(path, change)
-    missing = sorted(wanted - done)
+    missing = sorted((wanted | dropped) - done)
     if missing:
         raise ErinfError(f"{path} has no instance {', '.join('X' + name for name in missing)}")
     return text
 
 
 def without(folder, header_lines, views, corner, names, bench_path=lna_bench.BENCHES / "lna_sp.sp",
-            f=lna_bench.F_DESIGN, band=None):
-    """The sp bench's figures with the named resistors shorted, to price what each measure costs."""
+            f=lna_bench.F_DESIGN, band=None, opened=()):
+    """The sp bench's figures with the named resistors shorted and the opened instances left out, to price what
+    each measure costs."""
     folder = Path(folder)
     copy = lna_bench.Views(folder / "views" / views.sim.name, views.lines, views.lvs)
     if copy.sim.resolve() == Path(views.sim).resolve():
         raise ErinfError(f"the copy would overwrite {views.sim}")
     copy.sim.parent.mkdir(parents=True, exist_ok=True)
-    copy.sim.write_text(short_instances(views.sim, tuple(names)))
+    copy.sim.write_text(short_instances(views.sim, tuple(names), tuple(opened)))
     return lna_bench.sp_figures(folder / "sp", header_lines, copy, float(corner["temp"]), bench_path, f, band)
 
 

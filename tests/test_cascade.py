@@ -183,7 +183,7 @@ def test_chain_noise_agrees_with_scikit_rf_cascade():
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     need("xschem")
-    lvs, sim, lines = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
+    lvs, sim, lines, _ = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
     return lna_bench.Views(sim, lines, lvs)
 
 

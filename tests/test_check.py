@@ -66,6 +66,16 @@ def test_missing_lines_stop_the_command(command, tmp_path, capsys):
     assert not out.exists()
 
 
+def test_missing_high_lines_stop_the_command(command, tmp_path, capsys):
+    for name in ("lna.sim.spice", "lna.lines.spice"):
+        shutil.copy(NETLIST.with_name(name), tmp_path / name)
+    out = tmp_path / "check"
+    assert command("--netlist", str(tmp_path / "lna.sim.spice"), "--out", str(out)) == 1
+    assert (f"lines' file {tmp_path / 'lna.lines_high.spice'} for lna.sim.spice, cut for the sp_high bench, does not "
+            "exist") in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_garbled_list_stops_the_command(command, tmp_path):
     with pytest.raises(SystemExit) as stopped:
         command("--vcc", "1.5,one", "--out", str(tmp_path / "check"))
@@ -146,7 +156,8 @@ def test_one_point_writes_every_output(command, tmp_path, capsys):
     row = rows[0]
     for name in ("corner", "vcc_v", "temp_c", "s21_db", "s11_db", "s22_band_max_db", "nf_db", "nfmin_db",
                  "nf_noise_db", "k_min", "k_min_ghz", "b1_min", "b1_min_ghz", "mu_min", "mu_min_ghz", "delta_at_f",
-                 "delta_max", "delta_max_ghz", "power_mw", "vce_min", "vce_max"):
+                 "delta_max", "delta_max_ghz", "k_high_min", "k_high_min_ghz", "b1_high_min", "b1_high_min_ghz",
+                 "mu_high_min", "mu_high_min_ghz", "power_mw", "vce_min", "vce_max"):
         assert name in row
     for device in ("q1", "q2", "qr1", "q3", "q4", "qr2"):
         assert f"ic_{device}_ma" in row and f"vce_{device}" in row
@@ -154,10 +165,14 @@ def test_one_point_writes_every_output(command, tmp_path, capsys):
     assert (row["corner"], float(row["vcc_v"]), float(row["temp_c"])) == ("typ", 1.5, 25.0)
     assert 15 < float(row["s21_db"]) < 30
     assert float(row["nfmin_db"]) <= float(row["nf_db"]) + 0.01
+    assert float(row["k_high_min"]) > 1 and 110 <= float(row["k_high_min_ghz"]) <= 500
+    assert float(row["b1_high_min"]) > 0 and 110 <= float(row["b1_high_min_ghz"]) <= 500
     assert abs(float(row["nf_noise_db"]) - float(row["nf_db"])) < 0.05
 
     table = (out / "check.md").read_text()
     assert "| typ | 1.5 | 25 |" in table
+    assert "Least K above 110 GHz" in table and f"{float(row['k_high_min']):.3f} at " in table
+    assert "K high" in printed.splitlines()[0]
     assert "## Figure of merit" in table
 
     import skrf
@@ -244,7 +259,8 @@ def test_start_up_without_a_ratio_is_refused(monkeypatch, tmp_path):
 
 def crossing_row(vcc, **figures):
     row = {"corner": "slow_cold", "vcc_v": vcc, "s21_db": 20.0, "nf_db": 4.0, "s11_db": -15.0, "k_min": 10.0,
-           "b1_min": 0.001, "power_mw": 8.0, "vce_min": 0.6, "vce_max": 0.9, "ring_ratio": 1e-4}
+           "b1_min": 0.001, "k_high_min": 3.0, "b1_high_min": 0.1, "power_mw": 8.0, "vce_min": 0.6, "vce_max": 0.9,
+           "ring_ratio": 1e-4}
     row.update(figures)
     return row
 
@@ -253,6 +269,7 @@ def test_crossing_rows_follow_the_specification():
     rows = {(name, supplies) for name, _, _, _, supplies in check.crossing_rows()}
     assert ("s21", (1.5,)) in rows and ("yield S21", (1.35,)) in rows and ("yield NF", (1.35,)) in rows
     assert ("lna_vce_min", (1.35, 1.5)) in rows and ("ring", (1.5,)) in rows
+    assert ("k_high", (1.5,)) in rows and ("b1_high", (1.5,)) in rows
     assert not any(name == "s22_band" for name, _ in rows)
 
 
@@ -260,6 +277,8 @@ def test_crossing_rows_follow_the_specification():
     (1.5, {"s21_db": 14.99}, "s21 14.99 (at least 15)"),
     (1.5, {"nf_db": 6.01}, "nf 6.01 (at most 6)"),
     (1.5, {"ring_ratio": 0.0101}, "ring 0.0101 (at most 0.01)"),
+    (1.5, {"k_high_min": 0.999}, "k_high 0.999 (at least 1)"),
+    (1.5, {"b1_high_min": -0.0001}, "b1_high -0.0001 (at least 0)"),
     (1.35, {"s21_db": 11.99}, "yield S21 11.99 (at least 12)"),
     (1.35, {"nf_db": 7.01}, "yield NF 7.01 (at most 7)"),
     (1.35, {"vce_min": 0.449}, "lna_vce_min 0.449 (at least 0.45)"),
@@ -270,6 +289,7 @@ def test_crossing_just_past_a_row_misses_it(vcc, figures, missed):
 
 @pytest.mark.parametrize("vcc, figures", [
     (1.5, {"s21_db": 15.01}), (1.5, {"nf_db": 5.99}), (1.35, {"s21_db": 12.01, "nf_db": 6.99}),
+    (1.5, {"k_high_min": 1.001, "b1_high_min": 0.0001}),
     # 1.35 V is judged on the yield thresholds, not the binding rows
     (1.35, {"s21_db": 14.0}),
 ])
@@ -277,10 +297,11 @@ def test_crossing_just_inside_meets_every_row(vcc, figures):
     assert check.judge_crossing(crossing_row(vcc, **figures), check.crossing_rows()) == []
 
 
-def test_crossing_without_a_judged_figure_fails():
+@pytest.mark.parametrize("missing", ["ring_ratio", "k_high_min"])
+def test_crossing_without_a_judged_figure_fails(missing):
     row = crossing_row(1.5)
-    del row["ring_ratio"]
-    with pytest.raises(ErinfError, match="has no ring_ratio"):
+    del row[missing]
+    with pytest.raises(ErinfError, match=f"has no {missing}"):
         check.judge_crossing(row, check.crossing_rows())
 
 

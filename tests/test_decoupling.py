@@ -30,7 +30,7 @@ def stability(folder, corner_name="typ"):
         shutil.copy(DESIGN / name, folder / name)
     point = design.load(folder / "lna.toml")
     sheet.write(point, folder / "lna.sch", "tests/test_decoupling.py", folder, directions=size.DIRECTIONS)
-    lvs, sim, lines = schematic.netlist("lna", folder, folder / "netlist")
+    lvs, sim, lines, _ = schematic.netlist("lna", folder, folder / "netlist")
     views = lna_bench.Views(Path(sim), Path(lines), Path(lvs))
     corner = bench.corners()[corner_name]
     return lna_bench.sp_figures(folder / "sp", size.own_header(corner, 1.5), views, float(corner["temp"]),

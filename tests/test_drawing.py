@@ -63,7 +63,7 @@ def test_joined_case_netlists_as_its_design_point(tmp_path):
     need("xschem")
     d = joined_drawing(tmp_path)
     drawing.write(d, tmp_path / "joined.sch", "pytest", directions={"IN": "in", "OUT": "out"})
-    lvs, sim, _ = schematic.netlist("joined", tmp_path, tmp_path / "netlist")
+    lvs, sim, *_ = schematic.netlist("joined", tmp_path, tmp_path / "netlist")
     schematic.check_devices(d.point, sim, lvs)
     placed = schematic.instances(lvs)
     assert placed["RB"][0][:2] == ["VCC", "B1"]
@@ -240,7 +240,7 @@ def test_no_two_labels_overlap(cell, tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_each_netlist_holds_every_element_of_the_design_point_once(cell, tmp_path):
     need("xschem")
-    lvs, sim, _ = schematic.netlist(cell, DESIGN_DIR, tmp_path)
+    lvs, sim, *_ = schematic.netlist(cell, DESIGN_DIR, tmp_path)
     point = design.load(DESIGN_DIR / f"{cell}.toml")
     schematic.check_devices(point, sim, lvs)
     schematic.check_lines(point, sim)
@@ -260,7 +260,7 @@ def dropped(cell, name, folder):
 @pytest.fixture(scope="module")
 def lna_views(tmp_path_factory):
     need("xschem")
-    lvs, sim, _ = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("views"))
+    lvs, sim, *_ = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("views"))
     return lvs, sim
 
 

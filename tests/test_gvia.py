@@ -33,7 +33,7 @@ def written(tmp_path_factory):
         shutil.copy(DESIGN_DIR / symbol, folder)
     point = design.load(folder / "grounded.toml")
     sheet.write(point, folder / "grounded.sch", "pytest", folder)
-    lvs, sim, lines = schematic.netlist("grounded", folder, folder / "netlist")
+    lvs, sim, lines, _ = schematic.netlist("grounded", folder, folder / "netlist")
     return point, lvs, sim, lines
 
 

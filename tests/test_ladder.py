@@ -94,3 +94,46 @@ def test_garbled_sp_file_fails(tmp_path):
     path.write_text("1e9 0.1 0.2\n")
     with pytest.raises(ErinfError, match="shape"):
         ladder.read_sp(path, SWEEP_HZ, tmp_path)
+
+
+# Ladders cut for the stability bench above the band
+
+HIGH_SWEEP_HZ = np.linspace(1e9, 500e9, 200)
+
+
+@pytest.fixture(scope="module")
+def high():
+    return ladder.build("TLC", 10.0, 300.0, meander=True, top=500e9)
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 100.0])
+@pytest.mark.parametrize("f", [0.0, 1e9, 60e9, 110e9, 250e9, 400e9, 500e9])
+def test_high_section_resistance_follows_the_model_to_the_top(high, f, temp_c):
+    model = tline.series_impedance(high.w, f, temp_c).real
+    assert high.series.impedance(f, temp_c).real == pytest.approx(model, rel=0.10)
+
+
+@pytest.mark.parametrize("length_um", [59.2, 300.0])
+def test_high_sections_are_no_longer_than_a_twentieth_wavelength_at_the_top(length_um):
+    built = ladder.build("TL", 10.0, length_um, top=500e9)
+    wavelength = tline.C0 / (500e9 * math.sqrt(tline.figures(10e-6, 500e9).eps_phase))
+    assert built.length / built.sections <= wavelength / 20
+    # the ladder cut for 110 GHz is not
+    assert ladder.build("TL", 10.0, length_um).length / ladder.build("TL", 10.0, length_um).sections > wavelength / 20
+
+
+def test_default_top_is_the_ladder_of_every_other_bench(tlc):
+    assert ladder.subcircuit(ladder.build("TLC", 10.0, 300.0, meander=True, top=110e9)) == ladder.subcircuit(tlc)
+
+
+def test_ngspice_runs_the_high_ladder_as_python_evaluates_it(high, tmp_path):
+    need("ngspice")
+    simulated = ladder.simulate(high, HIGH_SWEEP_HZ, tmp_path)
+    gaps = ladder.difference(simulated, ladder.network(ladder.ladder_abcd(high, HIGH_SWEEP_HZ), HIGH_SWEEP_HZ))
+    assert within(gaps, db=1e-4, degrees=1e-3), gaps
+
+
+@pytest.mark.parametrize("top", [0.0, -1e9, 1e7, math.nan])
+def test_top_at_or_below_10_mhz_is_refused(top):
+    with pytest.raises(ErinfError, match="is not above 10 MHz"):
+        ladder.build("TL", 10.0, 100.0, top=top)

@@ -11,7 +11,7 @@ import pytest
 from erinf import bench, lna_bench, schematic, signoff_bench, stability
 from erinf.errors import ErinfError
 
-from conftest import ROOT, need
+from conftest import ROOT, fake_ngspice, hand_views, need
 
 CASES = ROOT / "tests" / "cases" / "lna_bench"
 DESIGN_DIR = ROOT / "design" / "lna"
@@ -23,8 +23,8 @@ UNBUILT = lna_bench.Views(Path("lna.sim.spice"), Path("lna.lines.spice"), Path("
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     need("xschem")
-    lvs, sim, lines = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
-    return lna_bench.Views(sim, lines, lvs)
+    lvs, sim, lines, high = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
+    return lna_bench.Views(sim, lines, lvs, high)
 
 
 @pytest.fixture(scope="module")
@@ -247,3 +247,131 @@ def test_sp_run_at_typ(views, header, tmp_path):
     # the 290 K reference raises the NF a little at 27 C
     assert figures["nf_db"] > figures["nf_circuit_db"]
     assert figures["stability_points"] > len(stability.coarse_grid())
+
+
+# sp_high: stability above the band
+
+# A 20 ohm series resistor between 100 ohm shunts, and at one port a series L-C resonant at 120 GHz to a negative
+# conductance of 30 mS: far from 120 GHz the L-C leaves the port alone, at 120 GHz the port reflects with gain.
+TWO_PORT = """Rser RFIN RFOUT 20
+Rin RFIN GND 100
+Rout RFOUT GND 100
+Rvcc VCC GND 1k
+Lneg {port} n1 5n
+Cneg n1 n2 0.3518f
+Gneg n2 GND n2 GND -30m"""
+
+
+def two_port_views(folder, port):
+    folder.mkdir()
+    views = hand_views(folder, TWO_PORT.format(port=port))
+    return lna_bench.Views(views.sim, views.lines, views.lvs, views.lines)
+
+
+PROBE_ONLY = f".include {bench.PROBE}\n.param vdd=1.5\n"
+
+
+@pytest.mark.parametrize("port", ["RFIN", "RFOUT"])
+def test_two_port_unstable_at_120_ghz_fails_only_the_rows_above_the_band(tmp_path, port):
+    need("ngspice")
+    views = two_port_views(tmp_path / "views", port)
+    band = lna_bench.sp_figures(tmp_path / "sp", PROBE_ONLY, views, 27.0)
+    assert band["k_min"] > 1 and band["b1_min"] > 0
+    assert stability.misses({"K": (band["k_min"], 1e9 * band["k_min_ghz"]),
+                             "B1": (band["b1_min"], 1e9 * band["b1_min_ghz"])}) == []
+
+    above = lna_bench.sp_high_figures(tmp_path / "sp_high", PROBE_ONLY, views)
+    assert above["k_high_min"] < 1
+    assert above["k_high_min_ghz"] == pytest.approx(120, abs=0.25)
+    assert above["mu_high_min"] < 1
+    assert stability.misses({"K": (above["k_high_min"], 1e9 * above["k_high_min_ghz"]),
+                             "B1": (above["b1_high_min"], 1e9 * above["b1_high_min_ghz"])})
+
+
+def test_sp_high_sweeps_from_110_ghz_to_the_top_and_refines_each_dip(tmp_path):
+    need("ngspice")
+    views = two_port_views(tmp_path / "views", "RFIN")
+    above = lna_bench.sp_high_figures(tmp_path / "sp_high", PROBE_ONLY, views)
+    assert "sp lin 1561 1.1e+11 5e+11 0" in (tmp_path / "sp_high" / "grid" / "deck.sp").read_text()
+    assert above["stability_points"] > 1561 and above["windows"] >= 1
+    steps = [(float(stop) - float(start)) / (int(points) - 1) for points, start, stop in
+             re.findall(r"^sp lin (\d+) (\S+) (\S+) 0$", (tmp_path / "sp_high" / "refine" / "deck.sp").read_text(),
+                        re.MULTILINE)]
+    assert len(steps) == above["windows"] and max(steps) < 5e6
+    assert str(views.high.resolve()) in (tmp_path / "sp_high" / "grid" / "deck.sp").read_text()
+
+
+def test_sp_high_of_another_grid_is_refused(monkeypatch, tmp_path):
+    def run(text, folder, names):
+        folder.mkdir(parents=True)
+        rows = ["frequency S_1_1 S_1_1 S_1_2 S_1_2 S_2_1 S_2_1 S_2_2 S_2_2"]
+        rows += [f"{f:.9e} 0.1 0 0.01 0 2 0 0.1 0" for f in np.linspace(110e9, 500e9, 1000)]
+        (folder / "coarse0.txt").write_text("\n".join(rows) + "\n")
+        return {}
+
+    monkeypatch.setattr(bench, "run", run)
+    views = lna_bench.Views(*(tmp_path / name for name in ("lna.sim.spice", "lna.lines.spice", "lna.lvs.spice",
+                                                             "lna.lines_high.spice")))
+    views.high.write_text("* no lines\n")
+    with pytest.raises(ErinfError, match="holds 1000 points from 1.1e\\+11 to 5e\\+11 Hz, not the 1561 asked for"):
+        lna_bench.sp_high_figures(tmp_path / "sp_high", "", views)
+
+
+def test_sp_high_with_a_failing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "echo partial\nexit 1"))
+    views = two_port_views(tmp_path / "views", "RFIN")
+    with pytest.raises(ErinfError, match="grid: ngspice exited with 1"):
+        lna_bench.sp_high_figures(tmp_path / "sp_high", PROBE_ONLY, views)
+
+
+def test_views_without_the_high_lines_are_refused(tmp_path):
+    with pytest.raises(ErinfError, match="no lines' file cut for 500 GHz"):
+        UNBUILT.above()
+    with pytest.raises(ErinfError, match="lna.lines_high.spice does not exist"):
+        lna_bench.Views(UNBUILT.sim, UNBUILT.lines, UNBUILT.lvs, tmp_path / "lna.lines_high.spice").above()
+
+
+def test_built_views_need_the_high_lines(tmp_path, views):
+    for path in (views.sim, views.lines, views.lvs):
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    with pytest.raises(ErinfError, match="lna.lines_high.spice does not exist; run erinf netlist --cell lna first"):
+        lna_bench.Views.built(tmp_path)
+
+
+def test_high_lines_sit_beside_the_simulation_view():
+    assert lna_bench.lines_for(Path("out/lna.sim.spice"), True) == Path("out/lna.lines_high.spice")
+    with pytest.raises(ErinfError, match="NAME.lines_high.spice beside it"):
+        lna_bench.lines_for(Path("out/lna.spice"), True)
+
+
+def test_signoff_runs_sp_high_on_the_high_lines(signoff, capsys):
+    figures = signoff_bench.signoff_run("sp_high")
+    printed = capsys.readouterr().out.splitlines()
+    assert re.fullmatch(r"\* \d+ points from 110 to 500 GHz with \d+ windows refined, run time \d+\.\d s",
+                        printed[0])
+    assert printed[1] == "* simulated: the schematic's simulation view lna.sim.spice with lna.lines_high.spice"
+    assert printed[2:] == [f"{name} = {figures[name]:.6g}" for name in lna_bench.HIGH_NAMES]
+    assert figures["k_high_min"] > 1 and figures["b1_high_min"] > 0
+
+
+def test_sp_high_takes_no_yield(signoff, monkeypatch, header, tmp_path):
+    path = tmp_path / "seeded.spice"
+    path.write_text(header + ".option seed=1\n")
+    for name, value in (("SIGNOFF_YIELD_S21_MIN_DB", "12"), ("SIGNOFF_YIELD_NF_MAX_DB", "7"), ("SIGNOFF_SEED", "1"),
+                        ("SIGNOFF_HEADER", str(path))):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(ErinfError, match="bench sp_high has no yield figure"):
+        signoff_bench.signoff_run("sp_high")
+    assert not signoff.exists()
+
+
+def test_bench_command_with_a_failing_ngspice_fails(tmp_path, header):
+    lna_bench.Views.built()
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    env.update(settings(tmp_path, header, lna_bench.NETLISTS / "lna.lvs.spice"))
+    env["PATH"] = fake_ngspice(tmp_path / "bin", "exit 1")
+    done = subprocess.run([sys.executable, "-m", "erinf.cli", "bench", "sp_high"], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+    assert done.returncode == 1
+    assert re.search(r"^erinf: error: .*sp_high/grid: ngspice exited with 1$", done.stderr, re.MULTILINE)
+    assert "k_high_min" not in done.stdout

@@ -19,7 +19,7 @@ S21_MIN, NF_MAX = 12.0, 7.0
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     need("xschem")
-    lvs, sim, lines = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
+    lvs, sim, lines, _ = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
     return lna_bench.Views(sim, lines, lvs)
 
 

@@ -4,7 +4,7 @@ import shlex
 
 import pytest
 
-from erinf import design, drawing, ladder, schematic, spice
+from erinf import design, drawing, ladder, schematic, spice, stability
 from erinf.errors import ErinfError
 
 from conftest import ROOT, need
@@ -59,8 +59,9 @@ def instances(path):
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     need("xschem")
-    lvs, sim, lines = schematic.netlist(POINT.cell, DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
-    return {"lvs": lvs.read_text(), "sim": sim.read_text(), "lines": lines.read_text(), "sim_path": sim}
+    lvs, sim, lines, high = schematic.netlist(POINT.cell, DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
+    return {"lvs": lvs.read_text(), "sim": sim.read_text(), "lines": lines.read_text(), "high": high.read_text(),
+            "sim_path": sim, "high_path": high}
 
 
 def test_lvs_view_drops_each_line_and_ties_its_ends(views):
@@ -94,6 +95,21 @@ def test_lines_file_holds_each_ladder(views):
         assert ladder.subcircuit(built) in text, line.name
         assert re.search(rf"^\.subckt tline_{line.name} a b gnd w=.* meander={int(line.extra['meander'])}$",
                          text, re.MULTILINE), line.name
+
+
+def test_high_lines_file_holds_each_ladder_cut_for_the_top(views):
+    text = views["high"]
+    assert views["high_path"].name == f"{POINT.cell}.lines_high.spice"
+    assert text.startswith(f"* TopMetal2 lines of {POINT.cell} cut for 500 GHz, written by erinf netlist --cell "
+                           f"{POINT.cell}")
+    for line in POINT.of_kind("line"):
+        built = ladder.build(line.name, line.size["w"], line.size["length"], line.extra["meander"],
+                             top=stability.F_HIGH)
+        assert ladder.subcircuit(built) in text, line.name
+        assert built.sections > ladder.build(line.name, line.size["w"], line.size["length"]).sections
+    # the same subcircuits with the same geometry as in the lines file
+    heads = [[row for row in views[name].splitlines() if row.startswith(".subckt")] for name in ("lines", "high")]
+    assert heads[0] == heads[1] and heads[0]
 
 
 @pytest.mark.parametrize("old, new", [

@@ -36,9 +36,9 @@ def test_netlist_prints_the_views_contents(tmp_path):
                        "via a short"
     total = sum(line.size["length"] for line in point.of_kind("line"))
     assert lines[3] == f"  lines: {kinds['line']} of TopMetal2, {total / 1e3:.3f} mm in all, each an RLGC ladder " \
-                       "in the lines file"
+                       "in the lines file and again in the one cut for the sp_high bench"
     assert [line.split()[1] for line in lines[4:]] == [str(tmp_path / f"lna_stage.{view}.spice")
-                                                       for view in ("lvs", "sim", "lines")]
+                                                       for view in ("lvs", "sim", "lines", "lines_high")]
 
 
 def test_layout_prints_the_cell_and_its_lines(tmp_path):

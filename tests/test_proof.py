@@ -228,7 +228,7 @@ def test_a_bench_without_its_sweeps_line_stops(tmp_path):
 def typical(tmp_path_factory):
     need("ngspice")
     need("xschem")
-    lvs, sim, lines = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
+    lvs, sim, lines, _ = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("netlist"))
     return proof.run(("typ",), tmp_path_factory.mktemp("proof"), views=lna_bench.Views(sim, lines, lvs))
 
 

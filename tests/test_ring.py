@@ -237,7 +237,7 @@ def test_garbled_or_short_data_fails(tmp_path, text, message):
 def test_committed_design_rings_down_at_typ(tmp_path):
     need("xschem")
     need("ngspice")
-    lvs, sim, lines = schematic.netlist("lna", ROOT / "design" / "lna", tmp_path / "netlist")
+    lvs, sim, lines, _ = schematic.netlist("lna", ROOT / "design" / "lna", tmp_path / "netlist")
     bench_path = tmp_path / "lna_ring.sp"
     bench_path.write_text(ring.bench_text("test"))
     found = ring.figures(tmp_path / "run", size.own_header(bench.corners()["typ"], 1.5),

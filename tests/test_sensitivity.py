@@ -82,6 +82,33 @@ def test_returns_doubled_and_decoupling_added(tmp_path):
     assert perturbed.summary() == "ground returns doubled: 3 via stacks; CDEC1 +16.4 pH, CDEC2 +12.7 pH"
 
 
+def with_high(folder, lines=LINES):
+    views = written(folder)
+    high = folder / "lna.lines_high.spice"
+    high.write_text(lines.replace("L0 a b 8.433591e-12", "L0 a n1 4.2e-12\nL1 n1 b 4.2e-12"))
+    return lna_bench.Views(views.sim, views.lines, views.lvs, high)
+
+
+def test_returns_doubled_in_the_high_lines_too(tmp_path):
+    views = with_high(tmp_path)
+    perturbed = sensitivity.perturb(views, tmp_path / "perturbed", "typ")
+    assert perturbed.views.high == tmp_path / "perturbed" / "lna.lines_high.spice"
+    before, after = values(views.high, "L"), values(perturbed.views.high, "L")
+    assert after[("tline_TLE1", "L1")] == before[("tline_TLE1", "L1")]
+    for stack in ("gvia_VCDEC1", "gvia_VCDEC2", "gvia_VE1"):
+        assert after[(stack, "L1")][1] == 2 * before[(stack, "L1")][1]
+
+    kept = sensitivity.perturb(views, tmp_path / "kept", "typ", ("CDEC2",), returns=False)
+    assert kept.views.high.read_text() == views.high.read_text()
+
+
+def test_high_lines_with_other_via_stacks_fail(tmp_path):
+    views = with_high(tmp_path, LINES.replace("L1 m b 3.3e-13", "L1 m b 3.4e-13"))
+    with pytest.raises(ErinfError, match="holds other via stacks than"):
+        sensitivity.perturb(views, tmp_path / "perturbed", "typ")
+    assert not (tmp_path / "perturbed").exists()
+
+
 def test_decoupling_alone_leaves_the_returns_as_drawn(tmp_path):
     views = written(tmp_path)
     perturbed = sensitivity.perturb(views, tmp_path / "perturbed", "typ", ("CDEC2",), returns=False)
@@ -112,7 +139,7 @@ def shared_views(folder):
         shutil.copy(DESIGN / name, folder / name)
     point = design.load(shared_node(folder) / "lna.toml")
     sheet.write(point, folder / "lna.sch", "tests/test_sensitivity.py", folder, directions=size.DIRECTIONS)
-    lvs, sim, lines = schematic.netlist("lna", folder, folder / "netlist")
+    lvs, sim, lines, _ = schematic.netlist("lna", folder, folder / "netlist")
     return lna_bench.Views(Path(sim), Path(lines), Path(lvs))
 
 
@@ -126,8 +153,8 @@ def perturbed_figures(folder, views, corner_name, **options):
 def views(tmp_path_factory):
     need("xschem")
     need("ngspice")
-    lvs, sim, lines = schematic.netlist("lna", DESIGN, tmp_path_factory.mktemp("committed"))
-    return {"committed": lna_bench.Views(Path(sim), Path(lines), Path(lvs)),
+    lvs, sim, lines, high = schematic.netlist("lna", DESIGN, tmp_path_factory.mktemp("committed"))
+    return {"committed": lna_bench.Views(Path(sim), Path(lines), Path(lvs), Path(high)),
             "shared": shared_views(tmp_path_factory.mktemp("shared"))}
 
 
@@ -145,6 +172,17 @@ def test_committed_design_stable_with_returns_and_decoupling_doubled(tmp_path, v
     found = perturbed_figures(tmp_path, views["committed"], "fast")
     assert found["k_min"] > 1
     assert found["b1_min"] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with its ground returns and stub decoupling doubled, the "
+                                      "committed design reads K of 0.41 at 133.1 GHz at fast, and is to be damped "
+                                      "or resized")
+def test_committed_design_stable_above_the_band_with_returns_and_decoupling_doubled(tmp_path, views):
+    corner = bench.corners()["fast"]
+    found, perturbed = sensitivity.high_figures(tmp_path, size.own_header(corner, 1.5), views["committed"], corner)
+    assert perturbed.views.high.name == "lna.lines_high.spice"
+    assert found["k_high_min"] > 1
+    assert found["b1_high_min"] > 0
 
 
 def test_shorted_instance_becomes_a_zero_volt_source(tmp_path):

@@ -24,7 +24,7 @@ def written(cell, folder):
     shutil.copy(DESIGN_DIR / "tline.sym", folder)
     point = design.load(folder / f"{cell}.toml")
     sheet.write(point, folder / f"{cell}.sch", "pytest", folder)
-    lvs, sim, _ = schematic.netlist(cell, folder, folder / "netlist")
+    lvs, sim, *_ = schematic.netlist(cell, folder, folder / "netlist")
     return point, lvs, sim
 
 

@@ -66,7 +66,7 @@ def test_written_schematic_agrees_with_its_design_point(written, tmp_path):
     _, folder = written[0]
     for name in drawing.OWN_SYMBOLS:
         (folder / name).write_bytes((ROOT / "design" / "lna" / name).read_bytes())
-    lvs, sim, _ = schematic.netlist("lna", folder, tmp_path)
+    lvs, sim, *_ = schematic.netlist("lna", folder, tmp_path)
     point = design.load(folder / "lna.toml")
     lvs_devices = schematic.instances(lvs)
     assert not [name for name, (_, model, _) in lvs_devices.items() if model.lower().startswith("tline")]
@@ -412,6 +412,23 @@ def test_verified_design_stable_with_returns_and_decoupling_doubled(written, nam
     assert figures["b1_min"] > 0
 
 
+FAST_ABOVE_THE_BAND = ("listed miss: with its ground returns and stub decoupling doubled, the committed design reads "
+                      "K of 0.41 at 133.1 GHz at fast, and is to be damped or resized")
+
+
+@pytest.mark.parametrize("name", ["typ", pytest.param("fast", marks=pytest.mark.xfail(strict=True,
+                                                                                   reason=FAST_ABOVE_THE_BAND)),
+                                  "slow", "fast_hot"])
+def test_verified_design_stable_above_the_band_with_returns_and_decoupling_doubled(written, name):
+    sizing, _ = written[0]
+    figures, perturbed = sizing.figures[("doubled_high", name)]
+    assert perturbed.returns and perturbed.views.high is not None
+    missed = [miss for miss in sizing.margin_misses if miss.startswith(f"{name}: ")]
+    assert figures["k_high_min"] > 1, missed
+    assert figures["b1_high_min"] > 0, missed
+    assert not missed
+
+
 def test_verified_b1_holds_with_the_dc_blocks_loss_changed(written):
     sizing, _ = written[0]
     for name in size.Request.verify_corners:
@@ -441,3 +458,36 @@ def test_reference_names_need_every_part_of_the_reference():
     del names["MBG2"]
     with pytest.raises(ErinfError, match="lacks MBG2"):
         size.reference_names(names)
+
+
+# the margin run above the band
+
+def margin(k_below, k_above, b1_below=0.002, b1_above=0.1):
+    doubled = {"k_min": k_below, "k_min_ghz": 60.0, "b1_min": b1_below, "b1_min_ghz": 1.0}
+    high = {"k_high_min": k_above, "k_high_min_ghz": 133.0, "b1_high_min": b1_above, "b1_high_min_ghz": 135.0}
+    return size.margin_misses(doubled, high)
+
+
+@pytest.mark.parametrize("k_below, k_above, words", [
+    (0.9, 0.8, ["least K 0.8 at 133.000 GHz is not above 1"]),
+    (0.8, 0.9, ["least K 0.8 at 60.000 GHz is not above 1"]),
+    (1.001, 0.999, ["least K 0.999 at 133.000 GHz is not above 1"]),
+    (0.999, 1.001, ["least K 0.999 at 60.000 GHz is not above 1"]),
+    (1.001, 1.002, []),
+])
+def test_margin_takes_the_lesser_k_of_both_sweeps_in_either_order(k_below, k_above, words):
+    assert margin(k_below, k_above) == words
+
+
+@pytest.mark.parametrize("b1_below, b1_above, words", [
+    (0.0001, -0.0001, ["least B1 -0.0001 at 135.000 GHz is not above 0"]),
+    (-0.0001, 0.0001, ["least B1 -0.0001 at 1.000 GHz is not above 0"]),
+    (0.0001, 0.0002, []),
+])
+def test_margin_takes_the_lesser_b1_of_both_sweeps_in_either_order(b1_below, b1_above, words):
+    assert margin(3.0, 3.0, b1_below, b1_above) == words
+
+
+def test_margin_without_a_figure_fails():
+    with pytest.raises(KeyError):
+        size.margin_misses({"k_min": 3.0, "k_min_ghz": 60.0}, {"k_high_min": 3.0, "k_high_min_ghz": 133.0})

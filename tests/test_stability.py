@@ -195,3 +195,120 @@ def test_joined_pieces_keep_the_first_of_a_repeated_frequency(order):
     f, values = stability.joined(pieces)
     assert list(f) == [1.0, 2.0, 3.0]
     assert values[1] == (20.0 if order == 1 else 99.0)
+
+
+# Above the band
+
+def test_high_grid():
+    f = stability.coarse_grid(stability.HIGH)
+    assert len(f) == 1561
+    assert f[0] == 110e9 and f[-1] == stability.F_HIGH == 500e9
+    assert np.diff(f) == pytest.approx(0.25e9)
+
+
+def exchanged(s):
+    """The two-port with its ports exchanged: S11 and S22, S12 and S21 swap places."""
+    return s[:, ::-1, ::-1]
+
+
+def judged(sweeps, span, s_of):
+    """The least K, B1 and mu over the coarse sweeps and a window around each of their local minima."""
+    coarse = stability.coarse_grid(sweeps)
+    s = s_of(coarse)
+    windows = stability.refine_windows(coarse, [stability.rollet_k(s), stability.b1(s), stability.mu(s)])
+    parts = [(coarse, s)] + [(f, s_of(f)) for f in (np.linspace(*window) for window in windows)]
+    return stability.judge(parts, span)
+
+
+def both(result):
+    return {"K": (result.k_min, result.k_min_hz), "B1": (result.b1_min, result.b1_min_hz)}
+
+
+BAND = (1e9, 110e9)
+ABOVE = (110e9, stability.F_HIGH)
+
+
+@pytest.mark.parametrize("turn", [lambda s: s, exchanged])
+def test_a_dip_at_120_ghz_is_found_above_the_band_and_passed_in_it(turn):
+    # |S11| peaks at 0.90 at 120 GHz, so K is 0.56 there, and it is 0.35 with K of 2.3 at 110 GHz
+    def s_of(f):
+        return turn(resonant(f, 120e9, 0.2e9))
+
+    band = judged(stability.COARSE, BAND, s_of)
+    assert band.k_min > 1 and stability.misses(both(band)) == []
+
+    above = judged(stability.HIGH, ABOVE, s_of)
+    assert above.k_min < 1 and above.k_min_hz == pytest.approx(120e9, abs=5e6)
+    assert above.mu_min < 1 and above.mu_min_hz == pytest.approx(120e9, abs=5e6)
+    missed = stability.misses(both(above))
+    assert len(missed) == 1 and missed[0].startswith(f"least K {above.k_min:.4g} at 1")
+
+
+def tent(f, peak, centre_hz=120e9, half_hz=2e9):
+    """0.3 rising slowly with f, and a tent that reaches peak exactly at centre_hz, a point of the grid."""
+    base = 0.3 + 0.05 * f / stability.F_HIGH
+    share = np.clip(1 - np.abs(f - centre_hz) / half_hz, 0, None)
+    return base + (peak - (0.3 + 0.05 * centre_hz / stability.F_HIGH)) * share
+
+
+@pytest.mark.parametrize("k, missed", [(0.999, True), (1.001, False)])
+def test_k_just_under_1_above_the_band_misses(k, missed):
+    # S22 = 0 and S12 S21 = 0.2 give K = (1.04 - |S11|^2) / 0.4
+    def s_of(f):
+        s = np.zeros((len(f), 2, 2), dtype=complex)
+        s[:, 0, 0] = tent(f, math.sqrt(1.04 - 0.4 * k))
+        s[:, 0, 1], s[:, 1, 0] = 0.1, 2.0
+        return s
+
+    for turn in (lambda s: s, exchanged):
+        above = judged(stability.HIGH, ABOVE, lambda f: turn(s_of(f)))
+        assert (above.k_min, above.k_min_hz) == (pytest.approx(k, abs=1e-9), 120e9)
+        assert bool(stability.misses(both(above))) == missed
+        assert judged(stability.COARSE, BAND, lambda f: turn(s_of(f))).k_min > 1
+
+
+@pytest.mark.parametrize("b1, missed", [(-0.001, True), (0.001, False)])
+def test_b1_just_under_0_above_the_band_misses(b1, missed):
+    # S11 = 0 and S12 S21 = 0.2 give B1 = 1 - |S22|^2 - 0.04
+    def s_of(f):
+        s = np.zeros((len(f), 2, 2), dtype=complex)
+        s[:, 1, 1] = tent(f, math.sqrt(0.96 - b1))
+        s[:, 0, 1], s[:, 1, 0] = 0.1, 2.0
+        return s
+
+    above = judged(stability.HIGH, ABOVE, s_of)
+    assert (above.b1_min, above.b1_min_hz) == (pytest.approx(b1, abs=1e-9), 120e9)
+    assert any(word.startswith("least B1") for word in stability.misses(both(above))) == missed
+    assert judged(stability.COARSE, BAND, s_of).b1_min > 0
+
+
+@pytest.mark.parametrize("least, words", [
+    ({"K": (0.9999, 120e9), "B1": (0.1, 130e9)}, ["least K 0.9999 at 120.000 GHz is not above 1"]),
+    ({"K": (1.0, 120e9), "B1": (0.1, 130e9)}, ["least K 1 at 120.000 GHz is not above 1"]),
+    ({"K": (1.0001, 120e9), "B1": (0.0001, 130e9)}, []),
+    ({"K": (3.0, 120e9), "B1": (-0.0001, 130e9)}, ["least B1 -0.0001 at 130.000 GHz is not above 0"]),
+    ({"K": (3.0, 120e9), "B1": (0.0, 130e9)}, ["least B1 0 at 130.000 GHz is not above 0"]),
+])
+def test_misses_just_past_each_limit(least, words):
+    assert stability.misses(least) == words
+
+
+@pytest.mark.parametrize("least", [{"K": (1.5, 120e9)}, {"K": (math.nan, 120e9), "B1": (0.1, 130e9)},
+                                   {"K": (1.5, 120e9), "B1": (0.1, math.inf)}, {}])
+def test_missing_or_garbled_least_values_fail(least):
+    with pytest.raises(ErinfError):
+        stability.misses(least)
+
+
+@pytest.mark.parametrize("f", [np.array([109.75e9, 110e9]), np.array([500e9, 500.25e9])])
+def test_a_point_off_the_judged_span_is_refused(f):
+    with pytest.raises(ErinfError, match="outside the judged 110 to 500 GHz"):
+        stability.judge([(f, np.concatenate([GOOD, GOOD]))], ABOVE)
+
+
+@pytest.mark.parametrize("first, second, deeper_hz", [(0.85, 0.9, 4e9), (0.9, 0.85, 2e9)])
+def test_least_mu_of_two_unequal_dips_in_either_order(first, second, deeper_hz):
+    f, s = dips(first, second)
+    mu = stability.mu(s)
+    result = stability.judge([(f, s)])
+    assert (result.mu_min, result.mu_min_hz) == (pytest.approx(mu.min()), deeper_hz)

@@ -138,7 +138,7 @@ SUPPLY_Q_MAX = 30
 def committed(tmp_path_factory):
     need("xschem")
     need("ngspice")
-    lvs, sim, lines = schematic.netlist("lna", DESIGN, tmp_path_factory.mktemp("committed"))
+    lvs, sim, lines, _ = schematic.netlist("lna", DESIGN, tmp_path_factory.mktemp("committed"))
     return lna_bench.Views(Path(sim), Path(lines), Path(lvs))
 
 

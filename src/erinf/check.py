@@ -1,7 +1,8 @@
 """erinf check: the LNA at every corner, supply and temperature asked for.
 
-Each point runs the sp bench with noise on the stability grid, the dc bench, the noise by instance at the
-design frequency and the start-up transient, each in a folder of its own on a pool of workers. Everything is
+Each point runs the sp bench with noise on the stability grid, the sp_high bench above the band, the dc bench,
+the noise by instance at the design frequency and the start-up transient, each in a folder of its own on a pool
+of workers. Everything is
 written into a staging folder beside the output and moved into place once every run has been read, so a
 failed or interrupted check leaves no table at the output that could pass for a complete one.
 """
@@ -17,7 +18,7 @@ import numpy as np
 from . import bench, instance_noise, lna_bench, output, pool, rf, ring, stability
 from .errors import ErinfError
 
-KINDS = ("sp", "dc", "noise", "ring")
+KINDS = ("sp", "sp_high", "dc", "noise", "ring")
 CORNERS = ("typ", "fast", "slow")
 VCCS = (1.35, 1.5)
 TEMPS = (0.0, 25.0, 50.0, 75.0, 100.0)
@@ -27,7 +28,8 @@ TEMP_RANGE_C = (-40.0, 125.0)
 GRID_HZ = (1e9, 110e9)
 BAND_HZ = (57e9, 66e9)
 RING_BENCH = "lna_ring.sp"
-BENCH_FILES = {"sp": "lna_sp.sp", "dc": "lna_dc.sp", "noise": "lna_noise.sp", "ring": RING_BENCH}
+BENCH_FILES = {"sp": "lna_sp.sp", "sp_high": "lna_sp.sp", "dc": "lna_dc.sp", "noise": "lna_noise.sp",
+               "ring": RING_BENCH}
 # an earlier check's output folder carries this file, so only such a folder is ever replaced
 MARKER = ".erinf-check"
 NOISE_VECTORS = ("NF", "NFmin")
@@ -45,7 +47,8 @@ CROSSINGS = {
 }
 # the check's columns that the specification's figures name
 FIGURES = {"sp.s21_db": "s21_db", "sp.nf_db": "nf_db", "sp.s11_db": "s11_db", "sp.k_min": "k_min",
-           "sp.b1_min": "b1_min", "dc.power_mw": "power_mw", "dc.vce_min": "vce_min", "dc.vce_max": "vce_max",
+           "sp.b1_min": "b1_min", "sp_high.k_high_min": "k_high_min", "sp_high.b1_high_min": "b1_high_min",
+           "dc.power_mw": "power_mw", "dc.vce_min": "vce_min", "dc.vce_max": "vce_max",
            "ring.ring_ratio": "ring_ratio"}
 
 
@@ -57,6 +60,8 @@ class Request:
     netlist: Path = lna_bench.NETLISTS / "lna.sim.spice"
     # the lines' ladders; by default NAME.lines.spice beside NAME.sim.spice
     lines: Path | None = None
+    # the ladders cut for sp_high; by default NAME.lines_high.spice beside NAME.sim.spice
+    lines_high: Path | None = None
     benches: Path = lna_bench.BENCHES
     out: Path = Path("build/check")
     workers: int | None = None
@@ -150,8 +155,13 @@ def validate(request):
     lines = Path(request.lines) if request.lines is not None else lna_bench.lines_for(netlist)
     if not lines.is_file():
         raise ErinfError(f"lines' file {lines} for {netlist.name} does not exist")
+    high = None
+    if "sp_high" in kinds:
+        high = Path(request.lines_high) if request.lines_high is not None else lna_bench.lines_for(netlist, True)
+        if not high.is_file():
+            raise ErinfError(f"lines' file {high} for {netlist.name}, cut for the sp_high bench, does not exist")
     lvs = netlist.with_name(netlist.name.replace(".sim.spice", ".lvs.spice"))
-    views = lna_bench.Views(netlist, lines, lvs)
+    views = lna_bench.Views(netlist, lines, lvs, high)
 
     for kind in {"sp", "dc", "noise"} | set(kinds):
         path = Path(request.benches) / BENCH_FILES[kind]
@@ -347,9 +357,8 @@ def sp_run(folder, header_lines, views, bench_path, point, f):
 
 def judge(parts):
     """Least K, B1 and mu, largest |Delta| and largest S22 in the band, over every (f, S) piece."""
-    judged = stability.judge(parts)
+    judged = stability.judge(parts, stability.SPAN_HZ)
     f, s = stability.joined(parts)
-    mu_min, mu_min_hz = stability.least(f, stability.mu(s))
     delta_max, delta_max_hz = greatest(f, np.abs(stability.delta(s)))
     band = (f >= BAND_HZ[0]) & (f <= BAND_HZ[1])
     if not np.any(band):
@@ -361,11 +370,21 @@ def judge(parts):
         "k_min_ghz": judged.k_min_hz / 1e9,
         "b1_min": judged.b1_min,
         "b1_min_ghz": judged.b1_min_hz / 1e9,
-        "mu_min": mu_min,
-        "mu_min_ghz": mu_min_hz / 1e9,
+        "mu_min": judged.mu_min,
+        "mu_min_ghz": judged.mu_min_hz / 1e9,
         "delta_max": delta_max,
         "delta_max_ghz": delta_max_hz / 1e9,
     }
+
+
+# Stability above the band
+
+def high_run(folder, header_lines, views, bench_path, point):
+    """The least K, B1 and mu from 110 GHz to the top frequency, each with its frequency."""
+    found = lna_bench.sp_high_figures(folder, header_lines, views, bench_path)
+    for run in ("grid", "refine"):
+        check_temp(Path(folder) / run, point.temp)
+    return {name: found[name] for name in lna_bench.HIGH_NAMES}
 
 
 # The other benches
@@ -412,6 +431,8 @@ def run(request):
             path = benches / BENCH_FILES[kind]
             if kind == "sp":
                 return sp_run(folder, header_lines, views, path, point, request.f)
+            if kind == "sp_high":
+                return high_run(folder, header_lines, views, path, point)
             if kind == "dc":
                 return lna_bench.dc_figures(folder, header_lines, views, path)
             if kind == "noise":
@@ -463,7 +484,8 @@ def figure_of_merit(results, typical, kinds):
 
 LEADING = ("corner", "vcc_v", "temp_c", "s21_db", "s11_db", "s22_db", "s22_band_max_db", "nf_db", "nfmin_db",
            "nf_noise_db", "noise_top", "noise_top_share", "k_min", "k_min_ghz", "b1_min", "b1_min_ghz", "mu_min",
-           "mu_min_ghz", "delta_at_f", "delta_max", "delta_max_ghz", "power_mw")
+           "mu_min_ghz", "delta_at_f", "delta_max", "delta_max_ghz", "k_high_min", "k_high_min_ghz", "b1_high_min",
+           "b1_high_min_ghz", "mu_high_min", "mu_high_min_ghz", "power_mw")
 
 
 def _columns(rows):
@@ -508,6 +530,9 @@ def _rf_row(row):
         cells += [_at(row["k_min"], row["k_min_ghz"], 3), _at(row["b1_min"], row["b1_min_ghz"], 4),
                   _at(row["mu_min"], row["mu_min_ghz"], 4), f"{row['delta_at_f']:.3f}",
                   _at(row["delta_max"], row["delta_max_ghz"], 3)]
+    if "k_high_min" in row:
+        cells += [_at(row["k_high_min"], row["k_high_min_ghz"], 3), _at(row["b1_high_min"], row["b1_high_min_ghz"], 4),
+                  _at(row["mu_high_min"], row["mu_high_min_ghz"], 4)]
     return cells
 
 
@@ -545,6 +570,11 @@ def write_markdown(rows, columns, fom, views, request, path, verdicts=None):
                  "figure is referred to 290 K. The least K, B1 and mu and the largest |Delta| are over 1 to "
                  "110 GHz on the stability grid, every local minimum of K, B1 and mu swept again at 4 MHz. "
                  f"S22 is the largest over {BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz.")
+    if "sp_high" in request.kinds:
+        lines[-1] += (f" Above the band, the sp_high bench gives the least K, B1 and mu from 110 to "
+                      f"{stability.F_HIGH / 1e9:g} GHz without noise, on `{views.high}`, whose ladders are cut for "
+                      f"{stability.F_HIGH / 1e9:g} GHz, on 0.25 GHz steps with every local minimum swept again at "
+                      "4 MHz.")
     if "ring" in request.kinds:
         lines[-1] += (" A ringing ratio is a node's largest deviation from its settled value later than 20 ns after "
                       "the VCC ramp or a current kick, over its first peak, and the largest is over every node.")
@@ -558,6 +588,8 @@ def write_markdown(rows, columns, fom, views, request, path, verdicts=None):
         head += [".noise NF (dB)", "Largest noise share"]
     if "k_min" in first:
         head += ["Least K", "Least B1", "Least mu", "abs(Delta)", "Largest abs(Delta)"]
+    if "k_high_min" in first:
+        head += ["Least K above 110 GHz", "Least B1 above 110 GHz", "Least mu above 110 GHz"]
     if len(head) > 3:
         lines += ["## RF and stability", ""] + _table(head, [_rf_row(row) for row in rows]) + [""]
 
@@ -702,13 +734,15 @@ def plot(sweeps, request, folder):
 # Terminal
 
 def summary(rows, fom, out, verdicts=None):
-    head = ("point", "S21", "S11", "S22 band", "NF", "least K", "least B1", "least mu", "power", "VCE", "ring")
+    head = ("point", "S21", "S11", "S22 band", "NF", "least K", "least B1", "least mu", "K high", "B1 high", "power",
+            "VCE", "ring")
     lines = []
     for row in rows:
         label = f"{row['corner']} {row['vcc_v']:g} V {row['temp_c']:g} C"
         cells = [label]
         for name, digits in (("s21_db", 2), ("s11_db", 2), ("s22_band_max_db", 2), ("nf_db", 2), ("k_min", 3),
-                             ("b1_min", 4), ("mu_min", 4), ("power_mw", 2), ("vce_min", 3)):
+                             ("b1_min", 4), ("mu_min", 4), ("k_high_min", 3), ("b1_high_min", 4), ("power_mw", 2),
+                             ("vce_min", 3)):
             cells.append(f"{row[name]:.{digits}f}" if name in row else "-")
         cells.append(f"{row['ring_ratio']:.2e}" if "ring_ratio" in row else "-")
         lines.append(cells)
@@ -716,7 +750,8 @@ def summary(rows, fom, out, verdicts=None):
     print("  ".join(name.ljust(width) for name, width in zip(head, widths)))
     for cells in lines:
         print("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)))
-    print("dB, NF at 290 K, power in mW, least VCE in V")
+    print(f"dB, NF at 290 K, power in mW, least VCE in V; K and B1 up to 110 GHz, and high from 110 to "
+          f"{stability.F_HIGH / 1e9:g} GHz")
     for row, misses in zip(rows, verdicts or []):
         verdict = "misses " + "; ".join(misses) if misses else "meets every row"
         print(f"crossing {row['corner']} at {row['vcc_v']:g} V: {verdict}")

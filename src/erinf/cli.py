@@ -90,7 +90,7 @@ def _netlist(args):
     if lines:
         total = sum(line.size["length"] for line in lines)
         print(f"  lines: {len(lines)} of TopMetal2, {total / 1e3:.3f} mm in all, each an RLGC ladder in the "
-              "lines file")
+              "lines file and again in the one cut for the sp_high bench")
     for path in paths:
         print(f"wrote {path}")
 
@@ -104,9 +104,9 @@ def _write_views(cell, out_dir):
     return [out_dir / path.name for path in written]
 
 
-def _lna_netlist(args):
+def _lna_netlist(args, high=False):
     """The LNA's simulation view for check and mc; the default one is written from the committed schematic when
-    it or its lines are missing."""
+    it or its lines (with high, also those cut for sp_high) are missing."""
     from .lna_bench import lines_for
 
     netlist = Path(args.netlist)
@@ -115,7 +115,9 @@ def _lna_netlist(args):
             raise ErinfError(f"netlist {netlist} does not exist (erinf netlist --cell lna --out {netlist.parent} "
                              f"writes lna.sim.spice there)")
         return netlist
-    if not netlist.is_file() or (args.lines is None and not lines_for(netlist).is_file()):
+    missing = args.lines is None and not lines_for(netlist).is_file()
+    missing = missing or (high and args.lines_high is None and not lines_for(netlist, True).is_file())
+    if not netlist.is_file() or missing:
         print(f"writing the LNA's views into {netlist.parent} from {DESIGN_DIR / 'lna.sch'}, as erinf netlist "
               f"--cell lna does", flush=True)
         _write_views("lna", netlist.parent)
@@ -191,8 +193,9 @@ def _check(args):
 
     corners = tuple(check.CROSSINGS) if args.crossings else args.corners
     out = Path(args.out or BUILD / ("crossings" if args.crossings else "check"))
-    request = check.Request(corners=corners, vccs=args.vcc, temps=args.temps, netlist=_lna_netlist(args),
-                            lines=Path(args.lines) if args.lines else None, out=out,
+    request = check.Request(corners=corners, vccs=args.vcc, temps=args.temps, netlist=_lna_netlist(args, True),
+                            lines=Path(args.lines) if args.lines else None,
+                            lines_high=Path(args.lines_high) if args.lines_high else None, out=out,
                             workers=args.workers, f=args.f, command=command_line(), crossings=args.crossings)
     check.run(request)
     if args.proofs:
@@ -337,14 +340,15 @@ def parser():
                         help="folder of the runs and plots (default %(default)s)")
     sizing.set_defaults(run=_size)
 
-    benches = commands.add_parser("bench", help="a bench of the LNA as signoff runs it (sp, dc or ring)")
-    benches.add_argument("bench", choices=("sp", "dc", "ring"),
-                         help="the bench: sp (S-parameters, noise and stability), dc (power, currents and VCEs) "
+    benches = commands.add_parser("bench", help="a bench of the LNA as signoff runs it (sp, sp_high, dc or ring)")
+    benches.add_argument("bench", choices=("sp", "sp_high", "dc", "ring"),
+                         help="the bench: sp (S-parameters, noise and stability from 1 to 110 GHz), sp_high "
+                              "(stability from 110 GHz to the devices' fmax), dc (power, currents and VCEs) "
                               "or ring (start-up and ringing)")
     benches.set_defaults(run=_bench)
 
-    checks = commands.add_parser("check", help="the LNA's sp, dc, noise and start-up benches at every corner, "
-                                               "supply and temperature")
+    checks = commands.add_parser("check", help="the LNA's sp, sp_high, dc, noise and start-up benches at every "
+                                               "corner, supply and temperature")
     checks.add_argument("--corners", type=_list(str, ""), default=("typ", "fast", "slow"),
                         help=f"comma list of corners out of {corners}; default typ,fast,slow")
     checks.add_argument("--vcc", type=_list(float, "V"), default=(1.35, 1.5),
@@ -354,6 +358,8 @@ def parser():
     checks.add_argument("--netlist", default=str(BUILD / "netlist" / "lna.sim.spice"),
                         help="netlist of the LNA (default build/netlist/lna.sim.spice, the simulation view)")
     checks.add_argument("--lines", help="the lines' ladders (default NAME.lines.spice beside NAME.sim.spice)")
+    checks.add_argument("--lines-high", help="the lines' ladders cut for the sp_high bench (default "
+                                             "NAME.lines_high.spice beside NAME.sim.spice)")
     checks.add_argument("--f", type=float, default=60e9, help="design frequency in Hz (default 60e9)")
     checks.add_argument("--workers", type=int, help="parallel ngspice runs, at most the cores (default: the cores)")
     checks.add_argument("--out", help="output folder (default build/check, or build/crossings with --crossings)")

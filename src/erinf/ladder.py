@@ -1,9 +1,10 @@
 """A line of the simulation view: an RLGC ladder from the closed-form model, and the same line exact.
 
 Each section's series branch is R0 and L in series with a few parallel R-L pairs, fitted to the model's
-R' and internal L' from DC to 110 GHz, so the ladder's resistors carry the line's DC resistance, its
-skin-effect loss and its thermal noise. The exact line is the distributed line of the same R', L', G' and C'
-at every frequency, as a scikit-rf network.
+R' and internal L' from DC to the ladder's top frequency, so the ladder's resistors carry the line's DC
+resistance, its skin-effect loss and its thermal noise. The top is 110 GHz for every bench but the stability
+bench above the band, whose ladders are cut and fitted for its own top. The exact line is the distributed line
+of the same R', L', G' and C' at every frequency, as a scikit-rf network.
 """
 
 import math
@@ -19,11 +20,13 @@ from . import bench, tline
 from .errors import ErinfError
 
 F_TOP = 110e9
-# sections per wavelength at F_TOP: 20 keep S21 within 0.1 dB, and S11 of a 300 um line needs about 50
+# sections per wavelength at the top: 20 keep S21 within 0.1 dB, and S11 of a 300 um line needs about 50
 PER_WAVELENGTH = 60
-# corners of the parallel R-L pairs
+# corners of the parallel R-L pairs; they follow R' within 3% up to 500 GHz too
 CORNERS_HZ = (0.3e9, 1.5e9, 6e9, 25e9, 100e9, 400e9)
-FIT_HZ = np.geomspace(1e7, F_TOP, 120)
+FIT_POINTS = 120
+# the lines file cut for the stability bench above the band, NAME.lines_high.spice beside NAME.lines.spice
+HIGH_LINES = "lines_high"
 # G' is placed at 60 GHz whatever f the LNA is sized for, because a netlist carries no design frequency. Rising as
 # f^2 from there, it lies 0.8% above the line model's at 77 GHz and 1.6% above at 110 GHz.
 DESIGN_HZ = 60e9
@@ -54,16 +57,23 @@ def model_impedance(w, f, temp_c=tline.TNOM_C, s=None):
     return np.array([tline.series_impedance(w, value, temp_c, s) for value in np.atleast_1d(f)])
 
 
-def fit_series(w, s=None) -> SeriesFit:
-    """R-L network per metre that follows the model's R' and internal L' at the nominal temperature."""
+def fit_frequencies(top=F_TOP):
+    if not (math.isfinite(top) and top > 1e7):
+        raise ErinfError(f"a ladder's top frequency of {top:g} Hz is not above 10 MHz")
+    return np.geomspace(1e7, top, FIT_POINTS)
+
+
+def fit_series(w, s=None, top=F_TOP) -> SeriesFit:
+    """R-L network per metre that follows the model's R' and internal L' at the nominal temperature up to top."""
     s = s or tline.stack()
-    target = model_impedance(w, FIT_HZ, s=s)
+    fit_hz = fit_frequencies(top)
+    target = model_impedance(w, fit_hz, s=s)
     r0 = model_impedance(w, 0.0, s=s)[0].real
-    omega = 2 * np.pi * FIT_HZ
+    omega = 2 * np.pi * fit_hz
     scale = np.abs(target)
     columns = []
     for corner in CORNERS_HZ:
-        x = 1j * FIT_HZ / corner
+        x = 1j * fit_hz / corner
         columns.append(x / (1 + x))
     columns.append(1j * omega)
     matrix = np.array(columns).T
@@ -85,10 +95,10 @@ def fit_series(w, s=None) -> SeriesFit:
     return SeriesFit(r0=float(r0), l0=float(l0), pairs=pairs)
 
 
-def sections_for(w, length, s=None):
-    """One section for every 1/60 wavelength at 110 GHz, so at least one for every 1/20."""
-    eps = tline.figures(w, F_TOP, s=s).eps_phase
-    wavelength = tline.C0 / (F_TOP * math.sqrt(eps))
+def sections_for(w, length, s=None, top=F_TOP):
+    """One section for every 1/60 wavelength at top, so at least one for every 1/20."""
+    eps = tline.figures(w, top, s=s).eps_phase
+    wavelength = tline.C0 / (top * math.sqrt(eps))
     return max(1, math.ceil(length / (wavelength / PER_WAVELENGTH) - 1e-9))
 
 
@@ -117,15 +127,17 @@ class Ladder:
         return self.series.r0 * share, (self.l_ext + self.series.l0) * share, pairs, c, rd, ld
 
 
-def build(name, w_um, length_um, meander=False, sections=None, s=None) -> Ladder:
+def build(name, w_um, length_um, meander=False, sections=None, s=None, top=F_TOP) -> Ladder:
+    """The line's ladder, cut and fitted for frequencies up to top."""
     s = s or tline.stack()
     w, length = w_um * 1e-6, length_um * 1e-6
     if length <= 0:
         raise ErinfError(f"line {name} has a length of {length_um} um")
     figures = tline.figures(w, DESIGN_HZ, s=s)
-    count = sections if sections is not None else sections_for(w, length, s)
+    series = fit_series(w, s, top)
+    count = sections if sections is not None else sections_for(w, length, s, top)
     return Ladder(name=name, w=w, length=length, meander=bool(meander), sections=count,
-                  series=fit_series(w, s), l_ext=figures.l, c=figures.c, g=figures.g)
+                  series=series, l_ext=figures.l, c=figures.c, g=figures.g)
 
 
 def subcircuit(ladder: Ladder, s=None) -> str:

@@ -1,4 +1,4 @@
-"""The LNA's benches sp and dc, run by signoff as commands and by erinf size on its own design.
+"""The LNA's benches sp, sp_high and dc, run by signoff as commands and by erinf size on its own design.
 
 A bench takes its deck from design/lna/benches, puts the corner's header and the simulation view (each line
 an RLGC ladder) after the title, and runs ngspice in its own folder. Signoff hands the LVS view of the
@@ -9,6 +9,7 @@ layout does not exist yet.
 
 import math
 import re
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,6 +34,7 @@ PAD_FF = 21.0
 SUPPLIED = ("Vsup supply 0 {vdd}", "Xprobe supply vcc vcc_probe", "Xdut rfin rfout vcc 0 lna")
 CONTROL = re.compile(r"^\* sweeps\s*$", re.MULTILINE)
 SP_NAMES = ("f_hz", "s21_db", "s11_db", "nf_raw_db", "s22_max_db")
+HIGH_NAMES = ("k_high_min", "k_high_min_ghz", "b1_high_min", "b1_high_min_ghz", "mu_high_min", "mu_high_min_ghz")
 VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 
 
@@ -58,15 +60,26 @@ class Views:
     sim: Path
     lines: Path
     lvs: Path
+    # the lines cut for the sp_high bench, NAME.lines_high.spice
+    high: Path | None = None
 
     @classmethod
     def built(cls, folder=NETLISTS, cell=CELL):
         folder = Path(folder)
-        views = cls(folder / f"{cell}.sim.spice", folder / f"{cell}.lines.spice", folder / f"{cell}.lvs.spice")
-        for path in (views.sim, views.lines, views.lvs):
+        views = cls(folder / f"{cell}.sim.spice", folder / f"{cell}.lines.spice", folder / f"{cell}.lvs.spice",
+                    folder / f"{cell}.{ladder.HIGH_LINES}.spice")
+        for path in (views.sim, views.lines, views.lvs, views.high):
             if not path.is_file():
                 raise ErinfError(f"{path} does not exist; run erinf netlist --cell {cell} first")
         return views
+
+    def above(self):
+        """The views with the lines cut for the sp_high bench in place of the lines."""
+        if self.high is None:
+            raise ErinfError(f"no lines' file cut for {stability.F_HIGH / 1e9:g} GHz is given beside {self.sim}")
+        if not Path(self.high).is_file():
+            raise ErinfError(f"lines' file {self.high} does not exist; run erinf netlist --cell {CELL} first")
+        return Views(self.sim, self.high, self.lvs)
 
 
 def check_handed(handed, views, cell=CELL):
@@ -170,7 +183,7 @@ def sp_figures(folder, header_lines, views, temp_c, bench_path=BENCHES / "lna_sp
     windows = stability.refine_windows(grid_f, [stability.rollet_k(grid_s), stability.b1(grid_s)])
     bench.run(deck(bench_path, header_lines, views, refine_control(windows)), folder / "refine", ())
     parts += [read_s(folder / "refine" / f"fine{index}.txt") for index in range(len(windows))]
-    judged = stability.judge(parts)
+    judged = stability.judge(parts, stability.SPAN_HZ)
     return {
         "s21_db": first["s21_db"],
         "s11_db": first["s11_db"],
@@ -183,6 +196,44 @@ def sp_figures(folder, header_lines, views, temp_c, bench_path=BENCHES / "lna_sp
         "b1_min_ghz": judged.b1_min_hz / 1e9,
         "stability_points": judged.points,
         "windows": len(windows),
+    }
+
+
+def high_control():
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, (kind, count, start, stop) in enumerate(stability.HIGH):
+        lines.append(f"sp {kind} {count} {start:.9g} {stop:.9g} 0")
+        lines.append(_wrdata(f"coarse{index}.txt"))
+    return "\n".join(lines)
+
+
+def sp_high_figures(folder, header_lines, views, bench_path=BENCHES / "lna_sp.sp"):
+    """The least K, B1 and mu from 110 GHz to the top frequency on the lines cut for it, without noise."""
+    folder = Path(folder)
+    high = views.above()
+    start = time.monotonic()
+    bench.run(deck(bench_path, header_lines, high, high_control()), folder / "grid", ())
+    parts = [read_s(folder / "grid" / f"coarse{index}.txt") for index in range(len(stability.HIGH))]
+    grid_f, grid_s = stability.joined(parts)
+    wanted = stability.coarse_grid(stability.HIGH)
+    if len(grid_f) != len(wanted) or not np.allclose(grid_f, wanted, rtol=1e-6):
+        raise ErinfError(f"{folder / 'grid'}: the sweep holds {len(grid_f)} points from {grid_f[0]:g} to "
+                         f"{grid_f[-1]:g} Hz, not the {len(wanted)} asked for")
+    curves = [stability.rollet_k(grid_s), stability.b1(grid_s), stability.mu(grid_s)]
+    windows = stability.refine_windows(grid_f, curves)
+    bench.run(deck(bench_path, header_lines, high, refine_control(windows)), folder / "refine", ())
+    parts += [read_s(folder / "refine" / f"fine{index}.txt") for index in range(len(windows))]
+    judged = stability.judge(parts, stability.HIGH_SPAN_HZ)
+    return {
+        "k_high_min": judged.k_min,
+        "k_high_min_ghz": judged.k_min_hz / 1e9,
+        "b1_high_min": judged.b1_min,
+        "b1_high_min_ghz": judged.b1_min_hz / 1e9,
+        "mu_high_min": judged.mu_min,
+        "mu_high_min_ghz": judged.mu_min_hz / 1e9,
+        "stability_points": judged.points,
+        "windows": len(windows),
+        "run_s": time.monotonic() - start,
     }
 
 
@@ -210,10 +261,12 @@ def _dc_names(text):
     return names
 
 
-def lines_for(netlist):
-    """The lines' file NAME.lines.spice beside a simulation view NAME.sim.spice."""
+def lines_for(netlist, high=False):
+    """The lines' file NAME.lines.spice beside a simulation view NAME.sim.spice, or with high the one cut for the
+    sp_high bench, NAME.lines_high.spice."""
     netlist = Path(netlist)
+    kind = ladder.HIGH_LINES if high else "lines"
     if not netlist.name.endswith(".sim.spice"):
         raise ErinfError(f"{netlist}: give the lines' file too, as only NAME.sim.spice has a default "
-                         "NAME.lines.spice beside it")
-    return netlist.with_name(netlist.name[:-len(".sim.spice")] + ".lines.spice")
+                         f"NAME.{kind}.spice beside it")
+    return netlist.with_name(netlist.name[:-len(".sim.spice")] + f".{kind}.spice")

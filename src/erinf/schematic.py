@@ -8,7 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import design, kit, ladder, tline, via
+from . import design, kit, ladder, stability, tline, via
 from .errors import ErinfError
 
 TIMEOUT_S = 120
@@ -28,7 +28,8 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 
 
 def netlist(cell, design_dir, out_dir=Path("build/netlist"), command=None) -> list:
-    """LVS and simulation views, then the lines file if the simulation view agrees with the design point."""
+    """LVS and simulation views, then the lines files if the simulation view agrees with the design point: one
+    cut for 110 GHz and one for the stability bench above the band."""
     design_dir = Path(design_dir).resolve()
     out_dir = Path(out_dir)
     schematic = design_dir / f"{cell}.sch"
@@ -43,7 +44,9 @@ def netlist(cell, design_dir, out_dir=Path("build/netlist"), command=None) -> li
 
     out_dir.mkdir(parents=True, exist_ok=True)
     lines_path = out_dir / f"{cell}.lines.spice"
+    high_path = out_dir / f"{cell}.{ladder.HIGH_LINES}.spice"
     lines_path.unlink(missing_ok=True)
+    high_path.unlink(missing_ok=True)
     for view in VIEWS:
         for suffix in ("spice", "log"):
             (out_dir / f"{cell}.{view}.{suffix}").unlink(missing_ok=True)
@@ -55,8 +58,10 @@ def netlist(cell, design_dir, out_dir=Path("build/netlist"), command=None) -> li
     check_lines(point, views["sim"])
     check_vias(point, views["sim"])
     check_devices(point, views["sim"], views["lvs"])
-    lines_path.write_text(lines_file(point, command or f"erinf netlist --cell {cell}"))
-    return [*views.values(), lines_path]
+    command = command or f"erinf netlist --cell {cell}"
+    lines_path.write_text(lines_file(point, command))
+    high_path.write_text(lines_file(point, command, stability.F_HIGH))
+    return [*views.values(), lines_path, high_path]
 
 
 def meander(point, device) -> bool:
@@ -68,11 +73,13 @@ def meander(point, device) -> bool:
     return value
 
 
-def lines_file(point, command) -> str:
-    """One ladder subcircuit tline_NAME for every line of the design point, then gvia_NAME for every via."""
-    parts = [f"* TopMetal2 lines of {point.cell}, written by {command} from {point.path.name}"]
+def lines_file(point, command, top=ladder.F_TOP) -> str:
+    """One ladder subcircuit tline_NAME for every line of the design point, cut for frequencies up to top, then
+    gvia_NAME for every via."""
+    cut = "" if top == ladder.F_TOP else f" cut for {top / 1e9:g} GHz"
+    parts = [f"* TopMetal2 lines of {point.cell}{cut}, written by {command} from {point.path.name}"]
     for device in point.of_kind("line"):
-        line = ladder.build(device.name, device.size["w"], device.size["length"], meander(point, device))
+        line = ladder.build(device.name, device.size["w"], device.size["length"], meander(point, device), top=top)
         parts.append(ladder.subcircuit(line))
     parts += [via_subcircuit(device) for device in point.of_kind("via")]
     return "\n".join(parts)

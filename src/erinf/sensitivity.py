@@ -1,9 +1,10 @@
 """The LNA's stability with its ground returns and its stub decoupling made worse, on a copy of its simulation view.
 
-The copy doubles the inductance of every via stack in the lines file. Each named decoupling capacitor then gets an
-inductor between its bottom plate and its via stack, equal to its own series inductance from the kit's model at the
-corner plus its via's as drawn, so with both changes that via's inductance is counted three times. Either change
-can be left out, and the sp bench runs on the copy as on the view it came from.
+The copy doubles the inductance of every via stack in the lines file, and in the lines file cut for the sp_high
+bench where the views have one. Each named decoupling capacitor then gets an inductor between its bottom plate and
+its via stack, equal to its own series inductance from the kit's model at the corner plus its via's as drawn, so
+with both changes that via's inductance is counted three times. Either change can be left out, and the sp and
+sp_high benches run on the copy as on the view it came from.
 """
 
 import shutil
@@ -177,8 +178,13 @@ def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=Tru
     if not returns and not capacitors:
         raise ErinfError("neither the ground returns nor a capacitor are to be changed")
     folder = Path(folder)
-    copy = lna_bench.Views(folder / views.sim.name, folder / views.lines.name, folder / views.lvs.name)
-    for original, target in ((views.sim, copy.sim), (views.lines, copy.lines), (views.lvs, copy.lvs)):
+    high = None if views.high is None else Path(views.high)
+    copy = lna_bench.Views(folder / views.sim.name, folder / views.lines.name, folder / views.lvs.name,
+                           None if high is None else folder / high.name)
+    pairs = [(views.sim, copy.sim), (views.lines, copy.lines), (views.lvs, copy.lvs)]
+    if high is not None:
+        pairs.append((high, copy.high))
+    for original, target in pairs:
         if not Path(original).is_file():
             raise ErinfError(f"{original} does not exist")
         if target.resolve() == Path(original).resolve():
@@ -186,11 +192,21 @@ def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=Tru
 
     lines, stacks = double_returns(views.lines)
     sim, added = add_decoupling(views.sim, tuple(capacitors), corner, stacks)
+    lines_high = None
+    if high is not None:
+        lines_high, high_stacks = double_returns(high)
+        if high_stacks != stacks:
+            raise ErinfError(f"{high} holds other via stacks than {views.lines}: "
+                             f"{', '.join(sorted(high_stacks))} against {', '.join(sorted(stacks))}")
     folder.mkdir(parents=True, exist_ok=True)
     if returns:
         copy.lines.write_text(lines)
+        if high is not None:
+            copy.high.write_text(lines_high)
     else:
         shutil.copy(views.lines, copy.lines)
+        if high is not None:
+            shutil.copy(high, copy.high)
     copy.sim.write_text(sim)
     shutil.copy(views.lvs, copy.lvs)
     return Perturbed(copy, stacks if returns else {}, added)
@@ -207,6 +223,16 @@ def figures(folder, header_lines, views, corner, capacitors=STUB_DECOUPLING, ret
     found = lna_bench.sp_figures(folder / "sp", header_lines, perturbed.views, float(corner["temp"]), bench_path, f,
                                  band)
     return found, perturbed
+
+
+def high_figures(folder, header_lines, views, corner, capacitors=STUB_DECOUPLING, returns=True,
+                 bench_path=lna_bench.BENCHES / "lna_sp.sp"):
+    """The sp_high bench's figures on the perturbed copy of views at corner, and the copy."""
+    if "cap" not in corner:
+        raise ErinfError(f"corner {corner.get('name', corner)} gives no cap")
+    folder = Path(folder)
+    perturbed = perturb(views, folder / "views", corner["cap"], capacitors, returns)
+    return lna_bench.sp_high_figures(folder / "sp_high", header_lines, perturbed.views, bench_path), perturbed
 
 
 def short_instances(path, names):

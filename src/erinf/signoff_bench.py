@@ -3,9 +3,9 @@
 import os
 from pathlib import Path
 
-from . import mc, ring
+from . import mc, ring, stability
 from .errors import ErinfError
-from .lna_bench import BENCHES, Views, check_handed, dc_figures, sp_figures
+from .lna_bench import BENCHES, HIGH_NAMES, Views, check_handed, dc_figures, sp_figures, sp_high_figures
 
 
 def signoff_header():
@@ -24,6 +24,7 @@ def signoff_run(which):
             raise ErinfError(f"{name} is not set; this command is run by signoff")
     views = Views.built()
     check_handed(os.environ["SIGNOFF_NETLIST"], views)
+    simulated = views
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = signoff_header()
     asked = mc.signoff_yield(os.environ, os.environ["SIGNOFF_HEADER"])
@@ -32,11 +33,18 @@ def signoff_run(which):
     if which == "sp":
         if asked is not None:
             die, lines = mc.read_lines(views).write(asked.seed, folder, "erinf bench sp")
-            views = Views(views.sim, lines, views.lvs)
+            simulated = Views(views.sim, lines, views.lvs)
             print(f"* lines of seed {asked.seed}: {die.words()}")
-        figures = sp_figures(folder / "sp", header, views, float(os.environ["SIGNOFF_TEMP"]))
+        figures = sp_figures(folder / "sp", header, simulated, float(os.environ["SIGNOFF_TEMP"]))
         names = ("s21_db", "s11_db", "nf_db", "nf_circuit_db", "s22_max_db", "k_min", "k_min_ghz",
                  "b1_min", "b1_min_ghz")
+    elif which == "sp_high":
+        simulated = views.above()
+        figures = sp_high_figures(folder / "sp_high", header, views)
+        names = HIGH_NAMES
+        print(f"* {figures['stability_points']} points from {stability.BAND_TOP_HZ / 1e9:g} to "
+              f"{stability.F_HIGH / 1e9:g} GHz with {figures['windows']} windows refined, run time "
+              f"{figures['run_s']:.1f} s")
     elif which == "dc":
         figures = dc_figures(folder / "dc", header, views)
         names = [name for name in figures if not name.endswith("_device")]
@@ -48,8 +56,8 @@ def signoff_run(which):
         print(f"* largest: {figures['ring_event']} at {figures['ring_node']}, "
               f"{figures['run_s']:.0f} s in ngspice")
     else:
-        raise ErinfError(f"unknown bench {which}; the LNA has sp, dc and ring")
-    print(f"* simulated: the schematic's simulation view {views.sim.name} with {views.lines.name}")
+        raise ErinfError(f"unknown bench {which}; the LNA has sp, sp_high, dc and ring")
+    print(f"* simulated: the schematic's simulation view {simulated.sim.name} with {simulated.lines.name}")
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
     if asked is not None:

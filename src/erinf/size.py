@@ -11,6 +11,7 @@ import contextlib
 import dataclasses
 import functools
 import math
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -131,6 +132,8 @@ class Sizing:
     stage1: Choice | None = None
     stage2: Choice | None = None
     figures: dict = field(default_factory=dict)
+    # what the margin run misses of K above 1 and B1 above 0, by corner
+    margin_misses: list = field(default_factory=list)
 
     def say(self, text):
         print(text, flush=True)
@@ -836,6 +839,10 @@ def run(request):
         written = place(files, stage / "lna", Path(request.design_dir), out, stage) if request.write else []
     for path in written:
         sizing.say(f"wrote {path}")
+    # A margin miss does not stop the command, because it is mended by damping or resizing the design, which is not
+    # done here. It is printed last and on stderr, where a long run's output can't bury it.
+    if sizing.margin_misses:
+        print(f"erinf size: {margin_words(sizing.margin_misses)}", file=sys.stderr, flush=True)
     sizing.request = request
     return sizing
 
@@ -906,7 +913,7 @@ def sized(request, known):
     staged = out / "lna"
     files = write_design(staged, devices, sizing, command)
     views = schematic.netlist("lna", staged, out / "netlist", command)
-    views = lna_bench.Views(*(Path(path) for path in (views[1], views[2], views[0])))
+    views = lna_bench.Views(*(Path(path) for path in (views[1], views[2], views[0], views[3])))
     verify(sizing, views, staged, known)
     sizing.say("the written schematic on the cascade and in ngspice:")
     columns = []
@@ -956,14 +963,29 @@ def write_design(folder, devices, sizing, command):
     return [point_path, folder / "lna.sch", *(folder / "benches" / name for name in benches)]
 
 
+def margin_words(misses):
+    return (f"the margin run misses K above 1 and B1 above 0 from 1 to {stability.F_HIGH / 1e9:g} GHz at "
+            + "; ".join(misses))
+
+
+def margin_misses(doubled, high):
+    """What the doubled copy's sp and sp_high figures miss of K above 1 and B1 above 0 from 1 GHz to the top."""
+    least = {}
+    for name, below, above in (("K", "k_min", "k_high_min"), ("B1", "b1_min", "b1_high_min")):
+        least[name] = min((doubled[below], doubled[f"{below}_ghz"] * 1e9), (high[above], high[f"{above}_ghz"] * 1e9))
+    return stability.misses(least)
+
+
 def verify(sizing, views, staged, known):
-    """The written schematic in ngspice at every verify corner: sp as drawn and with the ground returns and the
-    stub decoupling's inductance doubled, the supply resonance, and dc at typical and the fast, hot corner;
-    noise by instance at the match corner and typical."""
+    """The written schematic in ngspice at every verify corner: sp as drawn, sp and sp_high with the ground returns
+    and the stub decoupling's inductance doubled, the supply resonance, and dc at typical and the fast, hot corner;
+    noise by instance at the match corner and typical. The doubled copy is held to K above 1 and B1 above 0 from
+    1 GHz to the top of sp_high at every corner, and what it misses is recorded and printed."""
     request = sizing.request
     out = Path(request.out) / "verify"
     corners = request.verify_corners
     jobs = ([("sp", name) for name in corners] + [("doubled", name) for name in corners]
+            + [("doubled_high", name) for name in corners]
             + [("supply", name) for name in corners] + [("loss", name) for name in corners]
             + [("dc", "typ"), ("dc", "fast_hot")]
             + [("noise", name) for name in dict.fromkeys((request.match_corner, "typ"))]
@@ -986,6 +1008,8 @@ def verify(sizing, views, staged, known):
         if kind == "doubled":
             return sensitivity.figures(folder, header, views, corner, bench_path=benches / "lna_sp.sp", f=request.f,
                                        band=request.band)
+        if kind == "doubled_high":
+            return sensitivity.high_figures(folder, header, views, corner, bench_path=benches / "lna_sp.sp")
         if kind == "supply":
             return supply.figures(folder, header, views, benches / "lna_supply.sp")
         if kind == "loss":
@@ -1005,11 +1029,19 @@ def verify(sizing, views, staged, known):
                    f"S22 up to {figures['s22_max_db']:.2f} dB in {low / 1e9:g} to {high / 1e9:g} GHz, least K "
                    f"{figures['k_min']:.3f} at {figures['k_min_ghz']:.3f} GHz, least B1 "
                    f"{figures['b1_min']:.4f} at {figures['b1_min_ghz']:.3f} GHz")
+    misses = []
     for name in corners:
         figures, perturbed = results[("doubled", name)]
+        high, _ = results[("doubled_high", name)]
         sizing.say(f"sensitivity {name}: {perturbed.summary()}: least K {figures['k_min']:.3f} at "
                    f"{figures['k_min_ghz']:.3f} GHz, least B1 {figures['b1_min']:.4f} at "
-                   f"{figures['b1_min_ghz']:.3f} GHz")
+                   f"{figures['b1_min_ghz']:.3f} GHz; from 110 to {stability.F_HIGH / 1e9:g} GHz least K "
+                   f"{high['k_high_min']:.3f} at {high['k_high_min_ghz']:.3f} GHz, least B1 "
+                   f"{high['b1_high_min']:.4f} at {high['b1_high_min_ghz']:.3f} GHz")
+        misses += [f"{name}: {miss}" for miss in margin_misses(figures, high)]
+    sizing.margin_misses = misses
+    if misses:
+        sizing.say(margin_words(misses))
     for name in corners:
         drawn, (lossier, added) = results[("sp", name)], results[("loss", name)]
         step = lossier["b1_min"] - drawn["b1_min"]

@@ -1,8 +1,8 @@
-"""Stability of the LNA's sp bench, judged on a grid fine enough to see narrow dips.
+"""Stability of the LNA's sp benches, judged on a grid fine enough to see narrow dips.
 
-The bench runs the two coarse sweeps, asks here for a window around every local
-minimum of K and B1, and sweeps each window again at a step under 5 MHz. All the
-pieces then come back together for the least K and B1 over every point.
+The sp bench runs the coarse sweeps from 1 to 110 GHz, the sp_high bench one from 110 GHz to the devices' fmax.
+Each asks here for a window around every local minimum, sweeps each window again at a step under 5 MHz, and
+brings all the pieces back together for the least K, B1 and mu over every point.
 """
 
 import math
@@ -14,8 +14,18 @@ from .errors import ErinfError
 
 # The grid ends at 110 GHz at any design frequency, because the lines' ladders are fitted up to there, and erinf
 # size takes no f or S22 band above it.
-COARSE = (("dec", 200, 1e9, 10e9), ("lin", 401, 10e9, 110e9))
+BAND_TOP_HZ = 110e9
+COARSE = (("dec", 200, 1e9, 10e9), ("lin", 401, 10e9, BAND_TOP_HZ))
+SPAN_HZ = (1e9, BAND_TOP_HZ)
+# The top of the sp_high bench: the greatest fmax of Q1 to Q4 over typ, fast and slow from erinf device, 468 GHz
+# for Q4 (Nx 4 at 1.8 mA, VCE 0.83 V) at fast and 0 C, rounded up. No device has power gain above its fmax.
+F_HIGH = 500e9
+HIGH_STEP_HZ = 0.25e9
+HIGH = (("lin", round((F_HIGH - BAND_TOP_HZ) / HIGH_STEP_HZ) + 1, BAND_TOP_HZ, F_HIGH),)
+HIGH_SPAN_HZ = (BAND_TOP_HZ, F_HIGH)
 STEP_HZ = 4e6
+# a two-port is unconditionally stable where K is above 1 and B1 above 0
+UNCONDITIONAL = {"K": 1.0, "B1": 0.0}
 
 
 @dataclass(frozen=True)
@@ -24,6 +34,8 @@ class Stability:
     k_min_hz: float
     b1_min: float
     b1_min_hz: float
+    mu_min: float
+    mu_min_hz: float
     points: int
 
 
@@ -36,9 +48,9 @@ def sweep_points(kind, points, start, stop):
     raise ErinfError(f"a sweep of kind {kind!r} is neither lin nor dec")
 
 
-def coarse_grid():
-    """Frequencies of the coarse sweeps, the shared 10 GHz point once."""
-    return np.unique(np.concatenate([sweep_points(*sweep) for sweep in COARSE]))
+def coarse_grid(sweeps=COARSE):
+    """Frequencies of the coarse sweeps, a point that two sweeps share once."""
+    return np.unique(np.concatenate([sweep_points(*sweep) for sweep in sweeps]))
 
 
 def joined(parts):
@@ -184,8 +196,9 @@ def least(f, values):
     return float(values[at]), float(f[at])
 
 
-def judge(parts):
-    """Least K and B1 over coarse and refinement sweeps given as (f, S) pieces."""
+def judge(parts, span=None):
+    """Least K, B1 and mu over coarse and refinement sweeps given as (f, S) pieces, every point inside span
+    (low, high) in Hz when it is given."""
     if parts is None or len(parts) == 0:
         raise ErinfError("no sweep to judge stability on")
 
@@ -202,7 +215,29 @@ def judge(parts):
         matrices.append(s)
 
     f, s = joined(list(zip(frequencies, matrices)))
+    if span is not None:
+        low, high = span
+        # a point off the span would be judged against the other bench's rows
+        if f[0] < low * (1 - 1e-9) or f[-1] > high * (1 + 1e-9):
+            raise ErinfError(f"the sweeps reach {f[0] / 1e9:.6g} to {f[-1] / 1e9:.6g} GHz, outside the judged "
+                             f"{low / 1e9:g} to {high / 1e9:g} GHz")
 
     k_min, k_min_hz = least(f, rollet_k(s))
     b1_min, b1_min_hz = least(f, b1(s))
-    return Stability(k_min, k_min_hz, b1_min, b1_min_hz, len(f))
+    mu_min, mu_min_hz = least(f, mu(s))
+    return Stability(k_min, k_min_hz, b1_min, b1_min_hz, mu_min, mu_min_hz, len(f))
+
+
+def misses(found):
+    """What the least K and B1, given as {"K": (value, hz), "B1": (value, hz)}, miss of K above 1 and B1 above 0,
+    as printable words; empty when both hold."""
+    if set(found) != set(UNCONDITIONAL):
+        raise ErinfError(f"least values of {', '.join(sorted(found)) or 'nothing'} given, not of K and B1")
+    words = []
+    for name, limit in UNCONDITIONAL.items():
+        value, hz = found[name]
+        if not (math.isfinite(value) and math.isfinite(hz)):
+            raise ErinfError(f"the least {name} {value} at {hz} Hz is not a number")
+        if not value > limit:
+            words.append(f"least {name} {value:.4g} at {hz / 1e9:.3f} GHz is not above {limit:g}")
+    return words

@@ -1,6 +1,6 @@
 # erinf
 
-erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`). `erinf device` characterises npn13G2 over current density beside the closed forms for Fmin and Rs,opt, and studies the bias drift over temperature (see `doc/device.md`). `erinf tline` is the calculator of the closed-form model of a TopMetal2 line over the Metal1 ground, whose stack it reads from the kit, and `erinf netlist` writes each line of the simulation view as an RLGC ladder from that model (see `doc/tline.md`). `erinf size --f 60e9 --zs 50 --stages 2` sizes the whole LNA from the device table and writes its design point, xschem schematic and benches (see `doc/lna.md`). Both schematics are drawn as signal paths, the LNA's by `erinf size` and the stage's by `erinf schematic --cell lna_stage`, and `erinf schematic --png` renders either for the notes. `erinf bench sp`, `erinf bench dc` and `erinf bench ring` are the LNA's benches as signoff runs them. `erinf check --corners typ,fast,slow --vcc 1.35,1.5` runs the LNA at every corner, supply and temperature with its start-up transient and writes tables, Touchstone files and plots, and `erinf check --crossings` runs the crossings outside the corners (see `doc/check.md`). `erinf mc --n 40 --seed 7` draws fixed-seed mismatch samples of the LNA at 1.35 V, the kit's HBT, rppd, cmim and MOS mismatch with stated spreads of the lines, and prints the yield at each corner (see `doc/mc.md`).
+erinf is a Python sizing tool for bipolar V-band low-noise amplifiers on IHP SG13G2. It characterises the kit's npn13G2, sizes the amplifier, writes its schematic, benches and layout, and checks it over corners, supply, temperature and mismatch after extraction. It is being proved on one design, a two-stage cascode LNA at 60 GHz for a short-range readout link inside a particle tracker. The first cell built is `lna_stage`, one cascode stage with its bias (see `doc/lna_stage.md`). `erinf device` characterises npn13G2 over current density beside the closed forms for Fmin and Rs,opt, and studies the bias drift over temperature (see `doc/device.md`). `erinf tline` is the calculator of the closed-form model of a TopMetal2 line over the Metal1 ground, whose stack it reads from the kit, and `erinf netlist` writes each line of the simulation view as an RLGC ladder from that model (see `doc/tline.md`). `erinf size --f 60e9 --zs 50 --stages 2` sizes the whole LNA from the device table and writes its design point, xschem schematic and benches (see `doc/lna.md`). Both schematics are drawn as signal paths, the LNA's by `erinf size` and the stage's by `erinf schematic --cell lna_stage`, and `erinf schematic --png` renders either for the notes. `erinf bench sp`, `erinf bench sp_high`, `erinf bench dc` and `erinf bench ring` are the LNA's benches as signoff runs them, sp_high judging stability from 110 GHz to the devices' fmax. `erinf check --corners typ,fast,slow --vcc 1.35,1.5` runs the LNA at every corner, supply and temperature with its start-up transient and writes tables, Touchstone files and plots, and `erinf check --crossings` runs the crossings outside the corners (see `doc/check.md`). `erinf mc --n 40 --seed 7` draws fixed-seed mismatch samples of the LNA at 1.35 V, the kit's HBT, rppd, cmim and MOS mismatch with stated spreads of the lines, and prints the yield at each corner (see `doc/mc.md`).
 
 ## Set-up
 

@@ -17,21 +17,25 @@ erinf check --crossings                                       # the crossings ou
 | `--temps` | comma list of temperatures in C, each replacing the corner's own | 0,25,50,75,100 |
 | `--netlist` | the LNA's simulation view | build/netlist/lna.sim.spice |
 | `--lines` | the lines' ladders | NAME.lines.spice beside NAME.sim.spice |
+| `--lines-high` | the lines' ladders cut for the sp_high bench | NAME.lines_high.spice beside NAME.sim.spice |
 | `--workers` | parallel ngspice runs | the cores |
 | `--out` | output folder | build/check, or build/crossings |
 
-At every point, four benches run in folders of their own, one ngspice thread each:
+At every point, five benches run in folders of their own, one ngspice thread each:
 
 | Run | Deck | Figures |
 |---|---|---|
 | sp | `lna_sp.sp` with the check's own sweeps | S21, S11, S22 and NF (290 K) and NFmin at 60 GHz, the largest S22 over 57 to 66 GHz, the least K, B1 and mu over 1 to 110 GHz on the grid of the review's D7 with every local minimum swept again at 4 MHz, and \|Delta\| at 60 GHz and its largest |
+| sp_high | `lna_sp.sp` without noise, on the lines cut for 500 GHz | the least K, B1 and mu from 110 to 500 GHz in 0.25 GHz steps, every local minimum swept again at 4 MHz, each with its frequency (notes on the LNA, section Stability above the band) |
 | dc | `lna_dc.sp` | total power, every collector current and VCE (the bandgap's npn13G2 included), and the reference currents from MO1 and MO2 |
 | noise | `lna_noise.sp` | NF from `.noise` and the instance with the largest share |
 | ring | `lna_ring.sp` | the largest ringing ratio and where it falls |
 
 The output folder holds `check.md` and `check.csv`, one Touchstone file a point on the stability grid (`s2p/`), and three plots a corner (`plots/`: S-parameters and NF against frequency, K and mu against frequency, S11 and S22 on the Smith chart), with every supply and temperature overlaid. Everything is written into `OUT.partial`, which takes the place of `OUT` only when every run has been read. A failed or interrupted check leaves an earlier output at `OUT` as it was, so no table can pass for a complete one. After a failed run `OUT.partial` stays, because the error names a run folder in it whose `run.log` tells why, and the next run removes it. An interrupt removes it. The proofs' run folders are staged the same way in `OUT_proofs`. An unknown corner, a supply of 0 or below, a temperature outside -40 to 125 C, a missing netlist and a killed ngspice run each stop the command with a message and exit 1 (`tests/test_check.py`). An output folder that can't be written is a one-line error with exit 1 as well. Ctrl-C kills every ngspice run the check started and exits with 130.
 
-When the default netlist or its lines are missing, as in a fresh clone that holds only the device tables, the check writes the LNA's views into `build/netlist` from the committed schematic first, as `erinf netlist --cell lna` does, and says so in one line. A netlist given with `--netlist` is never written, and when it is missing the message names that command.
+The check runs sp_high at every point it runs, never per mismatch sample, and its table and its terminal give the least K and B1 above 110 GHz beside those of the band. The crossings are judged against the project's rows `k_high` and `b1_high` at 1.5 V too.
+
+When the default netlist or either of its lines files is missing, as in a fresh clone that holds only the device tables, the check writes the LNA's views into `build/netlist` from the committed schematic first, as `erinf netlist --cell lna` does, and says so in one line. A netlist given with `--netlist` is never written, and when it is missing the message names that command.
 
 Every ngspice deck of the project now asks for one thread in a `.control` block of its own ahead of the bench's. ngspice sets OpenMP to two threads at each analysis whatever `OMP_NUM_THREADS` says, and the start-up transient took twice its wall time in CPU. `bench.run` adds the block, so every bench and study has it.
 
@@ -49,6 +53,8 @@ The figures below are from `erinf check --corners typ,fast,slow --vcc 1.35,1.5 -
 | slow, 1.5 V | 20.61 to 16.79 | 3.42 to 4.88 | 7.28 to 7.87 | 0.557 |
 
 The worst point is the slow corner at 1.35 V and 100 C, with S21 of 16.24 dB and NF of 4.98 dB. Over all 30 points S11 is at most -13.19 dB (fast, 1.5 V, 0 C), the least K is 32.5 (fast, 1.5 V, 0 C, at 59.9 GHz), the least B1 0.0013 and the least mu 1.0003 (both at the fast corner and 1 GHz), and the largest VCE is QR2's 0.876 V (slow, 1.5 V, 0 C). The least VCE, 0.476 V, is Q3's at the slow corner, 1.35 V and 0 C. At 1.5 V the least VCE of each corner is QBGB1's at 100 C. QBGB1 is one of the bandgap's eight diode-connected npn13G2, so its VCE is its VBE and falls as it warms. S21 falls by 0.76 to 1.00 dB for every 25 C, least at the fast corner and most at the slow one. Because the bandgap holds the mirrors' reference over supply, S21 at 1.35 V now stays within about 0.6 dB of its value at 1.5 V at every corner and temperature (the largest difference is 0.55 dB, at the slow corner and 100 C), where with the reference fed from VCC through RREF it fell by about 2 dB. Between the supplies NF moves by at most 0.10 dB and MO1's reference current by at most 0.7%. The NF from `.noise` agrees with the sp bench's within 0.001 dB at every point. The largest ringing ratio is 6.4e-3, at C2 after the VCC ramp (slow, 1.5 V, 0 C), which is the bandgap still settling (below). After the kicks no ratio is above 1.8e-4 (the VB4 kick, fast, 1.5 V, 50 C).
+
+Above the band, a run of `erinf check --corners typ,fast,slow --vcc 1.35,1.5 --workers 2` on the same design (2026-12-22) read the least K from 110 to 500 GHz as 3.18 at 136.84 GHz (fast, 1.5 V, 0 C), the least B1 as 0.099 at 134.20 GHz and the least mu as 1.025 at 133.24 GHz (both fast, 1.35 V, 0 C). K above the band rises with temperature at every corner and supply, from 3.2 to 12.0 at fast and from 30.4 to 74.5 at slow, so the cold points are the ones to watch here as well. That run took 7.0 minutes of wall time and 13.9 minutes of CPU on two workers, which is no benchmark.
 
 ## The start-up bench
 

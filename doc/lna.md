@@ -121,6 +121,54 @@ The stub feeds are what K needs. The cascode bases' series rppd is not, and in t
 
 **B1 and the DC blocks' loss.** At 1 GHz both ports reflect nearly all their power through CIN and COUT, so B1 = 1 + |S11|^2 - |S22|^2 - |Delta|^2 is a difference of numbers near 1. When S12 S21 is small, B1 is close to (1 + |S11|^2)(1 - |S22|^2), so it is set by the power that port 2 can deliver into the LNA at 1 GHz. Most of that goes into RF2 and the supply behind COUT, not into COUT's own loss. `erinf size` checks it by running the design with each DC block's series loss (the kit model's Rmim and Rskin, about 0.8 ohm) raised by 10%: B1 moves by under 0.00001 at every corner (0.00126 to 0.00126 at fast), so 10% less loss leaves it at 0.00125. A negative resistor can't be used for the other sign, because ngspice's noise analysis returns NaN with it, so the step down is the step up mirrored, which holds because the change is small and smooth. The substrate branch behind Cox (about 2 fF) passes almost no current at 1 GHz and is left out.
 
+## Stability above the band
+
+The cascode's connections make negative resistance a little above the band (the review's finding S6), and an oscillation at 120 GHz is as fatal as one at 60 GHz. So the project's rows `k_high` and `b1_high` hold K above 1 and B1 above 0 from 110 GHz up to the greatest fmax of the RF devices, because no device has power gain above its fmax. The specification's rows `k` and `b1` keep their 1 to 110 GHz.
+
+**The top frequency.** We ran `erinf device` at each RF device's bias in this design, Q1 and Q2 at Nx 8 and 2.8 mA, Q3 and Q4 at Nx 4 and 1.8 mA, at the VCEs the lower devices (0.55 to 0.67 V) and the cascode devices (0.83 V) have over the corners, at typ, fast and slow (2026-12-22):
+
+```
+erinf device --corner CORNER --nx 8 --vce 0.55 0.67 0.83 --jc 5.556:5.556:1 --out build/device/fmax_nx8
+erinf device --corner CORNER --nx 4 --vce 0.55 0.67 0.83 --jc 7.143:7.143:1 --out build/device/fmax_nx4
+```
+
+fmax is f sqrt(U) with Mason's U at 20 GHz, where the root of U is on its -20 dB/decade slope at every one of these points (notes on the device). In GHz:
+
+| Devices | VCE (V) | typ, 27 C | fast, 0 C | slow, 100 C |
+|---|---|---|---|---|
+| Q1, Q2 (Nx 8, 2.8 mA) | 0.55 | 307.5 | 418.7 | 207.3 |
+| | 0.67 | 318.2 | 431.0 | 219.1 |
+| | 0.83 | 328.1 | 442.9 | 228.4 |
+| Q3, Q4 (Nx 4, 1.8 mA) | 0.55 | 322.9 | 441.3 | 216.1 |
+| | 0.67 | 334.9 | 454.9 | 230.3 |
+| | 0.83 | 345.9 | 468.0 | 240.9 |
+
+The greatest is Q4's 468 GHz at the fast corner. There the dc bench gives Q4 1.95 mA and 0.837 V, and `erinf device --corner fast --nx 4 --vce 0.837 --jc 7.738:7.738:1` gives 477 GHz. The top, `stability.F_HIGH`, is 500 GHz. Note that the typical corner gives 346 GHz at the most, not the 425 GHz at 0.83 V that the plan quotes, which is close to `lna_stage`'s Q1 at the fast corner (426 GHz, notes on the device).
+
+**The bench.** `erinf bench sp_high` is a signoff command like sp. It runs `lna_sp.sp` without noise on the simulation view with `lna.lines_high.spice`, whose ladders are cut for 500 GHz (notes on the line model), in one sweep from 110 to 500 GHz in 0.25 GHz steps. Every local minimum of K, B1 and mu is swept again at a step under 5 MHz. The 60 GHz sp bench, the yield samples, `erinf mc` and `make mc-long` keep the ladders cut for 110 GHz. The bench took a median of 14.8 s of wall time and 16.4 s of CPU at the fast corner, timed as a whole process over five runs on the 8-core machine (2026-12-22). At typ, slow and fast_hot it prints 4.7 to 4.8 s. Most of the fast corner's time is its second ngspice run, about 11 s for eight windows of 64 to 126 points.
+
+These are the schematic items of `signoff run signoff/lna.toml --only spec` on this design (2026-12-22):
+
+| Corner | k_high | at (GHz) | b1_high | at (GHz) | Least mu | at (GHz) |
+|---|---|---|---|---|---|---|
+| typ | 16.4 | 130.57 | 0.194 | 119.56 | 1.080 | 119.20 |
+| fast | 3.18 | 136.84 | 0.103 | 135.03 | 1.026 | 134.15 |
+| slow | 73.4 | 123.30 | 0.289 | 110.00 | 1.152 | 110.00 |
+| fast_hot | 11.9 | 134.98 | 0.167 | 126.81 | 1.063 | 126.20 |
+
+On the ladders cut for 110 GHz the same sweep at the fast corner reads K of 3.32 at 136.68 GHz.
+
+**With margin.** `erinf size` also runs sp_high on the copy with the ground returns and the stub decoupling doubled (section Stability with margin), with the via stacks of both lines files doubled, at every verify corner. K must stay above 1 and B1 above 0 from 1 to 500 GHz, below 110 GHz on the sp bench and above it on sp_high. A miss is printed among the sensitivity lines and again as the last line of the command, on stderr. The design is still written, because the margin is mended by damping or resizing it, which the command does not do by itself. From `erinf size --design build/size/written` on this design (2026-12-22), from 110 to 500 GHz:
+
+| Corner | Least K, doubled | at (GHz) | Least B1, doubled | at (GHz) |
+|---|---|---|---|---|
+| typ | 13.77 | 124.67 | 0.168 | 123.68 |
+| fast | 0.409 | 133.14 | 0.039 | 134.76 |
+| slow | 110.1 | 133.77 | 0.280 | 110.00 |
+| fast_hot | 7.08 | 129.04 | 0.127 | 129.38 |
+
+This design misses at the fast corner, with K of 0.41 at 133.1 GHz, while below 110 GHz the same copy reads K of 10.4. `tests/test_size.py` and `tests/test_sensitivity.py` keep the case as a listed miss (`xfail`) until the design is damped or resized.
+
 ## The supply
 
 The probe model (1 nH and 0.5 ohm) and the on-chip decoupling make a resonance at VCC. CVCC is a direct 2 pF `cap_rfcmim` of 36.5 um, and the damping branch is CDAMP, four times that (73 um, 8 pF), through RDAMP. For a damping branch of n times the direct capacitance C fed through L, the resistance that gives the least peak of the impedance is R0 sqrt((2 + n)(4 + 3n) / (2 n^2 (4 + n))) with R0 = sqrt(L / C), and the peak is then R0 sqrt(2 (2 + n)) / n. This is the optimum of parallel R-C damping of an L-C filter in Erickson and Maksimovic, Fundamentals of Power Electronics (input filter design). For 1 nH, 2 pF and n = 4 that is 13.7 ohm and a peak of 19.4 ohm. `tests/test_size.py` holds both formulas to a numerical search of the peak. RDAMP is 20 x 0.78 um of rppd.
@@ -260,11 +308,12 @@ The line lengths can't do it: with S22 as heavy as the binding rows, the refinem
 
 ## Benches
 
-The sp, dc and ring benches are signoff commands (`erinf bench sp`, `erinf bench dc` and `erinf bench ring`, `cell = "lna"`). Each includes `$SIGNOFF_HEADER`, then the simulation view and the lines file from `build/netlist`, and runs ngspice in `$SIGNOFF_DIR`. Signoff hands the LVS view of the schematic in `$SIGNOFF_NETLIST`, and the bench checks that it holds exactly the devices of our own LVS view. Anything else, an extracted netlist in particular, makes the bench exit with 1 and say that the post-layout deck is not built, so that no layout item can pass on a schematic simulation. Each bench prints a comment line naming the view it simulated.
+The sp, sp_high, dc and ring benches are signoff commands (`erinf bench sp`, `erinf bench sp_high`, `erinf bench dc` and `erinf bench ring`, `cell = "lna"`). Each includes `$SIGNOFF_HEADER`, then the simulation view and the lines file from `build/netlist` (sp_high the one cut for 500 GHz), and runs ngspice in `$SIGNOFF_DIR`. Signoff hands the LVS view of the schematic in `$SIGNOFF_NETLIST`, and the bench checks that it holds exactly the devices of our own LVS view. Anything else, an extracted netlist in particular, makes the bench exit with 1 and say that the post-layout deck is not built, so that no layout item can pass on a schematic simulation. Each bench prints a comment line naming the view it simulated.
 
 | Bench | Figures |
 |---|---|
 | sp | s21_db, s11_db and nf_db (290 K) at 60 GHz, nf_circuit_db (ngspice's, at the circuit temperature), s22_max_db over 57 to 66 GHz in 0.25 GHz steps, k_min and b1_min with their frequencies |
+| sp_high | k_high_min, b1_high_min and mu_high_min from 110 to 500 GHz with their frequencies, on the lines cut for 500 GHz, and a comment line with the points, the windows and the run time |
 | dc | power_mw from the supply with the bias, ic_NAME_ma and vce_NAME of every npn13G2, iref_mo1_ma and iref_mo2_ma (the bandgap's copies into the mirrors), bias_ma (the supply's current less the cascode collectors': the references, the bandgap and the cascode bases), vce_min and vce_max |
 | supply | run by `erinf size` only: the largest \|Z\| at VCC from 0.1 to 30 GHz, its frequency and its Q |
 | ring | the signoff command `erinf bench ring`: the largest ringing ratio after the VCC ramp and the kicks (notes on erinf check) |
@@ -276,8 +325,8 @@ The sp bench sweeps 1 to 10 GHz at 200 points per decade and 10 to 110 GHz in 0.
 
 `erinf size --f F` sizes the same topology at another frequency from 1 to 110 GHz. It reads the slow corner's device table made at F, which `erinf device --hbt npn13G2 --f F --jc-sweep --corner slow` writes beside the 60 GHz one (77 GHz goes to `build/device/npn13G2_slow_100C_77GHz/`). Every row of the table records its frequency in `f_hz`, and a table made at any other frequency, or one without that column, stops the command with a line that names the `erinf device` command to run. The sizing never starts `erinf device` itself.
 
-The S22 band follows F. By default it keeps the specification's shares of 60 GHz, so it runs from 0.95 F to 1.1 F (73.15 to 84.7 GHz at 77 GHz), and `--s22-band LOW:HIGH` in Hz sets another. Its points are at most 0.25 GHz apart. A band must lie inside 1 to 110 GHz, where the lines' ladders are fitted, so above 100 GHz the band must be given with `--s22-band`. The stability grid keeps its top of 110 GHz at every F for the same reason. The ladders' shunt loss stays fitted at 60 GHz, because a netlist carries no design frequency, and at 77 GHz it is 0.8% above the line model's. The specification's limits are the same at every frequency.
+The S22 band follows F. By default it keeps the specification's shares of 60 GHz, so it runs from 0.95 F to 1.1 F (73.15 to 84.7 GHz at 77 GHz), and `--s22-band LOW:HIGH` in Hz sets another. Its points are at most 0.25 GHz apart. A band must lie inside 1 to 110 GHz, where the lines' ladders are fitted, so above 100 GHz the band must be given with `--s22-band`. The stability grid keeps its top of 110 GHz at every F for the same reason. The top of sp_high is this design's fmax, and it stays 500 GHz at every F until the devices are characterised again. The ladders' shunt loss stays fitted at 60 GHz, because a netlist carries no design frequency, and at 77 GHz it is 0.8% above the line model's. The specification's limits are the same at every frequency.
 
 ## Run time
 
-`erinf size` took a median of 19.3 s of wall time (88.7 s of CPU) over five runs on the 8-core machine (`farm-bench -n 5`, 2026-12-22), against 4.1 s before this work. Most of it is the verify step, which now runs 38 ngspice jobs (sp as drawn and doubled, the supply, the DC blocks' loss and each measure's cost at the corners, dc and the noise bench). The stage sweeps take under a second and the refinement about 5 s.
+`erinf size` took a median of 19.3 s of wall time (88.7 s of CPU) over five runs on the 8-core machine (`farm-bench -n 5`, 2026-12-22), against 4.1 s before this work. Most of it is the verify step, which ran 38 ngspice jobs then (sp as drawn and doubled, the supply, the DC blocks' loss and each measure's cost at the corners, dc and the noise bench). The margin run above the band adds four sp_high runs. With two workers the whole command took 44 s once (2026-12-22), which is no benchmark. The stage sweeps take under a second and the refinement about 5 s.

@@ -126,6 +126,8 @@ R0 carries the metals' TC1 and TC2. Each pair's resistor carries the TC1 that th
 
 The exact line is the distributed line of the model's R', L' (with its internal part), G' and C' at every frequency, written as a scikit-rf network by `erinf.ladder.exact`. It is the second implementation for the cascade proof of `erinf check`.
 
+**Ladders cut for 500 GHz.** The bench that judges stability above the band, sp_high, reaches 500 GHz, the greatest fmax of the LNA's RF devices rounded up (notes on the LNA, section Stability above the band). `erinf netlist` therefore writes a second lines file, `NAME.lines_high.spice`, beside `NAME.lines.spice`. Its ladders follow the same two rules at 500 GHz instead of 110 GHz: one section for every 1/60 wavelength at 500 GHz (TLE 19 sections and TLC 56), and the pairs' resistances fitted to R' and internal L' from 10 MHz to 500 GHz with the same six corners. R' of TLC's section stays within 2.9% of the model's at every frequency of the test up to 500 GHz, at 27 C and 100 C. The shunt branch is the same as in the 110 GHz ladder, so G' still rises as f^2 from 60 GHz. The loss tangent's part, which rises as f, is then carried 9.6% high at 500 GHz, and S21 of the 500 GHz ladder lies 0.23 dB below the exact line's at 500 GHz for TLE and 0.71 dB for TLC (a run in Python on the ladder's own values, 2026-12-22). That errs towards more loss, which hides a little negative resistance near the top, where the devices have little gain left. `tests/test_ladder.py` holds the 500 GHz ladder's R' within 10% up to 500 GHz, its sections to at most 1/20 wavelength there, and ngspice to the ladder evaluated in Python up to 500 GHz.
+
 ## Via stacks to ground
 
 Every shunt path of the LNA reaches the Metal1 ground through a via stack. The grounded end of the degeneration line drops from TopMetal2, and the bottom plate of each MIM capacitor drops from Metal5. Until extraction, the simulation view carries each stack as a series R and L from `erinf.via`, in closed form like the line. The design point gives a stack by its top metal, the columns and rows of its top-level cuts (TopVia2 from TopMetal2, Via4 from Metal5) and their centre pitch.

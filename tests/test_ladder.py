@@ -1,4 +1,6 @@
+import cmath
 import math
+import tomllib
 
 import numpy as np
 import pytest
@@ -6,7 +8,7 @@ import pytest
 from erinf import ladder, tline
 from erinf.errors import ErinfError
 
-from conftest import need
+from conftest import ROOT, need
 
 SWEEP_HZ = np.linspace(1e9, 110e9, 110)
 
@@ -94,3 +96,36 @@ def test_garbled_sp_file_fails(tmp_path):
     path.write_text("1e9 0.1 0.2\n")
     with pytest.raises(ErinfError, match="shape"):
         ladder.read_sp(path, SWEEP_HZ, tmp_path)
+
+
+# IHP's measured line, as the simulation view carries it
+
+def measured_line():
+    with open(ROOT / "tests" / "cases" / "tline" / "ihp_line.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def simulated_line(w, f):
+    """Z0, the permittivity from the phase constant and the loss in dB/mm of the fitted series network's line."""
+    figures = tline.figures(w, f)
+    omega = 2 * math.pi * f
+    z = ladder.series_impedance(w, f) + 1j * omega * figures.l
+    y = figures.g + 1j * omega * figures.c
+    gamma = cmath.sqrt(z * y)
+    return cmath.sqrt(z / y).real, (gamma.imag * tline.C0 / omega) ** 2, gamma.real * 20 / math.log(10) / 1e3
+
+
+def test_simulated_line_meets_ihp_measured_line_at_60_ghz():
+    line = measured_line()
+    z0, eps, _ = simulated_line(line["w_um"] * 1e-6, line["f_hz"])
+    assert z0 == pytest.approx(line["z0_ohm"], rel=0.03)
+    assert eps == pytest.approx(line["eps_eff"], rel=0.03)
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_simulated_loss_meets_ihp_measured_line(index):
+    line = measured_line()
+    point = line["loss"][index]
+    _, _, loss = simulated_line(line["w_um"] * 1e-6, point["f_hz"])
+    for key in ("from_gamma_db_per_mm", "insertion_db_per_mm"):
+        assert loss == pytest.approx(point[key], rel=0.15), (point["f_hz"], key, loss)

@@ -1,9 +1,9 @@
-import importlib.util
+import cmath
+import dataclasses
 import math
 import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
 import pytest
 import skrf
@@ -66,7 +66,7 @@ def test_resistance_at_60_ghz_against_the_skin_depth(stack):
     skin = math.sqrt(rho / (math.pi * 60e9 * 4e-7 * math.pi))
     assert skin == pytest.approx(0.373e-6, rel=0.01)
     hand = rho / skin / (2 * 10e-6) + 0.110 / (2 * math.pi * 11.23e-6)
-    assert tline.figures(10e-6, 60e9).r == pytest.approx(hand, rel=0.10)
+    assert tline.figures(10e-6, 60e9, roughness=0.0).r == pytest.approx(hand, rel=0.10)
 
 
 def test_dc_resistance_is_the_sheet_values(stack):
@@ -194,16 +194,27 @@ def test_models_without_the_metal_tc_fail(tmp_path):
 
 # IHP's measured line
 
-def measured_line():
-    with open(ROOT / "tests" / "cases" / "tline" / "ihp_line.toml", "rb") as handle:
-        return tomllib.load(handle)
+LOSS_SHARE = 0.15
+
+
+def measured_line(path=None):
+    with open(path or ROOT / "tests" / "cases" / "tline" / "ihp_line.toml", "rb") as handle:
+        line = tomllib.load(handle)
+    for point in line["loss"]:
+        for key in ("f_hz", "from_gamma_db_per_mm", "insertion_db_per_mm"):
+            if not isinstance(point.get(key), float):
+                raise ValueError(f"a loss point of the measured line has no number {key}: {point}")
+    return line
+
+
+def loss_db_per_mm(figures):
+    return figures.alpha * 20 / math.log(10) / 1e3
 
 
 def measured_figures(model):
     line = measured_line()
     figures = model.figures(line["w_um"] * 1e-6, line["f_hz"])
-    return {"z0_ohm": figures.z0, "eps_eff": figures.eps_phase,
-            "loss_db_per_mm": figures.alpha * 20 / math.log(10) / 1e3}
+    return {"z0_ohm": figures.z0, "eps_eff": figures.eps_phase, "loss_db_per_mm": loss_db_per_mm(figures)}
 
 
 def meets_measured_line(figures):
@@ -211,20 +222,26 @@ def meets_measured_line(figures):
     return {
         "z0_ohm": abs(figures["z0_ohm"] / line["z0_ohm"] - 1) <= 0.03,
         "eps_eff": abs(figures["eps_eff"] / line["eps_eff"] - 1) <= 0.03,
-        "loss_db_per_mm": abs(figures["loss_db_per_mm"] / line["loss_db_per_mm"] - 1) <= 0.15,
+        "loss_db_per_mm": abs(figures["loss_db_per_mm"] / line["loss_db_per_mm"] - 1) <= LOSS_SHARE,
     }
 
 
-def model_copy(tmp_path, old, new):
-    """tline loaded from a copy of its source with one line changed, beside the real module."""
-    source = Path(tline.__file__).read_text()
-    assert source.count(old) == 1, old
-    path = tmp_path / "tline_copy.py"
-    path.write_text(source.replace(old, new))
-    spec = importlib.util.spec_from_file_location("erinf.tline_copy", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def loss_gaps(model_db, point):
+    """The model's loss against both readings of a measured point, as shares."""
+    return {key: model_db / point[key] - 1 for key in ("from_gamma_db_per_mm", "insertion_db_per_mm")}
+
+
+def meets_loss(model_db, point):
+    return all(abs(gap) <= LOSS_SHARE for gap in loss_gaps(model_db, point).values())
+
+
+def model_loss(point):
+    line = measured_line()
+    return loss_db_per_mm(tline.figures(line["w_um"] * 1e-6, point["f_hz"]))
+
+
+def loss_point(f_hz):
+    return next(point for point in measured_line()["loss"] if point["f_hz"] == f_hz)
 
 
 def test_model_meets_ihp_measured_line(stack):
@@ -232,11 +249,65 @@ def test_model_meets_ihp_measured_line(stack):
     assert all(met.values()), (met, measured_figures(tline))
 
 
-def test_model_without_the_residual_misses_the_measured_loss(tmp_path):
-    copy = model_copy(tmp_path, "RESIDUAL_SHARE = 0.033\n", "RESIDUAL_SHARE = 0.0\n")
-    figures = measured_figures(copy)
+@pytest.mark.parametrize("f_hz", [10e9, 60e9, 90e9])
+def test_loss_meets_ihp_measured_line(stack, f_hz):
+    point = loss_point(f_hz)
+    model_db = model_loss(point)
+    assert meets_loss(model_db, point), loss_gaps(model_db, point)
+
+
+def test_measured_loss_points_are_10_60_and_90_ghz():
+    line = measured_line()
+    assert [point["f_hz"] for point in line["loss"]] == [10e9, 60e9, 90e9]
+    assert loss_point(60e9)["from_gamma_db_per_mm"] == line["loss_db_per_mm"]
+
+
+@pytest.mark.parametrize("key", ["from_gamma_db_per_mm", "insertion_db_per_mm"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loss_check_fails_just_past_its_limit(key, sign):
+    # the other reading equals the model, so this one alone decides
+    for share, met in ((0.149, True), (0.151, False)):
+        model_db = 1.0 + sign * share
+        point = {"from_gamma_db_per_mm": model_db, "insertion_db_per_mm": model_db, key: 1.0}
+        assert meets_loss(model_db, point) is met
+
+
+def test_measured_line_without_a_reading_fails(tmp_path):
+    text = (ROOT / "tests" / "cases" / "tline" / "ihp_line.toml").read_text()
+    garbled = text.replace("insertion_db_per_mm = 0.97\n", "")
+    assert garbled != text
+    path = tmp_path / "ihp_line.toml"
+    path.write_text(garbled)
+    with pytest.raises(ValueError, match="no number insertion_db_per_mm"):
+        measured_line(path)
+
+
+def test_model_with_smooth_metals_misses_the_measured_loss(monkeypatch):
+    monkeypatch.setattr(tline, "ROUGHNESS", 0.0)
+    figures = measured_figures(tline)
     met = meets_measured_line(figures)
     assert not met["loss_db_per_mm"] and met["z0_ohm"] and met["eps_eff"], figures
+
+
+def test_planted_f2_residual_fails_at_90_ghz(monkeypatch):
+    plain = tline.figures
+
+    def old_figures(w, f, temp_c=tline.TNOM_C, s=None, cover=True, roughness=None):
+        """Deliberate test bug: the model as it was, smooth metals and a shunt residual rising as f^2."""
+        smooth = plain(w, f, temp_c, s, cover, roughness=0.0)
+        omega = 2 * math.pi * f
+        g = smooth.g + omega * smooth.c * 0.033 * f / 60e9
+        z = smooth.r + 1j * omega * (smooth.l + smooth.l_int)
+        y = g + 1j * omega * smooth.c
+        gamma = cmath.sqrt(z * y)
+        return dataclasses.replace(smooth, z0=cmath.sqrt(z / y).real, g=g, alpha=gamma.real, beta=gamma.imag)
+
+    monkeypatch.setattr(tline, "figures", old_figures)
+    # the old model: 0.767 dB/mm at 60 GHz and 1.269 at 90 GHz
+    assert meets_loss(model_loss(loss_point(60e9)), loss_point(60e9))
+    point = loss_point(90e9)
+    gaps = loss_gaps(model_loss(point), point)
+    assert all(gap > LOSS_SHARE for gap in gaps.values()), gaps
 
 
 def test_permittivity_from_c_alone_misses_the_measured_line(stack):
@@ -255,19 +326,52 @@ def test_phase_permittivity_against_l_and_c(stack):
     assert figures.eps_phase == pytest.approx(hand, rel=0.005)
 
 
-def test_residual_against_a_hand_value(stack):
-    # G' = 2 pi f C' x 0.033 x (f / 60 GHz): at 60 GHz on 15 um, 2 pi 60e9 x 121.7e-12 x 0.033 = 1.514 S/m,
-    # which costs G' Z0 / 2 = 38.7 Np/m, 0.336 dB/mm; at 30 GHz a quarter of that conductance
-    hand = 2 * math.pi * 60e9 * 121.7e-12 * 0.033
-    assert hand == pytest.approx(1.514, rel=0.001)
-    assert tline.figures(15e-6, 60e9).g_residual == pytest.approx(hand, rel=0.005)
-    assert tline.figures(15e-6, 30e9).g_residual == pytest.approx(hand / 4, rel=0.005)
-    with_residual = measured_figures(tline)["loss_db_per_mm"]
-    assert with_residual - 0.431 == pytest.approx(hand * 51.1 / 2 * 20 / math.log(10) / 1e3, rel=0.05)
+def test_roughness_factor_against_a_hand_value(stack):
+    # TopMetal2 at 60 GHz: rho = 0.011 x 3 um, skin depth 0.3733 um; 1.4 (0.59 / 0.3733)^2 = 3.498, and
+    # 1 + (2 / pi) atan(3.498) = 1.8227. Metal1: rho = 0.110 x 0.42 um, skin depth 0.4416 um, factor 1.7576.
+    assert tline.roughness_factor(0.011 * 3e-6, 60e9) == pytest.approx(1.8227, rel=1e-4)
+    assert tline.roughness_factor(0.110 * 0.42e-6, 60e9) == pytest.approx(1.7576, rel=1e-4)
+    assert tline.roughness_factor(0.011 * 3e-6, 0) == 1.0
+    assert tline.roughness_factor(0.011 * 3e-6, 60e9, roughness=0.0) == 1.0
 
 
-def test_residual_is_none_at_dc(stack):
-    assert tline.figures(10e-6, 0).g_residual == 0
+def test_roughness_scales_each_metal_by_its_own_factor(stack):
+    strip_only = dataclasses.replace(stack, sheet_ground=1e-12)
+    ground_only = dataclasses.replace(stack, sheet_strip=1e-12)
+    for s, sheet, thickness in ((strip_only, 0.011, 3e-6), (ground_only, 0.110, 0.42e-6)):
+        rough = tline.series_impedance(15e-6, 60e9, s=s).real
+        smooth = tline.series_impedance(15e-6, 60e9, s=s, roughness=0.0).real
+        assert rough / smooth == pytest.approx(tline.roughness_factor(sheet * thickness, 60e9), rel=1e-5)
+    assert tline.series_impedance(15e-6, 60e9).imag == tline.series_impedance(15e-6, 60e9, roughness=0.0).imag
+
+
+@pytest.mark.parametrize("f", [10e9, 60e9, 90e9])
+def test_roughness_factor_against_scikit_rf(stack, f):
+    # MLine multiplies its conductor loss by Hammerstad and Bekkadal's factor, taken with the strip's resistivity
+    frequency = skrf.Frequency(f / 1e9, f / 1e9, 1, "GHz")
+    rho = 0.011 * 3e-6
+
+    def conductor_loss(rough):
+        return MLine(frequency=frequency, z0_port=50, w=15e-6, h=stack.h, t=stack.t, ep_r=stack.er, rho=rho,
+                     tand=0, rough=rough, disp="kirschningjansen", model="hammerstadjensen").alpha_conductor[0]
+
+    ratio = conductor_loss(tline.ROUGHNESS) / conductor_loss(0.0)
+    assert ratio == pytest.approx(tline.roughness_factor(rho, f), rel=1e-6)
+
+
+def test_roughness_at_most_doubles_the_resistance_up_to_500_ghz(stack):
+    previous = 0.0
+    for f in [0.0] + [1e9 * 10 ** (index / 20) for index in range(55)]:
+        figures = tline.figures(10e-6, f)
+        assert figures.r_smooth <= figures.r < 2 * figures.r_smooth
+        assert math.isfinite(figures.alpha) and figures.alpha >= previous
+        previous = figures.alpha
+    assert f > 500e9
+
+
+def test_roughness_is_none_at_dc(stack):
+    figures = tline.figures(10e-6, 0)
+    assert figures.r == figures.r_smooth
 
 
 @pytest.mark.parametrize("w_um", [6.0, 15.0])

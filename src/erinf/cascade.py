@@ -19,7 +19,7 @@ import skrf
 from scipy.optimize import differential_evolution
 from skrf.network import a2s, s2a
 
-from . import bench, lna_bench, lna_parts, networks, pool, rf, stability, stage_model, supply, tline, via
+from . import bench, ladder, lna_bench, lna_parts, networks, pool, rf, stability, stage_model, supply, tline, via
 from .errors import ErinfError
 
 Z0 = 50.0
@@ -508,7 +508,7 @@ def line_constants(w_um, f, temp_c):
     for value in f:
         figures = tline.figures(w_um * 1e-6, value, temp_c)
         omega = 2 * math.pi * value
-        z = figures.r + 1j * omega * (figures.l + figures.l_int)
+        z = ladder.series_impedance(w_um * 1e-6, value, temp_c) + 1j * omega * figures.l
         y = figures.g + 1j * omega * figures.c
         zc.append(np.sqrt(z / y))
         gamma.append(np.sqrt(z * y))

@@ -235,9 +235,9 @@ def _tline(args):
                                    f"({line.eps_eff:.3f} from C' alone)"),
         ("L'", f"{line.l * 1e9:.1f} nH/m (air-filled line; {line.l_int * 1e9:.1f} nH/m more inside the metals)"),
         ("C'", f"{line.c * 1e12:.1f} pF/m"),
-        ("R'", f"{line.r:.0f} ohm/m ({line.r * length:.3f} ohm over the length)"),
-        ("G'", f"{line.g:.3g} S/m ({line.g_residual:.3g} of it the residual of IHP's measured line, the rest "
-               f"the oxide's stated loss tangent of {tline.LOSS_TANGENT:g})"),
+        ("R'", f"{line.r:.0f} ohm/m ({line.r * length:.3f} ohm over the length; {line.r - line.r_smooth:.0f} "
+               f"ohm/m of it the metals' roughness of {tline.ROUGHNESS * 1e6:g} um rms)"),
+        ("G'", f"{line.g:.3g} S/m (the oxide's stated loss tangent of {tline.LOSS_TANGENT:g})"),
         ("attenuation", f"{alpha_db / 1e3:.3f} dB/mm ({alpha_db * length:.3f} dB over the length)"),
         ("electrical length", f"{math.degrees(theta):.1f} degrees ({theta:.3f} rad)"),
         ("least pitch", f"{tline.least_pitch(w, s=s) * 1e6:.1f} um between centres of parallel runs "

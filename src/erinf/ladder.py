@@ -2,10 +2,12 @@
 
 Each section's series branch is R0 and L in series with a few parallel R-L pairs, fitted to the model's
 R' and internal L' from DC to 110 GHz, so the ladder's resistors carry the line's DC resistance, its
-skin-effect loss and its thermal noise. The exact line is the distributed line of the same R', L', G' and C'
-at every frequency, as a scikit-rf network.
+skin-effect loss and its thermal noise. That fitted network is the series impedance of the line wherever erinf
+simulates one, because the model's roughness law alone is not causal. The exact line is the distributed line of
+the fitted series impedance and the model's G' and C' at every frequency, as a scikit-rf network.
 """
 
+import functools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,8 +26,10 @@ PER_WAVELENGTH = 60
 # corners of the parallel R-L pairs
 CORNERS_HZ = (0.3e9, 1.5e9, 6e9, 25e9, 100e9, 400e9)
 FIT_HZ = np.geomspace(1e7, F_TOP, 120)
-# G' is placed at 60 GHz whatever f the LNA is sized for, because a netlist carries no design frequency. Rising as
-# f^2 from there, it lies 0.8% above the line model's at 77 GHz and 1.6% above at 110 GHz.
+# weight of the reactance against R in the fit of the series branch
+REACTANCE_WEIGHT = 0.1
+# G' is placed at 60 GHz whatever f the LNA is sized for, because a netlist carries no design frequency. It rises
+# as f^2 from there where the oxide's loss tangent gives f, so it is 1.8 times the model's at 110 GHz (0.014 dB/mm).
 DESIGN_HZ = 60e9
 Z_REF = 50.0
 
@@ -54,13 +58,27 @@ def model_impedance(w, f, temp_c=tline.TNOM_C, s=None):
     return np.array([tline.series_impedance(w, value, temp_c, s) for value in np.atleast_1d(f)])
 
 
+@functools.lru_cache(maxsize=256)
+def _fit(w, s):
+    return fit_series(w, s)
+
+
+def series_impedance(w, f, temp_c=tline.TNOM_C, s=None):
+    """R' + j omega L'_int of the fitted series network, ohm/m, as tline.series_impedance gives the model's."""
+    s = s or tline.stack()
+    return complex(_fit(w, s).impedance(f, temp_c, s))
+
+
 def fit_series(w, s=None) -> SeriesFit:
     """R-L network per metre that follows the model's R' and internal L' at the nominal temperature."""
     s = s or tline.stack()
     target = model_impedance(w, FIT_HZ, s=s)
     r0 = model_impedance(w, 0.0, s=s)[0].real
     omega = 2 * np.pi * FIT_HZ
-    scale = np.abs(target)
+    # No causal network follows the roughness's R(f) and keeps the model's internal L' (the notes on the line
+    # model), so R is held relative to itself and the reactance relative to the line's whole omega L'.
+    r_scale = target.real
+    x_scale = omega * tline.quasi_static(w, s).l_ext / REACTANCE_WEIGHT
     columns = []
     for corner in CORNERS_HZ:
         x = 1j * FIT_HZ / corner
@@ -68,8 +86,8 @@ def fit_series(w, s=None) -> SeriesFit:
     columns.append(1j * omega)
     matrix = np.array(columns).T
     rest = target - r0
-    rows = np.vstack([(matrix.real.T / scale).T, (matrix.imag.T / scale).T])
-    values = np.concatenate([rest.real / scale, rest.imag / scale])
+    rows = np.vstack([(matrix.real.T / r_scale).T, (matrix.imag.T / x_scale).T])
+    values = np.concatenate([rest.real / r_scale, rest.imag / x_scale])
     solution, _ = nnls(rows, values)
     resistances, l0 = solution[:-1], solution[-1]
 
@@ -125,7 +143,7 @@ def build(name, w_um, length_um, meander=False, sections=None, s=None) -> Ladder
     figures = tline.figures(w, DESIGN_HZ, s=s)
     count = sections if sections is not None else sections_for(w, length, s)
     return Ladder(name=name, w=w, length=length, meander=bool(meander), sections=count,
-                  series=fit_series(w, s), l_ext=figures.l, c=figures.c, g=figures.g)
+                  series=_fit(w, s), l_ext=figures.l, c=figures.c, g=figures.g)
 
 
 def subcircuit(ladder: Ladder, s=None) -> str:
@@ -189,12 +207,12 @@ def _series(z):
 
 
 def exact_abcd(w, length, f, temp_c=tline.TNOM_C, s=None):
-    """ABCD of the distributed line from the model's R', L', G' and C' at each frequency."""
+    """ABCD of the distributed line from the fitted series network and the model's L', G' and C' at each f."""
     result = np.zeros((len(f), 2, 2), dtype=complex)
     for index, value in enumerate(f):
         figures = tline.figures(w, value, temp_c, s)
         omega = 2 * np.pi * value
-        z = figures.r + 1j * omega * (figures.l + figures.l_int)
+        z = series_impedance(w, value, temp_c, s) + 1j * omega * figures.l
         y = figures.g + 1j * omega * figures.c
         gamma, zc = np.sqrt(z * y), np.sqrt(z / y)
         result[index] = [[np.cosh(gamma * length), zc * np.sinh(gamma * length)],

@@ -21,7 +21,7 @@ import numpy as np
 from scipy.optimize import brentq
 from skrf.network import a2s
 
-from . import kit, tline
+from . import kit, ladder, tline
 from .errors import ErinfError
 
 # coarser than the kit's manufacturing grid, to keep sides round
@@ -105,13 +105,13 @@ def _figures(w_um, f, temp_c):
 
 
 def line(w_um, length_um, f, temp_c=tline.TNOM_C):
-    """The distributed line with its full R', L', G' and C'."""
+    """The distributed line with its full R', L', G' and C', its series impedance that of the ladder's network."""
     _check(numbers.Real, length_um=length_um)
     if length_um <= 0:
         raise ErinfError(f"a line length of {length_um} um is not positive")
     figures = _figures(w_um, f, temp_c)
     omega = 2 * math.pi * f
-    z = figures.r + 1j * omega * (figures.l + figures.l_int)
+    z = ladder.series_impedance(w_um * 1e-6, f, temp_c) + 1j * omega * figures.l
     y = figures.g + 1j * omega * figures.c
     zc, gamma = cmath.sqrt(z / y), cmath.sqrt(z * y)
     angle = gamma * length_um * 1e-6
@@ -138,7 +138,7 @@ def to_s(abcd, z0=50.0):
 def lossless(w_um, f, temp_c=tline.TNOM_C):
     """Z0 in ohm and beta in rad/m of the line without its R' and G'."""
     figures = _figures(w_um, f, temp_c)
-    inductance = figures.l + figures.l_int
+    inductance = figures.l + ladder.series_impedance(w_um * 1e-6, f, temp_c).imag / (2 * math.pi * f)
     return math.sqrt(inductance / figures.c), 2 * math.pi * f * math.sqrt(inductance * figures.c)
 
 

@@ -2,9 +2,9 @@
 
 The stack is read from the kit's ITF file at run time. L' is that of the air-filled line after Hammerstad and
 Jensen, with their strip-thickness correction; C' fills that line's field with the substrate, with the oxide
-beside the strip and with the nitride over it; R' follows the skin depth in strip and ground. Every formula and
-its reference is in the notes on the line model. Only the standard library is used here, so KLayout's own
-Python can import the module while it draws.
+beside the strip and with the nitride over it; R' follows the skin depth in strip and ground, scaled by
+Hammerstad and Bekkadal's factor for surface roughness. Every formula and its reference is in the notes on the
+line model. Only the standard library is used here, so KLayout's own Python can import the module while it draws.
 """
 
 import cmath
@@ -26,10 +26,9 @@ STRIP = "TopMetal2"
 GROUND = "Metal1"
 # not given by the kit; a stated value for deposited oxide
 LOSS_TANGENT = 1e-3
-# The loss that the physical terms leave unexplained on IHP's measured line (the notes on the line model,
-# the residual), carried as shunt loss that grows as f^2: its share of omega C' at the reference frequency.
-RESIDUAL_SHARE = 0.033
-RESIDUAL_REF_HZ = 60e9
+# rms height of the metals' surface roughness, fitted so the model meets IHP's measured line at 60 GHz; the kit
+# states none, and the value is larger than the metals' surfaces are likely to be (the notes on the line model)
+ROUGHNESS = 0.59e-6
 # the kit's nominal temperature, at which the ITF's sheet values are taken
 TNOM_C = 27.0
 # share of L' that the mutual inductance of two parallel runs may reach
@@ -281,12 +280,15 @@ def resistivity(sheet, thickness, temp_c, s):
     return sheet * thickness * temperature_factor(temp_c, s)
 
 
+def skin_depth(rho, f):
+    return math.sqrt(rho / (math.pi * f * MU0))
+
+
 def slab(rho, thickness, f):
     """Surface impedance of a conductor of finite thickness with its field on one face, ohm per square."""
     if f <= 0:
         return complex(rho / thickness, 0)
-    delta = math.sqrt(rho / (math.pi * f * MU0))
-    k = (1 + 1j) / delta
+    k = (1 + 1j) / skin_depth(rho, f)
     return rho * k / cmath.tanh(k * thickness)
 
 
@@ -312,8 +314,19 @@ def wheeler_factors(w, s=None):
     return strip, ground
 
 
-def series_impedance(w, f, temp_c=TNOM_C, s=None):
-    """R' + j omega L'_int of strip and ground together, ohm/m; the external L' is apart."""
+def roughness_factor(rho, f, roughness=None):
+    """Hammerstad and Bekkadal's factor on a conductor's R: 1 at DC, towards 2 as the skin depth falls under it."""
+    roughness = ROUGHNESS if roughness is None else roughness
+    if f <= 0 or roughness <= 0:
+        return 1.0
+    return 1 + 2 / math.pi * math.atan(1.4 * (roughness / skin_depth(rho, f)) ** 2)
+
+
+def series_impedance(w, f, temp_c=TNOM_C, s=None, roughness=None):
+    """R' + j omega L'_int of strip and ground together, ohm/m; the external L' is apart.
+
+    roughness is the rms height in m, ROUGHNESS unless given; 0 gives smooth metals.
+    """
     s = s or stack()
     g_strip, g_ground = wheeler_factors(w, s)
     rho_strip = resistivity(s.sheet_strip, s.t, temp_c, s)
@@ -321,7 +334,11 @@ def series_impedance(w, f, temp_c=TNOM_C, s=None):
     # each face of the strip carries its current down to the middle of the strip
     strip = rho_strip / (s.t * w) + g_strip * (slab(rho_strip, s.t / 2, f) - slab(rho_strip, s.t / 2, 0))
     ground = g_ground * slab(rho_ground, s.t_ground, f)
-    return strip + ground
+    # Roughness scales R alone, as Hammerstad and Bekkadal give it; the measured line's Z0 and permittivity
+    # leave no room for the internal inductance that a rough surface impedance would add.
+    r = (strip.real * roughness_factor(rho_strip, f, roughness)
+         + ground.real * roughness_factor(rho_ground, f, roughness))
+    return complex(r, strip.imag + ground.imag)
 
 
 @dataclass(frozen=True)
@@ -335,8 +352,8 @@ class Figures:
     l_int: float
     c: float
     r: float
+    r_smooth: float
     g: float
-    g_residual: float
     alpha: float
     beta: float
 
@@ -348,8 +365,8 @@ class Figures:
         return (self.beta * C0 / (2 * math.pi * self.f)) ** 2
 
 
-def figures(w, f, temp_c=TNOM_C, s=None, cover=True) -> Figures:
-    """The line's per-metre figures at f; w in m, f in Hz."""
+def figures(w, f, temp_c=TNOM_C, s=None, cover=True, roughness=None) -> Figures:
+    """The line's per-metre figures at f; w in m, f in Hz, roughness as for series_impedance."""
     s = s or stack()
     if w < s.wmin:
         raise ErinfError(f"a width of {w * 1e6:g} um is under {STRIP}'s least width of {s.wmin * 1e6:g} um "
@@ -359,13 +376,11 @@ def figures(w, f, temp_c=TNOM_C, s=None, cover=True) -> Figures:
     static = quasi_static(w, s, cover)
     eps = dispersion(static.eps_cover, static.u, s.er, f, s.h) if f > 0 else static.eps_cover
     c = eps * static.c_air
-    internal = series_impedance(w, f, temp_c, s)
+    internal = series_impedance(w, f, temp_c, s, roughness)
     omega = 2 * math.pi * f
     l_int = internal.imag / omega if f > 0 else internal_inductance_dc(w, temp_c, s)
     # dielectric loss on the part of C' that the dielectrics add (Pucel, Masse and Hartwig)
     g = omega * LOSS_TANGENT * static.c_air * s.er * (eps - 1) / (s.er - 1)
-    g_residual = residual_conductance(c, f)
-    g += g_residual
     z = internal.real + 1j * omega * (static.l_ext + l_int)
     y = g + 1j * omega * c
     if f > 0:
@@ -374,12 +389,8 @@ def figures(w, f, temp_c=TNOM_C, s=None, cover=True) -> Figures:
     else:
         gamma, z0 = 0j, math.sqrt(static.l_ext / c)
     return Figures(w=w, f=f, temp_c=temp_c, z0=z0, eps_eff=eps, l=static.l_ext, l_int=l_int, c=c,
-                   r=internal.real, g=g, g_residual=g_residual, alpha=gamma.real, beta=gamma.imag)
-
-
-def residual_conductance(c, f):
-    """G' of the residual, S/m: RESIDUAL_SHARE of omega C' at the reference frequency, rising as f^2."""
-    return 2 * math.pi * f * c * RESIDUAL_SHARE * f / RESIDUAL_REF_HZ
+                   r=internal.real, r_smooth=series_impedance(w, f, temp_c, s, 0.0).real, g=g,
+                   alpha=gamma.real, beta=gamma.imag)
 
 
 def internal_inductance_dc(w, temp_c=TNOM_C, s=None):

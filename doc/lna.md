@@ -216,7 +216,7 @@ The first sizing met every row on a view with lossless-looking lines, ideal capa
 
 The last column is the least K at the fast corner with the ground returns and the stub decoupling's inductance doubled (section Stability with margin). The last four steps were runs of this version of `erinf size` with the later steps left out in a copy of the sizing.
 
-The notes on the line model carry the residual of IHP's line as shunt loss that rises as f^2. Carried instead as series resistance rising as the square root of f, with its equal internal reactance, the same loss at 60 GHz gave the design with the 10 ohm stub feed 15.75 dB and 5.61 dB at the slow corner and 24.57 dB and 2.94 dB at the fast one (a run with the line model's series impedance changed in the study's own copy, 2026-12-22), 1.22 dB and 0.22 dB worse than with the shunt residual. That run was not repeated on this design.
+This design was sized when the notes on the line model carried the residual of IHP's line as shunt loss that rises as f^2. They now carry it as the metals' roughness, series resistance that IHP's line shows directly (notes on the line model, section Where the rest of the loss sits), and the design is sized again on that model. Carried as series resistance rising as the square root of f, with its equal internal reactance, the same loss at 60 GHz gave the design with the 10 ohm stub feed 15.75 dB and 5.61 dB at the slow corner and 24.57 dB and 2.94 dB at the fast one (a run with the line model's series impedance changed in the study's own copy, 2026-12-22), 1.22 dB and 0.22 dB worse than with the shunt residual. That run was not repeated on this design.
 
 ## Figures at every corner
 

@@ -1,17 +1,17 @@
 # The line model
 
-Every match and every degeneration of the LNA is a TopMetal2 line over the Metal1 ground. We have no field solver, so `erinf.tline` treats the line as a microstrip in closed form, with its stack read from the kit at run time, and `erinf.ladder` turns it into the RLGC ladder that the simulation view uses. `erinf tline` is the calculator:
+Every match and every degeneration of the LNA is a TopMetal2 line over the Metal1 ground. We have no field solver, so `erinf.tline` treats the line as a microstrip in closed form, with its stack read from the kit at run time, and `erinf.ladder` turns it into the RLGC ladder that the simulation view uses. `erinf tline` is the calculator. This is its output from a run on commit 02f4f9a:
 
 ```
 $ erinf tline --w 10 --length 300 --f 60e9
-Z0                      60.90 ohm
-effective permittivity  3.447 from the phase constant, as a measured line gives it (3.311 from C' alone)
+Z0                      60.94 ohm
+effective permittivity  3.452 from the phase constant, as a measured line gives it (3.311 from C' alone)
 L'                      362.2 nH/m (air-filled line; 14.9 nH/m more inside the metals)
 C'                      101.7 pF/m
-R'                      6278 ohm/m (1.883 ohm over the length)
-G'                      1.3 S/m (1.27 of it the residual of IHP's measured line, the rest the oxide's stated loss tangent of 0.001)
-attenuation             0.792 dB/mm (0.238 dB over the length)
-electrical length       40.1 degrees (0.700 rad)
+R'                      11337 ohm/m (3.401 ohm over the length; 5059 ohm/m of it the metals' roughness of 0.59 um rms)
+G'                      0.0354 S/m (the oxide's stated loss tangent of 0.001)
+attenuation             0.817 dB/mm (0.245 dB over the length)
+electrical length       40.2 degrees (0.701 rad)
 least pitch             66.3 um between centres of parallel runs (3% of L')
 ```
 
@@ -42,7 +42,7 @@ C' = eps_eff C'air. The plain form of the same paper assumes air above the subst
 1. The thickness correction adds C'air(u1) - C'air(u) to the air line. That part belongs to the strip's sides, which stand in oxide, so it gets the side permittivity: eps_eff += s (eps_side - 1), where s is its share of C'air. This step is our own.
 2. The rest of the field above the substrate, the share 1 - q - s with q the filling factor of the plain line, passes the cover first. The share of it that a cover of thickness d holds is taken as 1 - exp(-2 d / h), the factor quoted for embedded microstrip in B. C. Wadell, "Transmission Line Design Handbook" (Artech House, 1991, the section on embedded microstrip). The book was not at hand here; the factor is used as quoted, and applying it to a thin cover of higher permittivity than the substrate is our step. So eps_eff += (1 - q - s)(1 - exp(-2 d / h))(eps_cover - 1).
 
-Both steps are checked against Magic, below. The calculator prints two effective permittivities. C' / C'air is the one the capacitance check needs. A measured line gives (beta c / omega)^2 instead, from its phase constant, and that one also carries the metals' internal inductance, (L' + L'int) C' c^2 for a line of small loss. For a 15 um line the two are 3.349 and 3.477. Dispersion follows M. Kirschning and R. H. Jansen, "Accurate model for effective dielectric constant of microstrip with validity up to millimetre-wave frequencies", Electronics Letters, vol. 18, no. 6, 1982, with the substrate's permittivity and the covered quasi-static eps_eff. On this thin stack it raises eps_eff by about 0.2% at 110 GHz. L' is held, so Z0 carries the same small change through C'. Z0 has no dispersion correction of its own.
+Both steps are checked against Magic, below. The calculator prints two effective permittivities. C' / C'air is the one the capacitance check needs. A measured line gives (beta c / omega)^2 instead, from its phase constant, and that one also carries the metals' internal inductance, (L' + L'int) C' c^2 for a line of small loss. For a 15 um line the two are 3.349 and 3.481. Dispersion follows M. Kirschning and R. H. Jansen, "Accurate model for effective dielectric constant of microstrip with validity up to millimetre-wave frequencies", Electronics Letters, vol. 18, no. 6, 1982, with the substrate's permittivity and the covered quasi-static eps_eff. On this thin stack it raises eps_eff by about 0.2% at 110 GHz. L' is held, so Z0 carries the same small change through C'. Z0 has no dispersion correction of its own.
 
 ## Loss
 
@@ -52,7 +52,7 @@ How the current spreads over strip and ground comes from Wheeler's incremental i
 
   R' = Rsheet,TM2 / w + Gstrip Re(Zs(t/2) - Zs(t/2, DC)) + Gground Re(Zs,Metal1)
 
-The imaginary parts give the internal inductance, 14.9 nH/m at 60 GHz for 10 um. The resistivities follow the kit's TC1 and TC2, so R' at DC rises by 26% from 27 C to 100 C and, where the skin depth rules, by about half that.
+The imaginary parts give the internal inductance, 14.9 nH/m at 60 GHz for 10 um. Each metal's R' is then scaled for the roughness of its surface (section The roughness law). The resistivities follow the kit's TC1 and TC2, so R' at DC rises by 26% from 27 C to 100 C and, where the skin depth rules, by about half that.
 
 The model holds the return current in the ground's effective width at every frequency, and the slits of the ground are not in it. In `lna_stage` the core strip under a 10 um line is 30 um, and with the outer strips past the slits each line has about 70 um of ground along it, close to the 72 um of the model. At DC the return can spread further than that, so the ground's DC resistance in the model is an upper bound. The lossy silicon under the ground is not modelled.
 
@@ -62,40 +62,97 @@ Dielectric loss uses the filling-factor form of R. A. Pucel, D. J. Masse and C. 
 
 ## IHP's measured line
 
-IHP publishes a measured line with the open PDK, the test case SG13_line: 880 um of 15 um TopMetal2 over solid Metal1, with the pads de-embedded. At 60 GHz it has Z0 of 50.2 ohm, an effective permittivity of 3.51 and a loss of 0.77 dB/mm. These figures are read from the published test case and kept in `tests/cases/tline/ihp_line.toml`; we measured nothing. We hold the model to them within 3% for Z0 and permittivity and 15% for loss.
+IHP publishes a measured line with the open PDK, the test case SG13_line: 880 um of 15 um TopMetal2 over a Metal1 ground, with the pads de-embedded. Its S-parameters from 0.5 to 110 GHz are the test case's data set LINE_880_corrected. The kit installed here has no openEMS test cases, so the figures were read from the copy of the test case in IHP's public repository of the open PDK (commit 796bf7f). They are kept with their source in `tests/cases/tline/ihp_line.toml`. We measured nothing.
 
-The first model gave 51.1 ohm, 3.349 and 0.43 dB/mm. We looked for each gap in turn, and the table gives what each candidate mechanism does to the 15 um line at 60 GHz.
+We read the line from its ABCD matrix, with cosh(gamma l) = (A + D) / 2 and Zc = sqrt(B / C). At 60 GHz it has Z0 of 50.2 ohm, an effective permittivity of 3.51 and a loss of 0.77 dB/mm. Near 90 GHz the line is half a wavelength long and cosh(gamma l) is close to -1, so the loss read from gamma loses its precision there. From 89 to 91 GHz it reads 0.90, 0.84, 0.88, 0.78 and 0.98 dB/mm. The insertion loss, -20 log10 |S21| per mm, reads 0.97 to 1.02 dB/mm over the same points, and it is a fair reading of the loss because S11 and S22 stay under -28 dB across the band. The file therefore keeps both readings at 10, 60 and 90 GHz.
+
+| Frequency | Loss from gamma (dB/mm) | Insertion loss (dB/mm) |
+|---|---|---|
+| 10 GHz | 0.30 | 0.32 |
+| 60 GHz | 0.77 | 0.76 |
+| 90 GHz | 0.88 | 0.97 |
+
+We hold the model to Z0 and permittivity at 60 GHz within 3%, and to both readings of the loss at each of the three frequencies within 15%.
+
+The first model gave 51.1 ohm, 3.349 and 0.43 dB/mm at 60 GHz. We looked for each gap in turn, and the table gives what each candidate mechanism does to the 15 um line at 60 GHz.
 
 | Mechanism | What it does | Kept |
 |---|---|---|
 | the permittivity from the phase constant, as the measurement takes it (R. B. Marks, "A multiline method of network analyzer calibration", IEEE Transactions on Microwave Theory and Techniques, vol. 39, no. 7, 1991, which defines the measured permittivity from the propagation constant) | 3.349 becomes 3.477 through the metals' internal inductance of 11.7 nH/m, 0.9% under IHP's 3.51 | yes, as physics |
 | current crowding at the strip's edges and in the thin ground | already in Wheeler's factors, which the moment method confirms within 2% | nothing to add |
-| the real sheet resistance and skin depth of the metals | the process specification's typical values (section 2.13: Metal1 110, TopMetal2 11 mohm per square) are the ITF's, and its thicknesses those of the ITF; at the specification's maxima (135 and 14.5) the loss would be 0.50 dB/mm without the residual | nothing to add at typical |
-| the loss tangent of oxide and nitride | the whole gap would need 0.033, some 30 times what deposited oxide shows | no |
-| surface roughness, by Hammerstad and Bekkadal's factor 1 + (2 / pi) arctan(1.4 (D / delta)^2) (the paper of Hammerstad and Jensen, the section on conductor loss) | the gap would need an rms roughness D of 0.55 um, a skin depth and a half, on planarised metal; the kit states none | no |
+| the real sheet resistance and skin depth of the metals | the process specification's typical values (section 2.13: Metal1 110, TopMetal2 11 mohm per square) are the ITF's, and its thicknesses those of the ITF; at the specification's maxima (135 and 14.5) the loss would be 0.50 dB/mm with smooth metals | nothing to add at typical |
+| the loss tangent of oxide and nitride | the whole gap would need 0.033, some 30 times what deposited oxide shows, and the measured line has almost no G' (below) | no |
+| surface roughness, by Hammerstad and Bekkadal's factor | an rms roughness of 0.59 um gives the whole gap | yes, with its height fitted |
 
-So the physics we can name accounts for the permittivity, and for 0.43 dB/mm of the loss (0.42 in the conductors, 0.01 in the oxide). The rest, 0.34 dB/mm or 44% of the measured loss, is carried by an empirical term whose source is IHP's line alone.
+So the physics of smooth metals accounts for the permittivity, and for 0.43 dB/mm of the loss (0.42 in the conductors, 0.01 in the oxide). The rest, 0.34 dB/mm at 60 GHz, comes from a mechanism whose size we can only fit to IHP's line.
 
-### The residual
+### Where the rest of the loss sits
 
-Where the residual sits decides its law, and the measured line constrains both places. A conductor mechanism (roughness, barrier layers, grain scattering) adds resistance with an equal internal reactance, because its loss grows as the skin depth's. The residual's 3960 ohm/m would then add 10.5 nH/m of internal inductance and take Z0 to 52.0 ohm, 3.6% over IHP's, while the measured Z0 and permittivity put L' + L'int at 313.7 nH/m, already 1.3% under the model's. A dielectric with a constant loss tangent of 0.033 must, by causality, lose C' across the band by about (2 / pi) tan(delta) per neper of frequency, about 9% between 1 and 60 GHz (A. R. Djordjevic, R. M. Biljic, V. D. Likar-Smiljanic and T. K. Sarkar, "Wideband frequency-domain characterization of FR-4 and time-domain causality", IEEE Transactions on Electromagnetic Compatibility, vol. 43, no. 4, 2001), while the measured C' at 60 GHz, 124.5 pF/m, is 2.3% over the model's static C', which Magic's extraction confirms within 3% at 10 and 18 um. A shunt loss that leaves C' in the band alone is a relaxation whose corner lies above the band, and below its corner its conductance rises as f^2. That is the law we take:
+With Z = gamma Zc and Y = gamma / Zc the measured line splits into R', L', G' and C' per metre. The split is steady where cosh(gamma l) stays away from 1 and -1, from about 5 to 75 GHz. The model's columns are the 15 um line with the roughness law below.
 
-  G'res = omega C' k (f / 60 GHz), k = 0.033
+| Frequency | R', measured (ohm/m) | R', smooth metals (ohm/m) | R', model (ohm/m) | G', measured (S/m) | L' + L'int, measured (nH/m) | L' + L'int, model (nH/m) | C', measured (pF/m) | C', model (pF/m) |
+|---|---|---|---|---|---|---|---|---|
+| 10 GHz | 3426 | 2641 | 3404 | 0.07 | 333.8 | 330.2 | 123.2 | 121.6 |
+| 30 GHz | 4997 | 3849 | 6278 | -0.13 | 318.1 | 322.0 | 123.6 | 121.6 |
+| 60 GHz | 7835 | 4963 | 8946 | 0.42 | 312.8 | 317.9 | 124.5 | 121.7 |
 
-k is IHP's line, set so the model gives 0.77 dB/mm at 60 GHz. It is not the loss tangent of any material. The term costs 0.335 to 0.337 dB/mm at every width from 6 to 18 um, has no temperature coefficient, and gives one quarter of its 60 GHz conductance at 30 GHz and 3.4 times at 110 GHz. We know the loss at 60 GHz only, so the law is an argument and not a fit, and the loss below 30 GHz and above 80 GHz rests on it. Note that it is the less lossy choice for a shorted stub shorter than a quarter wave, whose current exceeds its voltage over Z0 along its whole length. The notes on the LNA give the slow corner's S21 with the residual carried as series resistance instead.
+The measured G' is zero within its scatter up to 50 GHz and 0.4 to 0.5 S/m from 55 to 65 GHz. A shunt residual would need 1.56 S/m at 60 GHz, which is how the model carried the loss before. R' lies 30% over the smooth metals' value at 10 GHz and 58% over at 60 GHz, and at 60 GHz it carries 0.68 of the 0.77 dB/mm. C' stays within 2.3% of the model's and flat across the band, so no dielectric relaxation is in sight. The missing loss is series resistance.
 
-The model now gives 51.13 ohm (+1.9%), 3.477 (-0.9%) and 0.767 dB/mm (-0.4%) against IHP's 50.2 ohm, 3.51 and 0.77 dB/mm.
+### The roughness law
+
+A rough surface lengthens the path of a conductor's current once the skin depth is no longer large against the roughness. Hammerstad and Bekkadal's factor gives that rise of the resistance,
+
+  K = 1 + (2 / pi) arctan(1.4 (D / delta)^2)
+
+with D the rms height of the roughness and delta the metal's skin depth (E. Hammerstad and O. Bekkadal, "Microstrip Handbook", ELAB report STF44 A74169, University of Trondheim, 1975, as given in the paper of Hammerstad and Jensen, the section on conductor loss). The handbook was not at hand here. K is 1 at DC and saturates at 2 when the skin depth is far under D. We scale the R' of strip and ground each by its own K, taken with that metal's skin depth, so R' = K(TopMetal2) R'strip + K(Metal1) R'ground. At 60 GHz K is 1.82 for TopMetal2 and 1.76 for Metal1. scikit-rf's MLine multiplies its conductor loss by the same factor, and `test_roughness_factor_against_scikit_rf` holds the two together.
+
+One number is fitted. With D = 0.59 um the 15 um line has 0.769 dB/mm at 60 GHz. The kit states no roughness, and 0.59 um is more than we would expect of the metals' surfaces and more than Metal1's whole thickness of 0.42 um. So D is the parameter of a law whose shape is physical, not a measured height. The loss at 10 and 90 GHz, and everywhere else, follows from the law.
+
+| Frequency | From gamma (dB/mm) | Insertion loss (dB/mm) | Model (dB/mm) | Smooth metals (dB/mm) | Former f^2 residual (dB/mm) |
+|---|---|---|---|---|---|
+| 10 GHz | 0.30 | 0.32 | 0.284 | 0.221 | 0.231 |
+| 20 GHz | 0.37 | 0.37 | 0.422 | 0.282 | 0.320 |
+| 30 GHz | 0.40 | 0.40 | 0.534 | 0.329 | 0.414 |
+| 40 GHz | 0.48 | 0.48 | 0.623 | 0.367 | 0.517 |
+| 50 GHz | 0.59 | 0.58 | 0.700 | 0.400 | 0.634 |
+| 60 GHz | 0.77 | 0.76 | 0.769 | 0.431 | 0.767 |
+| 70 GHz | 0.73 | 0.79 | 0.833 | 0.460 | 0.917 |
+| 80 GHz | 0.72 | 0.91 | 0.892 | 0.488 | 1.084 |
+| 90 GHz | 0.88 | 0.97 | 0.949 | 0.515 | 1.269 |
+| 100 GHz | 1.18 | 0.97 | 1.003 | 0.541 | 1.472 |
+| 110 GHz | 1.13 | 1.01 | 1.056 | 0.567 | 1.692 |
+
+The measured readings are those of single points of the data set, and the readings from gamma above 65 GHz scatter for the reason given above. At the three frequencies we hold, the model lies -5.2% and -11.1% from the two readings at 10 GHz, -0.1% and +1.2% at 60 GHz, and +7.9% and -2.2% at 90 GHz. From 60 to 110 GHz it stays within 5% of the insertion loss, where the former shunt residual rising as f^2 gave 15% too much at 70 GHz and 68% too much at 110 GHz. Between 20 and 50 GHz the law overstates the loss by 16% to 34%, because the measured R' holds near 1.3 times the smooth value up to 35 GHz and then climbs steeply, while K climbs gradually.
+
+K falls a little as the metals warm, because the skin depth grows with the resistivity. For TopMetal2 at 60 GHz it is 1.78 at 100 C against 1.82 at 27 C, and the 15 um line has 0.859 dB/mm at 100 C.
+
+Above 110 GHz K approaches 2 and R' grows as the smooth metals' does, with the square root of f. The 10 um line has 1.56 dB/mm at 200 GHz and 2.62 dB/mm at 500 GHz, where R' is 1.94 and 1.98 times the smooth value. The loss never exceeds twice the smooth conductor loss plus the oxide's, so the law stays finite at any frequency. The former f^2 residual gave 24 dB/mm at 500 GHz on a 15 um line.
+
+### The law and causality
+
+Hammerstad and Bekkadal's factor acts on R' alone and leaves the internal inductance as it was. That is what the measured line asks for, because its L' + L'int at 60 GHz is 312.8 nH/m, 1.6% under the model's 317.9 nH/m. Scaling the metals' whole surface impedance by K instead would add internal inductance and take Z0 to 51.9 ohm, 3.5% over IHP's. An R' that rises without its reactance is not causal, though, and no R-L network follows it exactly. We keep the closed form for the calculator and for the checks against IHP's line. Wherever erinf simulates a line (the ladder, the exact line and the cascade of `erinf size`), the series impedance is the R-L network fitted to the model (section The line in the simulation view), which carries the reactance that causality gives its R', most of it below 30 GHz.
+
+| Line | Frequency | Z0, fitted network (ohm) | Z0, model (ohm) | eps_phase, fitted network | eps_phase, model | Loss, fitted network (dB/mm) | Loss, model (dB/mm) |
+|---|---|---|---|---|---|---|---|
+| 15 um | 10 GHz | 53.76 | 52.29 | 3.840 | 3.633 | 0.276 | 0.284 |
+| 15 um | 60 GHz | 51.37 | 51.16 | 3.510 | 3.481 | 0.774 | 0.769 |
+| 15 um | 90 GHz | 50.96 | 50.99 | 3.457 | 3.462 | 0.945 | 0.949 |
+| 10 um | 10 GHz | 64.31 | 62.43 | 3.840 | 3.619 | 0.283 | 0.292 |
+| 10 um | 60 GHz | 61.22 | 60.94 | 3.484 | 3.452 | 0.822 | 0.817 |
+| 10 um | 110 GHz | 60.47 | 60.63 | 3.403 | 3.421 | 1.099 | 1.125 |
+
+The simulated 15 um line meets IHP's at 60 GHz with 51.37 ohm (+2.3%), 3.510 (0.0%) and 0.774 dB/mm, and its loss lies within 15% of both readings at 10, 60 and 90 GHz. At 10 GHz its Z0 is 2.8% over the model's and 3.0% over IHP's 52.2 ohm there, the cost of a causal network under a non-causal law.
 
 ## Figures at 60 GHz
 
-From `erinf tline --w W --length 1000 --f 60e9`, with `--no-cover` for the plain eps_eff and `--temp 100` for the last loss column. Magic's C' is from `tests/test_tline.py::test_capacitance_against_magic` (lines of 200 and 400 um drawn with our primitives over the slotted ground and extracted by Magic with the kit's tech file, so the ends drop out). eps_eff is C' / C'air, eps_phase the permittivity from the phase constant, and G' includes the residual.
+From `erinf tline --w W --length 1000 --f 60e9`, with `--no-cover` for the plain eps_eff and `--temp 100` for the last loss column. Magic's C' is from `tests/test_tline.py::test_capacitance_against_magic` (lines of 200 and 400 um drawn with our primitives over the slotted ground and extracted by Magic with the kit's tech file, so the ends drop out). eps_eff is C' / C'air, eps_phase the permittivity from the phase constant, and R' includes the roughness.
 
 | Width | Z0 (ohm) | eps_eff | eps_phase | plain eps_eff | L' (nH/m) | L'int (nH/m) | C' (pF/m) | Magic C' (pF/m) | R' (ohm/m) | G' (S/m) | Loss, 27 C (dB/mm) | Loss, 100 C (dB/mm) | Least pitch (um) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 6 um | 72.5 | 3.292 | 3.443 | 2.641 | 429.0 | 19.7 | 85.4 | 87.8 | 8386 | 1.09 | 0.846 | 0.920 | 60.6 |
-| 10 um | 60.9 | 3.311 | 3.447 | 2.776 | 362.2 | 14.9 | 101.7 | 102.6 | 6278 | 1.30 | 0.792 | 0.858 | 66.3 |
-| 15 um | 51.1 | 3.349 | 3.477 | 2.900 | 306.2 | 11.7 | 121.7 | | 4963 | 1.56 | 0.767 | 0.831 | 72.4 |
-| 18 um | 46.7 | 3.372 | 3.497 | 2.960 | 281.0 | 10.4 | 133.5 | 131.8 | 4452 | 1.71 | 0.760 | 0.824 | 75.7 |
+| 6 um | 72.6 | 3.292 | 3.450 | 2.641 | 429.0 | 19.7 | 85.4 | 87.8 | 15176 | 0.030 | 0.918 | 1.023 | 60.6 |
+| 10 um | 60.9 | 3.311 | 3.452 | 2.776 | 362.2 | 14.9 | 101.7 | 102.6 | 11337 | 0.035 | 0.817 | 0.911 | 66.3 |
+| 15 um | 51.2 | 3.349 | 3.481 | 2.900 | 306.2 | 11.7 | 121.7 | | 8946 | 0.043 | 0.769 | 0.859 | 72.4 |
+| 18 um | 46.8 | 3.372 | 3.502 | 2.960 | 281.0 | 10.4 | 133.5 | 131.8 | 8017 | 0.047 | 0.754 | 0.844 | 75.7 |
 
 The model's C' lies -2.7%, -0.9% and +1.3% from Magic's. Over the plain form it adds 25%, 19% and 14%, against the 22% and 12% of the 2D solve that finding D5 quotes for 6 and 18 um. Magic books about 43% of the line's C to the substrate, because its fringe model moves only the fringe inside its 8 um halo onto Metal1. The total is what we compare, and the substrate part ends on the ground in the silicon.
 
@@ -109,8 +166,12 @@ In the simulation view the line symbol netlists to `X<name> a b gnd tline_<name>
 
 The ladder has one section for every 1/60 wavelength at 110 GHz, at least three times the 1/20 the plan asks for, because the reflection of a 300 um line needs about 50 sections per wavelength to stay within 0.1 dB of the exact line at 110 GHz. TLE (100 um) gets 5 sections and TLC (300 um) 13. Each section is
 
-- a series branch of R0 (the DC resistance) and L (the air line's L' and a small fitted internal part) in series with four parallel R-L pairs, whose corners are fixed at 0.3 to 400 GHz and whose resistances are fitted by non-negative least squares to the model's R' and internal L' from 10 MHz to 110 GHz,
-- and a shunt C' with a resistor and an inductor in series. The resistor gives G' at 60 GHz, and G then rises as f^2, the residual's own law. The oxide's loss tangent of 0.001 would rise as f, a difference that stays under 1% of G'. A resistor in series lowers the branch's capacitance by (omega R C)^2, 0.4% at 110 GHz, and the inductor of R^2 C raises it back.
+- a series branch of R0 (the DC resistance) and L (the air line's L' and a fitted internal part) in series with parallel R-L pairs, whose corners are fixed at 0.3 to 400 GHz and whose resistances are fitted by non-negative least squares to the model's R' and internal L' from 10 MHz to 110 GHz,
+- and a shunt C' with a resistor and an inductor in series. The resistor gives G' at 60 GHz, and G then rises as f^2. A resistor in series lowers the branch's capacitance by (omega R C)^2, 0.4% at 110 GHz, and the inductor of R^2 C raises it back.
+
+No causal network follows the roughness's R' together with the model's internal inductance (section The law and causality). The fit therefore holds R' at each point relative to itself and the reactance relative to the line's whole omega L', with a weight of 0.1 against R'. For 6 to 18 um it keeps four pairs (1.5 to 100 GHz), leaves the internal part of L at zero, and follows R' within 5.0% from DC to 110 GHz at 27 C and 100 C. This fitted network is the line's series impedance wherever erinf simulates a line.
+
+The model's G' is now the oxide's loss tangent alone and rises as f, so the ladder's is 1.8 times the model's at 110 GHz, 0.014 dB/mm more. At 500 GHz it would be 8 times, about 0.65 dB/mm on a 10 um line against the model's 0.08 dB/mm, which a ladder cut for a higher top frequency has to change.
 
 R0 carries the metals' TC1 and TC2. Each pair's resistor carries the TC1 that the model's R' shows near that pair's corner, so the ladder follows temperature without a netlist of its own for each corner. The resistors carry the line's thermal noise at the circuit temperature. Mitred bends of a meander are not modelled; the `meander` flag reaches the subcircuit as a parameter for the record only.
 
@@ -118,13 +179,14 @@ R0 carries the metals' TC1 and TC2. Each pair's resistor carries the TC1 that th
 
 | Check | Tolerance | Worst gap seen |
 |---|---|---|
-| R' of a section against the model at DC, 1, 10, 60 and 110 GHz, at 27 C and 100 C | 10% | 1.5% (110 GHz, 100 C) |
-| ngspice's S21 and S12 of TLC's ladder against the exact line, 1 to 110 GHz | 0.1 dB and 2 degrees | 0.008 dB and 0.04 degrees |
-| ngspice's S11 and S22 against the exact line, in dB and degrees | 0.1 dB and 2 degrees | 0.075 dB and 0.35 degrees |
-| the same ladder with 1 or 2 sections | must fail | 0.82 dB and 6.2 degrees with one section |
-| ngspice against the ladder evaluated in Python | 1e-4 dB | 4e-8 dB |
+| R' of a section against the model at DC, 1, 10, 60 and 110 GHz, at 27 C and 100 C | 10% | 4.7% (110 GHz, 100 C) |
+| ngspice's S21 and S12 of TLC's ladder against the exact line, 1 to 110 GHz | 0.1 dB and 2 degrees | 0.007 dB and 0.01 degrees |
+| ngspice's S11 and S22 against the exact line, in dB and degrees | 0.1 dB and 2 degrees | 0.060 dB and 0.14 degrees |
+| the same ladder with 1 or 2 sections | must fail | 0.77 dB and 5.9 degrees with one section |
+| ngspice against the ladder evaluated in Python | 1e-4 dB | 2e-8 dB |
+| the line of the fitted network against IHP's line, 15 um | 3% for Z0 and eps_phase at 60 GHz, 15% for the loss at 10, 60 and 90 GHz | Z0 +2.3%, eps_phase 0.0%, loss -13.6% (10 GHz, insertion loss) |
 
-The exact line is the distributed line of the model's R', L' (with its internal part), G' and C' at every frequency, written as a scikit-rf network by `erinf.ladder.exact`. It is the second implementation for the cascade proof of `erinf check`.
+The exact line is the distributed line of the fitted series network, the model's L', G' and C' at every frequency, written as a scikit-rf network by `erinf.ladder.exact`. It is the second implementation for the cascade proof of `erinf check`, and it checks the ladder's sections, not the fit.
 
 ## Via stacks to ground
 
@@ -190,9 +252,16 @@ The line's tests are in `tests/test_tline.py` and `tests/test_ladder.py`, the vi
 | `test_resistance_at_60_ghz_against_the_skin_depth` | R' of a 10 um line against a hand value from the skin depth and sheet values (strip's current on two faces, ground's over 2 pi H), within 10% |
 | `test_capacitance_against_magic` | C' against Magic at 6, 10 and 18 um, within 5% |
 | `test_model_meets_ihp_measured_line` | Z0, eps_phase and loss of the 15 um line at 60 GHz against IHP's line, within 3%, 3% and 15% |
-| `test_model_without_the_residual_misses_the_measured_loss` | a copy of the model with k = 0 meets Z0 and permittivity but misses the loss |
+| `test_loss_meets_ihp_measured_line` | the loss of the 15 um line at 10, 60 and 90 GHz against both readings of IHP's line, within 15% |
+| `test_loss_check_fails_just_past_its_limit`, `test_measured_line_without_a_reading_fails` | the loss check at 14.9% and 15.1% over and under each reading, and a measured point without a reading |
+| `test_model_with_smooth_metals_misses_the_measured_loss` | the model with no roughness meets Z0 and permittivity but misses the loss |
+| `test_planted_f2_residual_fails_at_90_ghz` | a deliberate test bug, the former model with smooth metals and a shunt residual rising as f^2, meets the loss at 60 GHz and misses both readings at 90 GHz |
 | `test_permittivity_from_c_alone_misses_the_measured_line` | C' / C'air misses IHP's permittivity by more than 3%, eps_phase meets it |
-| `test_phase_permittivity_against_l_and_c`, `test_residual_against_a_hand_value` | each term against its hand value at 60 GHz on 15 um, within 0.5% |
+| `test_phase_permittivity_against_l_and_c` | eps_phase against its hand value at 60 GHz on 15 um, within 0.5% |
+| `test_roughness_factor_against_a_hand_value`, `test_roughness_scales_each_metal_by_its_own_factor` | K of TopMetal2 and Metal1 at 60 GHz against hand values within 1e-4, 1 at DC and without roughness, and each metal's R' scaled by its own K |
+| `test_roughness_factor_against_scikit_rf` | K against the ratio of MLine's conductor loss with and without roughness at 10, 60 and 90 GHz, within 1e-6 |
+| `test_roughness_at_most_doubles_the_resistance_up_to_500_ghz`, `test_roughness_is_none_at_dc` | R' between the smooth value and twice it, and a finite loss rising with f, from DC to 500 GHz |
+| `test_simulated_line_meets_ihp_measured_line_at_60_ghz`, `test_simulated_loss_meets_ihp_measured_line` (in `tests/test_ladder.py`) | the same checks on the line of the fitted series network |
 | `test_wheeler_factors_against_a_moment_method` | Wheeler's factors of strip and ground against the moment method at 6 and 15 um, within 3% |
 | `test_two_limbs_at_20_um_couple_by_about_a_fifth_of_l` | the image-method hand value and the second review's estimate |
 | `test_width_under_the_least_fails`, `test_calculator_refuses_a_narrow_line`, `test_missing_itf_fails`, `test_garbled_itf_line_fails` | bad input stops `erinf` with a message and exit status 1 |

@@ -3,10 +3,13 @@
 Each section's series branch is R0 and L in series with a few parallel R-L pairs, fitted to the model's
 R' and internal L' from DC to the ladder's top frequency, so the ladder's resistors carry the line's DC
 resistance, its skin-effect loss and its thermal noise. The top is 110 GHz for every bench but the stability
-bench above the band, whose ladders are cut and fitted for its own top. The exact line is the distributed line
-of the same R', L', G' and C' at every frequency, as a scikit-rf network.
+bench above the band, whose ladders are cut and fitted for its own top. That fitted network is the series
+impedance of the line wherever erinf simulates one, because the model's roughness law alone is not causal. The
+exact line is the distributed line of the fitted series impedance and the model's G' and C' at every frequency, as
+a scikit-rf network.
 """
 
+import functools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,8 +30,10 @@ CORNERS_HZ = (0.3e9, 1.5e9, 6e9, 25e9, 100e9, 400e9)
 FIT_POINTS = 120
 # the lines file cut for the stability bench above the band, NAME.lines_high.spice beside NAME.lines.spice
 HIGH_LINES = "lines_high"
-# G' is placed at 60 GHz whatever f the LNA is sized for, because a netlist carries no design frequency. Rising as
-# f^2 from there, it lies 0.8% above the line model's at 77 GHz and 1.6% above at 110 GHz.
+# weight of the reactance against R in the fit of the series branch
+REACTANCE_WEIGHT = 0.1
+# G' is placed at 60 GHz whatever f the LNA is sized for, because a netlist carries no design frequency. It rises
+# as f^2 from there where the oxide's loss tangent gives f, so it is 1.8 times the model's at 110 GHz (0.014 dB/mm).
 DESIGN_HZ = 60e9
 Z_REF = 50.0
 
@@ -57,6 +62,17 @@ def model_impedance(w, f, temp_c=tline.TNOM_C, s=None):
     return np.array([tline.series_impedance(w, value, temp_c, s) for value in np.atleast_1d(f)])
 
 
+@functools.lru_cache(maxsize=256)
+def _fit(w, s, top=F_TOP):
+    return fit_series(w, s, top)
+
+
+def series_impedance(w, f, temp_c=tline.TNOM_C, s=None):
+    """R' + j omega L'_int of the fitted series network, ohm/m, as tline.series_impedance gives the model's."""
+    s = s or tline.stack()
+    return complex(_fit(w, s).impedance(f, temp_c, s))
+
+
 def fit_frequencies(top=F_TOP):
     if not (math.isfinite(top) and top > 1e7):
         raise ErinfError(f"a ladder's top frequency of {top:g} Hz is not above 10 MHz")
@@ -70,7 +86,10 @@ def fit_series(w, s=None, top=F_TOP) -> SeriesFit:
     target = model_impedance(w, fit_hz, s=s)
     r0 = model_impedance(w, 0.0, s=s)[0].real
     omega = 2 * np.pi * fit_hz
-    scale = np.abs(target)
+    # No causal network follows the roughness's R(f) and keeps the model's internal L' (the notes on the line
+    # model), so R is held relative to itself and the reactance relative to the line's whole omega L'.
+    r_scale = target.real
+    x_scale = omega * tline.quasi_static(w, s).l_ext / REACTANCE_WEIGHT
     columns = []
     for corner in CORNERS_HZ:
         x = 1j * fit_hz / corner
@@ -78,8 +97,8 @@ def fit_series(w, s=None, top=F_TOP) -> SeriesFit:
     columns.append(1j * omega)
     matrix = np.array(columns).T
     rest = target - r0
-    rows = np.vstack([(matrix.real.T / scale).T, (matrix.imag.T / scale).T])
-    values = np.concatenate([rest.real / scale, rest.imag / scale])
+    rows = np.vstack([(matrix.real.T / r_scale).T, (matrix.imag.T / x_scale).T])
+    values = np.concatenate([rest.real / r_scale, rest.imag / x_scale])
     solution, _ = nnls(rows, values)
     resistances, l0 = solution[:-1], solution[-1]
 
@@ -134,7 +153,7 @@ def build(name, w_um, length_um, meander=False, sections=None, s=None, top=F_TOP
     if length <= 0:
         raise ErinfError(f"line {name} has a length of {length_um} um")
     figures = tline.figures(w, DESIGN_HZ, s=s)
-    series = fit_series(w, s, top)
+    series = _fit(w, s, top)
     count = sections if sections is not None else sections_for(w, length, s, top)
     return Ladder(name=name, w=w, length=length, meander=bool(meander), sections=count,
                   series=series, l_ext=figures.l, c=figures.c, g=figures.g)
@@ -201,12 +220,12 @@ def _series(z):
 
 
 def exact_abcd(w, length, f, temp_c=tline.TNOM_C, s=None):
-    """ABCD of the distributed line from the model's R', L', G' and C' at each frequency."""
+    """ABCD of the distributed line from the fitted series network and the model's L', G' and C' at each f."""
     result = np.zeros((len(f), 2, 2), dtype=complex)
     for index, value in enumerate(f):
         figures = tline.figures(w, value, temp_c, s)
         omega = 2 * np.pi * value
-        z = figures.r + 1j * omega * (figures.l + figures.l_int)
+        z = series_impedance(w, value, temp_c, s) + 1j * omega * figures.l
         y = figures.g + 1j * omega * figures.c
         gamma, zc = np.sqrt(z * y), np.sqrt(z / y)
         result[index] = [[np.cosh(gamma * length), zc * np.sinh(gamma * length)],

@@ -26,7 +26,7 @@ def shared_node(folder):
 
 
 def stability(folder, corner_name="typ"):
-    for name in ("tline.sym", "gvia.sym"):
+    for name in ("tline.sym", "gvia.sym", "conn.sym"):
         shutil.copy(DESIGN / name, folder / name)
     point = design.load(folder / "lna.toml")
     sheet.write(point, folder / "lna.sch", "tests/test_decoupling.py", folder, directions=size.DIRECTIONS)

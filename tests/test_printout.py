@@ -32,8 +32,8 @@ def test_netlist_prints_the_views_contents(tmp_path):
     assert lines[0] == "lna_stage: ports IN, OUT, VCC, GND; both views hold every device of lna_stage.toml"
     assert lines[1] == f"  simulation view: {len(point.devices)} devices (" + ", ".join(
         f"{count} {kind}" for kind, count in sorted(kinds.items())) + ")"
-    assert lines[2] == f"  LVS view: {len(point.devices) - kinds['line'] - kinds['via']} devices, each line and " \
-                       "via a short"
+    assert lines[2] == f"  LVS view: {len(point.devices) - kinds['line'] - kinds['via']} devices, each line, via " \
+                       "and connection a short"
     total = sum(line.size["length"] for line in point.of_kind("line"))
     assert lines[3] == f"  lines: {kinds['line']} of TopMetal2, {total / 1e3:.3f} mm in all, each an RLGC ladder " \
                        "in the lines file"

@@ -108,7 +108,7 @@ def test_broken_view_fails(tmp_path, view, old, new, message):
 
 
 def shared_views(folder):
-    for name in ("tline.sym", "gvia.sym"):
+    for name in ("tline.sym", "gvia.sym", "conn.sym"):
         shutil.copy(DESIGN / name, folder / name)
     point = design.load(shared_node(folder) / "lna.toml")
     sheet.write(point, folder / "lna.sch", "tests/test_sensitivity.py", folder, directions=size.DIRECTIONS)

@@ -54,15 +54,15 @@ def test_chain_of_lines_merges_three_nets(order):
 
 # writing
 
-def test_twenty_four_merged_nets_fit(tmp_path):
-    point = lines_point(*[(f"TL{k}", f"N{k}", "GND") for k in range(24)])
+def test_forty_eight_merged_nets_fit(tmp_path):
+    point = lines_point(*[(f"TL{k}", f"N{k}", "GND") for k in range(48)])
     text = sheet.write(point, tmp_path / "lines.sch", "pytest", DESIGN_DIR)
-    assert text.count("lvs_ignore=open") == 24
+    assert text.count("lvs_ignore=open") == 48
 
 
-def test_twenty_five_merged_nets_are_refused(tmp_path):
-    point = lines_point(*[(f"TL{k}", f"N{k}", "GND") for k in range(25)])
-    with pytest.raises(ErinfError, match="25 merged nets need more lanes"):
+def test_forty_nine_merged_nets_are_refused(tmp_path):
+    point = lines_point(*[(f"TL{k}", f"N{k}", "GND") for k in range(49)])
+    with pytest.raises(ErinfError, match="49 merged nets need more lanes"):
         sheet.write(point, tmp_path / "lines.sch", "pytest", DESIGN_DIR)
 
 

@@ -116,11 +116,12 @@ def with_lengths(devices, lengths):
 
 
 def stage_names(index):
-    """Devices of stage 1 (Q1, Q2) or 2 (Q3, Q4), named as size.stage_devices names them."""
+    """Devices of stage 1 (Q1, Q2) or 2 (Q3, Q4) with their connections, named as size.stage_devices names them."""
     low, high = 2 * index - 1, 2 * index
+    connections = [f"KQ{device}{terminal}" for device in (low, high) for terminal in "EBC"]
     return (f"Q{low}", f"Q{high}", f"QR{index}", f"MO{index}", f"RB{index}", f"RBR{index}", f"CM{index}",
             f"RCB{index}", f"RD{index}", f"CB{index}", f"VCB{index}", f"TLE{index}", f"VE{low}",
-            *lna_parts.bandgap_names())
+            *connections, f"KCB{index}", *lna_parts.bandgap_names())
 
 
 def ends(device):

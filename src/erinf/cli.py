@@ -85,7 +85,7 @@ def _netlist(args):
     print(f"{point.cell}: ports {', '.join(point.ports)}; both views hold every device of {point.path.name}")
     print(f"  simulation view: {len(point.devices)} devices ("
           + ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items())) + ")")
-    print(f"  LVS view: {len(point.devices) - shorts} devices, each line and via a short")
+    print(f"  LVS view: {len(point.devices) - shorts} devices, each line, via and connection a short")
     lines = point.of_kind("line")
     if lines:
         total = sum(line.size["length"] for line in lines)

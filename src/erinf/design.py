@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, networks, via
+from . import conn, kit, networks, via
 from .errors import ErinfError
 
 TERMINALS = {
@@ -14,6 +14,7 @@ TERMINALS = {
     "rfcmim": ("plus", "minus", "bn"),
     "line": ("a", "b"),
     "via": ("a", "b"),
+    "conn": ("a", "b"),
     "pmos": ("d", "g", "s", "b"),
     "nmos": ("d", "g", "s", "b"),
     "hvpmos": ("d", "g", "s", "b"),
@@ -25,15 +26,16 @@ SIZES = {
     "rfcmim": ("w", "l", "wfeed"),
     "line": ("w", "length"),
     "via": ("top", "columns", "rows", "pitch"),
+    "conn": conn.KEYS,
     "pmos": ("w", "l", "ng"),
     "nmos": ("w", "l", "ng"),
     "hvpmos": ("w", "l", "ng"),
 }
 # sizes that are not a positive number of um
 COUNTS = ("nx", "columns", "rows", "ng")
-NAMES = ("top",)
+NAMES = ("top", "bottom", "metal")
 # in the LVS view these are shorts between their two nets
-SHORTS = ("line", "via")
+SHORTS = ("line", "via", "conn")
 
 
 @dataclass
@@ -114,7 +116,13 @@ def _device(path, kind, name, entry, terminals):
     size = {}
     for key in SIZES[kind]:
         value = entry.get(key)
-        if kind == "hbt":
+        if kind == "conn" and key in ("columns", "rows", "pitch"):
+            # a connection without a stack gives 0 for each
+            if isinstance(value, bool) or not isinstance(value, int if key != "pitch" else (int, float)) \
+                    or value < 0:
+                raise ErinfError(f"{where}: {key} must be a number of at least 0, not {value!r}")
+            size[key] = float(value) if key == "pitch" else value
+        elif kind == "hbt":
             size[key] = kit.check_nx(value)
         elif key in COUNTS:
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
@@ -133,6 +141,8 @@ def _device(path, kind, name, entry, terminals):
     try:
         if kind == "via":
             via.check(via.Array(**size))
+        elif kind == "conn":
+            conn.check(conn.Connection(**size))
         elif kind == "rfcmim":
             networks.rfcmim_check(size["w"], size["l"], size["wfeed"])
     except ErinfError as err:

@@ -3,9 +3,9 @@
 A drawing places every device of a design point (position, rotation, flip), draws wires between pins and puts
 grounds, supplies and labels where a designer would. The writer follows every wire from pin to pin, so it knows the
 net of each piece of wire: it refuses a drawing that joins two nets or leaves a pin unconnected, and names every
-piece of wire that carries no label. A net that a line or via merges into another name in the LVS view must be
-drawn all in wires, and its one label is marked lvs_ignore=open, so the LVS view drops it and the merged net keeps
-one name. Symbol texts are hidden, and each device gets a short text of its own with its value in units.
+piece of wire that carries no label. A net that a line, via or connection merges into another name in the LVS view
+must be drawn all in wires, and its one label is marked lvs_ignore=open, so the LVS view drops it and the merged net
+keeps one name. Symbol texts are hidden, and each device gets a short text of its own with its value in units.
 """
 
 import math
@@ -21,7 +21,7 @@ from .sheet import (HEADER, PINS, PORT_SYMBOLS, SYMBOLS, attributes, check_bodie
 GROUND_SYMBOL = "ground.sym"
 SUPPLY_SYMBOL = "supply.sym"
 LABEL_SYMBOL = "devices/lab_pin.sym"
-OWN_SYMBOLS = ("tline.sym", "gvia.sym", GROUND_SYMBOL, SUPPLY_SYMBOL)
+OWN_SYMBOLS = ("tline.sym", "gvia.sym", "conn.sym", GROUND_SYMBOL, SUPPLY_SYMBOL)
 # device texts: the name a little larger than its values, in xschem's text scale
 NAME_SIZE = 0.28
 VALUE_SIZE = 0.24
@@ -33,6 +33,9 @@ LABEL_SIZE = 0.27
 BODY_MARGIN = 10
 TEXT_GAP = 6
 MOS_KINDS = {"pmos": "lv pmos", "nmos": "lv nmos", "hvpmos": "hv pmos"}
+# a connection's metals as the kit's layer table abbreviates them
+SHORT_METALS = {"Metal1": "M1", "Metal2": "M2", "Metal3": "M3", "Metal4": "M4", "Metal5": "M5", "TopMetal1": "TM1",
+                "TopMetal2": "TM2"}
 # where a device's text goes; 'low' is to the right under a body or substrate pin's label
 SIDES = ("right", "left", "above", "below", "low")
 LOW_DROP = 20
@@ -302,6 +305,10 @@ def values(point, folder):
             lines = [f"w {um(size['w'])} um", f"l {um(size['length'])} um{shape}"]
         elif device.kind == "via":
             lines = [f"{size['top']} to Metal1", f"{size['columns']} x {size['rows']} at {um(size['pitch'])} um"]
+        elif device.kind == "conn":
+            bottom, top, metal = (SHORT_METALS[size[key]] for key in ("bottom", "top", "metal"))
+            stack = f"{bottom} to {top}, {size['columns']} x {size['rows']}" if size["columns"] else "no stack"
+            lines = [stack, f"run {metal} {um(size['w'])} x {um(size['length'])} um"]
         else:
             lines = [f"{MOS_KINDS[device.kind]} {um(size['w'])} / {um(size['l'])} um, ng {size['ng']}"]
         texts[device.name] = lines

@@ -17,7 +17,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import bench, design, ladder, output, pool, printout, schematic, stage_model  # noqa: E402
+from . import bench, conn, design, ladder, output, pool, printout, schematic, stage_model  # noqa: E402
 from .errors import ErinfError  # noqa: E402
 
 KINDS = ("rppd", "rsil", "rhigh")
@@ -35,7 +35,7 @@ RESISTOR_CORNERS = ("bcs", "wcs")
 LOWER = "Q1"
 # terminals that carry DC current; a capacitor carries none, and a gate only needs its driver
 CONDUCTING = {"hbt": ("c", "b", "e"), "resistor": ("p", "n"), "line": ("a", "b"), "via": ("a", "b"),
-              "pmos": ("d", "s"), "nmos": ("d", "s"), "hvpmos": ("d", "s")}
+              "conn": ("a", "b"), "pmos": ("d", "s"), "nmos": ("d", "s"), "hvpmos": ("d", "s")}
 CAPACITORS = ("capacitor", "rfcmim")
 RAILS = ("VCC", "GND")
 # A bandgap also has an operating point with no current, and .op could land there. QBGA's VBE shows which
@@ -111,6 +111,8 @@ def circuit(point):
                                                          bool(device.extra.get("meander")))))
         elif device.kind == "via":
             models.append(schematic.via_subcircuit(device))
+        elif device.kind == "conn":
+            models.append(conn.subcircuit(device.name, conn.Connection(**device.size)))
     return Circuit(devices, "\n".join(models), names["QBGA"].nodes["c"], point.path)
 
 

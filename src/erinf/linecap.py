@@ -153,16 +153,28 @@ def _number(text):
     return value
 
 
-def tech_coefficients(path=None):
-    """Magic's default extract style and, in it, TopMetal2 over Metal1: (style, aF/um^2 of area, aF/um of edge).
+# Magic's planes of the kit's metals, and what each lies over: Metal1 for the others, the substrate for Metal1
+MAGIC_METALS = {"Metal1": ("allm1", "metal1"), "Metal2": ("allm2", "metal2"), "Metal3": ("allm3", "metal3"),
+                "Metal4": ("allm4", "metal4"), "Metal5": ("allm5", "metal5"), "TopMetal1": ("allm6", "metal6"),
+                "TopMetal2": ("allm7", "metal7")}
+BELOW = {"Metal1": ("pwell", "well")}
+
+
+def tech_coefficients(path=None, metal="TopMetal2"):
+    """Magic's default extract style and, in it, metal over Metal1 (Metal1 over the substrate):
+    (style, aF/um^2 of area, aF/um of edge).
 
     Magic takes the first variant of the first style in the extract section as its default.
     """
+    if metal not in MAGIC_METALS:
+        raise ErinfError(f"{metal!r} is not a metal of the kit ({', '.join(MAGIC_METALS)})")
     path = Path(path) if path else magic_dir() / f"{kit.KIT}-extract.tech"
     try:
         lines = path.read_text().splitlines()
     except OSError as err:
         raise ErinfError(f"can't read the extract tech {path}: {err.strerror}") from None
+    pair = [*MAGIC_METALS[metal], *BELOW.get(metal, MAGIC_METALS["Metal1"])]
+    what = f"{pair[1]} over {pair[2]}"
 
     style = variant = None
     active = True
@@ -176,10 +188,9 @@ def tech_coefficients(path=None):
             variant = words[3].split(",")[0] if len(words) > 3 and words[2] == "variants" else ""
         elif words[0] == "variants":
             active = "*" in words[1].split(",") or variant in words[1].split(",")
-        elif active and words[0] in ("defaultoverlap", "defaultsideoverlap") and \
-                words[1:5] == ["allm7", "metal7", "allm1", "metal1"]:
+        elif active and words[0] in ("defaultoverlap", "defaultsideoverlap") and words[1:5] == pair:
             if words[0] in found or len(words) != 6:
-                raise ErinfError(f"{path}: {words[0]} of metal7 over metal1 is given twice or malformed")
+                raise ErinfError(f"{path}: {words[0]} of {what} is given twice or malformed")
             try:
                 found[words[0]] = float(words[5])
             except ValueError:
@@ -188,7 +199,7 @@ def tech_coefficients(path=None):
         raise ErinfError(f"{path} names no extract style")
     missing = [key for key in ("defaultoverlap", "defaultsideoverlap") if key not in found]
     if missing:
-        raise ErinfError(f"{path} has no {' or '.join(missing)} of metal7 over metal1 in style {style}{variant}")
+        raise ErinfError(f"{path} has no {' or '.join(missing)} of {what} in style {style}{variant}")
     return f"{style}{variant}", found["defaultoverlap"], found["defaultsideoverlap"]
 
 

@@ -7,7 +7,10 @@ SIGNAL_Y = 0
 CASCODE_Y = -260
 OUTPUT_Y = -340
 MIRROR_Y = 420
-STAGE2_X = 540
+# the LNA's rows stand further apart than lna_stage's, to make room for the transistors' connections
+LNA_CASCODE_Y = -320
+LNA_OUTPUT_Y = -460
+STAGE2_X = 640
 
 
 def _substrate(d, name):
@@ -22,49 +25,81 @@ def _body(d, name, net):
     d.label(f"{name}.b", net, side="right")
 
 
-def _cascode(d, x, lower, upper, degeneration, via, feed, damping, bypass, bypass_via):
+def _cascode(d, x, lower, upper, degeneration, via, feed, damping, bypass, bypass_via, bypass_joint):
     """A cascode stage at x: lower device on the signal row, its degeneration line and via below, the upper
-    device above with its base fed from VCC and bypassed to the left."""
+    device above with its base fed from VCC and bypassed to the left.
+
+    Every terminal but the lower base meets its element through its connection (K and the device's terminal), drawn
+    here; the upper collector's ends at (x + 20, LNA_OUTPUT_Y).
+    """
+    top = LNA_CASCODE_Y
     d.place(lower, x, SIGNAL_Y, text="low")
-    d.place(upper, x, CASCODE_Y, text="low")
-    d.place(degeneration, x + 20, SIGNAL_Y + 90)
-    d.place(via, x + 20, SIGNAL_Y + 180)
-    d.wire(f"{lower}.e", f"{degeneration}.a")
-    d.name(d.devices[lower].nodes["e"], (x + 20, SIGNAL_Y + 50))
-    d.wire(f"{degeneration}.b", f"{via}.a")
-    d.ground(f"{via}.b")
-    d.wire(f"{lower}.c", f"{upper}.e")
+    d.place(upper, x, top, text="low")
     for name in (lower, upper):
         _substrate(d, name)
 
-    node = (x - 80, CASCODE_Y)
-    d.place(feed, x - 80, CASCODE_Y - 60, text="right")
-    d.place(damping, x - 140, CASCODE_Y, rot=1, text="above")
-    d.place(bypass, x - 200, CASCODE_Y + 60, flip=1, text="left")
-    d.place(bypass_via, x - 200, CASCODE_Y + 150, text="left")
-    d.wire(f"{upper}.b", node)
-    d.name(d.devices[upper].nodes["b"], (x - 30, CASCODE_Y))
-    d.name(d.devices[damping].nodes["n"], (x - 200, CASCODE_Y + 20))
+    # emitter: the connection, then the degeneration line and its via to ground
+    d.place(f"K{lower}E", x + 20, SIGNAL_Y + 110)
+    d.place(degeneration, x + 20, SIGNAL_Y + 200)
+    d.place(via, x + 20, SIGNAL_Y + 290)
+    d.wire(f"{lower}.e", f"K{lower}E.a")
+    d.name(f"{lower}E", (x + 20, SIGNAL_Y + 55))
+    d.wire(f"K{lower}E.b", f"{degeneration}.a")
+    d.name(d.devices[f"K{lower}E"].nodes["b"], (x + 20, SIGNAL_Y + 155))
+    d.wire(f"{degeneration}.b", f"{via}.a")
+    d.ground(f"{via}.b")
+
+    # the cascode node between the two connections
+    d.place(f"K{lower}C", x + 20, SIGNAL_Y - 100, rot=2)
+    d.place(f"K{upper}E", x + 20, top + 100)
+    d.wire(f"{lower}.c", f"K{lower}C.a")
+    d.name(f"{lower}C", (x + 20, SIGNAL_Y - 50))
+    d.wire(f"K{lower}C.b", f"K{upper}E.b")
+    d.name(d.devices[f"K{lower}C"].nodes["b"], (x + 20, SIGNAL_Y - 160))
+    d.wire(f"K{upper}E.a", f"{upper}.e")
+    d.name(f"{upper}E", (x + 20, top + 50))
+
+    # collector: its connection up to the output row
+    d.place(f"K{upper}C", x + 20, top - 90, rot=2)
+    d.wire(f"{upper}.c", f"K{upper}C.a")
+    d.name(f"{upper}C", (x + 20, top - 45))
+    d.wire(f"K{upper}C.b", (x + 20, LNA_OUTPUT_Y))
+
+    # base: its connection to the node of RCB and RD, and RD's far end through the bypass's connection to CB
+    node = (x - 160, top)
+    d.place(f"K{upper}B", x - 90, top, rot=1, text="below")
+    d.place(feed, x - 160, top - 60, text="right")
+    d.place(damping, x - 220, top, rot=1, text="above")
+    d.place(bypass_joint, x - 320, top, rot=1, text="below")
+    d.place(bypass, x - 410, top + 60, flip=1, text="left")
+    d.place(bypass_via, x - 410, top + 150, text="left")
+    d.wire(f"{upper}.b", f"K{upper}B.a")
+    d.name(f"{upper}B", (x - 40, top))
+    d.wire(f"K{upper}B.b", node)
+    d.name(d.devices[f"K{upper}B"].nodes["b"], (x - 140, top))
     d.wire(f"{feed}.n", node)
     d.supply(f"{feed}.p")
     d.wire(f"{damping}.p", node)
-    d.wire(f"{damping}.n", (x - 200, CASCODE_Y), f"{bypass}.plus")
+    d.wire(f"{damping}.n", f"{bypass_joint}.a")
+    d.name(d.devices[bypass_joint].nodes["a"], (x - 270, top))
+    d.wire(f"{bypass_joint}.b", (x - 410, top), f"{bypass}.plus")
+    d.name(d.devices[bypass].nodes["plus"], (x - 410, top + 20))
     d.ground(f"{bypass}.bn")
     d.wire(f"{bypass}.minus", f"{bypass_via}.a")
     d.ground(f"{bypass_via}.b")
 
 
 def _collector_feed(d, x, line, feed, capacitor, via):
-    """A collector stub from its node at (x, OUTPUT_Y) up to its own decoupling, fed from VCC through an rppd."""
-    d.place(line, x, OUTPUT_Y - 60, rot=2, text="left")
-    top = (x, OUTPUT_Y - 120)
-    d.place(feed, x, OUTPUT_Y - 180, text="left")
-    d.place(capacitor, x + 160, OUTPUT_Y - 60)
-    d.place(via, x + 160, OUTPUT_Y + 30)
-    d.wire((x, OUTPUT_Y), f"{line}.a")
+    """A collector stub from its node at (x, LNA_OUTPUT_Y) up to its own decoupling, fed from VCC through an rppd."""
+    d.place(line, x, LNA_OUTPUT_Y - 60, rot=2, text="right")
+    top = (x, LNA_OUTPUT_Y - 120)
+    d.place(feed, x, LNA_OUTPUT_Y - 180, text="left")
+    d.place(capacitor, x + 160, LNA_OUTPUT_Y - 60)
+    d.place(via, x + 160, LNA_OUTPUT_Y + 30)
+    d.wire((x, LNA_OUTPUT_Y), f"{line}.a")
     d.wire(f"{line}.b", top, f"{feed}.n")
     d.supply(f"{feed}.p")
-    d.wire(top, (x + 160, OUTPUT_Y - 120), f"{capacitor}.plus")
+    d.wire(top, (x + 160, LNA_OUTPUT_Y - 120), f"{capacitor}.plus")
     d.ground(f"{capacitor}.bn")
     d.wire(f"{capacitor}.minus", f"{via}.a")
     d.ground(f"{via}.b")
@@ -181,14 +216,14 @@ def lna(point, design_dir):
     d = Drawing(point, design_dir)
 
     # supply: the pin, the on-chip decoupling and its damping branch
-    d.port("VCC", (-720, -640))
-    d.place("CVCC", -660, -610)
-    d.place("VCVCC", -660, -520)
-    d.place("RDAMP", -460, -610)
-    d.place("CDAMP", -460, -520)
-    d.place("VCDAMP", -460, -430)
+    d.port("VCC", (-720, -720))
+    d.place("CVCC", -660, -690)
+    d.place("VCVCC", -660, -600)
+    d.place("RDAMP", -460, -690)
+    d.place("CDAMP", -460, -600)
+    d.place("VCDAMP", -460, -510)
     d.wire("port VCC", "CVCC.plus")
-    d.wire((-660, -640), "RDAMP.p")
+    d.wire((-660, -720), "RDAMP.p")
     d.ground("CVCC.bn")
     d.wire("CVCC.minus", "VCVCC.a")
     d.ground("VCVCC.b")
@@ -203,7 +238,7 @@ def lna(point, design_dir):
     # input network: CIN in series, the stub TLS1 to CS1 that also takes stage 1's bias through RB1, TLB1 to Q1
     d.port("RFIN", (-720, SIGNAL_Y))
     d.place("CIN", -620, SIGNAL_Y, rot=1, flip=1, text="above")
-    d.place("TLB1", -400, SIGNAL_Y, rot=3, text="below")
+    d.place("TLB1", -420, SIGNAL_Y, rot=3, text="below")
     d.place("TLS1", -520, SIGNAL_Y + 60, text="left")
     d.place("CS1", -520, SIGNAL_Y + 180, flip=1, text="left")
     d.place("VCS1", -520, SIGNAL_Y + 270, text="left")
@@ -222,35 +257,41 @@ def lna(point, design_dir):
     d.wire("CS1.minus", "VCS1.a")
     d.ground("VCS1.b")
 
-    # stage 1
-    _cascode(d, -200, "Q1", "Q2", "TLE1", "VE1", "RCB1", "RD1", "CB1", "VCB1")
-    d.wire("TLB1.b", "Q1.b")
+    # stage 1, its base's connection from TLB1
+    _cascode(d, -200, "Q1", "Q2", "TLE1", "VE1", "RCB1", "RD1", "CB1", "VCB1", "KCB1")
+    d.place("KQ1B", -290, SIGNAL_Y, rot=1, text="above")
+    d.wire("Q1.b", "KQ1B.a")
+    d.name("Q1B", (-240, SIGNAL_Y))
+    d.wire("TLB1.b", "KQ1B.b")
 
-    # interstage: TLD1 from Q2's collector, the stub TLC1 to its own decoupling, CIS down to Q3's base
-    d.place("TLD1", -100, OUTPUT_Y, rot=3, text="below")
-    d.wire("Q2.c", (-180, OUTPUT_Y), "TLD1.a")
-    n2 = (0, OUTPUT_Y)
+    # interstage: TLD1 from Q2's connection, the stub TLC1 to its own decoupling, CIS down to Q3's base
+    d.place("TLD1", -100, LNA_OUTPUT_Y, rot=3, text="above")
+    d.wire((-180, LNA_OUTPUT_Y), "TLD1.a")
+    n2 = (0, LNA_OUTPUT_Y)
     d.wire("TLD1.b", n2)
     _collector_feed(d, 0, "TLC1", "RF1", "CDEC1", "VCDEC1")
-    d.place("CIS", 0, OUTPUT_Y + 60, text="right")
+    d.place("CIS", 0, LNA_OUTPUT_Y + 60, text="right")
     d.wire(n2, "CIS.plus")
     d.ground("CIS.bn")
 
-    # stage 2 with its bias at the base
-    _cascode(d, STAGE2_X, "Q3", "Q4", "TLE2", "VE3", "RCB2", "RD2", "CB2", "VCB2")
-    d.place("RB2", STAGE2_X - 70, SIGNAL_Y + 60, rot=2, text="left")
-    b3 = (STAGE2_X - 70, SIGNAL_Y)
-    d.wire("CIS.minus", (0, SIGNAL_Y), b3, "Q3.b")
+    # stage 2 with its bias at the base, and its base's connection from CIS
+    _cascode(d, STAGE2_X, "Q3", "Q4", "TLE2", "VE3", "RCB2", "RD2", "CB2", "VCB2", "KCB2")
+    d.place("KQ3B", STAGE2_X - 90, SIGNAL_Y, rot=1, text="above")
+    d.place("RB2", STAGE2_X - 180, SIGNAL_Y + 60, rot=2, text="left")
+    b3 = (STAGE2_X - 180, SIGNAL_Y)
+    d.wire("Q3.b", "KQ3B.a")
+    d.name("Q3B", (STAGE2_X - 40, SIGNAL_Y))
+    d.wire("CIS.minus", (0, SIGNAL_Y), b3, "KQ3B.b")
     d.wire(b3, "RB2.n")
     d.label("RB2.p", "M2", side="right")
 
-    # output network: TLD2, the stub TLC2 to its own decoupling, COUT down to the output row
-    d.place("TLD2", STAGE2_X + 100, OUTPUT_Y, rot=3, text="below")
-    d.wire("Q4.c", (STAGE2_X + 20, OUTPUT_Y), "TLD2.a")
-    n3 = (STAGE2_X + 200, OUTPUT_Y)
+    # output network: TLD2 from Q4's connection, the stub TLC2 to its own decoupling, COUT down to the output row
+    d.place("TLD2", STAGE2_X + 100, LNA_OUTPUT_Y, rot=3, text="above")
+    d.wire((STAGE2_X + 20, LNA_OUTPUT_Y), "TLD2.a")
+    n3 = (STAGE2_X + 200, LNA_OUTPUT_Y)
     d.wire("TLD2.b", n3)
     _collector_feed(d, STAGE2_X + 200, "TLC2", "RF2", "CDEC2", "VCDEC2")
-    d.place("COUT", STAGE2_X + 200, OUTPUT_Y + 60, text="right")
+    d.place("COUT", STAGE2_X + 200, LNA_OUTPUT_Y + 60, text="right")
     d.wire(n3, "COUT.plus")
     d.ground("COUT.bn")
     d.port("RFOUT", (STAGE2_X + 510, SIGNAL_Y))
@@ -349,7 +390,8 @@ DIRECTIONS = {"lna": {"RFIN": "in", "RFOUT": "out"}, "lna_stage": {"IN": "in", "
 NOTES = {
     "lna": ("Two cascode stages between 50 ohm GSG pads, the signal from RFIN on the left to RFOUT on the right, "
             "each stage's mirror below it and the bandgap below both.",
-            "Lines are TopMetal2 (w, length). The LVS view shorts each line and via stack and drops the labels of "
+            "Lines are TopMetal2 (w, length). Each transistor's terminal meets its element through a connection K "
+            "(stack and run, um). The LVS view shorts each line, via stack and connection and drops the labels of "
             "the nets they merge."),
     "lna_stage": ("One cascode stage with its mirror, sized by the hand calculation in the notes on lna_stage.",
                   "Lines are TopMetal2 (w, length). The LVS view shorts each line and drops the labels of the nets "

@@ -1,5 +1,7 @@
 """The LNA's own parts on the drawing grid: its lines, its shared bias reference, and a stage for the stage sweeps."""
 
+from dataclasses import asdict
+
 from . import design, stage_model
 
 # drawing grid of each kind of size, um
@@ -92,6 +94,11 @@ def line(name, length, a, b, w=LINE_W_UM):
     length = snap(length, "line")
     return design.Device("line", name, {"a": a, "b": b}, {"w": w, "length": length},
                          {"meander": length > MEANDER_ABOVE_UM})
+
+
+def connection(name, geometry, a, b):
+    """A connection from a (the device's side) to b (the element's), of a conn.Connection's geometry."""
+    return design.Device("conn", name, {"a": a, "b": b}, asdict(geometry))
 
 
 def stage_of(devices, index):

@@ -1,5 +1,5 @@
-"""The LVS and simulation views of a cell, written by xschem from its schematic, and the subcircuits of its lines
-and via stacks."""
+"""The LVS and simulation views of a cell, written by xschem from its schematic, and the subcircuits of its lines,
+via stacks and connections."""
 
 import math
 import os
@@ -8,11 +8,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import design, kit, ladder, tline, via
+from . import conn, design, kit, ladder, tline, via
 from .errors import ErinfError
 
 TIMEOUT_S = 120
-# LVS view: each line and via instance (lvs_ignore=short) is dropped and its two nets joined
+# LVS view: each line, via and connection instance (lvs_ignore=short) is dropped and its two nets joined
 VIEWS = {
     "lvs": "set lvs_ignore 1",
     "sim": "set lvs_ignore 0",
@@ -54,6 +54,7 @@ def netlist(cell, design_dir, out_dir=Path("build/netlist"), command=None) -> li
     point = design.load(design_dir / f"{cell}.toml")
     check_lines(point, views["sim"])
     check_vias(point, views["sim"])
+    check_connections(point, views["sim"])
     check_devices(point, views["sim"], views["lvs"])
     lines_path.write_text(lines_file(point, command or f"erinf netlist --cell {cell}"))
     return [*views.values(), lines_path]
@@ -69,13 +70,19 @@ def meander(point, device) -> bool:
 
 
 def lines_file(point, command) -> str:
-    """One ladder subcircuit tline_NAME for every line of the design point, then gvia_NAME for every via."""
+    """One ladder subcircuit tline_NAME for every line of the design point, then gvia_NAME for every via and
+    conn_NAME for every connection."""
     parts = [f"* TopMetal2 lines of {point.cell}, written by {command} from {point.path.name}"]
     for device in point.of_kind("line"):
         line = ladder.build(device.name, device.size["w"], device.size["length"], meander(point, device))
         parts.append(ladder.subcircuit(line))
     parts += [via_subcircuit(device) for device in point.of_kind("via")]
+    parts += [conn.subcircuit(device.name, connection(device)) for device in point.of_kind("conn")]
     return "\n".join(parts)
+
+
+def connection(device):
+    return conn.Connection(**{key: device.size[key] for key in conn.KEYS})
 
 
 def via_subcircuit(device) -> str:
@@ -156,6 +163,37 @@ def check_vias(point, path):
     _check_placed(point, path, "via", "gvia", want, lambda row, device: _via_agrees(row, device, path))
 
 
+def check_connections(point, path):
+    """Every connection as X<name> <a> <b> GND conn_<name> bottom="" top="" columns= rows= pitch= metal="" w= length=
+    in the view."""
+    if point.of_kind("conn") and GROUND not in point.ports:
+        raise ErinfError(f"{point.path}: the cell has no ground port {GROUND} for its connections")
+
+    def want(device):
+        return (f"X{device.name} {device.nodes['a']} {device.nodes['b']} {GROUND} conn_{device.name} "
+                f"{conn.parameters(connection(device), 'e-6')}")
+
+    _check_placed(point, path, "conn", "conn_", want, lambda row, device: _connection_agrees(row, device, path))
+
+
+def _connection_agrees(row, device, path):
+    fields = row.split()
+    positional = [field for field in fields[1:] if "=" not in field]
+    pairs = [field.split("=", 1) for field in fields[1:] if "=" in field]
+    params = dict(pairs)
+    nodes = [device.nodes["a"], device.nodes["b"], GROUND, f"conn_{device.name}"]
+    if positional != nodes or len(params) != len(pairs) or set(params) != set(conn.KEYS):
+        return False
+    size = device.size
+    where = f"{path}: X{device.name}"
+    if any(params[key] != f'"{size[key]}"' for key in conn.METAL_KEYS):
+        return False
+    if params["columns"] != str(size["columns"]) or params["rows"] != str(size["rows"]):
+        return False
+    return all(math.isclose(spice_number(params[key], where), size[key] * 1e-6, rel_tol=1e-9, abs_tol=1e-15)
+               for key in ("pitch", "w", "length"))
+
+
 def _check_placed(point, path, kind, prefix, want, agrees):
     """Each device of kind placed exactly once as its own subcircuit prefix_NAME, as want gives it, and no stray."""
     path = Path(path)
@@ -218,14 +256,15 @@ def check_devices(point, sim_path, lvs_path):
     """Every device of the design point, device by device, in both views.
 
     The simulation view holds each device on its own nodes, the LVS view on the nets that remain once each
-    line and via is a short. Neither holds a device the design point lacks, the LVS view holds no line or via,
-    and no subcircuit of ours carries m=.
+    line, via and connection is a short. Neither holds a device the design point lacks, the LVS view holds no
+    line, via or connection, and no subcircuit of ours carries m=.
     """
     from .sheet import kept_names
 
     kept = kept_names(point)
     own = ({point.cell.upper()} | {f"TLINE_{line.name}".upper() for line in point.of_kind("line")}
-           | {f"GVIA_{stack.name}".upper() for stack in point.of_kind("via")})
+           | {f"GVIA_{stack.name}".upper() for stack in point.of_kind("via")}
+           | {f"CONN_{joint.name}".upper() for joint in point.of_kind("conn")})
     for view, path, rename in (("simulation", sim_path, lambda net: net), ("LVS", lvs_path, kept.get)):
         placed = instances(path)
         for name, (_, model, params) in placed.items():

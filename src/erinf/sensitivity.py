@@ -1,6 +1,7 @@
 """The LNA's stability with its ground returns and its stub decoupling made worse, on a copy of its simulation view.
 
-The copy doubles the inductance of every via stack in the lines file. Each named decoupling capacitor then gets an
+The copy doubles the inductance of every via stack and every transistor's connection in the lines file. Each named
+decoupling capacitor then gets an
 inductor between its bottom plate and its via stack, equal to its own series inductance from the kit's model at the
 corner plus its via's as drawn, so with both changes that via's inductance is counted three times. Either change
 can be left out, and the sp bench runs on the copy as on the view it came from.
@@ -8,7 +9,7 @@ can be left out, and the sp bench runs on the copy as on the view it came from.
 
 import math
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import lna_bench, networks, schematic
@@ -16,6 +17,7 @@ from .errors import ErinfError
 
 STUB_DECOUPLING = ("CDEC1", "CDEC2")
 VIA_PREFIX = "gvia_"
+CONNECTION_PREFIX = "conn_"
 # Lskin is left out because Rskin across it carries most of the current above Rskin / (2 pi Lskin), about 18 GHz
 # for a 16.7 um plate
 SERIES_ELEMENTS = ("Lmim", "Lfeed")
@@ -30,57 +32,76 @@ GROUND = schematic.GROUND
 
 @dataclass(frozen=True)
 class Perturbed:
-    """The copy's views, each doubled via stack's nominal inductance and each capacitor's added inductance, in H."""
+    """The copy's views, each doubled via stack's and connection's nominal inductance and each capacitor's added
+    inductance, in H."""
 
     views: lna_bench.Views
     returns: dict
     added: dict
+    connections: dict = field(default_factory=dict)
 
     @property
     def changes(self):
-        return len(self.returns) + len(self.added)
+        return len(self.returns) + len(self.added) + len(self.connections)
 
     def summary(self):
         returns = "ground returns as drawn"
         if self.returns:
             returns = f"ground returns doubled: {len(self.returns)} via stacks"
+        if self.connections:
+            returns += f" and {len(self.connections)} connections"
         added = ", ".join(f"{name} +{value * 1e12:.3g} pH" for name, value in self.added.items())
         return f"{returns}; {added}" if added else returns
 
 
 def double_returns(path):
-    """The lines file with every inductor of every via stack doubled, and each stack's nominal inductance by name."""
-    rows, returns, stack = [], {}, None
+    """The lines file with every inductor of every via stack and connection doubled, and each via stack's nominal
+    inductance by name."""
+    text, found = _doubled(path)
+    returns = found[VIA_PREFIX]
+    if not returns:
+        raise ErinfError(f"{path} holds no via stack {VIA_PREFIX}NAME")
+    return text, returns
+
+
+def connection_inductances(path):
+    """Each connection's nominal inductance in the lines file, by name."""
+    return _doubled(path)[1][CONNECTION_PREFIX]
+
+
+def _doubled(path):
+    """The lines file with the inductors of every subcircuit gvia_NAME and conn_NAME doubled, and the nominal
+    inductance of each by prefix and name."""
+    rows, found, part = [], {VIA_PREFIX: {}, CONNECTION_PREFIX: {}}, None
     for row in schematic.joined_rows(path):
         fields = row.split()
         keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower().startswith(VIA_PREFIX):
-            if stack is not None:
-                raise ErinfError(f"{path}: .subckt {fields[1]} opens inside {VIA_PREFIX}{stack}")
-            stack = fields[1][len(VIA_PREFIX):].upper()
-            if stack in returns:
-                raise ErinfError(f"{path}: {VIA_PREFIX}{stack} is defined twice")
-            returns[stack] = 0.0
-        elif keyword == ".ends" and stack is not None:
-            if not returns[stack] > 0:
-                raise ErinfError(f"{path}: {VIA_PREFIX}{stack} holds no inductor")
-            stack = None
-        elif stack is not None and keyword[:1] == "l":
-            where = f"{path}: {fields[0]} of {VIA_PREFIX}{stack}"
+        prefix = next((prefix for prefix in found if len(fields) > 1 and fields[1].lower().startswith(prefix)), None)
+        if keyword == ".subckt" and prefix:
+            if part is not None:
+                raise ErinfError(f"{path}: .subckt {fields[1]} opens inside {part[0]}{part[1]}")
+            part = (prefix, fields[1][len(prefix):].upper())
+            if part[1] in found[prefix]:
+                raise ErinfError(f"{path}: {prefix}{part[1]} is defined twice")
+            found[prefix][part[1]] = 0.0
+        elif keyword == ".ends" and part is not None:
+            if not found[part[0]][part[1]] > 0:
+                raise ErinfError(f"{path}: {part[0]}{part[1]} holds no inductor")
+            part = None
+        elif part is not None and keyword[:1] == "l":
+            where = f"{path}: {fields[0]} of {part[0]}{part[1]}"
             if len(fields) < 4:
                 raise ErinfError(f"{where}: '{row.strip()}' has no value")
             value = schematic.spice_number(fields[3], where)
             if not value > 0:
                 raise ErinfError(f"{where}: {fields[3]} is not a positive inductance")
             fields[3] = repr(2 * value)
-            returns[stack] += value
+            found[part[0]][part[1]] += value
             row = " ".join(fields)
         rows.append(row)
-    if stack is not None:
-        raise ErinfError(f"{path}: {VIA_PREFIX}{stack} has no .ends")
-    if not returns:
-        raise ErinfError(f"{path} holds no via stack {VIA_PREFIX}NAME")
-    return "\n".join(rows) + "\n", returns
+    if part is not None:
+        raise ErinfError(f"{path}: {part[0]}{part[1]} has no .ends")
+    return "\n".join(rows) + "\n", found
 
 
 def _stacks(placed, path, returns):
@@ -214,7 +235,8 @@ def add_decoupling(path, capacitors, corner, returns):
 
 
 def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=True) -> Perturbed:
-    """A copy of views in folder with the ground returns and the named capacitors' series inductance doubled.
+    """A copy of views in folder with the ground returns, the connections and the named capacitors' series
+    inductance doubled.
 
     corner is the capacitor corner of the kit's models (typ, bcs or wcs).
     """
@@ -229,6 +251,7 @@ def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=Tru
             raise ErinfError(f"the perturbed copy would overwrite {original}")
 
     lines, stacks = double_returns(views.lines)
+    connections = connection_inductances(views.lines)
     sim, added = add_decoupling(views.sim, tuple(capacitors), corner, stacks)
     folder.mkdir(parents=True, exist_ok=True)
     if returns:
@@ -237,7 +260,7 @@ def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=Tru
         shutil.copy(views.lines, copy.lines)
     copy.sim.write_text(sim)
     shutil.copy(views.lvs, copy.lvs)
-    return Perturbed(copy, stacks if returns else {}, added)
+    return Perturbed(copy, stacks if returns else {}, added, connections if returns else {})
 
 
 def figures(folder, header_lines, views, corner, capacitors=STUB_DECOUPLING, returns=True,

@@ -2,10 +2,10 @@
 
 A cell with a drawing of its own (lna, lna_stage) is written by erinf.drawing. Any other design point, a hand-made
 cell or a copy of the LNA with changed nets, is written here: every device is placed on a grid with the kit's
-symbol (or the project's tline.sym and gvia.sym), and a pin carries a net label, so most of the schematic is joined
-by names. A line or a via stack joins its two nets only in the simulation view: in the LVS view it is a short. A net
-that the short merges into another name is therefore wired to a single label marked lvs_ignore=open, which the LVS
-view drops, so the merged net keeps one name.
+symbol (or the project's tline.sym, gvia.sym and conn.sym), and a pin carries a net label, so most of the schematic
+is joined by names. A line, a via stack or a connection joins its two nets only in the simulation view: in the LVS
+view it is a short. A net that the short merges into another name is therefore wired to a single label marked
+lvs_ignore=open, which the LVS view drops, so the merged net keeps one name.
 """
 
 import re
@@ -24,6 +24,7 @@ SYMBOLS = {
     "rfcmim": "sg13g2_pr/cap_rfcmim.sym",
     "line": "tline.sym",
     "via": "gvia.sym",
+    "conn": "conn.sym",
     "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
     "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
     "hvpmos": "sg13g2_pr/sg13_hv_pmos.sym",
@@ -36,6 +37,7 @@ PINS = {
     "rfcmim": {"plus": "c0", "minus": "c1", "bn": "bn"},
     "line": {"a": "a", "b": "b"},
     "via": {"a": "a", "b": "b"},
+    "conn": {"a": "a", "b": "b"},
     "pmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
     "nmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
     "hvpmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
@@ -49,7 +51,7 @@ PITCH_Y = 200
 # wiring of merged nets: each has a vertical lane in every column gap and a bus under the devices.
 # A lane lies clear of every pin, whose x is within 20 of its device's, so a wire meets no pin but its own.
 LANE_START = 40
-LANE_STEP = 10
+LANE_STEP = 5
 # left of every lane of the first column, whose lanes reach down to -PITCH_X + LANE_START
 HUB_X = -PITCH_X - 20
 
@@ -75,9 +77,10 @@ def symbol_path(kind, design_dir):
 
 
 def kept_names(point):
-    """For every net a line or via merges in the LVS view, the name the merged net keeps.
+    """For every net a line, via or connection merges in the LVS view, the name the merged net keeps.
 
-    A port's name wins, in the order of the ports, and otherwise the first name in sorted order.
+    A port's name wins, in the order of the ports, then a name on no connection's device side, and otherwise the
+    first name in sorted order. So a merged net keeps the name of the element a transistor's terminal meets.
     """
     parent = {}
 
@@ -94,9 +97,10 @@ def kept_names(point):
     for net in {node for device in point.devices for node in device.nodes.values()}:
         groups.setdefault(root(net), []).append(net)
     rank = {port: index for index, port in enumerate(point.ports)}
+    sides = {joint.nodes["a"] for joint in point.devices if joint.kind == "conn"}
     kept = {}
     for members in groups.values():
-        best = min(members, key=lambda net: (rank.get(net, len(rank)), net))
+        best = min(members, key=lambda net: (rank.get(net, len(rank)), net in sides, net))
         kept.update({net: best for net in members})
     return kept
 
@@ -135,6 +139,11 @@ def attributes(device, ground):
         # ngspice reads a name as a parameter only in double quotes, which xschem keeps when escaped
         return (f'name={device.name} top=\\\\"{size["top"]}\\\\" columns={size["columns"]} rows={size["rows"]} '
                 f"pitch={number(size['pitch'])} spiceprefix=X lvs_ignore=short")
+    if device.kind == "conn":
+        metals = " ".join(f'{key}=\\\\"{size[key]}\\\\"' for key in ("bottom", "top", "metal"))
+        pitch = number(size["pitch"]) if size["pitch"] else "0"
+        return (f"name={device.name} {metals} columns={size['columns']} rows={size['rows']} pitch={pitch} "
+                f"w={number(size['w'])} length={number(size['length'])} gnd={ground} spiceprefix=X lvs_ignore=short")
     meander = int(bool(device.extra.get("meander")))
     return (f"name={device.name} w={number(size['w'])} length={number(size['length'])} meander={meander} "
             f"gnd={ground} model=tline spiceprefix=X lvs_ignore=short")

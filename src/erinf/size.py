@@ -18,11 +18,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import (bench, cascade, design, device, drawing, instance_noise, lna_bench, lna_drawing, networks,
-               operating_point, output, pool, ring, schematic, sensitivity, stability, stage_model, supply, tline, via)
+from . import (bench, cascade, conn, design, device, drawing, instance_noise, lna_bench, lna_drawing, networks,
+               operating_point, output, pool, printout, ring, schematic, sensitivity, stability, stage_model, supply,
+               tline, via)
 from .errors import ErinfError
 from .lna_parts import (BANDGAP_FINGER, GRID_UM, LINE_W_UM, LONGEST_LINE_UM, REFERENCE_W_UM, SHORTEST_LINE_UM,
-                    bandgap_devices, bandgap_names, hbt, line, mos, resistor, snap, stage_of)
+                    bandgap_devices, bandgap_names, connection, hbt, line, mos, resistor, snap, stage_of)
 from .supply import probe_model
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -67,6 +68,8 @@ CASCODE_FEED = {"w": 0.5, "l": 2.0}
 # the cascode base's rppd in series with CB, by stage: stage 1's is a quarter of stage 2's, because its noise
 # reaches the output through the whole gain of stage 1's cascode
 DAMPING = {1: {"w": 80.0, "l": 0.5}, 2: {"w": 20.0, "l": 0.5}}
+# the metal of the element at each lower device's base: TLB1 on TopMetal2, CIS's bottom plate on Metal5
+BASE_METAL = {1: "TopMetal2", 2: "Metal5"}
 MIRROR_CAP_UM = 20.0
 # what one finger carries at typical, 27 C, for the first guess of an output's width
 BANDGAP_FINGER_MA = 0.0076
@@ -250,26 +253,41 @@ def bandgap_output(index, w):
 
 
 def stage_devices(index, choice, output_w, emitter_um, f):
-    """Lower and cascode device, mirror, cascode base and emitter line of stage 1 (Q1, Q2) or 2 (Q3, Q4)."""
+    """Lower and cascode device with their connections, mirror, cascode base and emitter line of stage 1 (Q1, Q2)
+    or 2 (Q3, Q4).
+
+    Each terminal of Q1 to Q4 has a net of its own, named by device and terminal (Q1B), that a connection joins to
+    the element it meets; the far end of RD has one too (RD1N), which the bypass's connection joins to CB.
+    """
     low, high = 2 * index - 1, 2 * index
     c_low, b_low, e_low = f"C{low}", f"B{low}", f"E{low}"
     collector, cascode_base = f"C{high}", f"VB{high}"
     mirror, reference_base = f"M{index}", f"BR{index}"
     feed_end = "NS1" if index == 1 else b_low
     nx = choice.nx
+    bypass = short_side(f)
+    plan = conn.plan(nx, BASE_METAL[index], min(DAMPING[index]["w"], bypass))
+    lower, upper = f"Q{low}", f"Q{high}"
     return [
-        hbt(f"Q{low}", nx, c_low, b_low, e_low),
-        hbt(f"Q{high}", nx, collector, cascode_base, c_low),
+        hbt(lower, nx, f"{lower}C", f"{lower}B", f"{lower}E"),
+        hbt(upper, nx, f"{upper}C", f"{upper}B", f"{upper}E"),
         hbt(f"QR{index}", 1, mirror, reference_base, "GND"),
         bandgap_output(index, output_w),
         resistor(f"RB{index}", FEED["w"], FEED["l"], mirror, feed_end),
         resistor(f"RBR{index}", FEED["w"], feed_length(nx), mirror, reference_base),
         capacitor(f"CM{index}", MIRROR_CAP_UM, mirror, "GND"),
         resistor(f"RCB{index}", CASCODE_FEED["w"], CASCODE_FEED["l"], "VCC", cascode_base),
-        resistor(f"RD{index}", DAMPING[index]["w"], DAMPING[index]["l"], cascode_base, f"{cascode_base}D"),
-        *grounded_capacitor(f"CB{index}", short_side(f), f"{cascode_base}D"),
+        resistor(f"RD{index}", DAMPING[index]["w"], DAMPING[index]["l"], cascode_base, f"RD{index}N"),
+        *grounded_capacitor(f"CB{index}", bypass, f"{cascode_base}D"),
         line(f"TLE{index}", emitter_um, e_low, f"{e_low}V"),
         ground_via(f"VE{low}", LINE_VIA, f"{e_low}V"),
+        connection(f"K{lower}E", plan["lower_e"], f"{lower}E", e_low),
+        connection(f"K{lower}B", plan["lower_b"], f"{lower}B", b_low),
+        connection(f"K{lower}C", plan["lower_c"], f"{lower}C", c_low),
+        connection(f"K{upper}E", plan["upper_e"], f"{upper}E", c_low),
+        connection(f"K{upper}B", plan["upper_b"], f"{upper}B", cascode_base),
+        connection(f"K{upper}C", plan["upper_c"], f"{upper}C", collector),
+        connection(f"KCB{index}", plan["bypass"], f"RD{index}N", f"{cascode_base}D"),
     ]
 
 
@@ -706,6 +724,8 @@ def toml_text(devices, sizing, command):
         "rfcmim": "# cap_rfcmim, w, l and feed width in um; plus is the top plate, bn the substrate ring",
         "line": "# TopMetal2 lines over the Metal1 ground, width and centreline length in um",
         "via": "# via stacks down to the Metal1 ground: columns x rows of the top metal's cut at a pitch in um",
+        "conn": ("# each terminal's connection, a the device's side: a via stack from bottom up to top (columns x rows "
+                 "of top's cut at a pitch in um,\n# all 0 where bottom is top) and a run of metal, w x length in um"),
         "pmos": "# sg13_lv_pmos of the bias reference: total width, length in um and fingers",
         "nmos": "# sg13_lv_nmos of the bias reference: total width, length in um and fingers",
         "hvpmos": "# sg13_hv_pmos (3.3 V oxide) of the bias reference: total width, length in um and fingers",
@@ -777,7 +797,8 @@ def dc_bench(command, devices):
         lines.append(f"let value = @n.xdut.x{name}.nsg13_lv_pmos[ids] * 1e3")
         lines.append(f'echo "iref_{name}_ma = $&value"')
     # the references, the bandgap and the cascode bases: the supply's current less the cascode collectors'
-    cascodes = [device.name.lower() for device in devices if device.kind == "hbt" and device.nodes["b"].startswith("VB")]
+    uppers = {f"Q{2 * index}" for index in (1, 2)}
+    cascodes = [device.name.lower() for device in devices if device.kind == "hbt" and device.name in uppers]
     if cascodes:
         collectors = " + ".join(f"@q.xdut.x{name}.qnpn13g2[ic]" for name in cascodes)
         lines.append(f"let value = (-i(vsup) - ({collectors})) * 1e3")
@@ -887,6 +908,11 @@ def sized(request, known):
     emitter1 = solve_degeneration(sizing, one, reference1, match_corner)
     stage1 = stage_devices(1, one, reference1, emitter1, request.f)
     stage2 = stage_devices(2, two, reference2, emitter2, request.f)
+    sizing.say("connections of the transistors' terminals, as planned (R at 27 C, C split half to each end):")
+    head, rows = conn.table([(device.name, device.nodes["a"], device.nodes["b"], schematic.connection(device))
+                             for device in stage1 + stage2 if device.kind == "conn"])
+    for row in printout.aligned(head, rows):
+        sizing.say(f"  {row}")
 
     def characterise(index):
         devices = (stage1 if index == 1 else stage2) + bandgap_devices()

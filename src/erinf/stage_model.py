@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, ladder, schematic, stability
+from . import bench, conn, ladder, schematic, stability
 from .errors import ErinfError
 
 FORMAT = {
@@ -47,6 +47,9 @@ class Stage:
 
 
 def spice_line(device):
+    if device.kind == "conn":
+        return (f"X{device.name} {device.nodes['a']} {device.nodes['b']} GND conn_{device.name} "
+                f"{conn.parameters(conn.Connection(**device.size), 'e-6')}")
     if device.kind == "via":
         return (f"X{device.name} {device.nodes['a']} {device.nodes['b']} gvia_{device.name} "
                 f"{schematic.via_parameters(device, 'e-6')}")
@@ -92,6 +95,8 @@ def _front(stage, corner, vdd, title):
                                                         bool(device.extra.get("meander")))))
         elif device.kind == "via":
             lines.append(schematic.via_subcircuit(device))
+        elif device.kind == "conn":
+            lines.append(conn.subcircuit(device.name, conn.Connection(**device.size)))
     lines += [spice_line(device) for device in stage.devices]
     lines += [
         f"Vcc VCC 0 {supply}",

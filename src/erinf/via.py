@@ -1,8 +1,10 @@
-"""Series resistance and inductance of a via stack from TopMetal2 or Metal5 down to the Metal1 ground.
+"""Series resistance and inductance of a via stack: from TopMetal2 or Metal5 down to the Metal1 ground, or between
+any two metals for a transistor's connection.
 
 The planned array of top-level cuts sets the stack's plates, and every lower level fills them with the array that
 the layout draws there. R sums each level's resistance per cut from the kit's ITF over its count, and L is the
-partial self-inductance of one post whose radius is the plates' geometric mean distance. The notes on the line
+partial self-inductance of one post whose radius is the plates' geometric mean distance. A stack of one level is
+wider than it is tall, and its L is that of a rectangular bar of its plates and height. The notes on the line
 model give the references and the range of validity. Only the standard library is imported at module level, so
 KLayout's own Python can import the module while it draws.
 """
@@ -37,12 +39,31 @@ WIDTH_NAMES = {
     "Metal1": "M1_a", "Metal2": "Mn_a", "Metal3": "Mn_a", "Metal4": "Mn_a", "Metal5": "Mn_a",
     "TopMetal1": "TM1_a", "TopMetal2": "TM2_a",
 }
+SPACE_NAMES = {
+    "Metal1": "M1_b", "Metal2": "Mn_b", "Metal3": "Mn_b", "Metal4": "Mn_b", "Metal5": "Mn_b",
+    "TopMetal1": "TM1_b", "TopMetal2": "TM2_b",
+}
 
 
 @dataclass(frozen=True)
 class Array:
-    """The planned array of top-level cuts; pitch in um."""
+    """The planned array of top-level cuts of a stack down to the Metal1 ground; pitch in um."""
 
+    top: str
+    columns: int
+    rows: int
+    pitch: float
+
+    @property
+    def bottom(self):
+        return GROUND
+
+
+@dataclass(frozen=True)
+class Stack:
+    """The planned array of top-level cuts of a stack from bottom up to top; pitch in um."""
+
+    bottom: str
     top: str
     columns: int
     rows: int
@@ -65,6 +86,7 @@ class Rules:
     grid: float
     cuts: dict
     widths: dict
+    spaces: dict
 
 
 @dataclass(frozen=True)
@@ -77,11 +99,12 @@ class Cut:
 
 @dataclass(frozen=True)
 class Itf:
-    """Conductors' bottom and top faces in um, and the cuts between them."""
+    """Conductors' bottom and top faces in um, their sheet resistance in ohm, and the cuts between them."""
 
     source: Path
     faces: dict
     cuts: tuple
+    sheets: dict
 
 
 # Kit files
@@ -90,7 +113,7 @@ def tech_path() -> Path:
 
 
 def read_rules(path) -> Rules:
-    """Cut rules, least metal widths and grid from the kit's tech JSON.
+    """Cut rules, least metal widths and spaces, and grid from the kit's tech JSON.
 
     Our arrays use one space and one enclosure on every side, so each takes the larger of the kit's pair: the
     space of large arrays over that of small ones, and the enclosure at a line end over that at a side.
@@ -115,7 +138,8 @@ def read_rules(path) -> Rules:
     for name, (size, spaces, below, above) in RULE_NAMES.items():
         cuts[name] = Rule(value(size), max(map(value, spaces)), max(map(value, below)), max(map(value, above)))
     widths = {metal: value(key) for metal, key in WIDTH_NAMES.items()}
-    return Rules(source=path, grid=value("grid"), cuts=cuts, widths=widths)
+    spaces = {metal: value(key) for metal, key in SPACE_NAMES.items()}
+    return Rules(source=path, grid=value("grid"), cuts=cuts, widths=widths, spaces=spaces)
 
 
 def read_itf(path) -> Itf:
@@ -130,7 +154,7 @@ def read_itf(path) -> Itf:
         if layers[index].kind == "DIELECTRIC":
             bottoms[index] = height
             height += tline.itf_number(path, layers[index], "THICKNESS")
-    faces = {}
+    faces, sheets = {}, {}
     for index, layer in enumerate(layers):
         if layer.kind != "CONDUCTOR":
             continue
@@ -138,6 +162,7 @@ def read_itf(path) -> Itf:
             raise ErinfError(f"{path}, line {layer.line}: conductor {layer.name} follows no dielectric")
         base = bottoms[index - 1]
         faces[layer.name] = (base, base + tline.itf_number(path, layer, "THICKNESS"))
+        sheets[layer.name] = tline.itf_number(path, layer, "RPSQ")
 
     cuts = []
     for layer in layers:
@@ -147,7 +172,7 @@ def read_itf(path) -> Itf:
         if None in ends:
             raise ErinfError(f"{path}, line {layer.line}: via {layer.name} needs FROM and TO")
         cuts.append(Cut(layer.name, ends[0], ends[1], tline.itf_number(path, layer, "RPV")))
-    return Itf(source=path, faces=faces, cuts=tuple(cuts))
+    return Itf(source=path, faces=faces, cuts=tuple(cuts), sheets=sheets)
 
 
 @functools.lru_cache(maxsize=None)
@@ -181,36 +206,66 @@ def counting_rules() -> dict:
 
 
 # Stack
-def levels(top, itf=None) -> list:
-    """The cuts from top down to Metal1, top first."""
+def levels(top, itf=None, bottom=GROUND) -> list:
+    """The cuts from top down to bottom, top first."""
     itf = itf or kit_itf()
+    for metal in (top, bottom):
+        if metal not in itf.faces:
+            raise ErinfError(f"{itf.source} has no CONDUCTOR {metal}")
     chain = []
     metal = top
-    while metal != GROUND:
+    while metal != bottom:
         found = [cut for cut in itf.cuts if cut.above == metal]
-        if len(found) != 1:
-            raise ErinfError(f"{itf.source}: {len(found)} vias end on {metal}, where one leads down to {GROUND}")
+        if len(found) != 1 or found[0].below not in itf.faces:
+            raise ErinfError(f"{itf.source}: {len(found)} vias end on {metal}, where one leads down to {bottom}")
         chain.append(found[0])
         metal = found[0].below
     return chain
 
 
-def height(top, itf=None) -> float:
-    """Metal1's top face to the bottom face of top, um."""
+def height(top, itf=None, bottom=GROUND) -> float:
+    """The top face of bottom to the bottom face of top, um."""
     itf = itf or kit_itf()
-    for metal in (top, GROUND):
+    for metal in (top, bottom):
         if metal not in itf.faces:
             raise ErinfError(f"{itf.source} has no CONDUCTOR {metal}")
-    return itf.faces[top][0] - itf.faces[GROUND][1]
+    return itf.faces[top][0] - itf.faces[bottom][1]
+
+
+def _ground(array):
+    return isinstance(array, Array)
+
+
+def _chain(array):
+    """The stack's cuts, top first; a stack whose metals are unknown or not one above the other stops here."""
+    if _ground(array):
+        if array.top not in TOPS:
+            raise ErinfError(f"{describe(array)} is unknown; via stacks start from {' or '.join(TOPS)}")
+        return levels(array.top)
+    itf = kit_itf()
+    for metal in (array.bottom, array.top):
+        if not isinstance(metal, str) or metal not in itf.faces or metal not in WIDTH_NAMES:
+            raise ErinfError(f"{describe(array)}: {metal!r} is not a metal of the kit "
+                             f"({', '.join(WIDTH_NAMES)})")
+    if itf.faces[array.top][0] <= itf.faces[array.bottom][0]:
+        raise ErinfError(f"{describe(array)}: {array.top} does not lie above {array.bottom}")
+    return levels(array.top, bottom=array.bottom)
 
 
 def describe(array) -> str:
-    if array.top not in TOPS:
-        return f"the via stack from {array.top!r}"
-    cut = levels(array.top)[0].name
     pitch = array.pitch
     length = f"{pitch:g} um" if isinstance(pitch, numbers.Real) and not isinstance(pitch, bool) else repr(pitch)
-    return f"the {array.top} via stack of {array.columns!r} x {array.rows!r} {cut} at {length}"
+    if _ground(array):
+        if array.top not in TOPS:
+            return f"the via stack from {array.top!r}"
+        cut = levels(array.top)[0].name
+        return f"the {array.top} via stack of {array.columns!r} x {array.rows!r} {cut} at {length}"
+    try:
+        cut = levels(array.top, bottom=array.bottom)[0].name
+    except (ErinfError, TypeError, KeyError):
+        return f"the via stack from {array.bottom!r} to {array.top!r}"
+    return (f"the via stack from {array.bottom} to {array.top} of {array.columns!r} x {array.rows!r} {cut} "
+            f"at {length}")
 
 
 def _whole(count):
@@ -218,8 +273,7 @@ def _whole(count):
 
 
 def _check_geometry(array):
-    if array.top not in TOPS:
-        raise ErinfError(f"{describe(array)} is unknown; via stacks start from {' or '.join(TOPS)}")
+    chain = _chain(array)
     for name in ("columns", "rows"):
         count = getattr(array, name)
         if not _whole(count) or count < 1:
@@ -227,20 +281,37 @@ def _check_geometry(array):
     pitch = array.pitch
     if isinstance(pitch, bool) or not isinstance(pitch, numbers.Real) or not math.isfinite(pitch):
         raise ErinfError(f"{describe(array)}: the pitch {pitch!r} is not a length in um")
-    cut = levels(array.top)[0].name
+    cut = chain[0].name
     rule = counting_rules()[cut]
-    least = least_pitch(array.top)
+    least = cut_pitch(array.top)
     if pitch < least - SLACK:
         raise ErinfError(f"{describe(array)}: the pitch is under {cut}'s size and space, "
                          f"{rule.size:g} + {rule.space:g} = {least:g} um")
 
 
 def least_pitch(top) -> float:
-    """Size and space of the top cut of a stack from top, um."""
+    """Size and space of the top cut of a stack from top down to the ground, um."""
     if top not in TOPS:
         raise ErinfError(f"the via stack from {top!r} is unknown; via stacks start from {' or '.join(TOPS)}")
-    rule = counting_rules()[levels(top)[0].name]
+    return cut_pitch(top)
+
+
+def cut_pitch(top) -> float:
+    """Size and space of the cut just under top, um."""
+    found = [cut for cut in kit_itf().cuts if cut.above == top]
+    if len(found) != 1:
+        raise ErinfError(f"{kit_itf().source}: {len(found)} vias end on {top!r}, where one leads down")
+    rule = counting_rules()[found[0].name]
     return rule.size + rule.space
+
+
+def cut_side(top) -> float:
+    """Side of the plates that one cut under top needs with its enclosure, um."""
+    found = [cut for cut in kit_itf().cuts if cut.above == top]
+    if len(found) != 1:
+        raise ErinfError(f"{kit_itf().source}: {len(found)} vias end on {top!r}, where one leads down")
+    rule = counting_rules()[found[0].name]
+    return rule.size + 2 * max(rule.below, rule.above)
 
 
 def radius(array) -> float:
@@ -249,9 +320,16 @@ def radius(array) -> float:
     return RECTANGLE_GMD * (width + length)
 
 
+def flat(array) -> bool:
+    """A stack of one level, whose plates are wider than it is tall: a bar rather than a post."""
+    return len(_chain(array)) == 1
+
+
 def check(array) -> None:
     _check_geometry(array)
-    h, r = height(array.top), radius(array)
+    if flat(array):
+        return
+    h, r = height(array.top, bottom=array.bottom), radius(array)
     if r > h + SLACK:
         raise ErinfError(f"{describe(array)}: its equivalent radius of {r:.3f} um is over its height of "
                          f"{h:.3f} um, outside the post formula's range (radius at most the height)")
@@ -261,7 +339,7 @@ def footprint(array) -> tuple:
     """(width, length) of the plates in um: the top array with its enclosure, at least every metal's least width."""
     _check_geometry(array)
     rules = kit_rules()
-    chain = levels(array.top)
+    chain = _chain(array)
     rule = counting_rules()[chain[0].name]
     inset = max(rule.below, rule.above)
     widest = max(rules.widths[metal] for metal in [array.top] + [cut.below for cut in chain])
@@ -276,7 +354,7 @@ def footprint(array) -> tuple:
 def cuts(array) -> dict:
     """Cuts at each level, top first; below the top, the count of primitives.via_array over the footprint."""
     width, length = footprint(array)
-    chain = levels(array.top)
+    chain = _chain(array)
     counts = {chain[0].name: array.columns * array.rows}
     for cut in chain[1:]:
         rule = counting_rules()[cut.name]
@@ -294,7 +372,7 @@ def resistance(array, temp_c=tline.TNOM_C) -> float:
     """Sum over the levels of the ITF's RPV over the count, with the metals' TC1 and TC2; ohm."""
     check(array)
     counts = cuts(array)
-    total = sum(cut.rpv / counts[cut.name] for cut in levels(array.top))
+    total = sum(cut.rpv / counts[cut.name] for cut in _chain(array))
     return total * tline.temperature_factor(temp_c, tline.stack())
 
 
@@ -304,9 +382,48 @@ def post_inductance(h, r) -> float:
     return tline.MU0 / (2 * math.pi) * (h * math.log((h + root) / r) + 1.5 * (r - root))
 
 
+def bar_inductance(width, thickness, length) -> float:
+    """Hoer and Love: the partial self-inductance of a bar of rectangular section, lengths in m; H.
+
+    Eight corners of the function F of the bar's dimensions, each F a closed form in logarithms and arctangents;
+    exact for every shape of bar with a uniform current along its length.
+    """
+    for name, value in (("width", width), ("thickness", thickness), ("length", length)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise ErinfError(f"a bar's {name} of {value!r} m is not a positive length")
+    # in um, so the eight terms of size length^5 stay near 1
+    a, b, l = width * 1e6, thickness * 1e6, length * 1e6
+    total = 0.0
+    for x in (a, 0.0):
+        for y in (b, 0.0):
+            for z in (l, 0.0):
+                sign = (-1) ** ((x == 0) + (y == 0) + (z == 0))
+                total += sign * _hoer_love(x, y, z)
+    return 2 * tline.MU0 / math.pi * total / (a * a * b * b) * 1e-6
+
+
+def _hoer_love(x, y, z):
+    """Hoer and Love's F(x, y, z), whose second derivative in each of x, y and z is 1 / sqrt(x^2 + y^2 + z^2)."""
+    rho = math.sqrt(x * x + y * y + z * z)
+    total = (x ** 4 + y ** 4 + z ** 4 - 3 * (x * x * y * y + y * y * z * z + x * x * z * z)) * rho / 60
+    for along, one, two in ((x, y, z), (y, x, z), (z, x, y)):
+        factor = one * one * two * two / 4 - one ** 4 / 24 - two ** 4 / 24
+        # a zero factor goes with a logarithm that diverges only as fast as the factor vanishes
+        if along and factor:
+            total += factor * along * math.log((along + rho) / math.sqrt(one * one + two * two))
+    if x and y and z:
+        total -= (x * y * z ** 3 * math.atan(x * y / (z * rho)) + x * y ** 3 * z * math.atan(x * z / (y * rho))
+                  + x ** 3 * y * z * math.atan(y * z / (x * rho))) / 6
+    return total
+
+
 def inductance(array) -> float:
     check(array)
-    return post_inductance(height(array.top) * 1e-6, radius(array) * 1e-6)
+    h = height(array.top, bottom=array.bottom)
+    if flat(array):
+        width, length = footprint(array)
+        return bar_inductance(width * 1e-6, length * 1e-6, h * 1e-6)
+    return post_inductance(h * 1e-6, radius(array) * 1e-6)
 
 
 def impedance(array, temp_c=tline.TNOM_C) -> tuple:

@@ -10,11 +10,11 @@ let value = -i(vsup) * v(supply) * 1e3
 echo "power_mw = $&value"
 let value = @q.xdut.xq1.qnpn13g2[ic] * 1e3
 echo "ic_q1_ma = $&value"
-let value = v(xdut.c1) - v(xdut.e1)
+let value = v(xdut.q1c) - v(xdut.q1e)
 echo "vce_q1 = $&value"
 let value = @q.xdut.xq2.qnpn13g2[ic] * 1e3
 echo "ic_q2_ma = $&value"
-let value = v(xdut.c2) - v(xdut.c1)
+let value = v(xdut.q2c) - v(xdut.q2e)
 echo "vce_q2 = $&value"
 let value = @q.xdut.xqr1.qnpn13g2[ic] * 1e3
 echo "ic_qr1_ma = $&value"
@@ -22,11 +22,11 @@ let value = v(xdut.m1)
 echo "vce_qr1 = $&value"
 let value = @q.xdut.xq3.qnpn13g2[ic] * 1e3
 echo "ic_q3_ma = $&value"
-let value = v(xdut.c3) - v(xdut.e3)
+let value = v(xdut.q3c) - v(xdut.q3e)
 echo "vce_q3 = $&value"
 let value = @q.xdut.xq4.qnpn13g2[ic] * 1e3
 echo "ic_q4_ma = $&value"
-let value = v(xdut.c4) - v(xdut.c3)
+let value = v(xdut.q4c) - v(xdut.q4e)
 echo "vce_q4 = $&value"
 let value = @q.xdut.xqr2.qnpn13g2[ic] * 1e3
 echo "ic_qr2_ma = $&value"

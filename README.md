@@ -30,7 +30,7 @@ Each creates the virtual environment `.venv` from `pyproject.toml` when it is mi
 | Magic, netgen | extraction and LVS inside signoff; Magic also extracts the test lines that the line model's C' is held to | on PATH, Magic with the kit's magicrc |
 | signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification | `signoff` on PATH |
 
-To open a schematic in the xschem GUI, start it with the kit's `xschemrc`, `PDK=ihp-sg13g2` and `XSCHEM_USER_LIBRARY_PATH=design/lna`, so that our own symbols (`tline.sym`) are found.
+To open a schematic in the xschem GUI, start it with the kit's `xschemrc`, `PDK=ihp-sg13g2` and `XSCHEM_USER_LIBRARY_PATH=design/lna`, so that our own symbols (`tline.sym`, `gvia.sym`, `conn.sym`) are found.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which is not a sign-off.
 

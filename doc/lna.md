@@ -43,7 +43,7 @@ bandgap: MBG1 ── BGA (QBGA, RBGA), MBG2 ── BGB (RBGP ── BGQ ── Q
 
 ![The LNA's schematic as erinf size writes it](lna_schematic.png)
 
-The schematic reads as the circuit does. RFIN enters on the left, the input network and stage 1 come first, the interstage follows, then stage 2, and the output network reaches RFOUT on the right. Each stage's mirror sits below it, and the bandgap below both. Every device shows its name and its value in units: a line its width and centreline length in um (and whether it is meandered), an rppd its resistance at the typical corner and 27 C and its w x l, a capacitor its plate's capacitance and size, a via stack its metals and cut array. The kit symbols' own texts are hidden, because they print the rppd's expression unevaluated and in metres.
+The schematic reads as the circuit does. RFIN enters on the left, the input network and stage 1 come first, the interstage follows, then stage 2, and the output network reaches RFOUT on the right. Each stage's mirror sits below it, and the bandgap below both. Every device shows its name and its value in units: a line its width and centreline length in um (and whether it is meandered), an rppd its resistance at the typical corner and 27 C and its w x l, a capacitor its plate's capacitance and size, a via stack its metals and cut array, and a connection its stack (M1 to TM2 is Metal1 to TopMetal2, with its columns and rows) and its run's metal, width and length. The kit symbols' own texts are hidden, because they print the rppd's expression unevaluated and in metres.
 
 `erinf size` writes the sheet through the drawing in `erinf.lna_drawing`, which places every device and wire by name, and `erinf.drawing` writes it. The writer follows every wire from pin to pin and refuses a drawing that joins two nets, leaves a pin open, or puts a label on a net that a line or via merges into another in the LVS view. Such a net is drawn all in wires with one label marked `lvs_ignore=open`, as before. The instances keep the design point's order, so the netlists did not change when the sheet was redrawn. `make netlist` on commit e802f0b (the grid of labels) and on 9cdd4ff (the drawn sheet) wrote byte-identical `lna.sim.spice`, `lna.lvs.spice` and `lna.lines.spice`, and the same for `lna_stage`, compared with `cmp` on 2026-12-22. That comparison was run once. `tests/test_drawing.py` instead holds each netlist to every element of the design point, once, with its nodes and sizes, and refuses a copy of the design point with one element dropped. `make schematic-png` draws the pictures here with xschem and rsvg-convert, and a test refuses a picture whose schematic has changed since.
 
@@ -51,9 +51,58 @@ Each network is a T-section seen from its source side: a series DC block, a shun
 
 VCC itself is decoupled on chip by CVCC (2 pF) and by a damping branch, RDAMP of 13.7 ohm in series with CDAMP (8 pF), which holds the resonance of the on-chip capacitance with the probe's inductance to a Q under 1 (section The supply).
 
-Every shunt path to ground drops to the Metal1 ground through a via stack of its own, drawn as the element `via` (symbol `gvia.sym`). In the simulation view a via is the series R and L of the closed form in the notes on the line model (section Via stacks to ground), and in the LVS view it is a short like a line. The end of each emitter line drops from TopMetal2 through 5 x 5 TopVia2 at 1.96 um (0.15 ohm, 1.11 pH), and each capacitor's bottom plate from Metal5 through 17 x 17 Via4 at 0.48 um (0.13 ohm, 0.19 pH). `erinf layout` must draw exactly these arrays, which the design point holds. In the LVS view C2, N2 and VD1 join, as do C4, N3 and VD2, N1 and NS1 join B1, E1V and E3V join GND with E1 and E3, and each capacitor's plate node joins GND. The schematic wires each merged net to one label that the LVS view drops, so the merged net keeps one name.
+Every shunt path to ground drops to the Metal1 ground through a via stack of its own, drawn as the element `via` (symbol `gvia.sym`). In the simulation view a via is the series R and L of the closed form in the notes on the line model (section Via stacks to ground), and in the LVS view it is a short like a line. The end of each emitter line drops from TopMetal2 through 5 x 5 TopVia2 at 1.96 um (0.15 ohm, 1.11 pH), and each capacitor's bottom plate from Metal5 through 17 x 17 Via4 at 0.48 um (0.13 ohm, 0.19 pH). `erinf layout` must draw exactly these arrays, which the design point holds. In the LVS view C2, N2 and VD1 join, as do C4, N3 and VD2, N1 and NS1 join B1, E1V and E3V join GND with E1 and E3, each capacitor's plate node joins GND, and each connection's device side joins the element's net (section The transistors' connections). The schematic wires each merged net to one label that the LVS view drops, so the merged net keeps one name.
 
 Every capacitor that carries RF current is `cap_rfcmim` with its substrate terminal on GND: CIN, CIS and COUT in the signal path, CS1, CDEC1 and CDEC2 at the stubs' ends, CB1 and CB2 at the cascode bases, and CVCC and CDAMP on the supply. Its feed width is the model's default of 2 um, the width that signoff's extraction reported for the kit's PCell at review, so that the LVS parameters will agree once the LNA is laid out. Only the mirror nodes' CM1 and CM2 stay `cap_cmim`. The mirror node reaches the RF path only through RB (about 2 kilohms) into NS1, which CS1 holds at RF ground, so no RF current flows in them.
+
+## The transistors' connections
+
+Every terminal of Q1 to Q4 reaches the element it drives through a connection K (KQ1B is Q1's base), an element `conn` of the design point with symbol `conn.sym`. Each is a via stack from the terminal's metal in the npn13G2 PCell up to the metal of the element it meets, and a lateral run on one of those two metals. The path from each cascode base through RD to its bypass needs a stack of its own, because RD's heads are Metal1 and CB's top plate is TopMetal1, so KCB1 and KCB2 join RD's far end to CB. That makes 14 connections. In the simulation view each is the subcircuit `conn_NAME a b gnd` of the lines file, a series R and L with half its C to ground at each end (notes on the line model, section Connections of the transistors). In the LVS view each is a short (`lvs_ignore=short`). The device's side of a connection has a net of its own, named by device and terminal (Q1B, and RD1N for RD's far end), and the LVS view keeps the element's name for the merged net, so it is the same as before. `erinf.schematic.netlist` wrote `lna.lvs.spice` from the design point of 6ce972e with the 14 connections added, its nets renamed and its sheet drawn by `erinf.lna_drawing`, and it was byte-identical to the one `make netlist` wrote on that commit except for the schematic's path in its first line (`diff`, run once when the connections landed). The resized design's LVS view differs from it in the sizes of CIN, COUT, MO1 and MO2 only.
+
+`erinf size` plans the connections from Nx, from npn13G2's terminal strips (collector and base on Metal1, the emitter on Metal2, each 1.85 Nx um long, the base 0.1 um longer) and from the kit's rules (`erinf.conn.plan`). A layout designer would draw a stage as follows, and `erinf layout` must draw exactly this:
+
+- The lower device's emitter climbs from its Metal2 strip to TopMetal2 over its own strip and the base strip below it, in TopVia2 across the strip's whole length at a pitch stretched to fill it and two rows. The degeneration line leaves along the strips, TopMetal2's spacing of 2 um past the base strip's end.
+- The lower device's base runs in Metal1, as wide as its strip is long, under the emitter's plates to a stack below them, to TopMetal2 for TLB1 in stage 1 and to Metal5 for CIS's bottom plate in stage 2. The element starts over that stack.
+- The cascode device stands 7.5 um above the lower one, as in `lna_stage`. The lower collector climbs to Metal2 through Via1 over its strip, clear of the emitter's Metal2, and Metal2 runs on to the cascode device's emitter strip. The node C1 (C3) sits half way, so KQ1C and KQ2E each hold half the run.
+- The cascode device's base strip is widened by 2 um toward the lower device and runs in Metal1 to the node of RCB and RD, 4 um past the strip's end.
+- The cascode collector climbs to TopMetal2 above its strip, and TLD starts at the stack's far edge.
+- RD's far head climbs to TopMetal1 over the part of it that CB's side covers, and CB's top plate starts at that stack's far edge.
+
+Every stack spans its terminal strip and no more, and takes as many rows as fit 4 um deep at its cut's least pitch (2 um for the Via1 rows under the cascode device's base). These are the connections that `erinf size` printed when it wrote this design:
+
+| Connection | From | To | Stack | Run (um) | R (ohm) | L (pH) | C (fF) |
+|---|---|---|---|---|---|---|---|
+| KQ1E | Q1E | E1 | Metal2 to TopMetal2, 7 x 2 at 2.15 um | TopMetal2 4.05 x 9.45 | 0.245 | 4.09 | 1.01 |
+| KQ1B | Q1B | B1 | Metal1 to TopMetal2, 7 x 2 at 2.165 um | Metal1 14.89 x 5.95 | 0.300 | 2.17 | 4.75 |
+| KQ1C | Q1C | C1 | Metal1 to Metal2, 31 x 4 at 0.48 um | Metal2 14.71 x 2.705 | 0.089 | 0.29 | 4.40 |
+| KQ2E | Q2E | C1 | none | Metal2 14.8 x 2.705 | 0.016 | 0.28 | 4.43 |
+| KQ2B | Q2B | VB2 | none | Metal1 2.24 x 11.45 | 0.562 | 6.22 | 1.98 |
+| KQ2C | Q2C | C2 | Metal1 to TopMetal2, 7 x 2 at 2.15 um | TopMetal2 14.8 x 2.025 | 0.258 | 1.28 | 1.20 |
+| KCB1 | RD1N | VB2D | Metal1 to TopMetal1, 19 x 4 at 0.855 um | TopMetal1 16.65 x 1.91 | 0.160 | 0.40 | 1.71 |
+| KQ3E | Q3E | E3 | Metal2 to TopMetal2, 3 x 2 at 2.75 um | TopMetal2 4.65 x 5.75 | 0.432 | 2.78 | 0.77 |
+| KQ3B | Q3B | B3 | Metal1 to Metal5, 15 x 8 at 0.51 um | Metal1 7.45 x 4.665 | 0.369 | 1.30 | 2.18 |
+| KQ3C | Q3C | C3 | Metal1 to Metal2, 15 x 4 at 0.505 um | Metal2 7.38 x 2.685 | 0.182 | 0.44 | 2.33 |
+| KQ4E | Q4E | C3 | none | Metal2 7.4 x 2.685 | 0.032 | 0.42 | 2.33 |
+| KQ4B | Q4B | VB4 | none | Metal1 2.24 x 7.75 | 0.381 | 3.65 | 1.40 |
+| KQ4C | Q4C | C4 | Metal1 to TopMetal2, 3 x 2 at 2.75 um | TopMetal2 7.4 x 2.325 | 0.482 | 1.91 | 0.69 |
+| KCB2 | RD2N | VB4D | Metal1 to TopMetal1, 19 x 4 at 0.855 um | TopMetal1 16.65 x 1.91 | 0.160 | 0.40 | 1.71 |
+
+R is at 27 C and rises with the metals' TC. Stage 2's emitter and cascode collector have 3 TopVia2 a row on their 7.4 um strips, so their stacks carry about twice the resistance of stage 1's.
+
+The stage two-ports that the degeneration, the matching and the refinement use hold their stage's connections (`erinf.cascade.stage_names`), so the sizing sees them from the start. `lna_stage`, the drawn and signed-off cell, keeps its terminals wired straight to its elements. The margin run doubles every connection's L with the ground returns.
+
+### What the connections cost
+
+`erinf size` wrote this design with the connections in its view. Its verify step, 2026-12-22, against the design of 6ce972e before them (figures at 60 GHz and 1.5 V, NF at 290 K, K and B1 least over 1 to 110 GHz):
+
+| Corner | S21 (dB), before | S21 (dB) | NF (dB), before | NF (dB) | S11 (dB) | Least K, before | Least K | Least K, doubled, before | Least K, doubled |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 23.21 | 22.77 | 3.16 | 3.58 | -14.39 | 43.0 | 15.5 at 110 GHz | 20.1 | 5.30 at 110 GHz |
+| fast | 27.10 | 25.45 | 2.38 | 2.75 | -12.03 | 32.5 | 13.2 at 110 GHz | 10.4 | 2.45 at 69.7 GHz |
+| slow | 16.79 | 16.74 | 4.88 | 5.41 | -16.24 | 74.7 | 40.0 at 110 GHz | 45.6 | 28.2 at 62.0 GHz |
+| fast_hot | 23.97 | 22.75 | 3.43 | 3.95 | -14.49 | 48.5 | 20.7 at 110 GHz | 18.7 | 5.54 at 110 GHz |
+
+B1 stays least at 1 GHz, 0.0013 to 0.0021, and the power at typical is 8.23 mW. The slow corner keeps its S21 but loses its NF margin: 5.41 dB against the 5.0 dB kept for extraction. Q2's share of the source's noise at slow rose from 0.51 to 0.71. The cascode node's C is part of that. Its Metal2 runs take Metal2 over Metal1, an upper bound, and with Metal2 over the substrate (1.95 fF a run instead of 4.4 fF) the same view read 5.27 dB and 16.66 dB at slow (a run of the sp bench on a copy of the lines file). The least K now sits at 110 GHz, the top of the specification's band, where the connections' inductance makes the cascodes' negative resistance (review S6). With every connection's L and the returns doubled, K at fast falls to 2.45 at 69.7 GHz. The LNA is not resized here. `tests/test_size.py` keeps the slow corner's margin as a listed miss (`xfail`) with these figures.
 
 ## How erinf size chose each part
 

@@ -180,9 +180,65 @@ From `erinf.via` on the kit's files. X is the reactance of L at 60 GHz.
 | Metal5, 17 x 17 Via4 at 0.48 um | 7.99 | 289 of each Via | 3.572 | 0.125 | 0.157 | 0.19 | 0.07 |
 | Metal5, 20 x 20 Via4 at 0.48 um | 9.43 | 400 of each Via | 4.215 | refused (r over h) | | | |
 
+## Connections of the transistors
+
+Every terminal of Q1 to Q4 reaches the element it drives through a connection: a via stack from the terminal's metal in the npn13G2 PCell up to the metal of that element, and a short lateral run on one of the two metals. The design point holds each as the element `conn`, and the notes on the LNA give the plan and the figures of every one. Until extraction, the simulation view carries each connection as a series R and L with half its C to ground at each end, in closed form like the line and the via. `erinf.conn` holds the model.
+
+### The stack
+
+The stack is the via model above, from a named bottom metal up to a named top metal instead of from TopMetal2 or Metal5 down to Metal1 (`erinf.via.Stack`). The top cut's array sets the plates, every lower level fills them as the layout draws it, and R is the sum over the levels of RPV over the count, with the metals' TC. A stack of two levels or more is a post, with Goldfarb and Pucel's L and the bound r <= h, where h runs from the top face of the bottom metal to the bottom face of the top metal (8.74 um from Metal2 to TopMetal2, 3.59 um from Metal1 to Metal5, 4.93 um from Metal1 to TopMetal1). A stack of one level is flat: Via1 alone from Metal1 to Metal2 is 0.50 um high under plates of 7 to 15 um. There the post formula is outside its range, and we take the stack as a bar of rectangular section, the plates' footprint, carrying its current over the height h, with the bar's partial self-inductance below. For the cascode join of stage 1 (124 Via1 under 14.71 x 1.75 um) that is 0.011 pH. A stack to the ground is never flat, so the ground stacks keep their model and their bound.
+
+### The run
+
+The run's R is its metal's sheet resistance from the ITF (RPSQ), times its length over its width, with the metals' TC1 and TC2 as for the line. It is the DC value. Its skin effect at 60 GHz is left out, as it is for the via stacks.
+
+The run's L is the partial self-inductance of a bar of width w, the metal's thickness t from the ITF and length l, in the exact form of C. Hoer and C. Love, "Exact inductance equations for rectangular conductors with applications to more complicated geometries", Journal of Research of the National Bureau of Standards, vol. 69C, no. 2, 1965 (their equation for the self-inductance of a rectangular bar; A. E. Ruehli, "Inductance calculations in a complex integrated circuit environment", IBM Journal of Research and Development, vol. 16, no. 5, 1972, builds the partial inductances of integrated circuits on the same integral):
+
+  L = (2 mu0 / (pi w^2 t^2)) sum over x in {w, 0}, y in {t, 0}, z in {l, 0} of (-1)^(number of zeros) F(x, y, z)
+
+  F = (y^2 z^2 / 4 - y^4 / 24 - z^4 / 24) x ln((x + r) / sqrt(y^2 + z^2)) + the same with x and y swapped + the same with x and z swapped + (x^4 + y^4 + z^4 - 3 x^2 y^2 - 3 y^2 z^2 - 3 x^2 z^2) r / 60 - (x y z^3 / 6) atan(x y / (z r)) - (x y^3 z / 6) atan(x z / (y r)) - (x^3 y z / 6) atan(y z / (x r)), with r = sqrt(x^2 + y^2 + z^2).
+
+A term whose factor vanishes is 0, and so is its logarithm's limit. The form is exact for a uniform current along a bar of any proportions, which matters because our runs are about as long as they are wide: the cascode join's Metal2 is 14.8 um wide and 2.7 um long. For a long bar it becomes the bar of rectangular section in F. W. Grover, "Inductance Calculations", L = (mu0 l / 2 pi) [ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l]. None of the three was at hand here, and the form was taken as quoted in an open calculator's source that cites Hoer and Love. We hold the form to a numerical integral instead: mu0 / (4 pi w^2 t^2) times the integral of 1 / |r - r'| over the bar twice, which folds to 8 times the integral of (w - x)(t - y)(l - z) / r over one octant. scipy's integral agrees within 1e-6 at 14.8 x 0.49 x 2.705, 2.24 x 0.42 x 11.45 and 20 x 20 x 20 um. The 20 um cube gives 3.76 pH. For a 2 x 3 x 100 um bar Grover's form gives 84.001 pH and the exact one 84.002 pH, while for the cascode join Grover's gives 0.41 pH against the exact 0.28 pH.
+
+The stack's current runs up and the run's current runs across, and the mutual partial inductance of two conductors at right angles is zero, because it is the integral of dl . dl' / r. So the connection's L is the stack's plus the run's, and its R the sum of both. Partial inductances leave out the return. The ground lies some 10 um under a TopMetal2 run and is not under the runs beside and over the devices at all, so the loop's L is somewhat less than the partial self-inductance, and the estimate errs high, the side that stability can bear.
+
+### The capacitance
+
+C to ground is the run's area and edge with Magic's coefficients of its metal over Metal1 in the kit's default extract style, as the pads' estimate is (`erinf.linecap.tech_coefficients`, which now reads any metal). A Metal1 run has no Metal1 under it, and takes Metal1 over the substrate.
+
+| Run's metal | Area (aF/um2) | Edge (aF/um) |
+|---|---|---|
+| Metal1, over the substrate | 35.015 | 39.585 |
+| Metal2 | 67.225 | 49.543 |
+| Metal5 | 10.000 | 29.935 |
+| TopMetal1 | 7.304 | 39.678 |
+| TopMetal2 | 3.716 | 32.318 |
+
+Half of C goes at each end of the series R and L. That pi section is the first-order lumping of a uniform line, whose ABCD it matches to first order in its length, while all of C at one end would put half of it on the wrong side of the whole L. The runs lie over their own stacks' plates or over the devices, where the ground has no Metal1, so over Metal1 is an upper bound on their C. With Metal2 over the substrate (18.18 aF/um2 and 34.80 aF/um) the cascode join's two runs would have 2.0 fF each instead of 4.4 fF. The plates of the stacks below the run's metal, and the coupling between connections (the cascode join's Metal2 over the cascode base's Metal1, for one), are left to extraction.
+
+### Figures
+
+From `erinf.conn` on the kit's files for the plan of the notes on the LNA, R at 27 C. A connection without a stack is its run alone.
+
+| Connection | Stack | Plates (um) | Cuts under the top level | Stack R (ohm) | Stack L (pH) | Run | Run R (ohm) | Run L (pH) | C (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| KQ1E | Metal2 to TopMetal2, 7 x 2 TopVia2 at 2.15 um | 14.8 x 4.05 | 68 TopVia1, 248 of Via4 to Via2 | 0.220 | 0.93 | TopMetal2 4.05 x 9.45 um | 0.026 | 3.15 | 1.01 |
+| KQ1B | Metal1 to TopMetal2, 7 x 2 TopVia2 at 2.165 um | 14.89 x 4.065 | 68 TopVia1, 248 of Via4 to Via1 | 0.256 | 1.14 | Metal1 14.89 x 5.95 um | 0.044 | 1.03 | 4.75 |
+| KQ1C | Metal1 to Metal2, 31 x 4 Via1 at 0.48 um | 14.71 x 1.75 | none (flat) | 0.073 | 0.01 | Metal2 14.71 x 2.705 um | 0.016 | 0.28 | 4.40 |
+| KQ2C | Metal1 to TopMetal2, 7 x 2 TopVia2 at 2.15 um | 14.8 x 4.05 | 68 TopVia1, 248 of Via4 to Via1 | 0.256 | 1.15 | TopMetal2 14.8 x 2.025 um | 0.002 | 0.13 | 1.20 |
+| KCB1, KCB2 | Metal1 to TopMetal1, 19 x 4 TopVia1 at 0.855 um | 16.65 x 3.825 | 280 of Via4 to Via1 | 0.158 | 0.28 | TopMetal1 16.65 x 1.91 um | 0.002 | 0.12 | 1.71 |
+| KQ3E | Metal2 to TopMetal2, 3 x 2 TopVia2 at 2.75 um | 7.4 x 4.65 | 40 TopVia1, 150 of Via4 to Via2 | 0.418 | 1.37 | TopMetal2 4.65 x 5.75 um | 0.014 | 1.40 | 0.77 |
+| KQ3B | Metal1 to Metal5, 15 x 8 Via4 at 0.51 um | 7.45 x 3.88 | 120 of Via3 to Via1 | 0.300 | 0.27 | Metal1 7.45 x 4.665 um | 0.069 | 1.03 | 2.18 |
+| KQ3C | Metal1 to Metal2, 15 x 4 Via1 at 0.505 um | 7.38 x 1.825 | none (flat) | 0.150 | 0.02 | Metal2 7.38 x 2.685 um | 0.032 | 0.42 | 2.33 |
+| KQ4C | Metal1 to TopMetal2, 3 x 2 TopVia2 at 2.75 um | 7.4 x 4.65 | 40 TopVia1, 150 of Via4 to Via1 | 0.478 | 1.66 | TopMetal2 7.4 x 2.325 um | 0.004 | 0.25 | 0.69 |
+| KQ2E | none | | | | | Metal2 14.8 x 2.705 um | 0.016 | 0.28 | 4.43 |
+| KQ2B | none | | | | | Metal1 2.24 x 11.45 um | 0.562 | 6.22 | 1.98 |
+| KQ4E | none | | | | | Metal2 7.4 x 2.685 um | 0.032 | 0.42 | 2.33 |
+| KQ4B | none | | | | | Metal1 2.24 x 7.75 um | 0.381 | 3.65 | 1.40 |
+
 ## Tests
 
-The line's tests are in `tests/test_tline.py` and `tests/test_ladder.py`, the via stack's in `tests/test_via.py`.
+The line's tests are in `tests/test_tline.py` and `tests/test_ladder.py`, the via stack's in `tests/test_via.py`, and the connection's in `tests/test_conn.py`.
 
 | Test | What it holds |
 |---|---|
@@ -204,3 +260,11 @@ The line's tests are in `tests/test_tline.py` and `tests/test_ladder.py`, the vi
 | `test_missing_itf_fails`, `test_tech_json_without_a_rule_fails` | a missing ITF and a tech JSON without `TV2_b` stop `erinf` with a message |
 | `test_larger_arrays_have_less_inductance_and_resistance` | L and R fall from 3 x 3 to 5 x 5 and rise back, and fall with either side alone |
 | `test_layout_cuts_are_never_under_the_kit_rules` | the layout's cut size equals the kit's, and its space and enclosures are never under the kit's |
+| `test_run_inductance_of_a_long_bar_by_hand` | a 2 x 3 x 100 um TopMetal2 run against Grover's long bar by hand, 84.001 pH, within 1e-4 |
+| `test_bar_inductance_against_the_integral` | the exact bar against scipy's integral of 1 / r at three shapes, within 1e-6 |
+| `test_short_wide_bar_is_far_under_grovers_long_bar` | the cascode join's run under three quarters of Grover's form, which is outside its range there |
+| `test_stack_plus_run_is_the_two_pieces` | a connection's R and L against its stack's from the via model plus its run's, R by hand from the sheet value, at 27 C and 100 C |
+| `test_capacitance_from_magics_coefficients_by_hand` | C of a Metal2 run by hand from the tech file's coefficients |
+| `test_subcircuit_holds_half_the_capacitance_at_each_end` | the subcircuit's C at each end, R and L against the model |
+| `test_unbuildable_connection_is_refused`, `test_design_point_with_a_garbled_connection_is_refused` | a zero or negative width or length, a width 0.005 um under TopMetal2's least, a run on a third metal, an unknown metal, a top under the bottom, zero columns and a pitch under the rule stop `erinf` with a message; the least width is taken |
+| `test_terminals_are_where_the_pcell_draws_them` | the terminal strips of `erinf.conn` against the kit's PCell drawn by KLayout at Nx 4 and 8 |

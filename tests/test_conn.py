@@ -178,7 +178,7 @@ def test_plan_spans_each_terminal_and_no_more(nx, base_metal):
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     need("xschem")
-    lvs, sim, lines = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("views"))
+    lvs, sim, lines, _ = schematic.netlist("lna", DESIGN_DIR, tmp_path_factory.mktemp("views"))
     return lvs, sim, lines
 
 
@@ -193,7 +193,8 @@ def without_row(sim, name, folder, twice=False):
 def test_every_connection_is_placed_once_with_its_geometry(views):
     _, sim, lines = views
     schematic.check_connections(POINT, sim)
-    assert len(POINT.of_kind("conn")) == 14
+    # three at each terminal of Q1 to Q4, and one to each cascode base's two bypasses
+    assert len(POINT.of_kind("conn")) == 16
     text = lines.read_text()
     for joint in POINT.of_kind("conn"):
         assert text.count(f".subckt conn_{joint.name} ") == 1

@@ -218,13 +218,13 @@ def test_every_resistor_and_capacitor_shows_its_value_with_its_unit(cell):
 
 def test_values_agree_with_the_kit_symbols_closed_forms():
     # hand calculation from the expressions in the kit's rppd and cap_rfcmim symbols: RB1 is 0.5 x 3.6 um,
-    # R = 70e-6 / w + 260 * l / (w + 6e-9) = 140 + 1849.8 = 1989.8 ohm, and CIN is 10.8 x 10.8 um,
-    # C = w * l * 1.5e-3 + 2 * (w + l) * 40e-12 = 174.96 fF + 1.73 fF = 176.7 fF
+    # R = 70e-6 / w + 260 * l / (w + 6e-9) = 140 + 1849.8 = 1989.8 ohm, and CH1 (the second bypass, sized by its
+    # resonance alone) is 8.2 x 8.2 um, C = w * l * 1.5e-3 + 2 * (w + l) * 40e-12 = 100.86 fF + 1.31 fF = 102.2 fF
     _, texts = device_texts("lna")
     ohm = float(texts["RB1"][0].split()[0]) * 1e3
-    farad = float(texts["CIN"][0].split()[0]) * 1e-15
+    farad = float(texts["CH1"][0].split()[0]) * 1e-15
     assert texts["RB1"][0].endswith(" kohm") and math.isclose(ohm, 1989.8, rel_tol=0.02)
-    assert texts["CIN"][0].endswith(" fF") and math.isclose(farad, 176.7e-15, rel_tol=0.01)
+    assert texts["CH1"][0].endswith(" fF") and math.isclose(farad, 102.2e-15, rel_tol=0.01)
 
 
 @pytest.mark.parametrize("cell", CELLS)

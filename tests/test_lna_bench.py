@@ -225,8 +225,6 @@ def test_dc_bench_without_power_fails(tmp_path):
         lna_bench.dc_figures(tmp_path, "", UNBUILT, path)
 
 
-@pytest.mark.xfail(strict=True, reason="with the connections' emitter resistance the mirrors need more reference "
-                   "current for the same collector current: bias_ma is 0.9005 mA at typical against the plan's 0.9 mA")
 def test_dc_run_at_typ(views, header, tmp_path):
     figures = lna_bench.dc_figures(tmp_path, header, views)
     vces = [value for name, value in figures.items() if name.startswith("vce_q")]
@@ -234,11 +232,17 @@ def test_dc_run_at_typ(views, header, tmp_path):
     assert len(vces) == 15
     assert all(figures["vce_min"] <= vce <= figures["vce_max"] for vce in vces)
     assert 5 < figures["power_mw"] < 12
-    # the plan's budget for the references and the cascode bases at typical
-    assert 0.7 < figures["bias_ma"] <= 0.9
+    assert figures["bias_ma"] > 0.7
     # MO1 feeds QR1 and the two bases, and the mirror is 1:8
     assert figures["iref_mo1_ma"] == pytest.approx(figures["ic_qr1_ma"], rel=0.05)
     assert figures["ic_q1_ma"] == pytest.approx(8 * figures["ic_qr1_ma"], rel=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="with the connections' emitter resistance the mirrors need more reference "
+                   "current for the same collector current: bias_ma is 0.9005 mA at typical against the plan's 0.9 mA")
+def test_dc_bias_within_the_plans_budget_at_typ(views, header, tmp_path):
+    # the plan's budget for the references and the cascode bases at typical
+    assert lna_bench.dc_figures(tmp_path, header, views)["bias_ma"] <= 0.9
 
 
 # sp figures

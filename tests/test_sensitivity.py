@@ -174,15 +174,38 @@ def test_committed_design_stable_with_returns_and_decoupling_doubled(tmp_path, v
     assert found["b1_min"] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with its ground returns and stub decoupling doubled, the "
-                                      "committed design reads K of 0.41 at 133.1 GHz at fast, and is to be damped "
-                                      "or resized")
 def test_committed_design_stable_above_the_band_with_returns_and_decoupling_doubled(tmp_path, views):
     corner = bench.corners()["fast"]
     found, perturbed = sensitivity.high_figures(tmp_path, size.own_header(corner, 1.5), views["committed"], corner)
     assert perturbed.views.high.name == "lna.lines_high.spice"
     assert found["k_high_min"] > 1
     assert found["b1_high_min"] > 0
+
+
+# The review's cases on the written design: a series R and L and a shunt C added at each terminal on top of the
+# planned connections, at the fast corner, judged from 1 GHz to the top of sp_high
+
+def review_figures(folder, views, devices, l_h):
+    corner = bench.corners()["fast"]
+    copy = lna_bench.Views(folder / "lna.sim.spice", views.lines, views.lvs, views.high)
+    copy.sim.write_text(sensitivity.added_at_terminals(views.sim, devices, 0.5, l_h, 5e-15))
+    header = size.own_header(corner, 1.5)
+    return (lna_bench.sp_figures(folder / "sp", header, copy, float(corner["temp"]), DESIGN / "benches" / "lna_sp.sp"),
+            lna_bench.sp_high_figures(folder / "sp_high", header, copy, DESIGN / "benches" / "lna_sp.sp"))
+
+
+def test_committed_design_stable_with_5_ph_more_at_each_cascode_terminal(tmp_path, views):
+    band, high = review_figures(tmp_path, views["committed"], ("Q2", "Q4"), 5e-12)
+    assert band["k_min"] > 1 and high["k_high_min"] > 1
+    assert band["b1_min"] > 0 and high["b1_high_min"] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with 10 pH, 0.5 ohm and 5 fF more at each terminal of Q2 and Q4 "
+                   "the committed design reads K of 0.65 at 122.3 GHz at fast (B1 0.014 at 123 GHz); 5 pH holds")
+def test_committed_design_stable_with_10_ph_more_at_each_cascode_terminal(tmp_path, views):
+    band, high = review_figures(tmp_path, views["committed"], ("Q2", "Q4"), 10e-12)
+    assert band["k_min"] > 1 and high["k_high_min"] > 1
+    assert band["b1_min"] > 0 and high["b1_high_min"] > 0
 
 
 def test_shorted_instance_becomes_a_zero_volt_source(tmp_path):

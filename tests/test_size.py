@@ -396,13 +396,17 @@ SLOW_S21_MIN_DB = 16.5
 SLOW_NF_MAX_DB = 5.0
 
 
-@pytest.mark.xfail(strict=True, reason="with the transistors' connections in the view the written design reads NF of "
-                   "5.41 dB at slow (S21 16.74 dB), over the 5.0 dB kept for extraction; the LNA is to be resized")
-def test_verified_figures_keep_the_slow_corners_margin(written):
+def test_verified_s21_keeps_the_slow_corners_margin(written):
     sizing, _ = written[0]
-    slow = sizing.figures[("sp", "slow")]
-    assert slow["s21_db"] >= SLOW_S21_MIN_DB
-    assert slow["nf_db"] <= SLOW_NF_MAX_DB
+    assert sizing.figures[("sp", "slow")]["s21_db"] >= SLOW_S21_MIN_DB
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, out of reach in three recorded attempts (notes on the LNA, section "
+                   "Resize): with the connections in the view and the line's measured loss the written design reads "
+                   "NF of 5.36 dB at slow and 1.5 V, over the 5.0 dB kept for extraction")
+def test_verified_nf_keeps_the_slow_corners_margin(written):
+    sizing, _ = written[0]
+    assert sizing.figures[("sp", "slow")]["nf_db"] <= SLOW_NF_MAX_DB
 
 
 @pytest.mark.parametrize("name", ["typ", "fast", "slow", "fast_hot"])
@@ -414,13 +418,7 @@ def test_verified_design_stable_with_returns_and_decoupling_doubled(written, nam
     assert figures["b1_min"] > 0
 
 
-FAST_ABOVE_THE_BAND = ("listed miss: with its ground returns and stub decoupling doubled, the committed design reads "
-                      "K of 0.41 at 133.1 GHz at fast, and is to be damped or resized")
-
-
-@pytest.mark.parametrize("name", ["typ", pytest.param("fast", marks=pytest.mark.xfail(strict=True,
-                                                                                   reason=FAST_ABOVE_THE_BAND)),
-                                  "slow", "fast_hot"])
+@pytest.mark.parametrize("name", ["typ", "fast", "slow", "fast_hot"])
 def test_verified_design_stable_above_the_band_with_returns_and_decoupling_doubled(written, name):
     sizing, _ = written[0]
     figures, perturbed = sizing.figures[("doubled_high", name)]

@@ -8,8 +8,8 @@ CASCODE_Y = -260
 OUTPUT_Y = -340
 MIRROR_Y = 420
 # the LNA's rows stand further apart than lna_stage's, to make room for the transistors' connections
-LNA_CASCODE_Y = -320
-LNA_OUTPUT_Y = -460
+LNA_CASCODE_Y = -420
+LNA_OUTPUT_Y = -560
 STAGE2_X = 640
 
 
@@ -25,7 +25,8 @@ def _body(d, name, net):
     d.label(f"{name}.b", net, side="right")
 
 
-def _cascode(d, x, lower, upper, degeneration, via, feed, damping, bypass, bypass_via, bypass_joint):
+def _cascode(d, x, lower, upper, degeneration, via, feed, damping, bypass, bypass_via, bypass_joint,
+             high=None):
     """A cascode stage at x: lower device on the signal row, its degeneration line and via below, the upper
     device above with its base fed from VCC and bypassed to the left.
 
@@ -87,6 +88,22 @@ def _cascode(d, x, lower, upper, degeneration, via, feed, damping, bypass, bypas
     d.ground(f"{bypass}.bn")
     d.wire(f"{bypass}.minus", f"{bypass_via}.a")
     d.ground(f"{bypass_via}.b")
+
+    # the second bypass straight down from the node, through its own rppd and connection
+    if high is not None:
+        resistor, joint, capacitor, capacitor_via = high
+        d.place(resistor, x - 160, top + 80, text="left")
+        d.place(joint, x - 160, top + 160, text="right")
+        d.place(capacitor, x - 160, top + 240, text="right")
+        d.place(capacitor_via, x - 160, top + 320, text="right")
+        d.wire(node, f"{resistor}.p")
+        d.wire(f"{resistor}.n", f"{joint}.a")
+        d.name(d.devices[joint].nodes["a"], (x - 160, top + 120))
+        d.wire(f"{joint}.b", f"{capacitor}.plus")
+        d.name(d.devices[joint].nodes["b"], (x - 160, top + 200))
+        d.ground(f"{capacitor}.bn")
+        d.wire(f"{capacitor}.minus", f"{capacitor_via}.a")
+        d.ground(f"{capacitor_via}.b")
 
 
 def _collector_feed(d, x, line, feed, capacitor, via):
@@ -216,14 +233,14 @@ def lna(point, design_dir):
     d = Drawing(point, design_dir)
 
     # supply: the pin, the on-chip decoupling and its damping branch
-    d.port("VCC", (-720, -720))
-    d.place("CVCC", -660, -690)
-    d.place("VCVCC", -660, -600)
-    d.place("RDAMP", -460, -690)
-    d.place("CDAMP", -460, -600)
-    d.place("VCDAMP", -460, -510)
+    d.port("VCC", (-720, -820))
+    d.place("CVCC", -660, -790)
+    d.place("VCVCC", -660, -700)
+    d.place("RDAMP", -460, -790)
+    d.place("CDAMP", -460, -700)
+    d.place("VCDAMP", -460, -610)
     d.wire("port VCC", "CVCC.plus")
-    d.wire((-660, -720), "RDAMP.p")
+    d.wire((-660, -820), "RDAMP.p")
     d.ground("CVCC.bn")
     d.wire("CVCC.minus", "VCVCC.a")
     d.ground("VCVCC.b")
@@ -258,7 +275,7 @@ def lna(point, design_dir):
     d.ground("VCS1.b")
 
     # stage 1, its base's connection from TLB1
-    _cascode(d, -200, "Q1", "Q2", "TLE1", "VE1", "RCB1", "RD1", "CB1", "VCB1", "KCB1")
+    _cascode(d, -200, "Q1", "Q2", "TLE1", "VE1", "RCB1", "RD1", "CB1", "VCB1", "KCB1", ("RH1", "KCH1", "CH1", "VCH1"))
     d.place("KQ1B", -290, SIGNAL_Y, rot=1, text="above")
     d.wire("Q1.b", "KQ1B.a")
     d.name("Q1B", (-240, SIGNAL_Y))
@@ -275,7 +292,7 @@ def lna(point, design_dir):
     d.ground("CIS.bn")
 
     # stage 2 with its bias at the base, and its base's connection from CIS
-    _cascode(d, STAGE2_X, "Q3", "Q4", "TLE2", "VE3", "RCB2", "RD2", "CB2", "VCB2", "KCB2")
+    _cascode(d, STAGE2_X, "Q3", "Q4", "TLE2", "VE3", "RCB2", "RD2", "CB2", "VCB2", "KCB2", ("RH2", "KCH2", "CH2", "VCH2"))
     d.place("KQ3B", STAGE2_X - 90, SIGNAL_Y, rot=1, text="above")
     d.place("RB2", STAGE2_X - 180, SIGNAL_Y + 60, rot=2, text="left")
     b3 = (STAGE2_X - 180, SIGNAL_Y)

@@ -334,15 +334,17 @@ def short_instances(path, names, opened=()):
 
 
 def without(folder, header_lines, views, corner, names, bench_path=lna_bench.BENCHES / "lna_sp.sp",
-            f=lna_bench.F_DESIGN, band=None, opened=()):
-    """The sp bench's figures with the named resistors shorted and the opened instances left out, to price what
-    each measure costs."""
+            f=lna_bench.F_DESIGN, band=None, opened=(), high=False):
+    """The sp bench's figures, or with high the sp_high bench's, with the named resistors shorted and the opened
+    instances left out, to price what each measure costs."""
     folder = Path(folder)
-    copy = lna_bench.Views(folder / "views" / views.sim.name, views.lines, views.lvs)
+    copy = lna_bench.Views(folder / "views" / views.sim.name, views.lines, views.lvs, views.high)
     if copy.sim.resolve() == Path(views.sim).resolve():
         raise ErinfError(f"the copy would overwrite {views.sim}")
     copy.sim.parent.mkdir(parents=True, exist_ok=True)
     copy.sim.write_text(short_instances(views.sim, tuple(names), tuple(opened)))
+    if high:
+        return lna_bench.sp_high_figures(folder / "sp_high", header_lines, copy, bench_path)
     return lna_bench.sp_figures(folder / "sp", header_lines, copy, float(corner["temp"]), bench_path, f, band)
 
 

@@ -51,11 +51,14 @@ STUB_FEED_W_UM = 20.0
 SUPPLY_CAP_F = 2e-12
 SUPPLY_DAMPING_RATIO = 4
 SUPPLY_DAMPING_W_UM = 20.0
-# the drawn measures for stability, each priced in verify by a run with its resistors shorted
+# the drawn measures for stability, each priced in verify by a run with its resistors shorted and its capacitors
+# left out: (shorted, opened)
 MEASURES = {
-    "cascode-base damping": ("RD1", "RD2"),
-    "each stub's own feed": ("RF1", "RF2"),
-    "VCC damping branch": ("RDAMP",),
+    "cascode-base damping": (("RD1", "RD2"), ()),
+    "each stub's own feed": (("RF1", "RF2"), ()),
+    "VCC damping branch": (("RDAMP",), ()),
+    "the cascode bases' second bypass": ((), ("CH1", "CH2")),
+    "the second bypass's rppd": (("RH1", "RH2"), ()),
 }
 # B1 is least at 1 GHz, where both ports reflect nearly all their power through the DC blocks, so it is run
 # again with the blocks' series loss this much higher
@@ -69,6 +72,14 @@ CASCODE_FEED = {"w": 0.5, "l": 2.0}
 # the cascode base's rppd in series with CB, by stage: stage 1's is a quarter of stage 2's, because its noise
 # reaches the output through the whole gain of stage 1's cascode
 DAMPING = {1: {"w": 80.0, "l": 0.5}, 2: {"w": 20.0, "l": 0.5}}
+# A second bypass at the cascode base's node, series resonant on its own stack here, through an rppd of its own.
+# Above CB's resonance the base's connection and CB's stack make an inductive base, which gave K of -3.2 at
+# 110 GHz at the fast corner with 8 pH at every terminal; this cap shorts the base through the 110 to 190 GHz where
+# K dipped. Its rppd damps the base's next resonance near 186 GHz, which the margin run found at K 0.36 with 0 ohm,
+# 1.6 with 3 ohm and 3.0 with 6 ohm, while 10 ohm let the dip at 124 GHz back (notes on the LNA, section Damping
+# that holds).
+HIGH_BYPASS_HZ = 140e9
+HIGH_DAMPING = {"w": 30.0, "l": 0.5}
 # the metal of the element at each lower device's base: TLB1 on TopMetal2, CIS's bottom plate on Metal5
 BASE_METAL = {1: "TopMetal2", 2: "Metal5"}
 MIRROR_CAP_UM = 20.0
@@ -91,6 +102,10 @@ BIAS_TOLERANCE = 0.01
 LOAD_OHM = {1: 200.0, 2: 100.0}
 # Q1's source: the conjugate of its input moved this share of the way to its noise optimum
 NOISE_SHARE = 0.5
+# Stage 1's degeneration makes Re(Zin) this share of Zs, and the input network matches the rest. With the
+# connections in the view, 0.7 gave S21 of 16.56 dB and NF of 5.36 dB at slow against 15.99 and 5.89 dB at 1.0,
+# and 0.6 gave 16.93 and 5.43 dB but left the margin run's least K at 1.04 (notes on the LNA, section Resize).
+INPUT_REAL_SHARE = 0.7
 # stage 2's degeneration as a share of Zs / (2 pi fT); half of it gave 1.1 dB more S21 at the slow corner
 SECOND_DEGENERATION = 0.5
 # a T-section's two solutions kept apart: the shunt's conductance at most this share of 1/R_load
@@ -270,6 +285,8 @@ def stage_devices(index, choice, output_w, emitter_um, f):
     nx = choice.nx
     bypass = short_side(f)
     plan = conn.plan(nx, BASE_METAL[index], min(DAMPING[index]["w"], bypass))
+    high_bypass = short_side(HIGH_BYPASS_HZ)
+    high_plan = conn.plan(nx, BASE_METAL[index], high_bypass)
     lower, upper = f"Q{low}", f"Q{high}"
     return [
         hbt(lower, nx, f"{lower}C", f"{lower}B", f"{lower}E"),
@@ -291,6 +308,9 @@ def stage_devices(index, choice, output_w, emitter_um, f):
         connection(f"K{upper}B", plan["upper_b"], f"{upper}B", cascode_base),
         connection(f"K{upper}C", plan["upper_c"], f"{upper}C", collector),
         connection(f"KCB{index}", plan["bypass"], f"RD{index}N", f"{cascode_base}D"),
+        resistor(f"RH{index}", HIGH_DAMPING["w"], HIGH_DAMPING["l"], cascode_base, f"RH{index}N"),
+        *grounded_capacitor(f"CH{index}", high_bypass, f"{cascode_base}H"),
+        connection(f"KCH{index}", high_plan["bypass"], f"RH{index}N", f"{cascode_base}H"),
     ]
 
 
@@ -375,7 +395,7 @@ def emitter_start(request, choice, share=1.0):
 
 
 def solve_degeneration(sizing, choice, output_w, corner):
-    """TLE1 from L_E = Zs / (2 pi fT), then set so that Re(Zin) of stage 1 equals Zs at f."""
+    """TLE1 from L_E = Zs / (2 pi fT), then set so that Re(Zin) of stage 1 is INPUT_REAL_SHARE of Zs at f."""
     request = sizing.request
     figures = tline.figures(LINE_W_UM * 1e-6, request.f)
     henry_per_um = (figures.l + figures.l_int) * 1e-6
@@ -400,10 +420,11 @@ def solve_degeneration(sizing, choice, output_w, corner):
     if not np.all(np.diff(resistances) > 0):
         raise ErinfError(f"Re(Zin) of stage 1 does not rise with the emitter line: "
                          f"{', '.join(f'{r:.1f}' for r in resistances)} ohm")
-    if not resistances[0] <= request.zs <= resistances[-1]:
+    target = INPUT_REAL_SHARE * request.zs
+    if not resistances[0] <= target <= resistances[-1]:
         raise ErinfError(f"Re(Zin) of stage 1 spans {resistances[0]:.1f} to {resistances[-1]:.1f} ohm "
-                         f"for TLE1 of {lengths[0]:g} to {lengths[-1]:g} um, which misses {request.zs:g} ohm")
-    length = snap(float(np.interp(request.zs, resistances, lengths)), "line")
+                         f"for TLE1 of {lengths[0]:g} to {lengths[-1]:g} um, which misses {target:g} ohm")
+    length = snap(float(np.interp(target, resistances, lengths)), "line")
     final, real = run(length / length0)
     sizing.say(f"degeneration: Re(Zin) of stage 1 is {', '.join(f'{r:.1f}' for r in resistances)} ohm "
                f"at {', '.join(f'{l:g}' for l in lengths)} um; TLE1 of {final:g} um gives {real:.1f} ohm")
@@ -1016,7 +1037,8 @@ def verify(sizing, views, staged, known):
             + [("dc", "typ"), ("dc", "fast_hot")]
             + [("noise", name) for name in dict.fromkeys((request.match_corner, "typ"))]
             + [("without", name, measure) for measure in MEASURES
-               for name in dict.fromkeys((request.match_corner, "fast"))])
+               for name in dict.fromkeys((request.match_corner, "fast"))]
+            + [("without_high", "fast", measure) for measure in MEASURES])
     benches = staged / "benches"
 
     def one(job):
@@ -1024,10 +1046,11 @@ def verify(sizing, views, staged, known):
         corner = known[name]
         header = own_header(corner, request.vcc)
         folder = out / f"{kind}_{name}"
-        if kind == "without":
-            names = MEASURES[job[2]]
-            return sensitivity.without(out / f"without_{'_'.join(names).lower()}_{name}", header, views, corner,
-                                       names, benches / "lna_sp.sp", request.f, request.band)
+        if kind in ("without", "without_high"):
+            shorted, opened = MEASURES[job[2]]
+            return sensitivity.without(out / f"{kind}_{'_'.join(shorted + opened).lower()}_{name}", header, views,
+                                       corner, shorted, benches / "lna_sp.sp", request.f, request.band, opened,
+                                       high=kind == "without_high")
         if kind == "sp":
             return lna_bench.sp_figures(folder, header, views, float(corner["temp"]), benches / "lna_sp.sp",
                                         request.f, request.band)
@@ -1084,13 +1107,17 @@ def verify(sizing, views, staged, known):
         sizing.say(f"verify {name} ({known[name]['temp']:g} C): power {figures['power_mw']:.2f} mW, VCE "
                    f"{figures['vce_min']:.3f} ({figures['vce_min_device']}) to {figures['vce_max']:.3f} V "
                    f"({figures['vce_max_device']})")
-    for measure, names in MEASURES.items():
+    for measure, (shorted, opened) in MEASURES.items():
         drawn, bare = results[("sp", request.match_corner)], results[("without", request.match_corner, measure)]
-        fast = results[("without", "fast", measure)]
-        sizing.say(f"{measure} ({', '.join(names)}) costs {bare['s21_db'] - drawn['s21_db']:.2f} dB of S21 and "
-                   f"{drawn['nf_db'] - bare['nf_db']:.2f} dB of NF at {request.match_corner}; shorted, the least K "
-                   f"is {fast['k_min']:.3f} at {fast['k_min_ghz']:.3f} GHz and the least B1 {fast['b1_min']:.4f} at "
-                   f"{fast['b1_min_ghz']:.3f} GHz at fast")
+        fast, high = results[("without", "fast", measure)], results[("without_high", "fast", measure)]
+        removed = " and ".join(words for words in (shorted and f"{', '.join(shorted)} shorted",
+                                                   opened and f"{', '.join(opened)} left out") if words)
+        sizing.say(f"{measure} costs {bare['s21_db'] - drawn['s21_db']:.2f} dB of S21 and "
+                   f"{drawn['nf_db'] - bare['nf_db']:.2f} dB of NF at {request.match_corner}; with {removed}, the "
+                   f"least K at fast is {fast['k_min']:.3f} at {fast['k_min_ghz']:.3f} GHz and the least B1 "
+                   f"{fast['b1_min']:.4f} at {fast['b1_min_ghz']:.3f} GHz, and above the band {high['k_high_min']:.3f} "
+                   f"at {high['k_high_min_ghz']:.3f} GHz and {high['b1_high_min']:.4f} at "
+                   f"{high['b1_high_min_ghz']:.3f} GHz")
     for job, found in results.items():
         kind, name = job[:2]
         if kind != "noise":

@@ -187,9 +187,9 @@ def views(tmp_path_factory):
     return lna_bench.Views(sim, lines, lvs)
 
 
-@pytest.mark.xfail(strict=True, reason="with the connections the least K at slow moves to 110 GHz, the grid's top, "
-                   "where the cascade reads 36.4 and the sp bench 40.0; the gap at 110 GHz is older (81.3 against "
-                   "91.5 on the design of 6ce972e), its least K lay in the band")
+@pytest.mark.xfail(strict=True, reason="listed miss: on the resized design the cascade reads S21 of 16.83 dB at slow "
+                   "against the sp bench's 16.56 dB (0.2 dB allowed), and its least K, 43.2 at 110 GHz, against the "
+                   "bench's 119.0 at 57.0 GHz; at 110 GHz the two were 11% apart on the design of 6ce972e as well")
 def test_cascade_follows_the_sp_bench_at_the_slow_corner(devices, corners, views, tmp_path):
     slow = corners["slow"]
     header = size.own_header(slow.corner, slow.corner["vdd"])

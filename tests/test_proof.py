@@ -96,6 +96,8 @@ def test_two_hand_stages_and_the_same_stages_reversed():
     [],
     [(10.0, 2.0), (0.0, 4.0)],
     [(10.0, 0.99), (100.0, 4.0)],
+    [(10.0, 2.0), (100.0, 0.99)],
+    [(-10.0, 2.0), (100.0, 0.99), (10.0, 0.99)],
     [(10.0, 2.0), (math.nan, 4.0)],
     [(10.0, 2.0), (100.0,)],
 ])
@@ -115,11 +117,36 @@ def test_available_gain_and_noise_of_a_series_resistor_from_a_mismatched_source(
     assert proof.available(a, complex(25.0))[0] == pytest.approx(1 / 3)
 
 
-def test_no_available_gain_from_a_negative_resistance_stops():
-    with pytest.raises(ErinfError, match="no available power"):
-        proof.available(networks.series(10.0), complex(-5.0, 20.0))
-    with pytest.raises(ErinfError, match="no positive resistance"):
-        proof.available(networks.series(-60.0), complex(50.0))
+def test_no_resistance_at_either_port_stops():
+    with pytest.raises(ErinfError, match="no exchangeable power"):
+        proof.available(networks.series(10.0), complex(0.0, 20.0))
+    with pytest.raises(ErinfError, match="no exchangeable gain"):
+        proof.available(networks.series(-50.0), complex(50.0))
+
+
+def test_exchangeable_gain_of_a_negative_output_resistance():
+    # -60 ohm in series from 50 ohm: Zout -10 ohm and Ge = 50 / -10 = -5; from there 20 ohm more: Zout 10 ohm and
+    # Ge = -10 / 10 = -1
+    gain, z_out = proof.available(networks.series(-60.0), complex(50.0))
+    assert (gain, z_out) == (pytest.approx(-5.0), pytest.approx(-10.0))
+    assert proof.available(networks.series(20.0), z_out)[0] == pytest.approx(-1.0)
+
+
+def test_friis_holds_through_a_negative_output_resistance():
+    # a noiseless -60 ohm, then 20 ohm at 27 C and 30 ohm at 100 C: Friis over the exchangeable gains and
+    # extended factors gives the whole chain's factor
+    pieces = [(networks.series(-60.0)[np.newaxis], np.zeros((1, 2, 2), complex))]
+    for ohm, temp_c in ((20.0, 27.0), (30.0, 100.0)):
+        a = networks.series(ohm)[np.newaxis]
+        pieces.append((a, cascade.passive_noise(a, temp_c)))
+    z, stages = complex(50.0), []
+    for a, c in pieces:
+        gain, z_out = proof.available(a[0], z)
+        stages.append((gain, float(cascade.noise_factor(c, z)[0].real)))
+        z = z_out
+    whole = cascade.noise_factor(cascade.chain(*pieces)[1], 50.0)[0].real
+    assert stages[0][0] < 0 and stages[1][1] < 1
+    assert proof.friis(stages) == pytest.approx(whole, rel=1e-9)
 
 
 @pytest.mark.parametrize("offset, passed", [(0.3 - 1e-6, True), (0.3 + 1e-6, False),

@@ -268,9 +268,9 @@ def test_committed_design_with_its_cascode_base_damping_reads_k_above_1(tmp_path
     assert found["k_min"] > 1
 
 
-@pytest.mark.xfail(strict=True, reason="a series rppd at the cascode base lowers K in this design: with RD1 and RD2 "
-                   "shorted the LNA reads K of 60.9 at fast (erinf size's run on the committed design), and stage 1 "
-                   "alone reads K of 0.95 at 60 GHz against 0.53 with RD1")
+@pytest.mark.xfail(strict=True, reason="the series rppd at the cascode base is not what holds K in this design: with "
+                   "RD1 and RD2 shorted the LNA reads K of 26.0 at 110 GHz at fast (erinf size's run on the committed "
+                   "design), and before the connections stage 1 alone read K of 0.95 at 60 GHz against 0.53 with RD1")
 def test_committed_design_without_its_cascode_base_damping_reads_k_below_1(tmp_path, views):
     assert without_damping(tmp_path, views["committed"], "fast", ("RD1", "RD2"))["k_min"] < 1
 

@@ -3,7 +3,9 @@
 The cascade proof sets ngspice's S21, S11 and S22 of the whole LNA beside the scikit-rf cascade of the
 model's blocks from 50 to 70 GHz. The Friis proof takes each block's available gain and noise factor at the
 impedance it really sees in the cascade and adds them up by Friis, against the NF of a .noise run of the
-whole LNA, both referred to 290 K. Both run at every corner on the committed design.
+whole LNA, both referred to 290 K. Where a block's output resistance is negative, its gain is Haus and Adler's
+exchangeable gain and the next block's factor their extended noise factor, for which Friis holds as it is.
+Both run at every corner on the committed design.
 """
 
 import math
@@ -35,7 +37,11 @@ SPLIT_TOLERANCE = 1e-9
 # Friis
 
 def friis(stages):
-    """Noise factor of a chain of stages given as (available gain, noise factor), both as ratios."""
+    """Noise factor of a chain of stages given as (available gain, noise factor), both as ratios.
+
+    A negative gain is an exchangeable gain, and only the stage after it, whose source resistance is negative,
+    may have an extended noise factor below 1.
+    """
     stages = list(stages)
     if not stages:
         raise ErinfError("Friis needs at least one stage")
@@ -47,23 +53,29 @@ def friis(stages):
             raise ErinfError(f"stage {index} is not a pair of available gain and noise factor") from None
         if not (math.isfinite(stage_gain) and math.isfinite(factor)):
             raise ErinfError(f"stage {index}: gain {stage_gain} and noise factor {factor} are not both finite")
-        if stage_gain <= 0:
-            raise ErinfError(f"stage {index}: available gain {stage_gain} is not positive")
-        if factor < 1:
-            raise ErinfError(f"stage {index}: noise factor {factor} is below 1")
+        if stage_gain == 0:
+            raise ErinfError(f"stage {index}: available gain {stage_gain} is zero")
+        if factor < 1 and (index == 1 or previous > 0):
+            raise ErinfError(f"stage {index}: noise factor {factor} is below 1 from a positive source resistance")
+        previous = stage_gain
         total += factor if index == 1 else (factor - 1) / gain
         gain *= stage_gain
     return total
 
 
 def available(a, z_source):
-    """Available gain of a two-port with chain matrix a from a source of z_source, and its output impedance."""
+    """Available gain of a two-port with chain matrix a from a source of z_source, and its output impedance.
+
+    Where the source or the output resistance is negative this is the exchangeable gain (Haus and Adler, Circuit
+    Theory of Linear Noisy Networks, chapter 3), the same ratio of exchangeable powers, negative when one of the
+    two resistances is.
+    """
     (a11, a12), (a21, a22) = a
-    if not z_source.real > 0:
-        raise ErinfError(f"a source of {z_source:.4g} ohm has no available power")
+    if not (np.isfinite(z_source) and z_source.real != 0):
+        raise ErinfError(f"a source of {z_source:.4g} ohm has no resistance, so no exchangeable power")
     z_out = (a22 * z_source + a12) / (a21 * z_source + a11)
-    if not (np.isfinite(z_out) and z_out.real > 0):
-        raise ErinfError(f"the output impedance {z_out:.4g} ohm has no positive resistance, so no available gain")
+    if not (np.isfinite(z_out) and z_out.real != 0):
+        raise ErinfError(f"the output impedance {z_out:.4g} ohm has no resistance, so no exchangeable gain")
     return float(z_source.real / (abs(a11 + a21 * z_source) ** 2 * z_out.real)), complex(z_out)
 
 
@@ -101,8 +113,10 @@ class FriisProof:
                 f"  {'block':<12}{'Ga (dB)':>9}{'F (dB)':>9}   Zs seen (ohm)"]
         for block in self.blocks:
             z = block.z_source
-            rows.append(f"  {block.name:<12}{rf.power_db(block.gain):>9.2f}{rf.factor_db(block.factor):>9.3f}"
-                        f"   {z.real:.1f} {'+' if z.imag >= 0 else '-'} j{abs(z.imag):.1f}")
+            # an exchangeable gain below 0 and an extended factor below 1 print as ratios
+            gain = f"{rf.power_db(block.gain):>9.2f}" if block.gain > 0 else f"{block.gain:>8.3g}x"
+            factor = f"{rf.factor_db(block.factor):>9.3f}" if block.factor >= 1 else f"{block.factor:>8.3g}x"
+            rows.append(f"  {block.name:<12}{gain}{factor}   {z.real:.1f} {'+' if z.imag >= 0 else '-'} j{abs(z.imag):.1f}")
         verdict = "within" if self.passed else "NOT within"
         rows.append(f"  NF by Friis {self.friis_db:.3f} dB, from .noise {self.noise_db:.3f} dB: "
                     f"{self.difference:+.3f} dB, {verdict} {FRIIS_TOLERANCE_DB:g} dB")

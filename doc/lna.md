@@ -13,7 +13,8 @@
 
 ```
 RFIN ── CIN ── N1 ── TLB1 ── B1 ─┤Q1    stage 1: Q1 under Q2, TLE1 from E1 to E1V, VE1 from E1V to GND
-                │                       Q2's base VB2 ── RCB1 ── VCC, VB2 ── RD1 ── CB1 ── VCB1 ── GND
+                │                       Q2's base VB2 ── RCB1 ── VCC, VB2 ── RD1 ── CB1 ── VCB1 ── GND,
+                │                       VB2 ── RH1 ── CH1 ── VCH1 ── GND (the second bypass)
               TLS1                      mirror QR1 (1:8) fed by MO1 from the bandgap, RBR1 = 8 RB1, CM1
                 │
                NS1 ── CS1 ── VCS1 ── GND    RB1 feeds Q1's base from M1 into NS1
@@ -21,7 +22,7 @@ RFIN ── CIN ── N1 ── TLB1 ── B1 ─┤Q1    stage 1: Q1 under Q2
                RB1 ── M1
 
 C2 ── TLD1 ── N2 ── CIS ── B3 ─┤Q3      stage 2: Q3 under Q4, TLE2 from E3 to E3V, VE3 from E3V to GND
-               │                        RB2 feeds B3 from M2; mirror QR2 (1:4) fed by MO2
+               │                        RB2 feeds B3 from M2; mirror QR2 (1:4) fed by MO2; VB4 as VB2
              TLC1 ── VD1 ── CDEC1 ── VCDEC1 ── GND
                       │
                      RF1 ── VCC
@@ -34,6 +35,8 @@ C4 ── TLD2 ── N3 ── COUT ── RFOUT
 
 VCC ── CVCC ── VCVCC ── GND
 VCC ── RDAMP ── VDAMP ── CDAMP ── VCDAMP ── GND
+
+every terminal of Q1 to Q4 meets its element through a connection (section The transistors' connections)
 
 bandgap: MBG1 ── BGA (QBGA, RBGA), MBG2 ── BGB (RBGP ── BGQ ── QBGB1..8, RBGB), OTA MBGN1/MBGN2 holds BGA = BGB,
          its output BGG drives MBG1, MBG2, MO1 and MO2; start-up MBGP6, MBGN6, MBGN5
@@ -53,11 +56,11 @@ VCC itself is decoupled on chip by CVCC (2 pF) and by a damping branch, RDAMP of
 
 Every shunt path to ground drops to the Metal1 ground through a via stack of its own, drawn as the element `via` (symbol `gvia.sym`). In the simulation view a via is the series R and L of the closed form in the notes on the line model (section Via stacks to ground), and in the LVS view it is a short like a line. The end of each emitter line drops from TopMetal2 through 5 x 5 TopVia2 at 1.96 um (0.15 ohm, 1.11 pH), and each capacitor's bottom plate from Metal5 through 17 x 17 Via4 at 0.48 um (0.13 ohm, 0.19 pH). `erinf layout` must draw exactly these arrays, which the design point holds. In the LVS view C2, N2 and VD1 join, as do C4, N3 and VD2, N1 and NS1 join B1, E1V and E3V join GND with E1 and E3, each capacitor's plate node joins GND, and each connection's device side joins the element's net (section The transistors' connections). The schematic wires each merged net to one label that the LVS view drops, so the merged net keeps one name.
 
-Every capacitor that carries RF current is `cap_rfcmim` with its substrate terminal on GND: CIN, CIS and COUT in the signal path, CS1, CDEC1 and CDEC2 at the stubs' ends, CB1 and CB2 at the cascode bases, and CVCC and CDAMP on the supply. Its feed width is the model's default of 2 um, the width that signoff's extraction reported for the kit's PCell at review, so that the LVS parameters will agree once the LNA is laid out. Only the mirror nodes' CM1 and CM2 stay `cap_cmim`. The mirror node reaches the RF path only through RB (about 2 kilohms) into NS1, which CS1 holds at RF ground, so no RF current flows in them.
+Every capacitor that carries RF current is `cap_rfcmim` with its substrate terminal on GND: CIN, CIS and COUT in the signal path, CS1, CDEC1 and CDEC2 at the stubs' ends, CB1, CB2, CH1 and CH2 at the cascode bases, and CVCC and CDAMP on the supply. Its feed width is the model's default of 2 um, the width that signoff's extraction reported for the kit's PCell at review, so that the LVS parameters will agree once the LNA is laid out. Only the mirror nodes' CM1 and CM2 stay `cap_cmim`. The mirror node reaches the RF path only through RB (about 2 kilohms) into NS1, which CS1 holds at RF ground, so no RF current flows in them.
 
 ## The transistors' connections
 
-Every terminal of Q1 to Q4 reaches the element it drives through a connection K (KQ1B is Q1's base), an element `conn` of the design point with symbol `conn.sym`. Each is a via stack from the terminal's metal in the npn13G2 PCell up to the metal of the element it meets, and a lateral run on one of those two metals. The path from each cascode base through RD to its bypass needs a stack of its own, because RD's heads are Metal1 and CB's top plate is TopMetal1, so KCB1 and KCB2 join RD's far end to CB. That makes 14 connections. In the simulation view each is the subcircuit `conn_NAME a b gnd` of the lines file, a series R and L with half its C to ground at each end (notes on the line model, section Connections of the transistors). In the LVS view each is a short (`lvs_ignore=short`). The device's side of a connection has a net of its own, named by device and terminal (Q1B, and RD1N for RD's far end), and the LVS view keeps the element's name for the merged net, so it is the same as before. `erinf.schematic.netlist` wrote `lna.lvs.spice` from the design point of 6ce972e with the 14 connections added, its nets renamed and its sheet drawn by `erinf.lna_drawing`, and it was byte-identical to the one `make netlist` wrote on that commit except for the schematic's path in its first line (`diff`, run once when the connections landed). The resized design's LVS view differs from it in the sizes of CIN, COUT, MO1 and MO2 only.
+Every terminal of Q1 to Q4 reaches the element it drives through a connection K (KQ1B is Q1's base), an element `conn` of the design point with symbol `conn.sym`. Each is a via stack from the terminal's metal in the npn13G2 PCell up to the metal of the element it meets, and a lateral run on one of those two metals. The path from each cascode base through RD to its bypass needs a stack of its own, because RD's heads are Metal1 and CB's top plate is TopMetal1, so KCB1 and KCB2 join RD's far end to CB, and KCH1 and KCH2 join the second bypass's rppd RH to CH in the same way (section Damping that holds). That makes 16 connections. In the simulation view each is the subcircuit `conn_NAME a b gnd` of the lines file, a series R and L with half its C to ground at each end (notes on the line model, section Connections of the transistors). In the LVS view each is a short (`lvs_ignore=short`). The device's side of a connection has a net of its own, named by device and terminal (Q1B, and RD1N for RD's far end), and the LVS view keeps the element's name for the merged net, so it is the same as before. `erinf.schematic.netlist` wrote `lna.lvs.spice` from the design point of 6ce972e with the 14 connections added, its nets renamed and its sheet drawn by `erinf.lna_drawing`, and it was byte-identical to the one `make netlist` wrote on that commit except for the schematic's path in its first line (`diff`, run once when the connections landed). The resized design's LVS view differs from it in the sizes of CIN, COUT, MO1 and MO2 only.
 
 `erinf size` plans the connections from Nx, from npn13G2's terminal strips (collector and base on Metal1, the emitter on Metal2, each 1.85 Nx um long, the base 0.1 um longer) and from the kit's rules (`erinf.conn.plan`). A layout designer would draw a stage as follows, and `erinf layout` must draw exactly this:
 
@@ -66,7 +69,7 @@ Every terminal of Q1 to Q4 reaches the element it drives through a connection K 
 - The cascode device stands 7.5 um above the lower one, as in `lna_stage`. The lower collector climbs to Metal2 through Via1 over its strip, clear of the emitter's Metal2, and Metal2 runs on to the cascode device's emitter strip. The node C1 (C3) sits half way, so KQ1C and KQ2E each hold half the run.
 - The cascode device's base strip is widened by 2 um toward the lower device and runs in Metal1 to the node of RCB and RD, 4 um past the strip's end.
 - The cascode collector climbs to TopMetal2 above its strip, and TLD starts at the stack's far edge.
-- RD's far head climbs to TopMetal1 over the part of it that CB's side covers, and CB's top plate starts at that stack's far edge.
+- RD's far head climbs to TopMetal1 over the part of it that CB's side covers, and CB's top plate starts at that stack's far edge. RH's far head meets CH's top plate the same way.
 
 Every stack spans its terminal strip and no more, and takes as many rows as fit 4 um deep at its cut's least pitch (2 um for the Via1 rows under the cascode device's base). These are the connections that `erinf size` printed when it wrote this design:
 
@@ -79,6 +82,7 @@ Every stack spans its terminal strip and no more, and takes as many rows as fit 
 | KQ2B | Q2B | VB2 | none | Metal1 2.24 x 11.45 | 0.562 | 6.22 | 1.98 |
 | KQ2C | Q2C | C2 | Metal1 to TopMetal2, 7 x 2 at 2.15 um | TopMetal2 14.8 x 2.025 | 0.258 | 1.28 | 1.20 |
 | KCB1 | RD1N | VB2D | Metal1 to TopMetal1, 19 x 4 at 0.855 um | TopMetal1 16.65 x 1.91 | 0.160 | 0.40 | 1.71 |
+| KCH1 | RH1N | VB2H | Metal1 to TopMetal1, 9 x 4 at 0.865 um | TopMetal1 8.18 x 1.925 | 0.330 | 0.65 | 0.92 |
 | KQ3E | Q3E | E3 | Metal2 to TopMetal2, 3 x 2 at 2.75 um | TopMetal2 4.65 x 5.75 | 0.432 | 2.78 | 0.77 |
 | KQ3B | Q3B | B3 | Metal1 to Metal5, 15 x 8 at 0.51 um | Metal1 7.45 x 4.665 | 0.369 | 1.30 | 2.18 |
 | KQ3C | Q3C | C3 | Metal1 to Metal2, 15 x 4 at 0.505 um | Metal2 7.38 x 2.685 | 0.182 | 0.44 | 2.33 |
@@ -86,6 +90,7 @@ Every stack spans its terminal strip and no more, and takes as many rows as fit 
 | KQ4B | Q4B | VB4 | none | Metal1 2.24 x 7.75 | 0.381 | 3.65 | 1.40 |
 | KQ4C | Q4C | C4 | Metal1 to TopMetal2, 3 x 2 at 2.75 um | TopMetal2 7.4 x 2.325 | 0.482 | 1.91 | 0.69 |
 | KCB2 | RD2N | VB4D | Metal1 to TopMetal1, 19 x 4 at 0.855 um | TopMetal1 16.65 x 1.91 | 0.160 | 0.40 | 1.71 |
+| KCH2 | RH2N | VB4H | Metal1 to TopMetal1, 9 x 4 at 0.865 um | TopMetal1 8.18 x 1.925 | 0.330 | 0.65 | 0.92 |
 
 R is at 27 C and rises with the metals' TC. Stage 2's emitter and cascode collector have 3 TopVia2 a row on their 7.4 um strips, so their stacks carry about twice the resistance of stage 1's.
 
@@ -93,7 +98,7 @@ The stage two-ports that the degeneration, the matching and the refinement use h
 
 ### What the connections cost
 
-`erinf size` wrote this design with the connections in its view. Its verify step, 2026-12-22, against the design of 6ce972e before them (figures at 60 GHz and 1.5 V, NF at 290 K, K and B1 least over 1 to 110 GHz):
+When the connections landed, `erinf size` wrote the design with them in its view and the line model of the time (the residual loss as f^2 shunt loss). Its verify step, 2026-12-22, against the design of 6ce972e before them (figures at 60 GHz and 1.5 V, NF at 290 K, K and B1 least over 1 to 110 GHz):
 
 | Corner | S21 (dB), before | S21 (dB) | NF (dB), before | NF (dB) | S11 (dB) | Least K, before | Least K | Least K, doubled, before | Least K, doubled |
 |---|---|---|---|---|---|---|---|---|---|
@@ -102,7 +107,7 @@ The stage two-ports that the degeneration, the matching and the refinement use h
 | slow | 16.79 | 16.74 | 4.88 | 5.41 | -16.24 | 74.7 | 40.0 at 110 GHz | 45.6 | 28.2 at 62.0 GHz |
 | fast_hot | 23.97 | 22.75 | 3.43 | 3.95 | -14.49 | 48.5 | 20.7 at 110 GHz | 18.7 | 5.54 at 110 GHz |
 
-B1 stays least at 1 GHz, 0.0013 to 0.0021, and the power at typical is 8.23 mW. The slow corner keeps its S21 but loses its NF margin: 5.41 dB against the 5.0 dB kept for extraction. Q2's share of the source's noise at slow rose from 0.51 to 0.71. The cascode node's C is part of that. Its Metal2 runs take Metal2 over Metal1, an upper bound, and with Metal2 over the substrate (1.95 fF a run instead of 4.4 fF) the same view read 5.27 dB and 16.66 dB at slow (a run of the sp bench on a copy of the lines file). The least K now sits at 110 GHz, the top of the specification's band, where the connections' inductance makes the cascodes' negative resistance (review S6). With every connection's L and the returns doubled, K at fast falls to 2.45 at 69.7 GHz. The LNA is not resized here. `tests/test_size.py` keeps the slow corner's margin as a listed miss (`xfail`) with these figures.
+B1 stays least at 1 GHz, 0.0013 to 0.0021, and the power at typical is 8.23 mW. The slow corner keeps its S21 but loses its NF margin: 5.41 dB against the 5.0 dB kept for extraction. Q2's share of the source's noise at slow rose from 0.51 to 0.71. The cascode node's C is part of that. Its Metal2 runs take Metal2 over Metal1, an upper bound, and with Metal2 over the substrate (1.95 fF a run instead of 4.4 fF) the same view read 5.27 dB and 16.66 dB at slow (a run of the sp bench on a copy of the lines file). The least K now sits at 110 GHz, the top of the specification's band, where the connections' inductance makes the cascodes' negative resistance (review S6). With every connection's L and the returns doubled, K at fast falls to 2.45 at 69.7 GHz. The sections Damping that holds and Resize take the design on from there.
 
 ## How erinf size chose each part
 
@@ -112,23 +117,23 @@ The figures below are those that `erinf size --f 60e9 --zs 50 --stages 2` printe
 
 **Power and stage 2.** The power row allows 12 mW. The budget takes the mirrors at 1.21 times their typical current at the fast corner and 100 C, the plan's figure for a reference fed from VCC (the bandgap gives about 1.18, section The bias reference of the notes on the device), and we keep a tenth in hand, so the typical current may be 12 x 0.9 / (1.5 x 1.21) = 5.95 mA. Stage 1 with its reference takes 3.17 mA, which leaves 2.78 mA for stage 2 with its reference. Stage 2 takes Nx 4 or more, because below that a 1:Nx mirror's reference costs a quarter or more of the stage's current. Of the rows that fit, the greatest Gmax at the table's corner is 10.30 dB, and the least current within 0.1 dB of it is Nx 4 at 7.15 mA/um2, 1.80 mA.
 
-**Bias.** Each mirror is the one of `lna_stage`: QR with Nx 1, RB of 0.5 x 3.6 um and RBR of Nx times RB's resistance, so both base-current drops cancel. RBR's length comes from two ngspice runs of the rppd model, which give its resistance against length. The mirrors no longer take their reference from VCC through RREF, whose current fell 22% at 1.35 V (review S5). One current-mode bandgap feeds both: its PMOS copies MO1 and MO2 source the reference currents into M1 and M2 (the notes on the device, section The bias reference). MO1's and MO2's widths are found by secant on ngspice's operating point of each stage alone on the bandgap at the typical corner, to 1%. MO1 of 42 fingers (84.54 / 1 um) gives 2.820 mA (reference 0.365 mA), and MO2 of 53 fingers (106.19 / 1 um) gives 1.802 mA (reference 0.460 mA). The cascode bases keep `lna_stage`'s RCB. RD, the rppd in series with CB, is 20 x 0.5 um (10 ohm) in stage 2 as in `lna_stage`, and 80 x 0.5 um (2.5 ohm) in stage 1, whose base resistor's noise reaches the output through stage 1's whole gain (section The cascode's noise). CB becomes the RF short below.
+**Bias.** Each mirror is the one of `lna_stage`: QR with Nx 1, RB of 0.5 x 3.6 um and RBR of Nx times RB's resistance, so both base-current drops cancel. RBR's length comes from two ngspice runs of the rppd model, which give its resistance against length. The mirrors no longer take their reference from VCC through RREF, whose current fell 22% at 1.35 V (review S5). One current-mode bandgap feeds both: its PMOS copies MO1 and MO2 source the reference currents into M1 and M2 (the notes on the device, section The bias reference). MO1's and MO2's widths are found by secant on ngspice's operating point of each stage alone on the bandgap at the typical corner, to 1%. MO1 of 43 fingers (85.82 / 1 um) gives 2.821 mA (reference 0.370 mA), and MO2 of 54 fingers (108.03 / 1 um) gives 1.803 mA (reference 0.468 mA). The connections' emitter resistance asks a little more reference current for the same collector current than before them. The cascode bases keep `lna_stage`'s RCB. RD, the rppd in series with CB, is 20 x 0.5 um (10 ohm) in stage 2 as in `lna_stage`, and 80 x 0.5 um (2.5 ohm) in stage 1, whose base resistor's noise reaches the output through stage 1's whole gain (section The cascode's noise). CB becomes the RF short below.
 
 **The RF short.** Above its series resonance a `cap_rfcmim` is an inductor: a 30 x 30 um one resonates at 28.4 GHz with its feed and plate (22 pH against 1.35 pF, the kit's model as `erinf.networks` evaluates it) and is 1.3 + j6.7 ohm at 60 GHz. At a cascode base that inductance makes negative resistance. With CB of 30 um, stage 2 alone had K of -0.20 at 60 GHz (a run of `erinf size` on the way to this design). So every capacitor that must short 60 GHz to ground, CB1, CB2, CS1, CDEC1 and CDEC2, is sized where it is series resonant at f on its via stack: 16.7 x 16.7 um, which with its via is 1.0 ohm at 60 GHz at the typical corner and 1.0 + j0.5 ohm at the slow one, whose plate has 10% more capacitance. The closed forms take the stub's end as that impedance, so the stub is the shorted stub of the closed form less the length of line whose reactance the cap's end leaves.
 
-**Degeneration.** L_E = Zs / (2 pi fT) = 50 / (2 pi x 153 GHz) = 52.1 pH. The via stack to ground gives 1.11 pH of it, and a 10 um line of 135 um at 377 pH/mm the rest. Re(Zin) of stage 1 alone, with 50 ohm on its collector, is 27.4, 34.8, 42.1, 53.5 and 68.7 ohm for TLE1 of 68 to 271 um at the slow corner, and TLE1 of 172.7 um gives 50.1 ohm. Stage 2 takes half of Zs / (2 pi fT) from its fT of 170 GHz, TLE2 of 59.2 um with its via. Its input need not be 50 ohm, because the interstage network matches whatever it is, and a stage degenerated to Re(Zin) gives about (fT / f)^2 R_load / Re(Zin) of power gain, so the lower Re(Zin) buys gain. Halving L_E raised S21 at the slow corner by 1.1 dB and left the least K of the LNA at 8.6 (table below).
+**Degeneration.** L_E = Zs / (2 pi fT) = 50 / (2 pi x 153 GHz) = 52.1 pH. The via stack to ground gives 1.11 pH of it, and a 10 um line of 135 um at 377 pH/mm the rest. Re(Zin) of stage 1 alone with its connections, with 50 ohm on its collector, is 27.0, 33.3, 39.2, 47.7 and 56.8 ohm for TLE1 of 68 to 271 um at the slow corner. TLE1 is set where Re(Zin) is 0.7 of Zs (`INPUT_REAL_SHARE`), and 111.3 um gives 35.0 ohm. The input network matches the rest. Degenerated to 50 ohm, the design with its connections read NF of 5.89 dB and S21 of 15.99 dB at the slow corner, and 0.7 gave 5.36 dB and 16.56 dB (section Resize). Stage 2 takes half of Zs / (2 pi fT) from its fT of 170 GHz, TLE2 of 59.2 um with its via. Its input need not be 50 ohm, because the interstage network matches whatever it is, and a stage degenerated to Re(Zin) gives about (fT / f)^2 R_load / Re(Zin) of power gain, so the lower Re(Zin) buys gain. Halving L_E raised S21 at the slow corner by 1.1 dB and left the least K of the LNA at 8.6 (table below).
 
-**The stages as two-ports.** Each stage alone between ideal DC blocks at the slow corner gives S21 of 4.69 and 5.34 dB, and K at 60 GHz of 1.36 and 0.50. Stage 2 is not unconditionally stable on its own, so the networks are not conjugate matches at the collectors. The cascode's output is a few kilohms behind its output capacitance, and a conjugate match to it would be narrow and leave the stage unstable. Each cascode device sees a real load instead, once the feed stub has tuned out its output capacitance: 200 ohm for Q2 and 100 ohm for Q4. Stage 2's load is lower for S22, and because the output T-section can't present 130 ohm: its x1 would need -32.2 ohm, beyond the kit's least `cap_rfcmim` of 7 um. Stage 1 into 300 ohm gave 0.13 dB more S21 at the slow corner and 0.09 dB more NF. On the two-port models, stage 1 gives 11.3 dB of power gain with its load against 5.3 dB into 50 ohm, and stage 2 gives 10.2 dB against 7.1 dB.
+**The stages as two-ports.** Each stage alone with its connections, between ideal DC blocks at the slow corner, gives S21 of 5.23 and 4.94 dB, and K at 60 GHz of 0.71 and 0.80. Neither stage is unconditionally stable on its own. So the networks are not conjugate matches at the collectors. The cascode's output is a few kilohms behind its output capacitance, and a conjugate match to it would be narrow and leave the stage unstable. Each cascode device sees a real load instead, once the feed stub has tuned out its output capacitance: 200 ohm for Q2 and 100 ohm for Q4. Stage 2's load is lower for S22, and because the output T-section can't present 130 ohm: its x1 would need -32.2 ohm, beyond the kit's least `cap_rfcmim` of 7 um. Stage 1 into 300 ohm gave 0.13 dB more S21 at the slow corner and 0.09 dB more NF. On the two-port models, stage 1 gives 12.5 dB of power gain with its load against 6.1 dB into 50 ohm, and stage 2 gives 9.8 dB against 6.6 dB.
 
-**Networks.** The networks are matched on the stages' two-ports at the slow corner and 100 C, where gain and noise are least. The pad is a 60 x 60 um TopMetal2 plate over the Metal1 ground, 21 fF from Magic's TopMetal2-to-Metal1 coefficients (3.716 aF/um2 of area and 32.3 aF/um of edge). That is a stated estimate until the layout extracts it, and the sp bench puts it at both ports. Each T-section comes from its closed form: after the series reactance x1, the shunt b brings the conductance to 1/R_load, and x2 cancels what reactance is left. The DC block is 14 x 14 um unless the section can't exist with it, and x1 is its series reactance from the kit's model, so near its own resonance a 14 um block is only -2.4 ohm. The input and the output need smaller ones, found by bisection on the model's reactance: CIN of 11.3 x 11.3 um and COUT of 7.3 x 7.3 um. Each DC block has its bottom plate toward the network's source. The stub and the series line are first set from their closed forms, then set on the lossy line model with the capacitors' own two-port model until the drawn section meets its target. The three networks are solved in turn four times, each on the others' terminations.
+**Networks.** The networks are matched on the stages' two-ports at the slow corner and 100 C, where gain and noise are least. The pad is a 60 x 60 um TopMetal2 plate over the Metal1 ground, 21 fF from Magic's TopMetal2-to-Metal1 coefficients (3.716 aF/um2 of area and 32.3 aF/um of edge). That is a stated estimate until the layout extracts it, and the sp bench puts it at both ports. Each T-section comes from its closed form: after the series reactance x1, the shunt b brings the conductance to 1/R_load, and x2 cancels what reactance is left. The DC block is 14 x 14 um unless the section can't exist with it, and x1 is its series reactance from the kit's model, so near its own resonance a 14 um block is only -2.4 ohm. The output needs a smaller one, found by bisection on the model's reactance: COUT of 7.3 x 7.3 um. Each DC block has its bottom plate toward the network's source. The stub and the series line are first set from their closed forms, then set on the lossy line model with the capacitors' own two-port model until the drawn section meets its target. The three networks are solved in turn four times, each on the others' terminations.
 
 The input network gives Q1 neither its conjugate nor its noise optimum, but a source halfway from the first to the second. With the networks as solved, and before the refinement, moving from 0.3 to 0.5 of the way took NF at the slow corner from 5.39 to 5.33 dB and S11 from -17.4 to -14.7 dB, and S11 at the fast corner from -11.8 to -11.2 dB (steps below).
 
 | Network | From | To | x1 | b | x2 | Stub | Series line |
 |---|---|---|---|---|---|---|---|
-| input | pad, 43.2 - j17.1 ohm | Q1's source 54.0 + j32.8 ohm (conjugate of its input 44.1 + j38.2 ohm, Zopt 63.9 + j27.5 ohm) | -7.2 ohm (CIN 11.3 um) | -13.91 mS | 20.4 ohm | TLS1 278.8 um | TLB1 128.9 um |
-| interstage | Q3's input, 37.0 - j59.9 ohm | Q2's load 51.5 + j87.5 ohm | -2.4 ohm (CIS 14 um) | -21.19 mS | 19.2 ohm | TLC1 186.4 um | TLD1 199.6 um |
-| output | pad, 43.2 - j17.1 ohm | Q4's load 80.0 + j40.0 ohm | -25.1 ohm (COUT 7.3 um) | -14.36 mS | 21.0 ohm | TLC2 278.5 um | TLD2 152.4 um |
+| input | pad, 43.2 - j17.1 ohm | Q1's source 42.2 + j34.9 ohm (conjugate of its input 30.1 + j34.3 ohm, Zopt 54.4 + j35.5 ohm) | -2.4 ohm (CIN 14 um) | -17.93 mS | 14.6 ohm | TLS1 245.4 um | TLB1 113.6 um |
+| interstage | Q3's input, 37.5 - j58.3 ohm | Q2's load 45.1 + j83.6 ohm | -2.4 ohm (CIS 14 um) | -22.37 mS | 19.6 ohm | TLC1 166.7 um | TLD1 214.6 um |
+| output | pad, 43.2 - j17.1 ohm | Q4's load 79.1 + j40.7 ohm | -25.1 ohm (COUT 7.3 um) | -14.67 mS | 19.9 ohm | TLC2 270.2 um | TLD2 160.4 um |
 
 These are the closed form's lengths. The refinement then moves all six (section The refinement), and the design point holds its lengths.
 
@@ -147,26 +152,28 @@ Every line is 10 um wide, lengths are snapped to 0.1 um, capacitor sides to 0.1 
 
 ## Stability with margin
 
-K above 1 and B1 above 0 from 1 to 110 GHz must hold at every corner with room for what the layout adds. So `erinf size` runs the written schematic a second time at every corner, on a copy of its simulation view (`erinf.sensitivity`) in which every via stack's inductance is doubled and each stub decoupling capacitor, CDEC1 and CDEC2, has its series inductance doubled by an added inductor under its bottom plate. The added inductor is the kit model's Lmim and Lfeed plus the via stack's, 16.4 pH for a 16.7 um plate. Lskin is left out, because Rskin across it carries most of the current above about 18 GHz. These are the runs of `erinf size` that wrote this design, 2026-12-22:
+K above 1 and B1 above 0 from 1 GHz to the devices' fmax must hold at every corner with room for what the layout adds. So `erinf size` runs the written schematic a second time at every corner, on a copy of its simulation view (`erinf.sensitivity`) in which every via stack's and every connection's inductance is doubled and each stub decoupling capacitor, CDEC1 and CDEC2, has its series inductance doubled by an added inductor under its bottom plate. The added inductor is the kit model's Lmim and Lfeed plus the via stack's, 16.4 pH for a 16.7 um plate. Lskin is left out, because Rskin across it carries most of the current above about 18 GHz. These are the runs of `erinf size` that wrote this design, 2026-12-22:
 
 | Corner | Least K as drawn | at (GHz) | Least K, doubled | at (GHz) | Least B1 as drawn | Least B1, doubled |
 |---|---|---|---|---|---|---|
-| typ | 40.6 | 59.52 | 20.8 | 62.74 | 0.00160 | 0.00160 |
-| fast | 29.9 | 61.58 | 11.1 | 67.08 | 0.00126 | 0.00126 |
-| slow | 71.9 | 57.59 | 46.4 | 58.95 | 0.00202 | 0.00202 |
-| fast_hot | 44.8 | 60.99 | 18.8 | 65.31 | 0.00127 | 0.00127 |
+| typ | 67.5 | 59.12 | 14.3 | 69.24 | 0.00160 | 0.00160 |
+| fast | 48.0 | 61.38 | 5.42 | 71.84 | 0.00126 | 0.00126 |
+| slow | 119.0 | 57.01 | 40.6 | 63.43 | 0.00202 | 0.00202 |
+| fast_hot | 69.0 | 60.54 | 12.2 | 72.51 | 0.00127 | 0.00127 |
 
-B1 is least at 1 GHz at every corner, as drawn and doubled. The same run on the design before this issue failed: K fell to -1.90 at 69.6 GHz at the fast corner and to -0.10 at the typical one, and B1 to -0.36. The returns alone did nothing much (K 11.0 at fast), and the decoupling's inductance alone did it all. What mended it was the VCC decoupling: with CVCC and CDAMP on VCC, each stub's 10 ohm feed ends on a node that is itself held at RF ground, and the run with the decoupling added and nothing else changed read K of 4.03 at fast with both inductances doubled (the step table below).
+These are 1 to 110 GHz. Above the band the same copy is run on sp_high (section Stability above the band). B1 is least at 1 GHz at every corner, as drawn and doubled. The same run on the design before this issue failed: K fell to -1.90 at 69.6 GHz at the fast corner and to -0.10 at the typical one, and B1 to -0.36. The returns alone did nothing much (K 11.0 at fast), and the decoupling's inductance alone did it all. What mended it was the VCC decoupling: with CVCC and CDAMP on VCC, each stub's 10 ohm feed ends on a node that is itself held at RF ground, and the run with the decoupling added and nothing else changed read K of 4.03 at fast with both inductances doubled (the step table below).
 
-`erinf size` prices each measure by running the design with its resistors shorted (`erinf.sensitivity.without`):
+`erinf size` prices each measure by running the design with its resistors shorted or its capacitors left out (`erinf.sensitivity.without`), the K above the band on sp_high. From the run that wrote this design:
 
-| Measure | Cost at the slow corner, 60 GHz | Least K at fast, shorted |
-|---|---|---|
-| each stub's own 10 ohm feed (RF1, RF2) | 1.44 dB of S21, 0.04 dB of NF | -29.7 at 44.5 GHz, and B1 -0.97 |
-| the cascode bases' rppd (RD1, RD2) | 0.24 dB of S21, 0.08 dB of NF | 60.9 at 110 GHz |
-| the VCC damping branch (RDAMP) | nothing measurable | 29.8 at 61.4 GHz |
+| Measure | Cost at the slow corner, 60 GHz | Least K at fast without it, 1 to 110 GHz | 110 to 500 GHz |
+|---|---|---|---|
+| each stub's own 10 ohm feed (RF1, RF2) | 1.04 dB of S21, 0.03 dB of NF | -24.2 at 43.6 GHz, and B1 -0.46 | 4.20 at 215.5 GHz |
+| the cascode bases' rppd (RD1, RD2) | 0.45 dB of S21, 0.08 dB of NF | 26.0 at 110 GHz | 12.3 at 142.9 GHz |
+| the cascode bases' second bypass (CH1, CH2) | 0.21 dB of S21, nothing of NF | 9.91 at 110 GHz | -1.16 at 131.4 GHz, and B1 -0.10 |
+| the second bypass's rppd (RH1, RH2) | -0.10 dB of S21, -0.01 dB of NF | 47.1 at 61.4 GHz | 21.7 at 204.0 GHz |
+| the VCC damping branch (RDAMP) | 0.01 dB of S21 | 47.6 at 61.1 GHz | 16.1 at 148.6 GHz |
 
-The stub feeds are what K needs. The cascode bases' series rppd is not, and in this design it works against K: stage 1 alone at the fast corner reads K of 0.53 at 60 GHz with RD1 and 0.95 without it (a study of the stage two-port on the sp grid, 2026-12-22). A resistance in the base of the common-base device is multiplied by its current gain into the collector, with a capacitive sign below the base capacitor's resonance. So RD1 was made a quarter of RD2, and both stay only because `lna_stage`, whose rows are signed off, has RD, and because K and B1 can't see the cascode-base loop. The start-up bench `ring`, which kicks each cascode base, finds it quiet with them (notes on erinf check). `tests/test_sensitivity.py` keeps the issue's case that removing RD makes K fall below 1 as a listed miss (`xfail`), with these figures.
+The stub feeds are what K needs in the band, and the second bypass above it. The second bypass's rppd costs nothing and is there for the margin run, whose least K at fast it holds at 1.23 at 185.5 GHz against -1.16 at 186.3 GHz without it (section Damping that holds). The cascode bases' series rppd RD is not needed for K. Before the connections it worked against it: stage 1 alone at the fast corner read K of 0.53 at 60 GHz with RD1 and 0.95 without it (a study of the stage two-port on the sp grid, 2026-12-22). A resistance in the base of the common-base device is multiplied by its current gain into the collector, with a capacitive sign below the base capacitor's resonance. So RD1 was made a quarter of RD2, and both stay only because `lna_stage`, whose rows are signed off, has RD, and because K and B1 can't see the cascode-base loop. The start-up bench `ring`, which kicks each cascode base, finds it quiet with them (notes on erinf check). `tests/test_sensitivity.py` keeps the issue's case that removing RD makes K fall below 1 as a listed miss (`xfail`).
 
 **B1 and the DC blocks' loss.** At 1 GHz both ports reflect nearly all their power through CIN and COUT, so B1 = 1 + |S11|^2 - |S22|^2 - |Delta|^2 is a difference of numbers near 1. When S12 S21 is small, B1 is close to (1 + |S11|^2)(1 - |S22|^2), so it is set by the power that port 2 can deliver into the LNA at 1 GHz. Most of that goes into RF2 and the supply behind COUT, not into COUT's own loss. `erinf size` checks it by running the design with each DC block's series loss (the kit model's Rmim and Rskin, about 0.8 ohm) raised by 10%: B1 moves by under 0.00001 at every corner (0.00126 to 0.00126 at fast), so 10% less loss leaves it at 0.00125. A negative resistor can't be used for the other sign, because ngspice's noise analysis returns NaN with it, so the step down is the step up mirrored, which holds because the change is small and smooth. The substrate branch behind Cox (about 2 fF) passes almost no current at 1 GHz and is left out.
 
@@ -196,27 +203,66 @@ The greatest is Q4's 468 GHz at the fast corner. There the dc bench gives Q4 1.9
 
 **The bench.** `erinf bench sp_high` is a signoff command like sp. It runs `lna_sp.sp` without noise on the simulation view with `lna.lines_high.spice`, whose ladders are cut for 500 GHz (notes on the line model), in one sweep from 110 to 500 GHz in 0.25 GHz steps. Every local minimum of K, B1 and mu is swept again at a step under 5 MHz. The 60 GHz sp bench, the yield samples, `erinf mc` and `make mc-long` keep the ladders cut for 110 GHz. The bench took a median of 14.8 s of wall time and 16.4 s of CPU at the fast corner, timed as a whole process over five runs on the 8-core machine (2026-12-22). At typ, slow and fast_hot it prints 4.7 to 4.8 s. Most of the fast corner's time is its second ngspice run, about 11 s for eight windows of 64 to 126 points.
 
-These are the schematic items of `signoff run signoff/lna.toml --only spec` on this design (2026-12-22):
+These are the schematic items of `make signoff` (`signoff run signoff/lna.toml`) on commit b2de25b (2026-12-22), with the frequencies from the same run's log of `erinf bench sp_high` at each corner:
 
 | Corner | k_high | at (GHz) | b1_high | at (GHz) | Least mu | at (GHz) |
 |---|---|---|---|---|---|---|
-| typ | 16.4 | 130.57 | 0.194 | 119.56 | 1.080 | 119.20 |
-| fast | 3.18 | 136.84 | 0.103 | 135.03 | 1.026 | 134.15 |
-| slow | 73.4 | 123.30 | 0.289 | 110.00 | 1.152 | 110.00 |
-| fast_hot | 11.9 | 134.98 | 0.167 | 126.81 | 1.063 | 126.20 |
+| typ | 41.9 | 143.59 | 0.176 | 110.00 | 1.088 | 110.00 |
+| fast | 16.5 | 148.02 | 0.135 | 120.31 | 1.060 | 119.84 |
+| slow | 141.1 | 133.72 | 0.264 | 110.00 | 1.153 | 110.00 |
+| fast_hot | 36.3 | 148.22 | 0.158 | 112.75 | 1.076 | 112.63 |
 
-On the ladders cut for 110 GHz the same sweep at the fast corner reads K of 3.32 at 136.68 GHz.
+The bench ran 5.3 s at typ, 8.6 s at fast, 10.3 s at slow and 8.4 s at fast_hot in that run, by its own clock. On the design before the second bypass, k_high at fast was 3.18 at 136.84 GHz, and on the ladders cut for 110 GHz the same sweep read K of 3.32 at 136.68 GHz there.
 
-**With margin.** `erinf size` also runs sp_high on the copy with the ground returns and the stub decoupling doubled (section Stability with margin), with the via stacks of both lines files doubled, at every verify corner. K must stay above 1 and B1 above 0 from 1 to 500 GHz, below 110 GHz on the sp bench and above it on sp_high. A miss is printed among the sensitivity lines and again as the last line of the command, on stderr. The design is still written, because the margin is mended by damping or resizing it, which the command does not do by itself. From `erinf size --design build/size/written` on this design (2026-12-22), from 110 to 500 GHz:
+**With margin.** `erinf size` also runs sp_high on the copy with the ground returns and the stub decoupling doubled (section Stability with margin), with the via stacks of both lines files doubled, at every verify corner. K must stay above 1 and B1 above 0 from 1 to 500 GHz, below 110 GHz on the sp bench and above it on sp_high. A miss is printed among the sensitivity lines and again as the last line of the command, on stderr, and `tests/test_size.py` fails on it. The design is still written, because the margin is mended by damping or resizing it, which the command does not do by itself. From the run of `erinf size` that wrote this design (2026-12-22), from 110 to 500 GHz:
 
 | Corner | Least K, doubled | at (GHz) | Least B1, doubled | at (GHz) |
 |---|---|---|---|---|
-| typ | 13.77 | 124.67 | 0.168 | 123.68 |
-| fast | 0.409 | 133.14 | 0.039 | 134.76 |
-| slow | 110.1 | 133.77 | 0.280 | 110.00 |
-| fast_hot | 7.08 | 129.04 | 0.127 | 129.38 |
+| typ | 17.95 | 176.59 | 0.149 | 120.77 |
+| fast | 1.23 | 185.53 | 0.069 | 134.74 |
+| slow | 72.7 | 161.97 | 0.240 | 110.00 |
+| fast_hot | 10.25 | 181.91 | 0.127 | 126.14 |
 
-This design misses at the fast corner, with K of 0.41 at 133.1 GHz, while below 110 GHz the same copy reads K of 10.4. `tests/test_size.py` and `tests/test_sensitivity.py` keep the case as a listed miss (`xfail`) until the design is damped or resized.
+The fast corner holds with little to spare, at 185.5 GHz, where the base network's next resonance sits above the second bypass's (section Damping that holds). The design before the second bypass read K of 0.41 at 133.1 GHz here.
+
+**The review's cases.** `tests/test_sensitivity.py` adds 0.5 ohm, 5 fF and 5 pH at each terminal of Q2 and Q4 on top of the planned connections, on the written design at the fast corner. K stays above 1 and B1 above 0 from 1 to 500 GHz: K is 24.9 at 110 GHz and 8.30 at 130.8 GHz above the band, B1 0.103 at 115 GHz. With 10 pH instead K falls to 0.65 at 122.3 GHz (B1 0.014 at 123 GHz), and the test stays as a listed miss (`xfail`). With 10 pH at every terminal of Q1 to Q4 K reads 0.32 at 110 GHz and -1.18 at 186.6 GHz. These figures are from one run of both benches on copies of the view (2026-12-22), the same computation as the tests.
+
+## Damping that holds
+
+With the connections in the view, the base of each cascode device sees its connection (6.2 pH in stage 1), the node of RCB and RD, and CB on its stack behind RD. Above CB's series resonance at 60 GHz that path is inductive, and the common-base device turns it into negative resistance at its collector from about 110 to 190 GHz. A study on the written design shows where it comes from: with 8 pH at each terminal of Q2 and Q4 alone, the base gives K of -1.07 at 132 GHz at the fast corner, the cascode node (the lower collector and the upper emitter) 0.41 to 0.71, the upper collector 5.9 (runs of the sp bench from 110 to 450 GHz on copies of the view before the resize, 2026-12-22).
+
+So each cascode base has a second bypass, CH1 and CH2, from its node through an rppd of its own (RH, 30 x 0.5 um, 6.7 ohm) and a connection (KCH) to a `cap_rfcmim` of 8.2 um, which is series resonant at 140 GHz on its via stack (`size.short_side`, `HIGH_BYPASS_HZ`). It holds the base near ground through the band where K dipped, and RH damps the base network's next resonance near 186 GHz. With 3 ohm the margin run's least K at fast was 1.62 there, with 6 ohm 2.96, and with 10 ohm the dip near 124 GHz came back (K 1.16), so RH is the rppd of 0.5 um length nearest to 6 ohm (a study on the design before the resize).
+
+We priced each candidate on the written design, in place of the second bypass, as `erinf size` prices its measures: S21 and NF at the slow corner, the least K at the fast corner as drawn, and the least K at the fast corner with every connection's, every via stack's and the stub decoupling's inductance doubled, from 1 to 500 GHz. The runs are of the sp and sp_high benches and the margin run on copies of the view from `build/netlist` at commit b2de25b (2026-12-22, a study script outside the repository):
+
+| Candidate | S21, slow (dB) | NF, slow (dB) | Least K, fast, 1 to 110 GHz | Least K, fast, 110 to 500 GHz | Least K, fast, doubled, 1 to 500 GHz |
+|---|---|---|---|---|---|
+| the second bypass with its rppd (this design) | 16.56 | 5.36 | 48.03 at 61.4 GHz | 16.49 at 148.0 GHz | 1.23 at 185.5 GHz |
+| nothing | 16.79 | 5.36 | 10.15 at 110.0 GHz | -1.28 at 132.4 GHz | -1.51 at 129.4 GHz |
+| the second bypass without its rppd | 16.46 | 5.37 | 47.05 at 61.4 GHz | 21.72 at 204.0 GHz | -1.16 at 186.3 GHz |
+| RD1 and RD2 doubled (5 and 20 ohm) | 16.47 | 5.44 | 5.37 at 110.0 GHz | -0.39 at 127.4 GHz | -1.46 at 125.0 GHz |
+| 1 kohm across each cascode's collector to its stub's decoupled node | 14.83 | 5.56 | 38.40 at 110.0 GHz | 1.43 at 139.1 GHz | -0.69 at 132.7 GHz |
+| smaller cascode devices (Q2 Nx 4, Q4 Nx 2), a shorter cascode node | 15.86 | 5.92 | 24.23 at 110.0 GHz | -1.04 at 148.5 GHz | -3.03 at 191.7 GHz |
+| a bypass of less inductance: CB doubled as two resonant caps, each on its own stack | 16.79 | 5.35 | 32.76 at 110.0 GHz | 2.97 at 137.1 GHz | -1.01 at 132.1 GHz |
+
+Only the second bypass with its rppd holds the margin run, for 0.23 dB of S21 at the slow corner and nothing of NF. The parallel CB's via in the last row is an R and L of VCB's values that the margin run did not double (0.19 pH). The smaller cascode devices keep the resize's lines, which were refined for Nx 8 and 4, so its S21 and NF are not those of a design sized for them.
+
+## Resize
+
+`erinf size` sized the LNA again with the connections in its view and the line's loss held to IHP's line at 10, 60 and 90 GHz (notes on the line model). Both cost noise. The design sized that way at Re(Zin) = Zs read NF of 5.89 dB and S21 of 15.99 dB at the slow corner and 1.5 V, with Q2 at 0.80 of the source's own noise and Q1 at 0.68. The plan keeps S21 of at least 16.5 dB and NF of at most 5.0 dB there for extraction. Each attempt below is a run of `erinf size` with one constant changed in a copy of the sizing (2026-12-22), except where the table says it changed the written view:
+
+| Attempt | S21, slow (dB) | NF, slow (dB) | Least K, fast, doubled, 1 to 500 GHz |
+|---|---|---|---|
+| Re(Zin) = Zs, Q1's source halfway to Zopt, no second bypass | 16.36 | 5.87 | |
+| the same with the second bypass (no rppd) | 15.99 | 5.89 | 0.16 at 186.4 GHz |
+| 1. Q1's source 0.75 of the way to Zopt (and all the way) | 15.76 (15.73) | 5.83 (5.93) | 0.36 (-0.30) |
+| 2. Re(Zin) = 0.8, 0.7 and 0.6 Zs, with the second bypass and its rppd | 16.17, 16.56, 16.93 | 5.45, 5.36, 5.43 | 1.49, 1.23, 1.04 |
+| 2a. 0.8 Zs with RD1 and RD2 halved (no rppd at the second bypass) | 16.54 | 5.42 | 0.36 at 186.2 GHz |
+| 3. on the written view of 0.7 Zs before RH (16.48 dB, 5.38 dB): MO1 1.15 and 1.3 times wider (IC1 up by as much) | 16.93, 17.29 | 5.26, 5.18 | |
+| 3a. on the same view: Q2 of Nx 10, 6, 5, 4, 3 | 15.05, 17.36, 17.31, 16.81, 15.85 | 5.48, 5.48, 5.64, 5.90, 6.32 | |
+| 3b. on the same view: RD1 at 1.25 and 0.5 ohm | 16.66, 16.76 | 5.34, 5.31 | |
+
+We keep 0.7 Zs (`INPUT_REAL_SHARE`): it meets S21 with 0.06 dB to spare and gives the least NF that keeps the margin run above 1 with room. NF of at most 5.0 dB is out of reach on this view. Less degeneration gave the most (0.5 dB), and the source nearer Zopt did not help. A bigger cascode device lowers Q2's base resistance but adds capacitance at the cascode node, and a smaller one the opposite, and neither wins. Stage 1's current helps most of what is left, 0.18 dB for 30% more, which takes the power at the fast corner and 100 C from 9.8 to about 11.3 mW against the 12 mW row and the tenth we keep in hand, and still misses by 0.18 dB. Q2's noise at the slow corner is 0.60 of the source's, more than the input network's and stage 2's together, 0.38 (section The cascode's noise). The line's width is the next lever (the input network's lines and CS1 give 0.18 of the source's noise), and the cascode's base connection is the next in the layout (KQ2B, 0.56 ohm in a 2.24 um strip of Metal1). `tests/test_size.py` holds S21 at the slow corner and keeps NF as a listed miss with this figure.
 
 ## The supply
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work (findings D1 to D9), and a second reading of the plan and the specification gave four more cases (R1 to R4). The review of the sized LNA gave five more (S1 to S5), and the two tries of a new user (U1 after the sizing, U2 after check and mc) are kept as rows of their own. This table keeps each finding with the case that fails, what we changed, and the test or run that covers it. Where the part is not built yet, the row says so and names the part that will cover it, and ``signoff/pending`` lists that part.
+The plan was reviewed once before any design work (findings D1 to D9), and a second reading of the plan and the specification gave four more cases (R1 to R4). The review of the sized LNA gave five more (S1 to S5), its review with the bandgap, check and mc three more (S6 to S8), and the two tries of a new user (U1 after the sizing, U2 after check and mc) are kept as rows of their own. This table keeps each finding with the case that fails, what we changed, and the test or run that covers it. Where the part is not built yet, the row says so and names the part that will cover it, and ``signoff/pending`` lists that part.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
    * - S1
      - The line model's loss is low. IHP's measured 880 um line of 15 um TopMetal2 over solid Metal1 has Z0 of 50.2 ohm, a permittivity of 3.51 and 0.77 dB/mm at 60 GHz, and the model gave 51.1 ohm, 3.35 and 0.43 dB/mm. With each line's series impedance scaled by 1.8, the slow corner fell to 14.41 dB, under the s21 row, and 60 GHz sat on a slope of -0.45 dB/GHz.
      - high
-     - The permittivity is taken from the phase constant, as the measurement takes it, which adds the metals' internal inductance. Wheeler's factors, which carry the crowding at the strip's edges and in the thin ground, were held to a 2D moment method and need no correction, and the process specification's sheet values are the ITF's. The residual, 44% of the measured loss, is an empirical shunt conductance rising as f^2 whose size is IHP's line; its place and law are argued in the notes on the line model. The networks are matched at the slow corner, where the gain now peaks at 58.25 GHz.
+     - The permittivity is taken from the phase constant, as the measurement takes it, which adds the metals' internal inductance. Wheeler's factors, which carry the crowding at the strip's edges and in the thin ground, were held to a 2D moment method and need no correction, and the process specification's sheet values are the ITF's. The residual, 44% of the measured loss, was first an empirical shunt conductance rising as f^2 whose size is IHP's line; S8 replaced it by the metals' roughness. The networks are matched at the slow corner, where the gain now peaks at 58.25 GHz.
      - ``tests/test_tline.py``: ``test_model_meets_ihp_measured_line`` (51.13 ohm, 3.477, 0.767 dB/mm, within 3%, 3% and 15%), the copy without the residual and the permittivity from C' alone both miss, each term against its hand value, and Wheeler's factors against the moment method. The ladder follows R' within 1.5% to 110 GHz (``tests/test_ladder.py``). With the residual carried as series resistance instead, the design still gives 15.75 dB at the slow corner (``doc/lna.md``).
    * - S2
      - Every capacitor was ``cap_cmim``, 55 mohm and an ideal C, and both collector stubs ended on one VCC node. The kit's ``cap_rfcmim`` has feed and plate inductance; with it on the decoupling, K fell to -6.3 at the typical corner and S22 rose to +11.9 dB.
@@ -112,3 +112,18 @@ The plan was reviewed once before any design work (findings D1 to D9), and a sec
      - medium
      - ``erinf check`` and ``erinf mc`` write the LNA's views from the committed schematic when the default netlist is missing, and name ``erinf netlist`` for a missing one given. ``erinf layout --help`` says that it draws ``lna_stage`` until the LNA is drawn. An interrupt cancels the queued runs, ends the process group of every ngspice the pool started and leaves the earlier output. ``erinf:p1db`` is in ``signoff/pending``. Commands import benches, benches import models and the simulator, and nothing imports upward.
      - ``tests/test_fresh_clone.py`` (slow): a clone with only the environment and the device tables runs ``erinf check --corners typ --vcc 1.5`` and ``erinf mc --n 2 --corners typ`` to their tables. ``tests/test_check.py``: SIGINT to ``erinf check`` leaves no ngspice it started and no partial output, and exits with 130. ``tests/test_imports.py`` fails on any import cycle and on a planted one.
+   * - S6
+     - The cascode devices' connections make the LNA unstable just above the band: with 5 pH, 0.5 ohm and 5 fF at each terminal of Q2 and Q4, K is -2.1 at 115 GHz and B1 -0.08 at 121 GHz at the fast corner, and with 10 pH K falls under 1 at 110 GHz. The margin run doubled only the via stacks and the stub decoupling, and the specification's rows stop at 110 GHz.
+     - high
+     - Every terminal of Q1 to Q4 meets its element through a connection of the design point, a via stack from the PCell's terminal metal and a run, with R and L in closed form and C from Magic's coefficients, which the LVS view shorts (16 in all, with those of the cascode bases' two bypasses). The project's rows ``k_high`` and ``b1_high`` judge 110 to 500 GHz, the greatest fmax of Q1 to Q4 over the corners (477 GHz) rounded up, on the bench ``sp_high`` with ladders cut for 500 GHz. The margin run doubles every connection's L too and holds K above 1 and B1 above 0 from 1 to 500 GHz. Each cascode base has a second bypass, an 8.2 um ``cap_rfcmim`` resonant at 140 GHz through a 6.7 ohm rppd at the base's node, chosen from six priced candidates (``doc/lna.md``, Damping that holds).
+     - Rows ``k_high`` and ``b1_high`` on the schematic at every corner (least 16.5 at fast in ``make signoff`` on b2de25b). ``tests/test_size.py`` holds the margin run at every corner (least K 1.23 at 185.5 GHz, fast). ``tests/test_sensitivity.py``: the review's 5 pH case on the written design holds at fast from 1 to 500 GHz (K 8.30 at 130.8 GHz); the 10 pH case is a listed miss (K 0.65 at 122.3 GHz). ``tests/test_stability.py`` and ``tests/test_lna_bench.py``: a two-port stable to 110 GHz and unstable at 120 GHz passes the specification's rows and fails the project's, in both port orders. ``tests/test_conn.py`` holds a run's partial self-inductance to a hand evaluation and the stack plus run to the two pieces.
+   * - S7
+     - The slow corner's margin does not cover the connections: 10 pH, 0.5 ohm and 5 fF at every terminal of Q1 to Q4 give 15.80 dB and 5.37 dB at slow, and 20 pH fails both rows.
+     - high
+     - The LNA is sized again with its planned connections in the view, from the stages' two-ports on. Stage 1 is degenerated to 0.7 of Zs, which bought 0.49 dB of S21 and 0.51 dB of NF at slow over Re(Zin) = Zs (both runs with the second bypass before its rppd). S21 is 16.56 dB at slow and 1.5 V, over the 16.5 dB kept for extraction. NF is 5.36 dB, over the 5.0 dB kept: the source nearer Zopt, the cascode's size, RD and 30% more current in stage 1 were tried and none reaches it (``doc/lna.md``, Resize). The specification's 6 dB is met at every corner with 0.64 dB to spare.
+     - ``tests/test_size.py``: slow S21 at least 16.5 dB on the written design; slow NF at most 5.0 dB is a listed miss with 5.36 dB. Every schematic item passes at every corner in ``make signoff`` on b2de25b, yield included, and ``erinf check --crossings`` meets every row at all twelve crossings.
+   * - S8
+     - The line model's residual loss rose as f^2: 0.767 dB/mm at 60 GHz against IHP's 0.77, but 0.23 at 10 GHz against 0.31 and 1.27 at 90 GHz against 0.84, so the view damped the band above 60 GHz, where K is least with the connections, half as much again as silicon.
+     - medium
+     - The residual is the metals' roughness on R', Hammerstad and Bekkadal's factor, which saturates at 2, with one fitted height (0.59 um) that gives 0.77 dB/mm at 60 GHz. IHP's line split into R', L', G' and C' shows the missing loss in R', not G'. The ladder's fitted series network is the line's series impedance wherever a line is simulated (notes on the line model).
+     - ``tests/test_tline.py``: the model at 10, 60 and 90 GHz within 15% of IHP's line (0.284, 0.769 and 0.949 dB/mm against 0.30, 0.77 and 0.88 from its gamma and 0.97 from its insertion loss at 90 GHz), a planted copy with the f^2 residual fails at 90 GHz, the Magic C' check and the ladder's R(f) within 10% still pass (``tests/test_ladder.py``).

@@ -311,33 +311,35 @@ Before is the design at the start of this work, after is this design, both from 
 
 A smaller Q2 runs at twice the current density, and its share rose rather than fell, so halving the capacitance it adds at the node did not help. We did not separate the causes. A stub tuning the node lowered Q2's share only at 450 um, and even there it cost a dB of S21 and left NF 0.07 dB worse than the smaller base resistors alone. Shorter stubs load the node and cost far more. The smaller RD1 and the higher gain of stage 1 that the refinement found are what the design keeps. Q2 still gives half the source's noise at the slow corner.
 
+On the resized design with its connections (the run of `erinf size` that wrote it), the shares at the slow corner are Q1 0.744, Q2 0.601, TLS1 0.112, Q3 0.087, TLC1 0.057, Q4 0.052, TLB1 0.037 and CS1 0.031, for NF of 5.36 dB, and at typical Q1 0.536, Q2 0.306 and TLS1 0.109, for 3.55 dB. Degenerated to Zs, before the resize, Q2 gave 0.80 at slow (section Resize).
+
 ## The refinement
 
 After the closed form, the six lines TLS1, TLB1, TLC1, TLD1, TLC2 and TLD2 are refined on the cascade of the tool's own two-port models (`erinf.cascade`). Each stage is its ngspice sweep at its bias from 1 to 110 GHz with its noise parameters, each line the line model, each RF capacitor the kit's `cap_rfcmim` model on its via stack, each pad its estimate, and the two collector stubs with their CDECs, feeds, the supply's own parts and the probe form one passive two-port from N2 to N3. Chain matrices and their noise correlation matrices (Hillbrand and Russer) are multiplied over frequency, and every passive part carries its thermal noise at the circuit temperature. The algebra is our own in numpy, because scikit-rf's noisy cascade took about a hundred times as long per evaluation; `tests/test_cascade.py` holds it to scikit-rf's cascade on an amplifier and a lossy line, and the model returns its result as a scikit-rf network.
 
-The goal is a sum of hinge penalties against the specification's limits less margins: S21 at least 16.5 dB and NF at most 5.0 dB at the slow corner, S11 at most -12 dB at the slow and fast corners, K at least 2 and B1 at least 0.0005 over 1 to 110 GHz at both, and S22 at most -11 dB over 57 to 66 GHz at the slow corner, with a tenth of the weight because its row is a stretch row. scipy's differential evolution searches within 25% of each closed-form length with a fixed seed and a population of 48 for 6 generations, and a counting wrapper stops it at 400 evaluations. The result never scores worse than the start. For this design it took 338 evaluations on a grid of 148 points and about 5 s, and the score went from 0.910 to 0.619. What is left is S22's hinge alone.
+The goal is a sum of hinge penalties against the specification's limits less margins: S21 at least 16.5 dB and NF at most 5.0 dB at the slow corner, S11 at most -12 dB at the slow and fast corners, K at least 2 and B1 at least 0.0005 over 1 to 110 GHz at both, and S22 at most -11 dB over 57 to 66 GHz at the slow corner, with a tenth of the weight because its row is a stretch row. scipy's differential evolution searches within 25% of each closed-form length with a fixed seed and a population of 48 for 6 generations, and a counting wrapper stops it at 400 evaluations. The result never scores worse than the start. For this design it took 338 evaluations on a grid of 148 points and about 5 s, and the score went from 1.374 to 0.935. What is left is mostly the NF's hinge at the slow corner (section Resize) and S22's.
 
 | Line | Closed form (um) | Refined (um) |
 |---|---|---|
-| TLS1 | 278.8 | 299.3 |
-| TLB1 | 128.9 | 100.5 |
-| TLC1 | 186.4 | 190.1 |
-| TLD1 | 199.6 | 229.2 |
-| TLC2 | 278.5 | 219.8 |
-| TLD2 | 152.4 | 187.6 |
+| TLS1 | 245.4 | 281.8 |
+| TLB1 | 113.6 | 104.8 |
+| TLC1 | 166.7 | 205.8 |
+| TLD1 | 214.6 | 195.2 |
+| TLC2 | 270.2 | 219.2 |
+| TLD2 | 160.4 | 180.5 |
 
 `erinf size` prints the cascade's figures beside ngspice's for the written schematic:
 
 | Figure | typ, cascade | typ, ngspice | fast, cascade | fast, ngspice | slow, cascade | slow, ngspice |
 |---|---|---|---|---|---|---|
-| S21 (dB) | 23.93 | 23.87 | 26.89 | 26.87 | 17.77 | 17.69 |
-| NF, 290 K (dB) | 3.22 | 3.22 | 2.45 | 2.45 | 4.90 | 4.90 |
-| S11 (dB) | -15.03 | -15.06 | -12.83 | -12.87 | -15.98 | -16.01 |
-| S22, largest in band (dB) | -3.64 | -3.66 | -3.21 | -3.24 | -4.81 | -4.84 |
-| least K | 41.1 | 40.6 | 30.6 | 29.9 | 72.4 | 71.9 |
+| S21 (dB) | 23.41 | 23.11 | 27.11 | 26.84 | 16.83 | 16.56 |
+| NF, 290 K (dB) | 3.55 | 3.55 | 2.71 | 2.71 | 5.36 | 5.36 |
+| S11 (dB) | -12.84 | -13.13 | -12.74 | -13.06 | -12.53 | -12.71 |
+| S22, largest in band (dB) | -5.05 | -5.28 | -4.48 | -4.70 | -5.20 | -5.35 |
+| least K | 12.8 at 110 GHz | 67.5 | 9.83 at 110 GHz | 48.0 | 43.2 at 110 GHz | 119.0 |
 | least B1 | 0.00161 | 0.00160 | 0.00127 | 0.00126 | 0.00203 | 0.00202 |
 
-The cascade reads K a few percent high because its grid has no refinement of the minima. `tests/test_cascade.py` holds the cascade to the sp bench at the slow corner, requires two runs with one seed to give one design, checks that the count of evaluations never passes its bound, and that a figure just past each limit scores worse than one just inside.
+With the connections the cascade's S21 runs 0.3 dB over ngspice's, and its least K falls at 110 GHz, where the sp bench reads more. Before the connections the cascade read K a few percent high, because its grid has no refinement of the minima. `tests/test_cascade.py` holds the cascade to the sp bench at the slow corner (now a listed miss with the figures above), requires two runs with one seed to give one design, checks that the count of evaluations never passes its bound, and that a figure just past each limit scores worse than one just inside.
 
 ## From the first sizing to this one
 
@@ -355,42 +357,51 @@ The first sizing met every row on a view with lossless-looking lines, ideal capa
 | VCC decoupled with its damping branch | 16.98 | 5.39 | -17.36 | -11.77 | 4.03 |
 | Q1's source halfway to Zopt | 16.94 | 5.33 | -14.73 | -11.21 | 4.03 |
 | RD1 of 2.5 ohm | 17.69 | 5.10 | -15.56 | -15.06 | 7.59 |
-| the six lines refined (this design) | 17.69 | 4.90 | -16.01 | -12.87 | 11.06 |
+| the six lines refined (the design of 56932e6) | 17.69 | 4.90 | -16.01 | -12.87 | 11.06 |
+| the transistors' connections in the view, sized again | 16.74 | 5.41 | -16.24 | -12.03 | 2.45 (1 to 110 GHz) |
+| the line's loss as the metals' roughness, sized again | 16.36 | 5.87 | | | |
+| the second bypass at each cascode base, without its rppd | 15.99 | 5.89 | -17.15 | -14.85 | 0.16 at 186.4 GHz |
+| stage 1 degenerated to 0.7 of Zs | 16.48 | 5.38 | | | |
+| the second bypass's rppd RH (this design) | 16.56 | 5.36 | -12.71 | -13.06 | 1.23 at 185.5 GHz |
 
-The last column is the least K at the fast corner with the ground returns and the stub decoupling's inductance doubled (section Stability with margin). The last four steps were runs of this version of `erinf size` with the later steps left out in a copy of the sizing.
+The last column is the least K at the fast corner with the ground returns and the stub decoupling's inductance doubled (section Stability with margin), and from the connections on every connection's as well, from 1 to 500 GHz once sp_high ran in the margin run. The last five steps are runs of `erinf size` on 2026-12-22 (sections Damping that holds and Resize), and the line-model step is the measure's price in the run after it. The four steps before them were runs of this version of `erinf size` with the later steps left out in a copy of the sizing.
 
-This design was sized when the notes on the line model carried the residual of IHP's line as shunt loss that rises as f^2. They now carry it as the metals' roughness, series resistance that IHP's line shows directly (notes on the line model, section Where the rest of the loss sits), and the design is sized again on that model. Carried as series resistance rising as the square root of f, with its equal internal reactance, the same loss at 60 GHz gave the design with the 10 ohm stub feed 15.75 dB and 5.61 dB at the slow corner and 24.57 dB and 2.94 dB at the fast one (a run with the line model's series impedance changed in the study's own copy, 2026-12-22), 1.22 dB and 0.22 dB worse than with the shunt residual. That run was not repeated on this design.
+The design of 56932e6 was sized when the notes on the line model carried the residual of IHP's line as shunt loss that rises as f^2. They now carry it as the metals' roughness, series resistance that IHP's line shows directly (notes on the line model, section Where the rest of the loss sits), and this design is sized on that model. Carried as series resistance rising as the square root of f, with its equal internal reactance, the same loss at 60 GHz gave the design with the 10 ohm stub feed 15.75 dB and 5.61 dB at the slow corner and 24.57 dB and 2.94 dB at the fast one (a run with the line model's series impedance changed in the study's own copy, 2026-12-22), 1.22 dB and 0.22 dB worse than with the shunt residual. That run was not repeated on this design.
 
 ## Figures at every corner
 
-The schematic's simulation view (each line an RLGC ladder from the line model, each via its R and L, each RF capacitor the kit's `cap_rfcmim`) with the bench's pad estimate and the VCC probe model. These are the schematic items of `make signoff` (`signoff run signoff/lna.toml`) on commit 56932e6, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz.
+The schematic's simulation view (each line an RLGC ladder from the line model, each via and connection its R and L, each RF capacitor the kit's `cap_rfcmim`) with the bench's pad estimate and the VCC probe model. These are the schematic items of `make signoff` (`signoff run signoff/lna.toml`) on commit b2de25b, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz, and k_high and b1_high the least from 110 to 500 GHz (section Stability above the band).
 
 | Row | Limit | typ | fast | slow | fast_hot |
 |---|---|---|---|---|---|
-| s21 (dB) | at least 15 | 23.21 | 27.10 | 16.79 | 23.97 |
-| nf (dB) | at most 6 | 3.16 | 2.38 | 4.88 | 3.43 |
-| s11 (dB) | at most -10 | -15.25 | -13.19 | -15.83 | -15.00 |
-| k | above 1 | 43.0 | 32.5 | 74.7 | 48.5 |
-| b1 | above 0 | 0.00161 | 0.00126 | 0.00203 | 0.00127 |
-| power (mW) | at most 12 | 8.23 | 8.92 | 7.87 | 9.74 |
-| ring | at most 0.01 | 0.0048 | 0.0045 | 0.0028 | 0.0015 |
-| s22_band (dB, stretch) | at most -10 | -3.68 | -3.23 | -4.78 | -3.89 |
+| s21 (dB) | at least 15 | 23.11 | 26.84 | 16.56 | 23.69 |
+| nf (dB) | at most 6 | 3.55 | 2.71 | 5.36 | 3.85 |
+| s11 (dB) | at most -10 | -13.13 | -13.06 | -12.71 | -13.42 |
+| k | above 1 | 67.5 | 48.0 | 119.0 | 69.0 |
+| b1 | above 0 | 0.00160 | 0.00126 | 0.00202 | 0.00127 |
+| k_high (project) | above 1 | 41.9 | 16.5 | 141.1 | 36.3 |
+| b1_high (project) | above 0 | 0.176 | 0.135 | 0.264 | 0.158 |
+| power (mW) | at most 12 | 8.29 | 8.97 | 7.94 | 9.78 |
+| ring | at most 0.01 | 0.0047 | 0.0044 | 0.0026 | 0.0014 |
+| s22_band (dB, stretch) | at most -10 | -5.28 | -4.70 | -5.35 | -5.55 |
 
-The yield row (40 mismatch samples at 1.35 V, at least 0.9 of them with S21 of at least 12 dB and NF of at most 7 dB) is 1.0 at typ, fast and slow in the same run. Over its 120 samples S21 spans 20.83 to 24.21 dB at typ, 24.55 to 27.46 dB at fast and 14.34 to 17.86 dB at slow, and NF reaches 3.55, 2.71 and 5.42 dB. The method and the 1000-sample yields are in the notes on erinf mc.
+The yield row (40 mismatch samples at 1.35 V, at least 0.9 of them with S21 of at least 12 dB and NF of at most 7 dB) is 1.0 at typ, fast and slow in the same run. The method and the 1000-sample yields, with the one sample whose bias settled low, are in the notes on erinf mc.
 
-In the same run the least VCE of any device is 0.490 V, at the fast corner and 1.35 V, and the largest is 0.860 V, at the fast corner and 1.5 V (project rows lna_vce_min and lna_vce_max, at least 0.45 V and at most 1.2 V, at 1.35 V and 1.5 V at every corner).
+In the same run the least VCE of any device is 0.489 V, at the fast corner and 1.35 V, and the largest is 0.860 V, at the fast corner and 1.5 V (project rows lna_vce_min and lna_vce_max, at least 0.45 V and at most 1.2 V, at 1.35 V and 1.5 V at every corner).
 
-Every schematic item passes at every corner, and the slow corner keeps the margin that extraction will take: S21 of at least 16.5 dB and NF of at most 5.0 dB, which `tests/test_size.py` holds on the design that `erinf size` writes. The layout items stay in `signoff/pending`, because the LNA is not laid out yet. What is weak:
+Every schematic item passes at every corner. The layout items stay in `signoff/pending`, because the LNA is not laid out yet. What is weak:
 
-- The slow corner holds S21 with 1.79 dB to spare against the row and 0.29 dB against the 16.5 dB kept for extraction, and NF with 1.12 dB and 0.12 dB. The fast corner holds S11 with 3.19 dB. With the bandgap the refinement landed on 0.90 dB less S21 and 0.02 dB less NF at the slow corner than the design of commit 72421b5 with its VCC-fed reference (17.69 dB, 4.90 dB). The refinement weighs the rows' margins at every corner, and its seeded search lands elsewhere whenever the stages' sweeps move.
-- Q2 still gives half the source's own noise at the slow corner (section The cascode's noise).
-- S22 over 57 to 66 GHz is -3.2 to -4.8 dB, against -10 dB for the stretch row (section Rows out of reach).
+- The slow corner holds S21 with 1.56 dB to spare against the row and 0.06 dB against the 16.5 dB kept for extraction, and NF with 0.64 dB against the row but 0.36 dB over the 5.0 dB kept (section Resize). The fast corner holds S11 with 3.06 dB and the slow one with 2.71 dB.
+- The margin run holds K above the band at the fast corner at 1.23 (185.5 GHz), and the review's case of 10 pH more at each cascode terminal reads K of 0.65 (section Stability above the band).
+- Q2 gives 0.60 of the source's own noise at the slow corner (section The cascode's noise).
+- The transistors' connections are planned, not drawn. The cascode node's C takes its Metal2 over Metal1, an upper bound, and the coupling between neighbouring connections is not modelled.
+- S22 over 57 to 66 GHz is -4.7 to -5.6 dB, against -10 dB for the stretch row (section Rows out of reach).
 - B1 is least at 1 GHz, 0.0013 to 0.0020. It is set by the stub feed and the supply behind the output's DC block, not by the block's own loss (section Stability with margin), but it is small.
-- Stage 2 alone has K of 0.50 at 60 GHz, so K and B1 of the whole amplifier can't exclude an internal loop. The start-up bench `ring` kicks both cascode bases and VCC, and every ringing after the kicks is under 0.03% of its first peak 20 ns later. The largest ratio, 0.0048, is the bandgap still settling 20 ns after VCC steps up from 0 V (notes on erinf check, and the notes on the device, section The bias reference).
+- Neither stage alone is unconditionally stable at 60 GHz, and at the fast corner stage 1's output resistance with its source is negative (-0.37 ohm), so the Friis proof of `erinf check` takes exchangeable gains there (notes on erinf check). K and B1 of the whole amplifier can't exclude an internal loop. The start-up bench `ring` kicks both cascode bases and VCC, and every ratio stays under its row, the largest (0.0047) the bandgap still settling 20 ns after VCC steps up from 0 V.
 
 ## Rows out of reach
 
-**s22_band (stretch).** The largest S22 over 57 to 66 GHz is -3.2 dB at the fast corner and -4.8 dB at the slow one, against -10 dB. Q4's cascode output is a few kilohms behind its output capacitance, and the output network gives Q4 100 ohm once that capacitance is tuned out, so looking back from the pad one sees a network ending in a nearly lossless, reactive, high-impedance node. We made three attempts, each a run of `erinf size` with one change in a copy of the sizing (2026-12-22):
+**s22_band (stretch).** The largest S22 over 57 to 66 GHz is -4.7 dB at the fast corner and -5.6 dB at fast_hot on this design (`make signoff` on b2de25b), against -10 dB. On the design of 56932e6, which the attempts below started from, it was -3.2 dB and -4.8 dB. Q4's cascode output is a few kilohms behind its output capacitance, and the output network gives Q4 100 ohm once that capacitance is tuned out, so looking back from the pad one sees a network ending in a nearly lossless, reactive, high-impedance node. We made three attempts, each a run of `erinf size` with one change in a copy of the sizing (2026-12-22):
 
 | Attempt | S22, largest in band (dB) | S21, slow (dB) | NF, slow (dB) |
 |---|---|---|---|
@@ -400,6 +411,8 @@ Every schematic item passes at every corner, and the slow corner keeps the margi
 | 3. a 200 ohm rppd from RFOUT to ground (and 100 ohm) | -3.60 to -6.29 (-3.79 to -7.17) | 16.57 (15.50) | 4.92 (4.93) |
 
 The line lengths can't do it: with S22 as heavy as the binding rows, the refinement gained 0.1 dB. A lower load for Q4 made S22 worse and cost gain. A higher one can't be drawn: 130 ohm would need a DC block under the kit's least `cap_rfcmim`. A shunt resistor at the pad absorbs what the output reflects, but 200 ohm takes 1.1 dB of the slow corner's S21 for 1.5 dB of S22, and 100 ohm puts S21 at 15.50 dB, 0.5 dB above its limit, while S22 is still -3.8 dB at fast. The shunt also raised B1 at 1 GHz to about 0.37, which is worth keeping in mind. By our estimate, reaching -10 dB over a 15% band needs the cascode's output itself loaded to about 50 ohm through the network, which costs about half of stage 2's power gain, 3 dB, more than the slow corner's 2.7 dB of S21 margin, or else a different output stage. The row is a stretch row, so it stays printed as missed.
+
+**The slow corner's NF kept for extraction.** Not a row of the specification, whose 6 dB the design meets with 0.64 dB to spare, but the plan keeps NF of at most 5.0 dB at the slow corner before extraction. The design reads 5.36 dB. The section Resize gives the attempts and why each falls short.
 
 ## Benches
 

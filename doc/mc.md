@@ -114,19 +114,21 @@ The issue asks the 10th-percentile sample at slow and 1.35 V to keep S21 of at l
 | before: RREF from VCC, one QR against one RF device | 2.198, 0.259 (11.8%) | 1.408, 0.185 (13.1%) | 20.95 |
 | after: the bandgap, one QR against one RF device | 2.781, 0.355 (12.8%) | 1.797, 0.255 (14.2%) | 21.84 |
 
-The sigma grew by about one point: the bandgap and its PMOS copies add about 4% of their own, common to both stages (4.4% on MO1's current in a 300-sample run of the first bandgap, a study of its own), to the mirrors' 10% per HBT instance. The mean at 1.35 V is what the reference bought: 2.78 mA against 2.20 mA. We kept one reference instance against one RF instance. The yield does not need less spread, and each further reference instance at the RF device's density costs its full current, while the references, the bandgap and the cascode bases already draw 0.885 mA of the plan's 0.9 mA (notes on the device, section The bias reference).
+The sigma grew by about one point: the bandgap and its PMOS copies add about 4% of their own, common to both stages (4.4% on MO1's current in a 300-sample run of the first bandgap, a study of its own), to the mirrors' 10% per HBT instance. The mean at 1.35 V is what the reference bought: 2.78 mA against 2.20 mA. We kept one reference instance against one RF instance. The yield does not need less spread, and each further reference instance at the RF device's density costs its full current, while the references, the bandgap and the cascode bases already draw 0.885 mA of the plan's 0.9 mA (notes on the device, section The bias reference). On the resized design of commit b2de25b they draw 0.9005 mA, which `tests/test_size.py` and `tests/test_lna_bench.py` keep as a listed miss.
 
 **Run time.** `farm-bench -n 3 -- erinf mc --n 40 --seed 7 --out build/mc` on this machine's 8 cores: 53.5 s median wall (51.1 to 55.4 s), 369 s of CPU, for 120 samples at three corners, each an sp and a dc run. The issue's bound is 3 minutes (a benchmark, not a timed test).
 
-**1000 samples.** `make mc-long` (`erinf mc --n 1000 --seed 7 --out build/mc-long`) on commit 56932e6:
+**1000 samples.** `make mc-long` (`erinf mc --n 1000 --seed 7 --workers 4 --out build/mc-long`) on commit b2de25b, the design resized with its transistors' connections and the second bypass at each cascode base (notes on the LNA, section Resize):
 
-| Corner | Pass | Yield | 95% interval (Clopper-Pearson) | S21 10th percentile (dB) | IC1 mean, sigma (mA) | IC3 mean, sigma (mA) |
-|---|---|---|---|---|---|---|
-| typ (27 C) | 1000 of 1000 | 1.000 | 0.996 to 1.000 | 21.68 | 2.765, 0.338 | 1.787, 0.243 |
-| fast (0 C) | 1000 of 1000 | 1.000 | 0.996 to 1.000 | 25.66 | 2.985, 0.390 | 1.931, 0.274 |
-| slow (100 C) | 1000 of 1000 | 1.000 | 0.996 to 1.000 | 15.16 | 2.643, 0.279 | 1.716, 0.209 |
+| Corner | Pass | Yield | 95% interval (Clopper-Pearson) | S21 10th percentile (dB) | Least S21 (dB) | Largest NF (dB) | IC1 mean, sigma (mA) | IC3 mean, sigma (mA) |
+|---|---|---|---|---|---|---|---|---|
+| typ (27 C) | 1000 of 1000 | 1.000 | 0.996 to 1.000 | 21.58 | 19.92 | 4.06 | 2.796, 0.346 | 1.789, 0.244 |
+| fast (0 C) | 999 of 1000 | 0.999 | 0.994 to 1.000 | 25.15 | 10.32 | 4.88 | 3.013, 0.403 | 1.926, 0.277 |
+| slow (100 C) | 1000 of 1000 | 1.000 | 0.996 to 1.000 | 14.86 | 13.31 | 5.97 | 2.675, 0.286 | 1.722, 0.211 |
 
-Every one of the 3000 samples passes: the least S21 is 13.57 dB (slow) and the largest NF 5.49 dB (slow). With no failure in 1000 the interval says the yield at each corner is at least 0.996 with 95% confidence. The run took 21.5 minutes by its log (07:25:31 to 07:47:01), one run, not a benchmark.
+The run took 24 minutes by its log (20:01 to 20:25) on four workers beside other runs, one run, not a benchmark. The one sample that fails is not an RF miss. Sample 732 at fast (seed 1499312623) has IC1 of 0.72 mA, IC3 of 0.42 mA and 1.88 mW of power against about 3.0 mA, 1.9 mA and 7 mW for its neighbours, so the bias reference settled far below its current in ngspice's operating point with that draw, at 1.35 V and 0 C. Its S21 is 10.32 dB and its NF 4.88 dB. The next least S21 at fast is 22.62 dB. We have not found yet whether the bandgap has a second operating point under that mismatch or ngspice's operating point found a wrong one; the start-up bench `ring` ramps VCC only at the specification's corners without mismatch. The same seed gave 1000 of 1000 at fast on commit 56932e6, but the draw of a seed follows the order of the instances, which the connections and the second bypass changed, so that was another die.
+
+The design of commit 56932e6, before the connections, gave 1000 of 1000 at every corner in the same command, with the 10th percentile of S21 at 21.68, 25.66 and 15.16 dB at typ, fast and slow, and a least S21 of 13.57 dB and largest NF of 5.49 dB (slow). The run took 21.5 minutes on 8 workers.
 
 ## The design before the bandgap (commit 72421b5)
 

@@ -312,3 +312,11 @@ def test_least_mu_of_two_unequal_dips_in_either_order(first, second, deeper_hz):
     mu = stability.mu(s)
     result = stability.judge([(f, s)])
     assert (result.mu_min, result.mu_min_hz) == (pytest.approx(mu.min()), deeper_hz)
+
+
+def test_figures_are_named_by_tag_in_ghz():
+    found = stability.Stability(1.5, 120e9, 0.2, 130e9, 1.1, 125e9, 10).figures("_high")
+    assert found == {"k_high_min": 1.5, "k_high_min_ghz": 120.0, "b1_high_min": 0.2, "b1_high_min_ghz": 130.0,
+                     "mu_high_min": 1.1, "mu_high_min_ghz": 125.0}
+    assert set(stability.Stability(1.5, 120e9, 0.2, 130e9, 1.1, 125e9, 10).figures()) == {
+        "k_min", "k_min_ghz", "b1_min", "b1_min_ghz", "mu_min", "mu_min_ghz"}

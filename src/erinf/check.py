@@ -366,12 +366,7 @@ def judge(parts):
     s22_band, _ = greatest(f[band], 20 * np.log10(np.abs(s[band, 1, 1])))
     return {
         "s22_band_max_db": s22_band,
-        "k_min": judged.k_min,
-        "k_min_ghz": judged.k_min_hz / 1e9,
-        "b1_min": judged.b1_min,
-        "b1_min_ghz": judged.b1_min_hz / 1e9,
-        "mu_min": judged.mu_min,
-        "mu_min_ghz": judged.mu_min_hz / 1e9,
+        **judged.figures(),
         "delta_max": delta_max,
         "delta_max_ghz": delta_max_hz / 1e9,
     }

@@ -190,10 +190,7 @@ def sp_figures(folder, header_lines, views, temp_c, bench_path=BENCHES / "lna_sp
         "nf_db": rf.refer_nf_db(first["nf_raw_db"], temp_c),
         "nf_circuit_db": first["nf_raw_db"],
         "s22_max_db": first["s22_max_db"],
-        "k_min": judged.k_min,
-        "k_min_ghz": judged.k_min_hz / 1e9,
-        "b1_min": judged.b1_min,
-        "b1_min_ghz": judged.b1_min_hz / 1e9,
+        **judged.figures(),
         "stability_points": judged.points,
         "windows": len(windows),
     }
@@ -225,12 +222,7 @@ def sp_high_figures(folder, header_lines, views, bench_path=BENCHES / "lna_sp.sp
     parts += [read_s(folder / "refine" / f"fine{index}.txt") for index in range(len(windows))]
     judged = stability.judge(parts, stability.HIGH_SPAN_HZ)
     return {
-        "k_high_min": judged.k_min,
-        "k_high_min_ghz": judged.k_min_hz / 1e9,
-        "b1_high_min": judged.b1_min,
-        "b1_high_min_ghz": judged.b1_min_hz / 1e9,
-        "mu_high_min": judged.mu_min,
-        "mu_high_min_ghz": judged.mu_min_hz / 1e9,
+        **judged.figures("_high"),
         "stability_points": judged.points,
         "windows": len(windows),
         "run_s": time.monotonic() - start,

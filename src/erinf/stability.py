@@ -38,6 +38,12 @@ class Stability:
     mu_min_hz: float
     points: int
 
+    def figures(self, tag=""):
+        """The least K, B1 and mu with their frequencies in GHz, named k{tag}_min, k{tag}_min_ghz and so on."""
+        return {f"{name}{tag}_min{unit}": value
+                for name in ("k", "b1", "mu")
+                for unit, value in (("", getattr(self, f"{name}_min")), ("_ghz", getattr(self, f"{name}_min_hz") / 1e9))}
+
 
 def sweep_points(kind, points, start, stop):
     """The frequencies of one ngspice sweep."""

@@ -41,20 +41,20 @@ Every ngspice deck of the project now asks for one thread in a `.control` block 
 
 ## Over corners, supply and temperature
 
-The figures below are from `erinf check --corners typ,fast,slow --vcc 1.35,1.5 --proofs` at commit 56932e6 (2026-12-22, `build/check/check.csv`). The mirrors now take their reference from the shared bandgap instead of from VCC through RREF (the notes on the LNA, section How erinf size chose each part). NF is referred to 290 K.
+The figures below are from `erinf check --corners typ,fast,slow --vcc 1.35,1.5 --proofs --workers 4` at commit 140be11 (2026-12-22, `build/check/check.csv`), whose design is that of b2de25b: the LNA resized with its transistors' connections and the second bypass at each cascode base (notes on the LNA, section Resize). NF is referred to 290 K.
 
 | Corner, supply | S21 over 0 to 100 C (dB) | NF (dB) | Power (mW) | Least VCE (V) |
 |---|---|---|---|---|
-| typ, 1.35 V | 23.82 to 20.14 | 2.87 to 4.13 | 7.11 to 7.72 | 0.484 |
-| typ, 1.5 V | 24.21 to 20.62 | 2.84 to 4.07 | 8.02 to 8.72 | 0.551 |
-| fast, 1.35 V | 26.82 to 23.59 | 2.40 to 3.48 | 7.88 to 8.60 | 0.490 |
-| fast, 1.5 V | 27.10 to 23.97 | 2.38 to 3.43 | 8.92 to 9.74 | 0.547 |
-| slow, 1.35 V | 20.17 to 16.24 | 3.47 to 4.98 | 6.46 to 6.98 | 0.476 |
-| slow, 1.5 V | 20.61 to 16.79 | 3.42 to 4.88 | 7.28 to 7.87 | 0.557 |
+| typ, 1.35 V | 23.75 to 19.90 | 3.24 to 4.59 | 7.17 to 7.78 | 0.483 |
+| typ, 1.5 V | 24.15 to 20.42 | 3.20 to 4.52 | 8.09 to 8.78 | 0.551 |
+| fast, 1.35 V | 26.56 to 23.29 | 2.74 to 3.90 | 7.93 to 8.65 | 0.489 |
+| fast, 1.5 V | 26.84 to 23.69 | 2.71 to 3.85 | 8.97 to 9.78 | 0.547 |
+| slow, 1.35 V | 20.14 to 15.95 | 3.86 to 5.47 | 6.52 to 7.04 | 0.475 |
+| slow, 1.5 V | 20.61 to 16.56 | 3.80 to 5.36 | 7.35 to 7.94 | 0.557 |
 
-The worst point is the slow corner at 1.35 V and 100 C, with S21 of 16.24 dB and NF of 4.98 dB. Over all 30 points S11 is at most -13.19 dB (fast, 1.5 V, 0 C), the least K is 32.5 (fast, 1.5 V, 0 C, at 59.9 GHz), the least B1 0.0013 and the least mu 1.0003 (both at the fast corner and 1 GHz), and the largest VCE is QR2's 0.876 V (slow, 1.5 V, 0 C). The least VCE, 0.476 V, is Q3's at the slow corner, 1.35 V and 0 C. At 1.5 V the least VCE of each corner is QBGB1's at 100 C. QBGB1 is one of the bandgap's eight diode-connected npn13G2, so its VCE is its VBE and falls as it warms. S21 falls by 0.76 to 1.00 dB for every 25 C, least at the fast corner and most at the slow one. Because the bandgap holds the mirrors' reference over supply, S21 at 1.35 V now stays within about 0.6 dB of its value at 1.5 V at every corner and temperature (the largest difference is 0.55 dB, at the slow corner and 100 C), where with the reference fed from VCC through RREF it fell by about 2 dB. Between the supplies NF moves by at most 0.10 dB and MO1's reference current by at most 0.7%. The NF from `.noise` agrees with the sp bench's within 0.001 dB at every point. The largest ringing ratio is 6.4e-3, at C2 after the VCC ramp (slow, 1.5 V, 0 C), which is the bandgap still settling (below). After the kicks no ratio is above 1.8e-4 (the VB4 kick, fast, 1.5 V, 50 C).
+The worst point is the slow corner at 1.35 V and 100 C, with S21 of 15.95 dB and NF of 5.47 dB. Over all 30 points S11 is at most -12.38 dB (slow, 1.35 V, 100 C), the least K is 48.0 (fast, 1.5 V, 0 C, at 61.4 GHz), the least B1 0.0013 and the least mu 1.0003 (both at the fast corner and 1 GHz), and the largest VCE is QR2's 0.877 V (slow, 1.5 V, 0 C). The least VCE, 0.475 V, is Q3's at the slow corner, 1.35 V and 0 C. S21 falls by 0.79 to 1.05 dB for every 25 C, least at the fast corner and most at the slow one, and at 1.35 V it stays within 0.61 dB of its value at 1.5 V. The NF from `.noise` agrees with the sp bench's within 0.0005 dB at every point. The largest ringing ratio is 6.4e-3, at C2 after the VCC ramp (slow, 1.5 V, 0 C), which is the bandgap still settling (below). After the kicks no ratio is above 2.6e-4 (the VB4 kick, slow, 1.5 V, 100 C).
 
-Above the band, a run of `erinf check --corners typ,fast,slow --vcc 1.35,1.5 --workers 2` on the same design (2026-12-22) read the least K from 110 to 500 GHz as 3.18 at 136.84 GHz (fast, 1.5 V, 0 C), the least B1 as 0.099 at 134.20 GHz and the least mu as 1.025 at 133.24 GHz (both fast, 1.35 V, 0 C). K above the band rises with temperature at every corner and supply, from 3.2 to 12.0 at fast and from 30.4 to 74.5 at slow, so the cold points are the ones to watch here as well. That run took 7.0 minutes of wall time and 13.9 minutes of CPU on two workers, which is no benchmark.
+Above the band the same run reads the least K from 110 to 500 GHz as 16.5 at 148.0 GHz (fast, 1.5 V, 0 C), the least B1 as 0.134 at 120.0 GHz (fast, 1.35 V, 0 C) and the least mu as 1.060 at 119.8 GHz (fast, 1.5 V, 0 C). Before the second bypass, on the design of 56932e6, the least K there was 3.18 at 136.84 GHz. K above the band rises with temperature at every corner and supply, so the cold points are the ones to watch. A run of the whole check with two workers before the resize took 7.0 minutes of wall time and 13.9 minutes of CPU, which is no benchmark.
 
 ## The start-up bench
 
@@ -75,51 +75,51 @@ The largest ratios all follow the ramp, and they are now the bandgap still settl
 
 ## The cascade proof
 
-The cascade of the tool's own two-port models (`erinf.cascade`: each stage swept in ngspice at its bias with its noise parameters, the line model's networks, the kit's `cap_rfcmim` on its via stack, the pads, and the two stubs with the supply as one passive two-port) is held to ngspice's sp bench on the whole simulation view. `erinf check --proofs` and `python -m erinf.proof` run it at each corner, at the corner's own temperature and 1.5 V. These figures are from `erinf check --corners typ,fast,slow --vcc 1.35,1.5 --proofs` at commit 56932e6 (2026-12-22, its printed output), the cascade less ngspice at 60 GHz:
+The cascade of the tool's own two-port models (`erinf.cascade`: each stage swept in ngspice at its bias with its noise parameters, the line model's networks, the kit's `cap_rfcmim` on its via stack, the pads, and the two stubs with the supply as one passive two-port) is held to ngspice's sp bench on the whole simulation view. `erinf check --proofs` and `python -m erinf.proof` run it at each corner, at the corner's own temperature and 1.5 V. These figures are from the run of `erinf check` above at commit 140be11 (its printed output), the cascade less ngspice at 60 GHz:
 
 | Corner | S21 (dB) | S11 (dB) | S22 (dB) | Largest S21 gap, 50 to 70 GHz |
 |---|---|---|---|---|
-| typ | +0.057 | +0.038 | +0.034 | 0.135 at 55.75 GHz |
-| fast | +0.045 | +0.039 | +0.080 | 0.147 at 55.75 GHz |
-| slow | +0.068 | +0.039 | +0.014 | 0.101 at 55.75 GHz |
+| typ | +0.300 | +0.285 | +0.274 | 0.304 at 59.25 GHz |
+| fast | +0.271 | +0.325 | +0.342 | 0.311 at 60.25 GHz |
+| slow | +0.270 | +0.179 | +0.161 | 0.311 at 56 GHz |
 
-The proofs run at the corners given to `--corners`, so this run has no fast_hot row, and the proof at fast_hot was not rerun for the bandgap. The tolerances are 0.5 dB for S21 and 1 dB for S11 and S22 at 60 GHz. The band from 50 to 70 GHz is printed, not judged. Its largest S11 gap, 0.325 dB at the slow corner, sits at 52.25 GHz, on the steep side of S11's null near 50 GHz (ngspice reads -32.31 dB at 50 GHz and -25.34 dB at 52 GHz). The S21 gap at 55.75 GHz at every corner is numerical jitter in the stage sweeps, because their deck's ideal 1 F blocks and 1 H choke leave the solve badly conditioned. In the design with the reference fed from VCC, S21's second differences reached 0.03 there, and that was not rerun. `tests/test_proof.py` holds a 200 um line with a 7.3 um `cap_rfcmim` through the cascade's algebra to the same pair in ngspice within 0.05 dB (the gaps are 0.02 dB at most), and the pair with the capacitor turned round must miss.
+With the connections the cascade reads S21 about 0.3 dB high across the band, against under 0.07 dB before them (commit 56932e6: +0.057, +0.045 and +0.068 dB at 60 GHz). The stages' two-ports hold the connections, but the sweep of a stage alone sees its connections' C at both ends against ideal blocks, and we have not found which part of that makes the gap. It stays inside the tolerance. The proofs run at the corners given to `--corners`, so this run has no fast_hot row. The tolerances are 0.5 dB for S21 and 1 dB for S11 and S22 at 60 GHz. The band from 50 to 70 GHz is printed, not judged. Its largest S11 gap, 0.325 dB at the slow corner, sits at 52.25 GHz, on the steep side of S11's null near 50 GHz (ngspice reads -32.31 dB at 50 GHz and -25.34 dB at 52 GHz). The S21 gap at 55.75 GHz at every corner is numerical jitter in the stage sweeps, because their deck's ideal 1 F blocks and 1 H choke leave the solve badly conditioned. In the design with the reference fed from VCC, S21's second differences reached 0.03 there, and that was not rerun. `tests/test_proof.py` holds a 200 um line with a 7.3 um `cap_rfcmim` through the cascade's algebra to the same pair in ngspice within 0.05 dB (the gaps are 0.02 dB at most), and the pair with the capacitor turned round must miss.
 
 ## The Friis proof
 
-The cascade is cut into five blocks: the input network with its pad, stage 1, the interstage network ending in TLC1's branch to ground, stage 2 from N2 to N3 with CIS, TLD2 and TLC2's branch (the small admittance that couples the two stubs through VCC stays across stage 2), and the output network with its pad. TLC2's branch is in stage 2's block, because without it stage 2 at the fast corner of the design with the reference fed from VCC saw -0.6 - j74.7 ohm looking back from N3 and had no available gain (not rerun for the bandgap). Each block's available gain and noise factor are taken at the source impedance it really sees, its noise at the circuit temperature with its source at 290 K, and combined by Friis. The sum is held to the NF of the whole LNA from `.noise` (`lna_noise.sp`), a second simulation, within 0.3 dB. From the same run of `erinf check --proofs` at commit 56932e6 (2026-12-22), with F to the three decimals it prints:
+The cascade is cut into five blocks: the input network with its pad, stage 1, the interstage network ending in TLC1's branch to ground, stage 2 from N2 to N3 with CIS, TLD2 and TLC2's branch (the small admittance that couples the two stubs through VCC stays across stage 2), and the output network with its pad. TLC2's branch is in stage 2's block, because without it stage 2 at the fast corner of the design with the reference fed from VCC saw -0.6 - j74.7 ohm looking back from N3 and had no available gain (not rerun for the bandgap). Each block's available gain and noise factor are taken at the source impedance it really sees, its noise at the circuit temperature with its source at 290 K, and combined by Friis. The sum is held to the NF of the whole LNA from `.noise` (`lna_noise.sp`), a second simulation, within 0.3 dB. From the same run at commit 140be11, with F to the three decimals it prints:
 
 | Corner | Input Ga / F (dB) | Stage 1 | Interstage | Stage 2 | Output | Friis NF (dB) | .noise NF (dB) |
 |---|---|---|---|---|---|---|---|
-| typ | -0.62 / 0.638 | 19.37 / 2.277 | -7.00 / 7.117 | 13.58 / 2.839 | -0.27 / 0.275 | 3.160 | 3.162 |
-| fast | -0.63 / 0.592 | 22.35 / 1.568 | -8.69 / 8.470 | 16.57 / 2.526 | -0.33 / 0.313 | 2.376 | 2.377 |
-| slow | -0.64 / 0.810 | 15.15 / 3.698 | -5.24 / 6.040 | 9.18 / 4.339 | -0.19 / 0.249 | 4.876 | 4.882 |
+| typ | -0.79 / 0.819 | 26.77 / 2.486 | -13.93 / 14.074 | 12.79 / 3.121 | -0.19 / 0.200 | 3.546 | 3.546 |
+| fast | -0.81 / 0.763 | -2840 (ratio) / 1.732 | -0.00931 (ratio) / -101 (ratio) | 15.38 / 2.794 | -0.24 / 0.228 | 2.711 | 2.708 |
+| slow | -0.81 / 1.022 | 18.20 / 4.000 | -8.07 / 9.008 | 8.61 / 4.535 | -0.14 / 0.181 | 5.356 | 5.360 |
 
-The interstage's large noise factor comes from its source, stage 1's output, seen as 5.4 to 8.7 ohm in series with -j118 to -j147 ohm. Its available gain is low for the same reason, and the product with stage 1's high available gain is what reaches stage 2. As with the cascade, the Friis proof at fast_hot was not rerun for the bandgap. `tests/test_proof.py` checks two hand-made stages against the hand sum (2.3) and in the other order (4.01), and that every passive block's F equals 1 + (1/Ga - 1) T/290.
+At the fast corner stage 1's output resistance with its source is negative, -0.4 - j135.0 ohm seen from the interstage, so it has no available gain. There the proof takes Haus and Adler's exchangeable gain (Circuit Theory of Linear Noisy Networks, chapter 3), the same ratio of exchangeable powers, which is negative when one port's resistance is, and the interstage's extended noise factor from that source. Friis holds for them as it is, and the sum meets `.noise` within 0.003 dB. The first run of this check stopped at that point, before the proof knew the exchangeable gain. `tests/test_proof.py` holds the exchangeable gain of a -60 ohm series resistor from 50 ohm to its hand value (-5) and Friis through it to the chain's own factor. The interstage's large noise factor comes from its source, stage 1's output, seen as 1.3 to 4.4 ohm in series with -j108 to -j122 ohm at typ and slow. Its available gain is low for the same reason, and the product with stage 1's high available gain is what reaches stage 2. `tests/test_proof.py` checks two hand-made stages against the hand sum (2.3) and in the other order (4.01), and that every passive block's F equals 1 + (1/Ga - 1) T/290.
 
 ## The figure of merit
 
 The FOM is Gain x BW / ((NF - 1) x PD) with gain and NF in dB, BW in GHz and PD in mW, as the paper on the 60 GHz two-stage cascode LNA gives it in its section 3 (review, D9). `rf.fom` refuses an NF of 1 dB or less. The bandwidth is the contiguous band around S21's peak within 3 dB of it, its edges interpolated, and an edge off the sweep is an error. `tests/test_proof.py` gives 3.44 GHz/mW for 22.99 dB, 3.9 GHz, 4.43 dB and 7.6 mW, and 4.62 with the bandwidth and the NF exchanged.
 
-At the typical corner as the specification gives it (1.5 V, 27 C), the check and the proofs of `erinf check --corners typ,fast,slow --vcc 1.35,1.5 --proofs` at commit 56932e6 (2026-12-22) both give 23.21 dB x 10.38 GHz (54.41 to 64.79 GHz) / ((3.16 - 1) x 8.23 mW) = 13.54 GHz/mW.
+At the typical corner as the specification gives it (1.5 V, 27 C), the check and the proofs of the run at commit 140be11 both give 23.11 dB x 11.55 GHz (54.49 to 66.04 GHz) / ((3.55 - 1) x 8.29 mW) = 12.65 GHz/mW. The design of 56932e6 gave 13.54 GHz/mW.
 
 ## The crossings
 
 `erinf check --crossings` runs six crossings at both supplies: the slow corner at 0 C, the fast corner at 100 C, and the slow HBT with fast passives and the fast HBT with slow passives, each at 0 C and at 100 C. The MOS corner goes with the HBT's, ss with the slow HBT and ff with the fast one, so the bandgap's MOS devices sit at the same extreme as the HBT and the passives (rppd, cmim) at the other. At 1.5 V a crossing is judged against the binding rows of the LNA (s21, nf, s11, k, b1, power) and the project's rows on its benches (lna_vce_min, lna_vce_max, ring). At 1.35 V it is judged against the yield row's thresholds (S21 at least 12 dB, NF at most 7 dB) and the rows asked at that supply (lna_vce_min, lna_vce_max). The rows are read from the specification and the configuration. `tests/test_check.py` tries a figure just past and just inside each kind of row.
 
-Every crossing meets every row in `erinf check --crossings` at commit 56932e6 (2026-12-22, `build/crossings/check.md`):
+Every crossing meets every row in `erinf check --crossings --workers 2` at commit b2de25b (2026-12-22, `build/crossings/check.md`), k_high and b1_high included:
 
-| Crossing | HBT | MOS | rppd, cmim | T (C) | S21 (dB), 1.35 / 1.5 V | NF (dB), 1.35 / 1.5 V | Least VCE (V), 1.35 V | Power (mW), 1.5 V |
-|---|---|---|---|---|---|---|---|---|
-| slow_cold | wcs | ss | wcs | 0 | 20.17 / 20.61 | 3.47 / 3.42 | 0.476 | 7.28 |
-| fast_hot | bcs | ff | bcs | 100 | 23.59 / 23.97 | 3.48 / 3.43 | 0.547 | 9.74 |
-| slow_hbt_fast_passives_cold | wcs | ss | bcs | 0 | 21.20 / 21.67 | 3.44 / 3.38 | 0.467 | 8.84 |
-| slow_hbt_fast_passives_hot | wcs | ss | bcs | 100 | 17.35 / 17.98 | 4.91 / 4.81 | 0.542 | 9.52 |
-| fast_hbt_slow_passives_cold | bcs | ff | wcs | 0 | 26.20 / 26.51 | 2.41 / 2.39 | 0.497 | 7.34 |
-| fast_hbt_slow_passives_hot | bcs | ff | wcs | 100 | 22.71 / 23.10 | 3.51 / 3.46 | 0.540 | 8.03 |
+| Crossing | HBT | MOS | rppd, cmim | T (C) | S21 (dB), 1.35 / 1.5 V | NF (dB), 1.35 / 1.5 V | Least VCE (V), 1.35 V | Power (mW), 1.5 V | K above the band, 1.5 V |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | wcs | ss | wcs | 0 | 20.14 / 20.61 | 3.86 / 3.80 | 0.475 | 7.35 | 64.9 |
+| fast_hot | bcs | ff | bcs | 100 | 23.29 / 23.68 | 3.90 / 3.85 | 0.547 | 9.78 | 36.3 |
+| slow_hbt_fast_passives_cold | wcs | ss | bcs | 0 | 21.17 / 21.67 | 3.83 / 3.77 | 0.466 | 8.92 | 59.0 |
+| slow_hbt_fast_passives_hot | wcs | ss | bcs | 100 | 17.11 / 17.80 | 5.39 / 5.27 | 0.540 | 9.60 | 120.0 |
+| fast_hbt_slow_passives_cold | bcs | ff | wcs | 0 | 26.00 / 26.31 | 2.75 / 2.72 | 0.496 | 7.39 | 16.7 |
+| fast_hbt_slow_passives_hot | bcs | ff | wcs | 100 | 22.40 / 22.81 | 3.95 / 3.90 | 0.540 | 8.08 | 39.7 |
 
-At 1.35 V the least VCE is Q3's, except at fast_hot and fast_hbt_slow_passives_hot, where it is the bandgap's QBGB1. The closest are the least VCE at the slow HBT with fast passives at 0 C and 1.35 V, 0.467 V against 0.45 V, and the ringing ratio at slow_cold and 1.5 V, 6.4e-3 against 0.01, which is the bandgap settling after the ramp. S21 at the slow HBT with fast passives at 100 C is 17.98 dB at 1.5 V against the row's 15 dB, and 17.35 dB at 1.35 V against 12 dB before any mismatch. No crossing is added as a corner of `signoff/lna.toml` and none is listed as `erinf:crossing:NAME`.
+The closest are the least VCE at the slow HBT with fast passives at 0 C and 1.35 V, 0.466 V against 0.45 V, the ringing ratio at slow_cold and 1.5 V, 6.4e-3 against 0.01, which is the bandgap settling after the ramp, and NF at the slow HBT with fast passives at 100 C, 5.27 dB at 1.5 V against the row's 6 dB. No crossing is added as a corner of `signoff/lna.toml` and none is listed as `erinf:crossing:NAME`.
 
 ## Run time
 
-`erinf check --corners typ,fast,slow --vcc 1.35,1.5` (30 points, 124 ngspice runs) took a median of 99.9 s of wall time and 708 s of CPU over three runs on the 8-core machine (`farm-bench -n 3`, 2026-12-22), against the plan's two minutes. The start-up transients are three quarters of the CPU and start first. With the bench's step at 1 ps the same measurement gave 136.1 s. These figures are of the design with the reference fed from VCC, and the benchmark was not rerun for the bandgap. The one run of the check with `--proofs` at commit 56932e6 (2026-12-22) took about 2.4 minutes from start to end, proofs included, which is no benchmark.
+`erinf check --corners typ,fast,slow --vcc 1.35,1.5` (30 points, 124 ngspice runs) took a median of 99.9 s of wall time and 708 s of CPU over three runs on the 8-core machine, timed as a whole process after one warm-up (2026-12-22), against the plan's two minutes. The start-up transients are three quarters of the CPU and start first. With the bench's step at 1 ps the same measurement gave 136.1 s. These figures are of the design with the reference fed from VCC, and the benchmark was not rerun for the bandgap. The one run of the check with `--proofs` at commit 56932e6 (2026-12-22) took about 2.4 minutes from start to end, proofs included, which is no benchmark.

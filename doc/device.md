@@ -152,7 +152,7 @@ The cell `lna_stage` still takes its reference from VCC through an rppd RREF. Th
 
 ## Run time
 
-The default sweep (Nx 1 to 10, two VCE, 16 densities, 320 bias points in 40 ngspice runs) took 4.4 s on 8 cores and 5.2 s pinned to 2 cores, medians of `farm-bench -n 5` and `farm-bench -n 3 --pin 0,1` on this machine. Each ngspice run takes every bias point of one Nx and VCE in turn, so the run count is small and start-up dominates.
+The default sweep (Nx 1 to 10, two VCE, 16 densities, 320 bias points in 40 ngspice runs) took 4.4 s on 8 cores and 5.2 s pinned to 2 cores, medians of five and three runs timed as a whole process on this machine, the second pinned to two processors. Each ngspice run takes every bias point of one Nx and VCE in turn, so the run count is small and start-up dominates.
 
 ## Tests
 

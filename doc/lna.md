@@ -437,4 +437,4 @@ The S22 band follows F. By default it keeps the specification's shares of 60 GHz
 
 ## Run time
 
-`erinf size` took a median of 19.3 s of wall time (88.7 s of CPU) over five runs on the 8-core machine (`farm-bench -n 5`, 2026-12-22), against 4.1 s before this work. Most of it is the verify step, which ran 38 ngspice jobs then (sp as drawn and doubled, the supply, the DC blocks' loss and each measure's cost at the corners, dc and the noise bench). The margin run above the band adds four sp_high runs. With two workers the whole command took 44 s once (2026-12-22), which is no benchmark. The stage sweeps take under a second and the refinement about 5 s.
+`erinf size` took a median of 19.3 s of wall time (88.7 s of CPU) over five runs on the 8-core machine, timed as a whole process after one warm-up (2026-12-22), against 4.1 s before this work. Most of it is the verify step, which ran 38 ngspice jobs then (sp as drawn and doubled, the supply, the DC blocks' loss and each measure's cost at the corners, dc and the noise bench). The margin run above the band adds four sp_high runs, and the measures' prices at fast one each on sp_high. On this design, with its five measures, the command took a median of 25.9 s of wall time (24.4 to 31.2 s) and 132 s of CPU over three runs on the 8-core machine, timed as a whole process after one warm-up (2026-12-22). The stage sweeps take under a second and the refinement about 5 s.

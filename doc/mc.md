@@ -116,7 +116,7 @@ The issue asks the 10th-percentile sample at slow and 1.35 V to keep S21 of at l
 
 The sigma grew by about one point: the bandgap and its PMOS copies add about 4% of their own, common to both stages (4.4% on MO1's current in a 300-sample run of the first bandgap, a study of its own), to the mirrors' 10% per HBT instance. The mean at 1.35 V is what the reference bought: 2.78 mA against 2.20 mA. We kept one reference instance against one RF instance. The yield does not need less spread, and each further reference instance at the RF device's density costs its full current, while the references, the bandgap and the cascode bases already draw 0.885 mA of the plan's 0.9 mA (notes on the device, section The bias reference). On the resized design of commit b2de25b they draw 0.9005 mA, which `tests/test_size.py` and `tests/test_lna_bench.py` keep as a listed miss.
 
-**Run time.** `farm-bench -n 3 -- erinf mc --n 40 --seed 7 --out build/mc` on this machine's 8 cores: 53.5 s median wall (51.1 to 55.4 s), 369 s of CPU, for 120 samples at three corners, each an sp and a dc run. The issue's bound is 3 minutes (a benchmark, not a timed test).
+**Run time.** `erinf mc --n 40 --seed 7 --out build/mc`, timed as a whole process over three runs after one warm-up on this machine's 8 cores: 53.5 s median wall (51.1 to 55.4 s), 369 s of CPU, for 120 samples at three corners, each an sp and a dc run. The issue's bound is 3 minutes (a benchmark, not a timed test).
 
 **1000 samples.** `make mc-long` (`erinf mc --n 1000 --seed 7 --workers 4 --out build/mc-long`) on commit b2de25b, the design resized with its transistors' connections and the second bypass at each cascode base (notes on the LNA, section Resize):
 
@@ -146,6 +146,6 @@ The least S21 of any sample was 14.00 dB (slow) and the largest NF 5.59 dB (slow
 
 To see which part of the spread comes from where, we ran the slow corner's 40 samples twice more from a scratch script (`build/mc_helper/split.py`), once with the lines' spreads only and no device mismatch, and once with device mismatch only. The lines alone spread S21 by 0.25 dB (sigma) and NF by 0.09 dB, the devices alone by 0.65 dB and 0.10 dB, against 0.69 dB and 0.12 dB with both, so the two add as independent sources.
 
-Wall time of the command above, from `farm-bench -n 3 --warmup 1` on this machine's 8 cores, was 43.1 s (median of three, 41.6 to 47.4 s) for the 120 runs of the sp and dc benches, with 218 s of CPU.
+Wall time of the command above, timed as a whole process over three runs after one warm-up on this machine's 8 cores, was 43.1 s (median of three, 41.6 to 47.4 s) for the 120 runs of the sp and dc benches, with 218 s of CPU.
 
 One yield item of signoff was tried with `signoff sim signoff/lna.toml sp --corner slow --schematic --samples 3 --out build/mc_helper/signoff_sim` on 2026-12-22. The three samples (seeds 1 to 3) gave S21 of 14.41 to 16.00 dB and NF of 5.34 to 5.69 dB at slow and 1.35 V, each printed `yield_pass = 1`, and signoff judged the row met on the schematic with a mean of 1 over 3 samples. The run took 7.4 s.

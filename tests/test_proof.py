@@ -97,7 +97,8 @@ def test_two_hand_stages_and_the_same_stages_reversed():
     [(10.0, 2.0), (0.0, 4.0)],
     [(10.0, 0.99), (100.0, 4.0)],
     [(10.0, 2.0), (100.0, 0.99)],
-    [(-10.0, 2.0), (100.0, 0.99), (10.0, 0.99)],
+    [(10.0, 2.0), (-100.0, 1.5), (-10.0, 2.0), (10.0, 0.99)],
+    [(-10.0, 2.0), (-5.0, 0.5), (10.0, 0.9)],
     [(10.0, 2.0), (math.nan, 4.0)],
     [(10.0, 2.0), (100.0,)],
 ])
@@ -122,6 +123,12 @@ def test_no_resistance_at_either_port_stops():
         proof.available(networks.series(10.0), complex(0.0, 20.0))
     with pytest.raises(ErinfError, match="no exchangeable gain"):
         proof.available(networks.series(-50.0), complex(50.0))
+
+
+def test_extended_factor_below_1_only_from_a_negative_source():
+    # -10 turns the source negative and +5 keeps it so, so the third stage may be under 1: 2 + 0.5 / 10 + 0.1 / 50;
+    # -10 then -5, or -100 then -10, turns it back positive, so there it may not (test_garbled_stages_stop)
+    assert proof.friis([(-10.0, 2.0), (5.0, 0.5), (10.0, 0.9)]) == pytest.approx(2.0 + 0.05 + 0.002)
 
 
 def test_exchangeable_gain_of_a_negative_output_resistance():

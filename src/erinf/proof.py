@@ -39,13 +39,14 @@ SPLIT_TOLERANCE = 1e-9
 def friis(stages):
     """Noise factor of a chain of stages given as (available gain, noise factor), both as ratios.
 
-    A negative gain is an exchangeable gain, and only the stage after it, whose source resistance is negative,
-    may have an extended noise factor below 1.
+    A negative gain is an exchangeable gain: the sign of a stage's source resistance is the product of the signs of
+    the gains before it, from a positive source, and only a stage with a negative one may have an extended noise
+    factor below 1.
     """
     stages = list(stages)
     if not stages:
         raise ErinfError("Friis needs at least one stage")
-    total, gain = 0.0, 1.0
+    total, gain, source_positive = 0.0, 1.0, True
     for index, stage in enumerate(stages, 1):
         try:
             stage_gain, factor = (float(value) for value in stage)
@@ -55,9 +56,9 @@ def friis(stages):
             raise ErinfError(f"stage {index}: gain {stage_gain} and noise factor {factor} are not both finite")
         if stage_gain == 0:
             raise ErinfError(f"stage {index}: available gain {stage_gain} is zero")
-        if factor < 1 and (index == 1 or previous > 0):
+        if factor < 1 and source_positive:
             raise ErinfError(f"stage {index}: noise factor {factor} is below 1 from a positive source resistance")
-        previous = stage_gain
+        source_positive = (stage_gain > 0) == source_positive
         total += factor if index == 1 else (factor - 1) / gain
         gain *= stage_gain
     return total

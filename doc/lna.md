@@ -60,7 +60,7 @@ Every capacitor that carries RF current is `cap_rfcmim` with its substrate termi
 
 ## The transistors' connections
 
-Every terminal of Q1 to Q4 reaches the element it drives through a connection K (KQ1B is Q1's base), an element `conn` of the design point with symbol `conn.sym`. Each is a via stack from the terminal's metal in the npn13G2 PCell up to the metal of the element it meets, and a lateral run on one of those two metals. The path from each cascode base through RD to its bypass needs a stack of its own, because RD's heads are Metal1 and CB's top plate is TopMetal1, so KCB1 and KCB2 join RD's far end to CB, and KCH1 and KCH2 join the second bypass's rppd RH to CH in the same way (section Damping that holds). That makes 16 connections. In the simulation view each is the subcircuit `conn_NAME a b gnd` of the lines file, a series R and L with half its C to ground at each end (notes on the line model, section Connections of the transistors). In the LVS view each is a short (`lvs_ignore=short`). The device's side of a connection has a net of its own, named by device and terminal (Q1B, and RD1N for RD's far end), and the LVS view keeps the element's name for the merged net, so it is the same as before. `erinf.schematic.netlist` wrote `lna.lvs.spice` from the design point of 6ce972e with the 14 connections added, its nets renamed and its sheet drawn by `erinf.lna_drawing`, and it was byte-identical to the one `make netlist` wrote on that commit except for the schematic's path in its first line (`diff`, run once when the connections landed). The resized design's LVS view differs from it in the sizes of CIN, COUT, MO1 and MO2 only.
+Every terminal of Q1 to Q4 reaches the element it drives through a connection K (KQ1B is Q1's base), an element `conn` of the design point with symbol `conn.sym`. Each is a via stack from the terminal's metal in the npn13G2 PCell up to the metal of the element it meets, and a lateral run on one of those two metals. The path from each cascode base through RD to its bypass needs a stack of its own, because RD's heads are Metal1 and CB's top plate is TopMetal1, so KCB1 and KCB2 join RD's far end to CB, and KCH1 and KCH2 join the second bypass's rppd RH to CH in the same way (section Damping that holds). That makes 16 connections. In the simulation view each is the subcircuit `conn_NAME a b gnd` of the lines file, a series R and L with half its C to ground at each end (notes on the line model, section Connections of the transistors). In the LVS view each is a short (`lvs_ignore=short`). The device's side of a connection has a net of its own, named by device and terminal (Q1B, and RD1N for RD's far end), and the LVS view keeps the element's name for the merged net, so it is the same as before. `erinf.schematic.netlist` wrote `lna.lvs.spice` from the design point of 6ce972e with the 14 connections added, its nets renamed and its sheet drawn by `erinf.lna_drawing`, and it was byte-identical to the one `make netlist` wrote on that commit except for the schematic's path in its first line (`diff`, run once when the connections landed). The LVS view of the design as written since holds the second bypasses too (RH, CH and their via stacks), and its sizes follow the resize; it was not compared line by line with that one.
 
 `erinf size` plans the connections from Nx, from npn13G2's terminal strips (collector and base on Metal1, the emitter on Metal2, each 1.85 Nx um long, the base 0.1 um longer) and from the kit's rules (`erinf.conn.plan`). A layout designer would draw a stage as follows, and `erinf layout` must draw exactly this:
 
@@ -214,7 +214,7 @@ These are the schematic items of `make signoff` (`signoff run signoff/lna.toml`)
 
 The bench ran 5.3 s at typ, 8.6 s at fast, 10.3 s at slow and 8.4 s at fast_hot in that run, by its own clock. On the design before the second bypass, k_high at fast was 3.18 at 136.84 GHz, and on the ladders cut for 110 GHz the same sweep read K of 3.32 at 136.68 GHz there.
 
-**With margin.** `erinf size` also runs sp_high on the copy with the ground returns and the stub decoupling doubled (section Stability with margin), with the via stacks of both lines files doubled, at every verify corner. K must stay above 1 and B1 above 0 from 1 to 500 GHz, below 110 GHz on the sp bench and above it on sp_high. A miss is printed among the sensitivity lines and again as the last line of the command, on stderr, and `tests/test_size.py` fails on it. The design is still written, because the margin is mended by damping or resizing it, which the command does not do by itself. From the run of `erinf size` that wrote this design (2026-12-22), from 110 to 500 GHz:
+**With margin.** `erinf size` also runs sp_high on the copy with the ground returns and the stub decoupling doubled (section Stability with margin), with the via stacks and the connections of both lines files doubled, at every verify corner. K must stay above 1 and B1 above 0 from 1 to 500 GHz, below 110 GHz on the sp bench and above it on sp_high. A miss is printed among the sensitivity lines and again as the last line of the command, on stderr, and `tests/test_size.py` fails on it. The design is still written, because the margin is mended by damping or resizing it, which the command does not do by itself. From the run of `erinf size` that wrote this design (2026-12-22), from 110 to 500 GHz:
 
 | Corner | Least K, doubled | at (GHz) | Least B1, doubled | at (GHz) |
 |---|---|---|---|---|

@@ -244,8 +244,9 @@ def test_stage_characterisation_holds_its_connections():
 
 def test_margin_run_doubles_every_connections_inductance(views, tmp_path):
     _, _, lines = views
-    text, returns = sensitivity.double_returns(lines)
+    text, returns, connections = sensitivity.double_returns(lines)
     nominal = sensitivity.connection_inductances(lines)
+    assert connections == nominal
     assert sorted(nominal) == sorted(joint.name for joint in POINT.of_kind("conn"))
     doubled = tmp_path / "doubled.spice"
     doubled.write_text(text)

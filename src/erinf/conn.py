@@ -209,6 +209,15 @@ def _with_run(conn, metal, w, length):
     return Connection(conn.bottom, conn.top, conn.columns, conn.rows, conn.pitch, metal, snap(w), snap(length))
 
 
+def bypass(span):
+    """A cascode base's rppd to its capacitor's top plate on TopMetal1, over span um of the rppd's head."""
+    stack_p = across("Metal1", "TopMetal1", span, DEPTH_UM)
+    width_p, depth_p = via.footprint(stack(stack_p))
+    found = _with_run(stack_p, "TopMetal1", width_p, depth_p / 2)
+    check(found)
+    return found
+
+
 def plan(nx, base_metal, bypass_span):
     """The connections of a cascode stage of two npn13G2 of nx emitters, by role.
 
@@ -257,10 +266,7 @@ def plan(nx, base_metal, bypass_span):
     width_u, depth_u = via.footprint(stack(stack_u))
     roles["upper_c"] = _with_run(stack_u, "TopMetal2", width_u, depth_u / 2)
 
-    # the cascode base's rppd to its capacitor's top plate on TopMetal1
-    stack_p = across("Metal1", "TopMetal1", bypass_span, DEPTH_UM)
-    width_p, depth_p = via.footprint(stack(stack_p))
-    roles["bypass"] = _with_run(stack_p, "TopMetal1", width_p, depth_p / 2)
+    roles["bypass"] = bypass(bypass_span)
 
     for role, conn in roles.items():
         try:

@@ -55,13 +55,13 @@ class Perturbed:
 
 
 def double_returns(path):
-    """The lines file with every inductor of every via stack and connection doubled, and each via stack's nominal
-    inductance by name."""
+    """The lines file with every inductor of every via stack and connection doubled, each via stack's nominal
+    inductance by name, and each connection's."""
     text, found = _doubled(path)
     returns = found[VIA_PREFIX]
     if not returns:
         raise ErinfError(f"{path} holds no via stack {VIA_PREFIX}NAME")
-    return text, returns
+    return text, returns, found[CONNECTION_PREFIX]
 
 
 def connection_inductances(path):
@@ -255,12 +255,11 @@ def perturb(views, folder, corner="typ", capacitors=STUB_DECOUPLING, returns=Tru
         if target.resolve() == Path(original).resolve():
             raise ErinfError(f"the perturbed copy would overwrite {original}")
 
-    lines, stacks = double_returns(views.lines)
-    connections = connection_inductances(views.lines)
+    lines, stacks, connections = double_returns(views.lines)
     sim, added = add_decoupling(views.sim, tuple(capacitors), corner, stacks)
     lines_high = None
     if high is not None:
-        lines_high, high_stacks = double_returns(high)
+        lines_high, high_stacks, _ = double_returns(high)
         if high_stacks != stacks:
             raise ErinfError(f"{high} holds other via stacks than {views.lines}: "
                              f"{', '.join(sorted(high_stacks))} against {', '.join(sorted(stacks))}")

@@ -286,7 +286,6 @@ def stage_devices(index, choice, output_w, emitter_um, f):
     bypass = short_side(f)
     plan = conn.plan(nx, BASE_METAL[index], min(DAMPING[index]["w"], bypass))
     high_bypass = short_side(HIGH_BYPASS_HZ)
-    high_plan = conn.plan(nx, BASE_METAL[index], high_bypass)
     lower, upper = f"Q{low}", f"Q{high}"
     return [
         hbt(lower, nx, f"{lower}C", f"{lower}B", f"{lower}E"),
@@ -310,7 +309,7 @@ def stage_devices(index, choice, output_w, emitter_um, f):
         connection(f"KCB{index}", plan["bypass"], f"RD{index}N", f"{cascode_base}D"),
         resistor(f"RH{index}", HIGH_DAMPING["w"], HIGH_DAMPING["l"], cascode_base, f"RH{index}N"),
         *grounded_capacitor(f"CH{index}", high_bypass, f"{cascode_base}H"),
-        connection(f"KCH{index}", high_plan["bypass"], f"RH{index}N", f"{cascode_base}H"),
+        connection(f"KCH{index}", conn.bypass(high_bypass), f"RH{index}N", f"{cascode_base}H"),
     ]
 
 

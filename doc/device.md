@@ -95,7 +95,7 @@ Two equal PMOS sources, MBG1 and MBG2 (2 / 1 um each), feed node A, where QBGA (
 
 - **RBGB is 0.9 of RBGA.** With both diodes off, A and B sit at the current times RBGA and RBGB. With the two equal, the OTA's offset and the resistors' mismatch left operating points with the cell at a third of its current in 25 of 300 mismatch samples at 1.35 V (100 seeds at each of typ, fast and slow; 10 at typ and 15 at fast), and one of signoff's yield samples at typ read 10.7 dB that way. With RBGB the shorter, B sits lower in that state, the OTA pulls the gates down and the cell leaves it on its own: none of the same 300 samples stays there. At 0.96 three still did.
 - **The start-up.** While A is low, MBGP6 (a 3.3 V PMOS of 0.5 / 3 um, gate at ground) lifts BGS and MBGN5 pulls BGG down; once A is up, MBGN6 (0.5 / 1 um) pulls BGS low. MBGN6's size is a compromise: at 1 / 1 um it let go early enough for the ring bench but left a nearly-off operating point at -35 and -30 C (slow HBT and MOS, fast passives, 1.35 V); at 0.3 / 2 um it had none but the cell settled too late after VCC stepped up, and the ring bench read 0.012 at slow, 0 C. An npn in MBGN6's place saturated once the cell ran and made the transient drift off the operating point by 0.1% in 100 ns, which the ring bench also saw. MBGP6 is the 3.3 V device because its gate holds the whole supply, which the thin oxide is not for (SG13G2 Process Specification, section 1: the thin oxide serves 1.2 V logic); every other MOS holds under 1.2 V between any two terminals at every corner and 1.5 V.
-- **Speed.** The ring bench judges every node 20 ns after VCC steps from 0 V in 100 ps. The first cell (fingers of 4 / 2 um, a self-biased tail of a few microamps) took about 150 to 500 ns to start and read 0.1 to 0.55 there. Fingers of 2 / 1 um cut the gates' capacitance on BGG by four, and the rppd tail of about 20 uA lets the OTA slew.
+- **Speed.** The ring bench judges the nine nodes of the RF path and the supply 20 ns after VCC steps from 0 V in 100 ps. The first cell (fingers of 4 / 2 um, a self-biased tail of a few microamps) took about 150 to 500 ns to start and read 0.1 to 0.55 there. Fingers of 2 / 1 um cut the gates' capacitance on BGG by four, and the rppd tail of about 20 uA lets the OTA slew.
 
 **The law.** The issue asks for a current that moves less than 5% between 1.35 and 1.5 V, falls no more than 10% below typical at any corner and temperature, and may rise with temperature to keep gm at the slow, hot corner as long as the power at the fast, hot corner stays within 12 mW. rppd's sheet is 10% higher at the slow corner (286 against 260 ohm per square), so any current set by rppd sits about 9% below typical there, whatever the law over temperature. The lengths, RBGP 22 um and RBGA 420 um of 0.5 um rppd, give a rise of about 6% from 25 to 100 C: the current follows the slow, hot corner's gain without taking the fast, hot corner past the power budget's growth of 1.21.
 
@@ -128,7 +128,7 @@ Against the flat law the rise buys 0.10 dB of NF at the slow corner and 1.5 V an
 
 **Current.** The references, the bandgap and the cascode bases draw 0.885 mA at typical, 25 C and 1.5 V (`erinf check`, dc bench, bias_ma), within the plan's 0.9 mA: MO1 and MO2 source 0.831 mA, and the bandgap's core with the cascode bases' currents take the other 0.055 mA.
 
-**Start-up at 1.35 V and 0 C.** In `erinf check`'s ring runs at 1.35 V and 0 C the largest ratio 20 ns after VCC steps up from 0 V is 0.0053 at typ, 0.0041 at fast and 0.0064 at slow (at C2), so every node has reached its operating point within 1% of its first swing by then. Before the start-up ends, C2 sits about 44 mV high for 5 to 10 ns. Over the whole check, 30 points, the largest ratio is 0.0064, against 0.01.
+**Start-up at 1.35 V and 0 C.** In `erinf check`'s ring runs at 1.35 V and 0 C the largest ratio 20 ns after VCC steps up from 0 V is 0.0053 at typ, 0.0041 at fast and 0.0064 at slow (at C2). The ratio compares each watched node with its own mean 25 to 26 ns after the step, not with its operating point, and the bandgap's nodes and the supply current are still settling 20 ns after the step. Before the start-up ends, C2 sits about 44 mV high for 5 to 10 ns. Over the whole check, 30 points, the largest ratio is 0.0064, against 0.01.
 
 ## Bias drift and the choice of rppd
 

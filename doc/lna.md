@@ -370,7 +370,7 @@ The design of 56932e6 was sized when the notes on the line model carried the res
 
 ## Figures at every corner
 
-The schematic's simulation view (each line an RLGC ladder from the line model, each via and connection its R and L, each RF capacitor the kit's `cap_rfcmim`) with the bench's pad estimate and the VCC probe model. These are the schematic items of `make signoff` (`signoff run signoff/lna.toml`) on commit b2de25b, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz, and k_high and b1_high the least from 110 to 500 GHz (section Stability above the band).
+The schematic's simulation view (each line an RLGC ladder from the line model, each via and connection its R and L, each RF capacitor the kit's `cap_rfcmim`) with the bench's pad estimate and the VCC probe model. Each port's ground returns through its own G pads to its own probe. The view takes the ground as ideal, and with a ground path that the input and output share (a single bond wire, for example), K and B1 fail. These are the schematic items of `make signoff` (`signoff run signoff/lna.toml`) on commit b2de25b, 2026-12-22 (`build/signoff/lna/spec/values.csv`). NF is referred to 290 K. K and B1 are the least over 1 to 110 GHz on the grid of the review's finding D7, with every local minimum refined to a step of 4 MHz, and k_high and b1_high the least from 110 to 500 GHz (section Stability above the band).
 
 | Row | Limit | typ | fast | slow | fast_hot |
 |---|---|---|---|---|---|
